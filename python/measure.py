@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Gain, attenuation and THD of the filter from coherent sine records (specification, The IP:
+"a Python measurement takes gain, attenuation and THD from a coherent sine").
+
+The output of INT3 is valid at the end of its charge-transfer phase (architecture.md, Signal path);
+the record is sampled once a clock period at that instant, and the input source (ahead of the
+600 ohm source resistors) at the same instants. A record holds a whole number of periods of the
+tone, so the tone and its harmonics fall on DFT bins and no window is needed.
+
+Used as the post of benches/tones.sp: reads the two records the deck wrote in $SIGNOFF_DIR and
+prints `name = value` lines. Any defect of a record is an error (exit 1), never a figure.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class RecordError(Exception):
+    """A record that can't give a figure: missing, empty, short, broken or not coherent."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such waveform file")
+    with open(path) as f:
+        header = f.readline().split()
+        if not header:
+            raise RecordError(f"{path}: empty waveform file")
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as err:
+            raise RecordError(f"{path}: unparsed line ({err})") from None
+    if data.size == 0:
+        raise RecordError(f"{path}: waveform file holds no data")
+    if data.shape[1] != len(header):
+        raise RecordError(f"{path}: {data.shape[1]} columns against {len(header)} names")
+    # ngspice names a node voltage v(node); the plain node name is used here.
+    plain = [h.lower()[2:-1] if h.lower().startswith("v(") and h.endswith(")") else h.lower() for h in header]
+    cols = {h: data[:, i] for i, h in enumerate(plain)}
+    missing = [n for n in ["time", *names] if n.lower() not in cols]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: NaN or infinite values")
+    return {n: cols[n.lower()] for n in ["time", *names]}
+
+
+def sample(time, wave, instants):
+    """The waveform at the given instants, linearly interpolated between time points."""
+    if np.any(np.diff(time) < 0):
+        raise RecordError("time is not monotonic")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise RecordError(f"record covers {time[0]:.6g}..{time[-1]:.6g} s, "
+                          f"sampling needs {instants[0]:.6g}..{instants[-1]:.6g} s")
+    return np.interp(instants, time, wave)
+
+
+def tone(samples, cycles):
+    """Complex amplitude of the tone that makes `cycles` whole periods in the record, and the
+    record's DFT (one-sided, amplitude-scaled)."""
+    n = len(samples)
+    if cycles < 1 or 2 * cycles >= n:
+        raise RecordError(f"{cycles} cycles in {n} samples: tone not below the Nyquist bin")
+    spectrum = np.fft.rfft(samples - np.mean(samples)) * 2 / n
+    return spectrum[cycles], spectrum
+
+
+def coherent_cycles(f_tone, f_sample, n):
+    """Whole number of tone periods in n samples; anything else is not a coherent record."""
+    cycles = f_tone * n / f_sample
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise RecordError(f"{f_tone} Hz in {n} samples at {f_sample} Hz is {cycles:.6g} cycles: "
+                          "not coherent")
+    return int(round(cycles))
+
+
+def gain_db(out, inp, cycles):
+    """Gain of the tone from input to output, dB."""
+    a_out, _ = tone(out, cycles)
+    a_in, _ = tone(inp, cycles)
+    if abs(a_in) == 0:
+        raise RecordError("no input tone")
+    return 20 * math.log10(abs(a_out) / abs(a_in))
+
+
+def thd_db(out, cycles, harmonics=range(2, 11)):
+    """Total harmonic distortion, dB: harmonics 2..10 that lie below the Nyquist bin, aliases
+    folded back to their bins, against the fundamental."""
+    n = len(out)
+    a1, spectrum = tone(out, cycles)
+    power = 0.0
+    for h in harmonics:
+        k = (h * cycles) % n
+        k = min(k, n - k)
+        if k == 0 or k == cycles or 2 * k == n:
+            continue
+        power += abs(spectrum[k]) ** 2
+    if abs(a1) == 0:
+        raise RecordError("no fundamental at the output")
+    if power == 0:
+        raise RecordError("harmonic bins are exactly zero: record is not a simulation")
+    return 10 * math.log10(power / abs(a1) ** 2)
+
+
+def sampled_record(path, f_clock, t_start, n, offset, out=("outp", "outn"), inp=("sinp", "sinn")):
+    """Differential output and input sampled once a clock period from t_start + offset."""
+    cols = read_wrdata(path, [*out, *inp])
+    instants = t_start + offset + np.arange(n) / f_clock
+    vo = sample(cols["time"], cols[out[0]] - cols[out[1]], instants)
+    vi = sample(cols["time"], cols[inp[0]] - cols[inp[1]], instants)
+    return vo, vi
+
+
+def main(argv):
+    env = os.environ
+    folder = env.get("SIGNOFF_DIR", ".")
+    try:
+        f_clock = float(env.get("TUS_FCLK", "128e3"))
+        n = int(env.get("TUS_NREC", "128"))
+        t_start = float(env.get("TUS_TREC", "1e-3"))
+        offset = float(env.get("TUS_TSAMPLE", "3.77e-6"))
+        results = {}
+        for label, f_tone in (("1k", 1e3), ("12k", 12e3)):
+            vo, vi = sampled_record(os.path.join(folder, f"tones_{label}.txt"), f_clock, t_start, n, offset)
+            cycles = coherent_cycles(f_tone, f_clock, n)
+            results[label] = (gain_db(vo, vi, cycles), vo, cycles)
+        g1, vo1, c1 = results["1k"]
+        g12 = results["12k"][0]
+        print(f"gain_1k_db = {g1:.4f}")
+        print(f"atten_12k_db = {g1 - g12:.4f}")
+        print(f"thd_1k_db = {thd_db(vo1, c1):.2f}")
+        print(f"vout_1k_vpp = {2 * abs(tone(vo1, c1)[0]):.4f}")
+    except RecordError as err:
+        print(f"measure.py: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

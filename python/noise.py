@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""noise bench (command): integrated output noise over 0 to 3.4 kHz, rms differential, as the
+specification asks: "an estimate from the kT/C of each switched capacitor plus OTA noise from
+.noise" (architecture.md, Benches and sign-off; design review DR12).
+
+1. kT/C. Every switched capacitor of INT1-INT3 is read from the hand-written levels
+   (spice/tus_int*.sp: XC<k>_<branch><side>, m units of w x l), at the corner's MIM area
+   capacitance (read from the kit's cornerCAP.lib section named in $SIGNOFF_HEADER) and the
+   corner's temperature. A stray-insensitive branch samples kT/C on each of its two phases, so it
+   adds 2kT/C per side, 4kT/C differential, white over 0..f_s/2, at the branch's input. The CMFB's
+   switched capacitors (read from $SIGNOFF_NETLIST) inject common-mode charge only; they are
+   listed and not added to the differential noise.
+2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads, biased
+   by tus_bias, the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
+   spectrum is split into the white floor and the 1/f excess. The white part is sampled at the
+   end of each transfer phase: its variance, the unity-feedback output noise integrated to 1 GHz,
+   over the integrator's feedback factor, folds evenly into 0..f_s/2. The 1/f excess lies in band
+   and is not folded. The OTA noise enters like an offset at the virtual ground: through every
+   branch capacitor of its integrator (sum of the branch ratios), and for INT3 also straight to
+   the output sample.
+3. Each source is shaped to the output by the leapfrog's difference equations (python/ladder.py's
+   response, with the capacitor ratios read from the levels) and integrated over 0..3.4 kHz.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import ladder  # noqa: E402
+
+K_B = 1.380649e-23
+F_BAND = 3.4e3
+CU_PERIMETER_F_PER_UM = 40e-18   # the kit's cmim_core CJSW (capacitors_mod.lib), F per um of edge
+
+
+def fail(msg):
+    print(f"noise.py: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", text.strip().lower())
+    if not m:
+        fail(f"can't read the number {text!r}")
+    scale = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}[m[2]]
+    return float(m[1]) * scale
+
+
+def cap_area_density(header_path):
+    """cap_carea (F/um^2) of the corner's cornerCAP.lib section named in the header."""
+    text = open(header_path).read()
+    m = re.search(r"(?im)^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", text)
+    if not m:
+        fail(f"{header_path} names no cornerCAP.lib section")
+    lib, section = m[1], m[2]
+    body = re.search(rf"(?ims)^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", open(lib).read())
+    value = body and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)\s*$", body[1])
+    if not value:
+        fail(f"{lib}: no cap_carea in section {section}")
+    factors = [float(x) for x in value[1].split("*")]
+    return math.prod(factors), section
+
+
+def integrator_caps(carea):
+    """{(k, branch): C per side} and {k: C_int} from spice/tus_int<k>.sp."""
+    caps, cint = {}, {}
+    for k in (1, 2, 3):
+        path = os.path.join(ROOT, "spice", f"tus_int{k}.sp")
+        for line in open(path):
+            m = re.match(r"(?i)XC(\d)_(\w+?)(p|n)\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s+m=(\d+)", line)
+            if not m or m[3] != "p":
+                continue
+            w, l = spice_number(m[4]) * 1e6, spice_number(m[5]) * 1e6
+            c = int(m[6]) * (carea * w * l + CU_PERIMETER_F_PER_UM * 2 * (w + l))
+            if m[2] == "int":
+                cint[k] = c
+            else:
+                caps[(k, m[2])] = c
+        if k not in cint:
+            fail(f"{path}: no integrating capacitor XC{k}_intp")
+    return caps, cint
+
+
+def cmfb_caps(netlist_path, carea):
+    """Switched capacitors of tus_cmfb in the netlist signoff simulates."""
+    text = open(netlist_path).read()
+    body = re.search(r"(?ims)^\.subckt\s+tus_cmfb\b(.*?)^\.ends", text)
+    if not body:
+        fail(f"{netlist_path}: no tus_cmfb")
+    total = 0.0
+    for m in re.finditer(r"(?im)^x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?", body[1]):
+        w, l = spice_number(m[1]) * 1e6, spice_number(m[2]) * 1e6
+        total += int(m[3] or 1) * (carea * w * l + CU_PERIMETER_F_PER_UM * 2 * (w + l))
+    return total
+
+
+def ratios(caps, cint):
+    """The ladder's branch coefficients as built: branch capacitor over integrating capacitor."""
+    r = {f"int{k}": {} for k in (1, 2, 3)}
+    for (k, b), c in caps.items():
+        r[f"int{k}"][b] = c / cint[k]
+    for need in (("int1", "in"), ("int1", "damp"), ("int1", "i2"), ("int2", "v1"), ("int2", "v3"),
+                 ("int3", "i2"), ("int3", "damp")):
+        if need[1] not in r[need[0]]:
+            fail(f"no branch {need[1]} in {need[0]}")
+    return r
+
+
+def injection_gain(f, coeff, k):
+    """Transfer from a unit charge/C_int injected into integrator k (1..3) to v3."""
+    zi = np.exp(-2j * np.pi * f / ladder.FS)
+    i1, i2, i3 = coeff["int1"], coeff["int2"], coeff["int3"]
+    a = np.zeros(f.shape + (3, 3), complex)
+    a[..., 0, 0] = (1 - zi) + i1["damp"]
+    a[..., 0, 1] = i1["i2"] * zi
+    a[..., 1, 1] = 1 - zi
+    a[..., 1, 0] = -i2["v1"]
+    a[..., 1, 2] = i2["v3"]
+    a[..., 2, 2] = (1 - zi) + i3["damp"] * zi
+    a[..., 2, 1] = -i3["i2"] * zi
+    rhs = np.zeros(f.shape + (3,), complex)
+    rhs[..., k - 1] = 1.0
+    return np.linalg.solve(a, rhs[..., None])[..., 0][..., 2]
+
+
+OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
+.include {header}
+.include {netlist}
+vdd avdd 0 {{vdd}}
+vref vcm 0 1.5
+xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
+xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimdac
+* noise source in series with the + input; outn fed back to inp through it, outp to inn
+vsrc inp outn dc 0 ac 1
+vfb inn outp 0
+xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
+* continuous common-mode servo standing in for the switched-capacitor CMFB in a small-signal run
+rcp outp ocm 100meg
+rcn outn ocm 100meg
+ecm cmfb 0 vol='v(vbref) + {cmsign}*10*(v(ocm) - 1.5)'
+cl1 outp 0 5p
+cl2 outn 0 5p
+* loads of the unused bias outputs, like their consumers' diodes
+xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+.control
+noise v(outp,outn) vsrc dec 20 1 1e9
+setplot noise1
+wrdata {spectrum} inoise_spectrum onoise_spectrum
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+def ota_noise(folder, header, netlist, cmsign):
+    deck = os.path.join(folder, "ota_noise.sp")
+    spectrum = os.path.join(folder, "ota_noise.txt")
+    with open(deck, "w") as f:
+        f.write(OTA_DECK.format(header=header, netlist=netlist, spectrum=spectrum, cmsign=cmsign))
+    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder,
+                         timeout=None)
+    log = run.stdout + run.stderr
+    open(os.path.join(folder, "ota_noise.log"), "w").write(log)
+    if run.returncode != 0 or re.search(r"(?im)^\s*error|singular|no convergence|aborted", log):
+        fail(f"the OTA .noise run failed (see {deck} and ota_noise.log)")
+    total = re.search(r"(?im)^onoise_total\s*=\s*([0-9.eE+-]+)", log)
+    if not total or not os.path.isfile(spectrum):
+        fail("the OTA .noise run printed no onoise_total or wrote no spectrum")
+    data = np.loadtxt(spectrum, ndmin=2)
+    if data.shape[1] < 4 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
+        fail("the OTA noise spectrum is broken (NaN, zero or missing columns)")
+    return data[:, 0], data[:, 1] ** 2, data[:, 3] ** 2, float(total[1])
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not header or not netlist:
+        fail("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it as a signoff command bench)")
+    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    cmsign = float(os.environ.get("TUS_CM_SIGN", "1"))
+    carea_um2, section = cap_area_density(header)
+    caps, cint = integrator_caps(carea_um2)
+    coeff = ratios(caps, cint)
+    c_cmfb = cmfb_caps(netlist, carea_um2)
+
+    f = np.linspace(1.0, F_BAND, 4001)
+    df = f[1] - f[0]
+    nyq = ladder.FS / 2
+    gains = {k: injection_gain(f, coeff, k) for k in (1, 2, 3)}
+
+    # kT/C of every switched branch, at that branch's input: coefficient times injection gain.
+    ktc_var = 0.0
+    for (k, b), c in sorted(caps.items()):
+        psd = 4 * K_B * temp_k / c / nyq
+        ktc_var += np.sum(psd * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
+    # OTA noise, input-referred.
+    fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist, cmsign)
+    white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
+    flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)
+    # Sampled white variance at unity feedback: output noise integrated to 1 GHz, less the 1/f
+    # part, which lies below 10 kHz.
+    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[fr < 1e4], fr[fr < 1e4])), 0.0)
+    ota_var = 0.0
+    for k in (1, 2, 3):
+        branches = coeff[f"int{k}"]
+        beta = cint[k] / (cint[k] + sum(caps[(k, b)] for b in branches))
+        folded = on_white_var / beta / nyq + flicker
+        shape = np.abs(sum(branches.values()) * gains[k]) + (1.0 if k == 3 else 0.0)
+        ota_var += np.sum(folded * shape ** 2) * df
+    total_uv = math.sqrt(ktc_var + ota_var) * 1e6
+    print(f"ktc_uv = {math.sqrt(ktc_var) * 1e6:.2f}")
+    print(f"ota_uv = {math.sqrt(ota_var) * 1e6:.2f}")
+    print(f"ota_white_nv_rthz = {math.sqrt(white) * 1e9:.2f}")
+    print(f"cmfb_switched_pf = {c_cmfb * 1e12:.3f}")
+    print(f"noise_uv = {total_uv:.2f}")
+    print(f"noise: caps at {section} ({carea_um2 * 1e15:.3f} fF/um^2), {temp_k:.1f} K; CMFB capacitors "
+          "inject common-mode charge only and are not added", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

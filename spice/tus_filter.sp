@@ -1,0 +1,40 @@
+* tus_filter: the whole analog IP (architecture.md, Blocks and ports). Hold mux, INT1-INT3 with
+* their CMFBs, bias, 6-bit trim DAC into OTA1, comparator reading the output, level shifters
+* between the 1.2 V logic and avdd, clock buffers.
+* Polarities: V(outp)-V(outn) follows V(inp)-V(inn) (gain about -0.18 dB at 1 kHz). A higher trim
+* code moves the output offset up. cmp_out = 1 when V(outp) > V(outn) with cmp_swap = 0, and when
+* V(outp) < V(outn) with cmp_swap = 1 (the inputs are exchanged at the comparator). cmp_clk high
+* strobes the comparator; cmp_out holds between strobes. cal_hold = 1 holds INT1's input at vcm.
+* phi1/phi2: the bench's non-overlapping phases at avdd levels; INT1 and INT3 transfer in phi1,
+* INT2 in phi2; the output is valid at the end of phi1 and held through phi2.
+.include tus_int1.sp
+.include tus_int2.sp
+.include tus_int3.sp
+.subckt tus_filter inp inn outp outn vcm phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
++ cal_hold cmp_clk cmp_swap cmp_out avdd dvdd vss
+xclk phi1 phi2 p1 p1b p2 p2b avdd vss tus_clkbuf
+xbias ib1 ib2 ib3 ibd avdd vss tus_bias
+* 1.2 V logic pins up to avdd
+xls5 trim5 t5 t5b dvdd avdd vss tus_lsup
+xls4 trim4 t4 t4b dvdd avdd vss tus_lsup
+xls3 trim3 t3 t3b dvdd avdd vss tus_lsup
+xls2 trim2 t2 t2b dvdd avdd vss tus_lsup
+xls1 trim1 t1 t1b dvdd avdd vss tus_lsup
+xls0 trim0 t0 t0b dvdd avdd vss tus_lsup
+xlsh cal_hold hold holdb dvdd avdd vss tus_lsup
+xlsc cmp_clk cclk cclkb dvdd avdd vss tus_lsup
+xlss cmp_swap swap swapb dvdd avdd vss tus_lsup
+* hold mux: the input while cal_hold is low, vcm while it is high
+xmip inp up holdb hold avdd vss tus_tg
+xmin inn un holdb hold avdd vss tus_tg
+xmvp vcm up hold holdb avdd vss tus_tg
+xmvn vcm un hold holdb avdd vss tus_tg
+* trim DAC: I(iop) - I(ion) = (2 code - 63) I_u into OTA1's folding nodes
+xdac t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b trp trn vcm ibd avdd vss tus_trimdac
+xint1 up un i2p i2n v1p v1n vcm trp trn ib1 p1 p1b p2 p2b avdd vss tus_int1
+xint2 v1p v1n outp outn i2p i2n vcm ib2 p1 p1b p2 p2b avdd vss tus_int2
+xint3 i2p i2n outp outn vcm ib3 p1 p1b p2 p2b avdd vss tus_int3
+* comparator on the output, and its decision down to the 1.2 V logic
+xcmp outp outn swap swapb cclk q avdd vss tus_comp
+xlsd q cmp_out dvdd avdd vss tus_lsdn
+.ends tus_filter

@@ -1,0 +1,133 @@
+"""python/measure.py against a known digital biquad (specification, The IP: "It is tested against
+a known digital biquad response").
+
+The biquad below runs its difference equation on a coherent sine; known harmonics are added to its
+output. The records are written as ngspice wrdata files whose output is held for a whole clock
+period, as the filter's output is, with time points that do not fall on the sampling instants.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+import measure  # noqa: E402
+
+FS = 128e3
+N = 128
+T_REC = 1e-3
+OFFSET = 3.77e-6
+# Biquad lowpass, b/a coefficients fixed here: poles at 0.85*exp(+-j*0.15), zeros at -1.
+B = np.array([1.0, 2.0, 1.0])
+A = np.array([1.0, -2 * 0.85 * math.cos(0.15), 0.85 ** 2])
+B = B * (A.sum() / B.sum())          # unity gain at DC
+HARMONICS = {2: 10 ** (-70 / 20), 3: 10 ** (-64 / 20)}   # relative to the fundamental
+
+
+def h_biquad(f):
+    z = np.exp(-2j * np.pi * f / FS)
+    return (B[0] + B[1] * z + B[2] * z * z) / (A[0] + A[1] * z + A[2] * z * z)
+
+
+def run_biquad(x):
+    y = np.zeros_like(x)
+    for n in range(len(x)):
+        y[n] = (B[0] * x[n] + B[1] * (x[n - 1] if n >= 1 else 0) + B[2] * (x[n - 2] if n >= 2 else 0)
+                - A[1] * (y[n - 1] if n >= 1 else 0) - A[2] * (y[n - 2] if n >= 2 else 0))
+    return y
+
+
+def write_record(path, f_tone, amp=0.8, harmonics=None, periods=None, nan=False):
+    """A wrdata file: input and output held over each clock period, 7 time points a period."""
+    periods = periods or int(round((T_REC + OFFSET) * FS)) + N + 2
+    k = np.arange(periods)
+    x = amp * np.sin(2 * np.pi * f_tone * k / FS + 0.3)
+    y = run_biquad(x)
+    if harmonics:
+        # Known distortion, added to the settled response at the fundamental's own phase.
+        h1 = h_biquad(f_tone)
+        for order, rel in harmonics.items():
+            y = y + rel * amp * abs(h1) * np.sin(order * (2 * np.pi * f_tone * k / FS + 0.3 + np.angle(h1)))
+    # A sample at index k is held from k/FS to (k+1)/FS; the measurement samples at k/FS + OFFSET.
+    t = (k[:, None] + np.array([0.0, 0.013, 0.2, 0.41, 0.6, 0.83, 0.999])[None, :]) / FS
+    t = t.ravel()
+    yy = np.repeat(y, 7)
+    xx = np.repeat(x, 7)
+    if nan:
+        yy[len(yy) // 2] = np.nan
+    with open(path, "w") as f:
+        f.write(" time            v(outp)         v(outn)         v(sinp)         v(sinn)\n")
+        for row in zip(t, 1.5 + yy / 2, 1.5 - yy / 2, 1.5 + xx / 2, 1.5 - xx / 2):
+            f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def run_post(folder, **env):
+    full = dict(os.environ, SIGNOFF_DIR=str(folder), **env)
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "python", "measure.py")],
+                         capture_output=True, text=True, env=full)
+    figures = {}
+    for line in out.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return out.returncode, figures, out.stderr
+
+
+def test_biquad_gain_attenuation_thd(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3, harmonics=HARMONICS)
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    code, fig, err = run_post(tmp_path)
+    assert code == 0, err
+    g1 = 20 * math.log10(abs(h_biquad(1e3)))
+    g12 = 20 * math.log10(abs(h_biquad(12e3)))
+    # The biquad's transient decays by 0.85^(FS*T_REC) = 1e-9 before the record.
+    assert fig["gain_1k_db"] == pytest.approx(g1, abs=0.01)
+    assert fig["atten_12k_db"] == pytest.approx(g1 - g12, abs=0.01)
+    thd = 10 * math.log10(sum(r * r for r in HARMONICS.values()))
+    assert fig["thd_1k_db"] == pytest.approx(thd, abs=0.5)
+
+
+def test_missing_file_fails(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3)
+    code, fig, err = run_post(tmp_path)
+    assert code != 0 and not fig and "no such waveform file" in err
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "tones_1k.txt").write_text("")
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    code, fig, err = run_post(tmp_path)
+    assert code != 0 and not fig and "empty" in err
+
+
+def test_short_record_fails(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3, periods=150)
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    code, fig, err = run_post(tmp_path)
+    assert code != 0 and not fig and "record covers" in err
+
+
+def test_nan_fails(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3, nan=True)
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    code, fig, err = run_post(tmp_path)
+    assert code != 0 and not fig and "NaN" in err
+
+
+def test_non_coherent_fails(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3)
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    code, fig, err = run_post(tmp_path, TUS_NREC="100")
+    assert code != 0 and not fig and "not coherent" in err
+
+
+def test_broken_line_fails(tmp_path):
+    write_record(tmp_path / "tones_1k.txt", 1e3)
+    write_record(tmp_path / "tones_12k.txt", 12e3)
+    with open(tmp_path / "tones_12k.txt", "a") as f:
+        f.write("1.0e-3 oops\n")
+    code, fig, err = run_post(tmp_path)
+    assert code != 0 and not fig

@@ -1,0 +1,4 @@
+# Design notes: what failed, why, and the fix
+
+Each entry: what failed, its cause, the fix, and the run that showed it. Newest last.
+
