@@ -1,10 +1,14 @@
 psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vcm
 * The input sources sit at vcm (through the 600 ohm source resistors); the trim code is full scale
-* (63), where supply modulation of the DAC current shows (DR11). python/psrr.py takes the 1 kHz
-* component of the differential output from 128 samples, one a clock period at the end of phi1,
-* after 1 ms of settling. Run under fixed-seed mismatch (the psrr row's samples).
+* (63), where supply modulation of the DAC current shows (DR11). The run starts on the output offset
+* that code 63 sets, +31.5 mV (`python3 python/ladder.py --offset-ic 0.0315`; the sample's own
+* mismatch offset, about 5 mV rms at the output, is what settles: 0.945^64 leaves 3 % of it), settles
+* 64 periods (0.5 ms) and records 128 (1 ms).
+* python/psrr.py takes the 1 kHz component of the differential output from one sample a period at
+* the end of phi1. Run under fixed-seed mismatch (the psrr row's samples).
 .include filter_bench.inc
 .param ripple=0.1 fripple=1k
+.param v1ic=0.023625 i2ic=0.020543 v3ic=0.031500
 vdd avdd 0 sin({vdd} {ripple} {fripple})
 vsp sinp 0 1.5
 vsn sinn 0 1.5
@@ -16,14 +20,13 @@ vt1 trim1 0 {vddl}
 vt0 trim0 0 {vddl}
 vhold cal_hold 0 0
 vswap cmp_swap 0 0
-* one strobe of the comparator in the middle of phi2 of the third period, so that the SR latch is
-* set long before any record (DR7); INT3's output is held then (DR13)
+* one strobe of the comparator in the middle of phi2 of the third period (DR7)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(avdd)
-tran 100n 2m 0 100n
+tran 100n 1.5m 0 100n
 wrdata psrr.txt v(outp) v(outn) v(avdd)
 .endc
 .end

@@ -17,7 +17,6 @@ stability: differential and common-mode loop gain of each OTA in its integrator,
 
 .param cu = 48f
 .param lbig = 1e15
-.param ib_nom = 2.5u
 
 * One OTA with its CMFB in an integrator, charge-transfer phase held.
 *   xp xn: virtual-ground nodes (return side of the differential break), yp yn: OTA inputs (forward side)
@@ -26,8 +25,11 @@ stability: differential and common-mode loop gain of each OTA in its integrator,
 *   cf: integrating capacitor; cv1, cv2: branch capacitors from the virtual ground to low-impedance sources
 .subckt stb_int xp xn yp yn cx cy outp outn avdd vcm cf=1p cv1=1p cv2=1p ph1=1
 xota yp yn outp outn cy vbref trp trn ib avdd 0 tus_ota
-* tus_bias sinks the nominal 2.5 uA out of ib (architecture, Blocks and ports)
-iib ib 0 {ib_nom}
+* tus_bias sinks the corner's own bias current out of ib; its other outputs into consumer-like diodes
+xbias ib ibx2 ibx3 ibxd avdd 0 tus_bias
+xl2 ibx2 ibx2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+xl3 ibx3 ibx3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+xld ibxd ibxd avdd avdd sg13_hv_pmos w=1u l=20u ng=1 m=1
 xcm outp outn vcm vbref cx phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
 vph1 phi1 0 {ph1*vdd}
 vph1b phi1b 0 {(1-ph1)*vdd}

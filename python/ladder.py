@@ -58,9 +58,10 @@ def coefficients(k, s1=1.0, s2=1.0):
     }
 
 
-def response(f, c, fs=FS):
+def response(f, c, fs=FS, inject=None):
     """States (v1, i2, v3) per unit input at frequency f, from the difference equations above,
-    written with the branch coefficients c (capacitor ratios)."""
+    written with the branch coefficients c (capacitor ratios). With inject = k (1..3), per unit of
+    charge over C_int put into integrator k instead (noise and offsets at a virtual ground)."""
     zi = np.exp(-2j * np.pi * np.asarray(f, float) / fs)
     one = np.ones_like(zi)
     a = np.zeros(zi.shape + (3, 3), complex)
@@ -76,7 +77,10 @@ def response(f, c, fs=FS):
     a[..., 2, 2] = (1 - zi) + i3["damp"] * zi
     a[..., 2, 1] = -i3["i2"] * zi
     rhs = np.zeros(zi.shape + (3,), complex)
-    rhs[..., 0] = i1["in"]
+    if inject is None:
+        rhs[..., 0] = i1["in"]
+    else:
+        rhs[..., inject - 1] = 1.0
     return np.linalg.solve(a, rhs[..., None])[..., 0]
 
 
@@ -142,7 +146,63 @@ def derive():
             "state_peaks_rounded": list(state_peaks(rounded)), "cu_w_um": CU_W_UM}
 
 
+def steady_state_ic(f, amp, t_sample, c=None):
+    """Differential voltages (v1, i2, v3) to start a whole-filter deck on its sine steady state.
+
+    The input is amp*sin(2 pi f t), sampled by INT1's input branch at the end of phi1, t_sample
+    into each period. A transient deck's operating point at t = 0 (phi1 high) stands for the end
+    of phi1 of period 0 with the input at u(0): INT1 and INT3 then hold v1[0] and v3[0], INT2
+    holds i2[-1]. The input branch keeps tracking u until t_sample, so v1 starts short by
+    c_in*(u(t_sample) - u(0)). Starting here the filter's own transient (poles at |z| = 0.945,
+    80 dB in 162 periods) is not excited, bar the ratios' and the OTAs' departures from the ideal.
+    """
+    c = c or built_coefficients()
+    w = 2 * math.pi * f
+    x = response(f, c) * amp * np.exp(1j * w * t_sample)
+    v1 = x[0].imag - c["int1"]["in"] * amp * math.sin(w * t_sample)   # u(0) = 0
+    i2 = (x[1] * np.exp(-1j * w / FS)).imag
+    v3 = x[2].imag
+    return float(v1), float(i2), float(v3)
+
+
+def offset_gain(c=None):
+    """DC gain from an offset at INT1's virtual ground to the output. An offset there enters every
+    INT1 branch capacitor's charge (each is switched between the virtual ground and vcm), so it
+    acts as an input of the sum of INT1's branch ratios; the leapfrog at z = 1 carries it on."""
+    c = c or built_coefficients()
+    return float(sum(c["int1"].values()) * response(0.0, c, inject=1)[2].real)
+
+
+def offset_state(v3, c=None):
+    """DC states (v1, i2, v3) that an offset at INT1's virtual ground (a trim current) sets up,
+    scaled to the output offset v3."""
+    states = response(0.0, c or built_coefficients(), inject=1).real
+    return tuple(float(x) for x in states / states[2] * v3)
+
+
+def built_coefficients():
+    """The capacitor ratios as built, from the whole-unit counts."""
+    d = derive()
+    return {name: {b: u[b] / u["cint"] for b in d["ideal"][name]} for name, u in d["units"].items()}
+
+
 if __name__ == "__main__":
+    if "--ic" in sys.argv:
+        # ladder.py --ic T_SAMPLE F1 AMP1 [F2 AMP2 ...]: the .param line of a whole-filter deck
+        # (benches/tones.sp) for the sum of these sines; the equations are linear.
+        args = [float(x) for x in sys.argv[sys.argv.index("--ic") + 1:]]
+        ts, tones = args[0], list(zip(args[1::2], args[2::2]))
+        v1, i2, v3 = (sum(x) for x in zip(*(steady_state_ic(f, a, ts) for f, a in tones)))
+        print(f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}")
+        sys.exit(0)
+    if "--offset-ic" in sys.argv:
+        # ladder.py --offset-ic V3: the .param line that starts a deck on a DC output offset V3
+        v1, i2, v3 = offset_state(float(sys.argv[sys.argv.index("--offset-ic") + 1]))
+        print(f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}")
+        sys.exit(0)
+    if "--offset-gain" in sys.argv:
+        print(f"{offset_gain():.4f}")
+        sys.exit(0)
     result = derive()
     if "--json" in sys.argv:
         print(json.dumps(result, indent=1, default=float))

@@ -17,6 +17,10 @@ import sys
 import numpy as np
 
 
+T_RECORD = 0.25e-3   # record start in benches/tones.sp: after 32 periods of settling
+T_SAMPLE = 3.77e-6   # sampling instant in each period: 20 ns before phi1 falls (benches/filter_bench.inc)
+
+
 class RecordError(Exception):
     """A record that can't give a figure: missing, empty, short, broken or not coherent."""
 
@@ -86,9 +90,10 @@ def gain_db(out, inp, cycles):
     return 20 * math.log10(abs(a_out) / abs(a_in))
 
 
-def thd_db(out, cycles, harmonics=range(2, 11)):
-    """Total harmonic distortion, dB: harmonics 2..10 that lie below the Nyquist bin, aliases
-    folded back to their bins, against the fundamental."""
+def thd_db(out, cycles, harmonics=range(2, 8)):
+    """Total harmonic distortion, dB: harmonics 2..7 (their aliases folded back to their bins)
+    against the fundamental. With a second tone at 12 times the first in the record, bins 2..7
+    hold no intermodulation product up to the fifth order (12 +- 1..4, 24 +- 1, ...)."""
     n = len(out)
     a1, spectrum = tone(out, cycles)
     power = 0.0
@@ -120,19 +125,18 @@ def main(argv):
     try:
         f_clock = float(env.get("TUS_FCLK", "128e3"))
         n = int(env.get("TUS_NREC", "128"))
-        t_start = float(env.get("TUS_TREC", "1e-3"))
-        offset = float(env.get("TUS_TSAMPLE", "3.77e-6"))
-        results = {}
-        for label, f_tone in (("1k", 1e3), ("12k", 12e3)):
-            vo, vi = sampled_record(os.path.join(folder, f"tones_{label}.txt"), f_clock, t_start, n, offset)
-            cycles = coherent_cycles(f_tone, f_clock, n)
-            results[label] = (gain_db(vo, vi, cycles), vo, cycles)
-        g1, vo1, c1 = results["1k"]
-        g12 = results["12k"][0]
+        t_start = float(env.get("TUS_TREC", T_RECORD))
+        offset = float(env.get("TUS_TSAMPLE", T_SAMPLE))
+        vo, vi = sampled_record(os.path.join(folder, "tones.txt"), f_clock, t_start, n, offset)
+        c1 = coherent_cycles(1e3, f_clock, n)
+        c12 = coherent_cycles(12e3, f_clock, n)
+        g1 = gain_db(vo, vi, c1)
+        g12 = gain_db(vo, vi, c12)
+        thd = thd_db(vo, c1)
         print(f"gain_1k_db = {g1:.4f}")
         print(f"atten_12k_db = {g1 - g12:.4f}")
-        print(f"thd_1k_db = {thd_db(vo1, c1):.2f}")
-        print(f"vout_1k_vpp = {2 * abs(tone(vo1, c1)[0]):.4f}")
+        print(f"thd_1k_db = {thd:.2f}")
+        print(f"vout_1k_vpp = {2 * abs(tone(vo, c1)[0]):.4f}")
     except RecordError as err:
         print(f"measure.py: {err}", file=sys.stderr)
         return 1

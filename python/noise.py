@@ -113,23 +113,6 @@ def ratios(caps, cint):
     return r
 
 
-def injection_gain(f, coeff, k):
-    """Transfer from a unit charge/C_int injected into integrator k (1..3) to v3."""
-    zi = np.exp(-2j * np.pi * f / ladder.FS)
-    i1, i2, i3 = coeff["int1"], coeff["int2"], coeff["int3"]
-    a = np.zeros(f.shape + (3, 3), complex)
-    a[..., 0, 0] = (1 - zi) + i1["damp"]
-    a[..., 0, 1] = i1["i2"] * zi
-    a[..., 1, 1] = 1 - zi
-    a[..., 1, 0] = -i2["v1"]
-    a[..., 1, 2] = i2["v3"]
-    a[..., 2, 2] = (1 - zi) + i3["damp"] * zi
-    a[..., 2, 1] = -i3["i2"] * zi
-    rhs = np.zeros(f.shape + (3,), complex)
-    rhs[..., k - 1] = 1.0
-    return np.linalg.solve(a, rhs[..., None])[..., 0][..., 2]
-
-
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}
 .include {netlist}
@@ -142,9 +125,10 @@ vsrc inp outn dc 0 ac 1
 vfb inn outp 0
 xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
 * continuous common-mode servo standing in for the switched-capacitor CMFB in a small-signal run
+* (more cmfb sinks more current and lowers the outputs)
 rcp outp ocm 100meg
 rcn outn ocm 100meg
-ecm cmfb 0 vol='v(vbref) + {cmsign}*10*(v(ocm) - 1.5)'
+ecm cmfb 0 vol='v(vbref) + 10*(v(ocm) - 1.5)'
 cl1 outp 0 5p
 cl2 outn 0 5p
 * loads of the unused bias outputs, like their consumers' diodes
@@ -161,13 +145,12 @@ print onoise_total
 """
 
 
-def ota_noise(folder, header, netlist, cmsign):
+def ota_noise(folder, header, netlist):
     deck = os.path.join(folder, "ota_noise.sp")
     spectrum = os.path.join(folder, "ota_noise.txt")
     with open(deck, "w") as f:
-        f.write(OTA_DECK.format(header=header, netlist=netlist, spectrum=spectrum, cmsign=cmsign))
-    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder,
-                         timeout=None)
+        f.write(OTA_DECK.format(header=header, netlist=netlist, spectrum=spectrum))
+    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
     log = run.stdout + run.stderr
     open(os.path.join(folder, "ota_noise.log"), "w").write(log)
     if run.returncode != 0 or re.search(r"(?im)^\s*error|singular|no convergence|aborted", log):
@@ -188,7 +171,6 @@ def main():
     if not header or not netlist:
         fail("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it as a signoff command bench)")
     temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    cmsign = float(os.environ.get("TUS_CM_SIGN", "1"))
     carea_um2, section = cap_area_density(header)
     caps, cint = integrator_caps(carea_um2)
     coeff = ratios(caps, cint)
@@ -197,7 +179,7 @@ def main():
     f = np.linspace(1.0, F_BAND, 4001)
     df = f[1] - f[0]
     nyq = ladder.FS / 2
-    gains = {k: injection_gain(f, coeff, k) for k in (1, 2, 3)}
+    gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
     # kT/C of every switched branch, at that branch's input: coefficient times injection gain.
     ktc_var = 0.0
@@ -205,7 +187,7 @@ def main():
         psd = 4 * K_B * temp_k / c / nyq
         ktc_var += np.sum(psd * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
     # OTA noise, input-referred.
-    fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist, cmsign)
+    fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
     white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
     flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)
     # Sampled white variance at unity feedback: output noise integrated to 1 GHz, less the 1/f

@@ -2,7 +2,7 @@
 """Supply rejection from the psrr bench's record (post of benches/psrr.sp).
 
 psrr_db = 20 log10(ripple amplitude on avdd / 1 kHz amplitude of the differential output), both
-taken from the same 128 samples, one a clock period at the end of phi1, after 1 ms of settling.
+taken from the same 128 samples, one a clock period at the end of phi1, after 0.5 ms of settling.
 The output's DC offset (full-scale trim code) falls in bin 0 and is not counted.
 """
 import math
@@ -17,7 +17,7 @@ import measure  # noqa: E402
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    f_clock, n, t_rec, offset = 128e3, 128, 1e-3, 3.77e-6
+    f_clock, n, t_rec, offset = 128e3, 128, 0.5e-3, measure.T_SAMPLE
     try:
         cols = measure.read_wrdata(os.path.join(folder, "psrr.txt"), ["outp", "outn", "avdd"])
         instants = t_rec + offset + np.arange(n) / f_clock

@@ -19,8 +19,8 @@ import measure  # noqa: E402
 
 FS = 128e3
 N = 128
-T_REC = 1e-3
-OFFSET = 3.77e-6
+T_REC = measure.T_RECORD
+OFFSET = measure.T_SAMPLE
 # Biquad lowpass, b/a coefficients fixed here: poles at 0.85*exp(+-j*0.15), zeros at -1.
 B = np.array([1.0, 2.0, 1.0])
 A = np.array([1.0, -2 * 0.85 * math.cos(0.15), 0.85 ** 2])
@@ -41,14 +41,18 @@ def run_biquad(x):
     return y
 
 
-def write_record(path, f_tone, amp=0.8, harmonics=None, periods=None, nan=False):
-    """A wrdata file: input and output held over each clock period, 7 time points a period."""
+def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=None, nan=False):
+    """A wrdata file: input and output held over each clock period, 7 time points a period. The
+    input is the sum of the tones; harmonics are added to the first tone's output."""
     periods = periods or int(round((T_REC + OFFSET) * FS)) + N + 2
-    k = np.arange(periods)
-    x = amp * np.sin(2 * np.pi * f_tone * k / FS + 0.3)
-    y = run_biquad(x)
+    warmup = 400                     # the biquad runs 400 periods before t = 0: 0.85^400 = 5e-29
+    k = np.arange(-warmup, periods)
+    x = sum(a * np.sin(2 * np.pi * f * k / FS + 0.3) for f, a in tones)
+    y = run_biquad(x)[warmup:]
+    x, k = x[warmup:], k[warmup:]
     if harmonics:
         # Known distortion, added to the settled response at the fundamental's own phase.
+        f_tone, amp = tones[0]
         h1 = h_biquad(f_tone)
         for order, rel in harmonics.items():
             y = y + rel * amp * abs(h1) * np.sin(order * (2 * np.pi * f_tone * k / FS + 0.3 + np.angle(h1)))
@@ -77,13 +81,11 @@ def run_post(folder, **env):
 
 
 def test_biquad_gain_attenuation_thd(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3, harmonics=HARMONICS)
-    write_record(tmp_path / "tones_12k.txt", 12e3)
+    write_record(tmp_path / "tones.txt", harmonics=HARMONICS)
     code, fig, err = run_post(tmp_path)
     assert code == 0, err
     g1 = 20 * math.log10(abs(h_biquad(1e3)))
     g12 = 20 * math.log10(abs(h_biquad(12e3)))
-    # The biquad's transient decays by 0.85^(FS*T_REC) = 1e-9 before the record.
     assert fig["gain_1k_db"] == pytest.approx(g1, abs=0.01)
     assert fig["atten_12k_db"] == pytest.approx(g1 - g12, abs=0.01)
     thd = 10 * math.log10(sum(r * r for r in HARMONICS.values()))
@@ -91,43 +93,37 @@ def test_biquad_gain_attenuation_thd(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3)
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig and "no such waveform file" in err
 
 
 def test_empty_file_fails(tmp_path):
-    (tmp_path / "tones_1k.txt").write_text("")
-    write_record(tmp_path / "tones_12k.txt", 12e3)
+    (tmp_path / "tones.txt").write_text("")
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig and "empty" in err
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3, periods=150)
-    write_record(tmp_path / "tones_12k.txt", 12e3)
+    write_record(tmp_path / "tones.txt", periods=100)
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig and "record covers" in err
 
 
 def test_nan_fails(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3, nan=True)
-    write_record(tmp_path / "tones_12k.txt", 12e3)
+    write_record(tmp_path / "tones.txt", nan=True)
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig and "NaN" in err
 
 
 def test_non_coherent_fails(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3)
-    write_record(tmp_path / "tones_12k.txt", 12e3)
+    write_record(tmp_path / "tones.txt")
     code, fig, err = run_post(tmp_path, TUS_NREC="100")
     assert code != 0 and not fig and "not coherent" in err
 
 
 def test_broken_line_fails(tmp_path):
-    write_record(tmp_path / "tones_1k.txt", 1e3)
-    write_record(tmp_path / "tones_12k.txt", 12e3)
-    with open(tmp_path / "tones_12k.txt", "a") as f:
+    write_record(tmp_path / "tones.txt")
+    with open(tmp_path / "tones.txt", "a") as f:
         f.write("1.0e-3 oops\n")
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig

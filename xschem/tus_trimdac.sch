@@ -6,10 +6,11 @@ S {}
 E {}
 T {tus_trimdac: 6-bit binary-weighted offset-trim current DAC, sourcing into OTA1's folding nodes iop/ion.} -400 -600 0 0 0.40 0.40 {}
 T {I(iop) - I(ion) = (2c - 63) I_u, I(iop) + I(ion) = 63 I_u, c = sum trimh<k> 2^k. Bit k high: 2^k I_u into iop; low: into ion.
-I_u = vcm / (32 R1) = 30 nA at tt: the amplifier holds vr at vcm, so M0 (32 unit fingers) carries vcm/R1 = 0.96 uA and
+I_u = vcm / (32 R1) = 19 nA at tt: the amplifier holds vr at vcm, so M0 (32 unit fingers) carries vcm/R1 = 0.61 uA and
 each unit finger of MU0..MU5 mirrors 1/32 of it. Set I_u by R1 alone (I_u ~ 1/R1), R1 of the constant-gm resistor's type
-(rppd, design review DR2). Total 3.4 uA at tt: outputs 1.89, M0 0.96, ib 0.22, amplifier 0.33.
-Unit finger W/L = 1/20 at 30 nA: sigma(I_u)/I_u ~ 1 %; the 31-to-32 step's sigma is 0.084 LSB (16 mismatch samples, tt): 3 sigma = 0.25 LSB.
+(rppd, design review DR2). R1 sets the step to 1.0 mV at the filter's output (benches/trimdac.sp; a first cut of
+204.5 um gave 1.57 mV). Total about 2.4 uA at tt: outputs 1.2, M0 0.61, ib 0.22, amplifier 0.33.
+Unit finger W/L = 1/20: sigma(I_u)/I_u ~ 1 %; at 30 nA the 31-to-32 step's sigma was 0.084 LSB (16 mismatch samples, tt).
 Every gate may see the full supply: NMOS L >= 0.6u, PMOS L >= 0.5u everywhere (DR8).} -400 -560 0 0 0.22 0.22 {}
 C {ipin.sym} -380 -360 0 0 {name=p1 lab=trimh5}
 C {ipin.sym} -380 -330 0 0 {name=p2 lab=trimh4}
@@ -99,11 +100,11 @@ C {lab_pin.sym} 1380 -40 0 0 {name=p58 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1420 -10 0 1 {name=p59 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 -40 0 1 {name=p60 sig_type=std_logic lab=avdd}
 T {cascode as on the bits: M0 sees the units' VSD} 1470 -65 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=204.5u model=rppd body=vss spiceprefix=X b=14 m=1}
+C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=320u model=rppd body=vss spiceprefix=X b=14 m=1}
 C {lab_pin.sym} 1420 120 0 1 {name=p61 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 180 0 1 {name=p62 sig_type=std_logic lab=vss}
-T {rppd 0.5/204.5 with 14 folds = 1.56 MOhm:
-I_u = vcm/(32 R1) = 30 nA; I_u ~ 1/R1} 1490 125 0 0 0.20 0.20 {}
+T {rppd 0.5/320 with 14 folds = 2.45 MOhm:
+I_u = vcm/(32 R1) = 19 nA; I_u ~ 1/R1} 1490 125 0 0 0.20 0.20 {}
 T {bits: unit fingers MU (1/20), cascodes MUC (1/2), steering switches (gate low = on)} 1900 -400 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -280 0 0 {name=MU0 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -310 0 1 {name=p63 sig_type=std_logic lab=avdd}

@@ -1,0 +1,26 @@
+dacloop: the trim DAC's V-to-I loop, 30 mV step on vcm at code 32 (its stability)
+.options method=gear reltol=1e-4
+vdd avdd 0 {vdd}
+vcm vcm 0 pulse(1.5 1.53 30u 10n 10n 30u 100u)
+ib ib 0 0.25u
+vop op 0 0.5
+von on 0 0.5
+vt5 t5 0 {vdd}
+vb5 tb5 0 0
+vl tl 0 0
+vh th 0 {vdd}
+x1 t5 tl tl tl tl tl tb5 th th th th th op on vcm ib avdd 0 tus_trimdac
+.save v(x1.vr) v(x1.vg)
+.control
+tran 20n 80u
+meas tran vr1 find v(x1.vr) at=29u
+meas tran vrmax max v(x1.vr) from=30u to=45u
+meas tran vr2 find v(x1.vr) at=59u
+meas tran vrmin min v(x1.vr) from=60u to=79u
+meas tran vr3 find v(x1.vr) at=79u
+let over=(vrmax-vr2)/(vr2-vr1)
+let under=(vr3-vrmin)/(vr2-vr3)
+echo "overshoot = $&over"
+echo "undershoot = $&under"
+.endc
+.end

@@ -2,3 +2,88 @@
 
 Each entry: what failed, its cause, the fix, and the run that showed it. Newest last.
 
+## tus_ota, tus_cmfb (stability bench)
+
+- **Operating point of the stability deck failed with all 12 copies.** Virtual grounds tied to vcm
+  through 1e15 H; gmin and source stepping failed. Cause: each OTA open-loop at DC with 81 dB of
+  gain. Fix: a DC-only 1e15 H path from each virtual ground to the output it integrates onto.
+- **A settling deck stopped with 'timestep too small' at t = 0.** Cause: the 1e15 H DC paths inside a
+  transient. Fix: 1 GOhm paths in that (uncommitted) transient deck.
+- **Settling deck started at 1.11 V output common mode.** Cause: picoamp leakage at cmfb through a
+  1e12 Ohm servo resistor. Fix: 1 GOhm.
+- **PMOS current sources at Vds 0.75 V, wasting output swing.** Cause: the cascode-bias diode
+  sized 1u/8u. Fix: 1u/3u, Vds 0.35-0.44 V over the corners.
+- **The CMFB sheet claimed the common-mode error shrinks by 2/3 a period.** Cause: the cmfb gate
+  capacitance was left out; a transient shows about 0.6 of the error left each period. Fix: the
+  sheet gives the measured rate.
+
+## tus_bias, tus_trimdac
+
+- **DAC with an NMOS source follower into a PMOS diode master had no headroom at slow_cold.** The hv
+  PMOS needs 1.33 V of VSG at ss/-40 C, leaving the follower 0.17 V. Fix: the amplifier drives the
+  master PMOS gate directly, the master is cascoded into R1.
+- **DAC V-to-I loop rang, 34 % overshoot at tt, 46 % at slow_cold.** Cause: crossover near the pole
+  at vr (R1 with its node capacitance). Fix: input pair L = 20 um and a 5.4 pF cap_cmim from vg to
+  avdd; overshoot now 2 % at tt (dacloop bench, own row dac_loop).
+- **Bits weighted by width (W = 2^k um) put the LSB units 0.8 % off the MSB units.** Cause: narrow-
+  width effect. Fix: each bit is 2^k fingers of one 1 um unit.
+- **Start-up pull-up with its gate at vss drew 0.92 uA once running.** Fix: gate at vnc, L = 100 um:
+  71 nA.
+- **A cascode on the core's mirror cut ripple but the operating point of bias plus DAC failed**, landing
+  in the zero-current state: the cascode's gate bias exists only once the core runs. Fix: cascode
+  removed; mirrors at L = 8 um (0.18 % of current per 100 mV of ripple).
+- **Start-up bench's preset reference at slow_cold: 'timestep too small' with .ic on every inner
+  node.** Fix: preset only vp, vn, vnc, ns and the loads.
+- **A start-time measure voided the start-up run when the core did not start**, so a dead start-up
+  showed as "not measured" rather than a low ratio. Fix: measure removed; bias_ratio alone.
+- **Trim step 1.57 mV at tt against 1.0 mV +- 10 % (trimdac bench, first run).** Cause: the DAC was
+  sized for I_u = 30 nA before OTA1's input-pair gm was known; the filter carries an offset at INT1's
+  virtual ground to the output with a gain of 2.43. Fix: R1 from 204.5 um to 320 um (I_u = 19 nA):
+  step 1.002 mV at tt, 0.998 and 1.008 mV at slow_cold and fast_hot.
+
+## tus_comp, tus_lsup, tus_lsdn, tus_clkbuf
+
+- **Comparator decided q = 1 at -1 mV too.** The first cut's latch outputs drove a NAND SR latch
+  directly. Cause (not isolated): the NAND inputs' gate load changing with the latch's state biased
+  every decision one way. Fix: identical inverter buffers on both latch outputs, then a NOR SR
+  latch. The same run's operating point showed DR7: q = qb = 1.37 V and 114 uA before the first
+  strobe.
+- **Comparator noise 0.62 mV against 0.3 mV.** Cause: 0.5 ns integration time, about 1 GHz of noise
+  bandwidth, switch thermal noise dominant. Fix: tail 1u/1u, 54 fF cap_cmim per X node (2.7-2.9 ns),
+  swap switches 2u/4u: 0.15-0.18 mV. Kickback rose from 1.0-1.8 to 2.4-3.6 mV p-p.
+- **'Timestep too small' in the comparator deck on the input node.** Fix: gear, maxord = 2,
+  abstol = 1e-13, chgtol = 1e-16 in that deck.
+- **`<` and `>` in ngspice .control `let` lines are redirections.** Fix: `lt`, `gt` (also in
+  benches/tones.sp's latch_set).
+
+## Whole filter (tus_int1-3, tus_filter, whole-filter benches)
+
+- **No initial operating point of the whole filter ('Transient op failed', every node NaN).** Cause
+  (partly found): the virtual grounds and the CMFB gate nodes have no DC path; with .ic on them,
+  INT1 alone with the hold mux connected still failed, while INT2 alone passed. Tried: .ic on more
+  nodes, gmin, gminsteps, srcsteps, noopiter, rshunt 1e10 and 1e11: all failed. Fix: rshunt = 1e9 in
+  benches/filter_bench.inc (1.5 nA at most on a switched node, alike on both sides, taken up by the
+  CMFB as common mode), with .ic on the virtual grounds, the CMFB gates and the three outputs.
+- **`.options method=gear` made the transient operating point fail on one integrator** that passed
+  with the default method (before the shunt above was in). Trapezoidal with reltol = 1e-4 then ran
+  at tt and fast_hot, but stopped with 'timestep too small' on the input node at a phi1 falling
+  edge at slow_cold (tones, period 15) and in 6 of 10 trim mismatch runs. 5 pF at the input pins
+  did not help. Fix: gear with reltol = 1e-4 and the shunt, which starts and runs at slow_cold.
+- **3.5 s of one core per simulated clock period at tt (speed test, 0.3 ms at tt).** 378 time points a
+  period, 3.5 iterations each, 85 % of the time in device evaluation. Tried to cut it: reltol 1e-3
+  (0.77 s a period) and 2e-4, trtol = 20, a 250 ns step limit, 2 pF at the input pins, gear with
+  maxord = 2: every variant stopped with 'timestep too small' at a phase edge, or (gear) ran slower;
+  KLU ran slower. Fix: fewer periods instead: tones and the other whole-filter decks start on their
+  steady state (python/ladder.py --ic, --offset-ic), one two-tone record gives both tones, the trim
+  bench needs one run of 144 periods.
+- **Gear still stopped with 'timestep too small' in 5 of 10 trim mismatch runs**, always at the
+  very breakpoint where phi1 starts to fall (periods 4, 10, 13 or 15), reported on the input node.
+  Tried on three failing samples: 10 pF at the input pins, cshunt 1e-15 and 1e-14, gmin 1e-11,
+  minbreak 1e-12, itl4 = 100, the input source resistors at 1 mOhm: failed, or passed one sample and
+  failed another. Cause: the piecewise-linear corner of the bench's phase source driving the clock
+  buffers' high-gain inverters. Fix: the phase generator drives each clock pin through 1 kOhm into
+  5 pF (benches/filter_bench.inc): edges of about 15 ns with no corner; the three samples then ran
+  through.
+- **Whole-filter CI time.** At 4.3 s of one core a period with gear (tt), psrr's 10 runs dominate:
+  its settling was cut from 96 to 64 periods (the run starts on the full-scale code's offset, and
+  only the sample's own offset, about 5 mV rms at the output, settles: 3 % of it is left).
