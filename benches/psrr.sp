@@ -2,7 +2,8 @@ psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vc
 * The input sources sit at vcm (through the 600 ohm source resistors); the trim code is full scale
 * (63), where supply modulation of the DAC current shows (DR11). The run starts on the output offset
 * that code 63 sets, +31.5 mV (`python3 python/ladder.py --offset-ic 0.0315`; the sample's own
-* mismatch offset, about 5 mV rms at the output, is what settles: 0.945^64 leaves 3 % of it), settles
+* mismatch offset, about 5 mV rms at the output (the trimdac bench under mismatch at tt), is what
+* settles: 0.945^64 leaves 3 % of it), settles
 * 64 periods (0.5 ms) and records 128 (1 ms).
 * python/psrr.py takes the 1 kHz component of the differential output from one sample a period at
 * the end of phi1. Run under fixed-seed mismatch (the psrr row's samples).

@@ -2,16 +2,16 @@
 """trim bench (command): the untrimmed output offset and the trim step of one mismatch sample on
 transistors, and the transistor comparator read back through the filter (second review, case 1).
 
-One transient of the whole filter, input held at vcm by cal_hold:
-- code 60 (28 codes above mid-scale) for 64 periods, starting on the +28 mV output offset that
-  code sets (python/ladder.py --offset-ic), so that only the sample's own offset settles;
-- code 4 (28 below) for 80 periods.
-The output, sampled once a period at the end of phi1, is averaged over the 8 periods before each
-segment's first strobe: offset_mv = (v60 + v4)/2 (the offset at mid-scale, code 32, for a
-straight DAC) and step_mv = (v60 - v4)/56.
+Two transients of the whole filter on the same sample (the same netlist and seed draw the same
+mismatch), input held at vcm by cal_hold: code 60 (28 codes above mid-scale) and code 4 (28
+below), each for 48 periods, each starting on the output offset its code sets (python/ladder.py
+--offset-ic), so that only the sample's own offset, about 5 mV rms, settles (0.945^40 leaves 10 %).
+The output, sampled once a period at the end of phi1, is averaged over the 8 periods before the
+first strobe: offset_mv = (v60 + v4)/2 (the offset at mid-scale, code 32, for a straight DAC)
+and step_mv = (v60 - v4)/56.
 
-In each segment the comparator is strobed twice in the middle of phi2 (while INT3 holds, DR13),
-once with cmp_swap low and once high. 28 codes, about 28 mV, lie well beyond the 15 mV filter and
+In each run the comparator is strobed twice in the middle of phi2 (while INT3 holds, DR13), once
+with cmp_swap low and once high. 28 codes, about 28 mV, lie well beyond the 15 mV filter and
 8 mV comparator offsets (3 sigma, architecture.md, Calibration), so every decision is known: with
 the defined polarity, cmp_out = (V(outp) > V(outn)) xor cmp_swap, read after the down-shifter.
 cmp_mismatches counts the decisions that differ; a reversed comparator, crossed outputs, a dead
@@ -36,39 +36,24 @@ import measure  # noqa: E402
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
 AVERAGE = 8
-CODE_HI, CODE_LO = 60, 4
-SEGMENTS = [(0, CODE_HI), (64, CODE_LO)]          # (first period, code)
-STROBES = [(56, 0), (60, 1), (136, 0), (140, 1)]  # (period, cmp_swap)
-PERIODS = 144
+CODES = (60, 4)
+STROBES = [(40, 0), (44, 1)]                      # (period, cmp_swap)
+PERIODS = 48
 
 
 class TrimError(Exception):
     pass
 
 
-def pwl_code(bit):
-    """PWL of trim pin `bit` over SEGMENTS; each edge 15 ns long, 1 us into phi1."""
-    points, level = [], None
-    for start, code in SEGMENTS:
-        new = "{vddl}" if (code >> bit) & 1 else "0"
-        if level is None:
-            points.append(f"0 {new}")
-        else:
-            t = start * T + 1e-6
-            points += [f"{t:.9g} {level}", f"{t + 15e-9:.9g} {new}"]
-        level = new
-    return "pwl(" + " ".join(points) + ")"
-
-
-def deck(header, netlist):
-    v1, i2, v3 = ladder.offset_state((CODE_HI - 32) * 1e-3)
-    lines = ["trim: whole filter, one mismatch sample", f".include {header}", f".include {netlist}",
+def deck(header, netlist, code):
+    v1, i2, v3 = ladder.offset_state((code - 32) * 1e-3)
+    lines = [f"trim: whole filter, one mismatch sample, code {code}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/filter_bench.inc",
              f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}",
              "vdd avdd 0 {vdd}", "vsp sinp 0 1.5", "vsn sinn 0 1.5",
              "* input held at vcm through the hold mux, as during calibration",
              "vhold cal_hold 0 {vddl}"]
-    lines += [f"vt{k} trim{k} 0 {pwl_code(k)}" for k in range(5, -1, -1)]
+    lines += [f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}" for k in range(5, -1, -1)]
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
     clk, swap, last = ["0 0"], ["0 0"], "0"
@@ -82,22 +67,22 @@ def deck(header, netlist):
         last = level
     lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
               ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(cmp_out) v(dvdd)",
-              f"tran 100n {PERIODS * T:.9g} 0 100n", "wrdata trim.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
+              f"tran 100n {PERIODS * T:.9g} 0 100n", f"wrdata trim{code}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
-    path = os.path.join(folder, "trim.sp")
+def simulate(folder, code, text):
+    path = os.path.join(folder, f"trim{code}.sp")
     open(path, "w").write(text)
-    out = os.path.join(folder, "trim.txt")
+    out = os.path.join(folder, f"trim{code}.txt")
     if os.path.exists(out):
         os.remove(out)
     run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     log = run.stdout + run.stderr
-    open(os.path.join(folder, "trim.log"), "w").write(log)
+    open(os.path.join(folder, f"trim{code}.log"), "w").write(log)
     if run.returncode != 0 or "simulation(s) aborted" in log or "timestep too small" in log.lower():
-        raise TrimError(f"ngspice failed on {path} (see trim.log)")
+        raise TrimError(f"ngspice failed on {path} (see trim{code}.log)")
     return measure.read_wrdata(out, ["outp", "outn", "cmp_out", "dvdd"])
 
 
@@ -113,27 +98,26 @@ def main():
         print("trim.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
         return 1
     try:
-        cols = simulate(folder, deck(header, netlist))
-        means = []
-        for first_strobe in (STROBES[0][0], STROBES[2][0]):
-            periods = np.arange(first_strobe - AVERAGE, first_strobe)
+        means, mismatches = [], 0
+        for code in CODES:
+            cols = simulate(folder, code, deck(header, netlist, code))
+            periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
             means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
+            dvdd = float(np.mean(cols["dvdd"]))
+            for period, sw in STROBES:
+                vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
+                read = float(measure.sample(cols["time"], cols["cmp_out"],
+                                            np.array([(period + 1) * T + T_MIDPHI1]))[0])
+                if 0.2 * dvdd < read < 0.8 * dvdd:
+                    raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
+                                    f"code {code}: not a logic level")
+                got, want = int(read > 0.5 * dvdd), int(vout > 0) ^ sw
+                mismatches += int(got != want)
+                print(f"code {code}, strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
+                      f"cmp_out {got}, expected {want}", file=sys.stderr)
         v_hi, v_lo = means
-        step = (v_hi - v_lo) / (CODE_HI - CODE_LO)
+        step = (v_hi - v_lo) / (CODES[0] - CODES[1])
         offset = (v_hi + v_lo) / 2
-        dvdd = float(np.mean(cols["dvdd"]))
-        mismatches = 0
-        for period, sw in STROBES:
-            vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
-            read = float(measure.sample(cols["time"], cols["cmp_out"],
-                                        np.array([(period + 1) * T + T_MIDPHI1]))[0])
-            if 0.2 * dvdd < read < 0.8 * dvdd:
-                raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period}: "
-                                "not a logic level")
-            got, want = int(read > 0.5 * dvdd), int(vout > 0) ^ sw
-            mismatches += int(got != want)
-            print(f"strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
-                  f"cmp_out {got}, expected {want}", file=sys.stderr)
     except (TrimError, measure.RecordError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1

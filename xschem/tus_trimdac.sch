@@ -82,11 +82,11 @@ C {lab_pin.sym} 980 -200 0 0 {name=p48 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1020 -170 0 1 {name=p49 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1020 -200 0 1 {name=p50 sig_type=std_logic lab=avdd}
 T {mirror load; vg is the output} 1070 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CC model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=p51 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1000 230 0 1 {name=p52 sig_type=std_logic lab=avdd}
-T {5.4 pF, vg to avdd: dominant pole of the loop
-(step overshoot 3 % tt, 8 % slow_cold); to avdd,
+T {10.8 pF (2 x 60u x 60u), vg to avdd: dominant pole of the loop; 5.4 pF left 26 % overshoot at slow_cold once R1 was 320 um
+(step overshoot 8 % tt, 9 % slow_cold, 8 % fast_hot, benches/dacloop.sp); to avdd,
 so vg follows supply ripple} 1070 175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M0 l=20u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=p53 sig_type=std_logic lab=avdd}

@@ -87,3 +87,7 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
 - **Whole-filter CI time.** At 4.3 s of one core a period with gear (tt), psrr's 10 runs dominate:
   its settling was cut from 96 to 64 periods (the run starts on the full-scale code's offset, and
   only the sample's own offset, about 5 mV rms at the output, settles: 3 % of it is left).
+- **Trim DAC loop overshoot 26 % at slow_cold (CI run on d535e1b, own row dac_loop, max 20 %).**
+  Cause: R1 grew from 204.5 to 320 um for the 1 mV step, which moved the pole at vr down towards
+  the crossover; the bench also fed the DAC an ideal 0.25 uA instead of its corner's bias. Fix: the
+  bench takes ibd from tus_bias, and CC is 10.8 pF (2 x 60u x 60u): overshoot 8-9 % at every corner.
