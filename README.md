@@ -48,7 +48,45 @@ code moves the output offset up; cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit 7122088 (`.ci/run` on a fresh clone, empty HOME, 8 cores): `signoff run
+signoff/tusladder.toml`, every binding row at tt, slow_cold and fast_hot, on the schematic (nothing is drawn
+yet), psrr and trim under 5 fixed-seed mismatch samples at slow_cold and fast_hot. Verdict: SIGNOFF OPEN;
+every row not measured stands on signoff/pending (the model, tus_cal and its flow are not built yet).
+Later commits of this landing changed documents only. The last rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | at least -0.48, at most 0.12 | -0.1871 | dB | slow_cold | -0.1871 | -0.1858 | met on the schematic |
+| Attenuation at 12 kHz relative to 1 kHz | at least 32 | 34.803 | dB | fast_hot | 34.803 | 34.805 | met on the schematic |
+| THD at 1 kHz, 1.6 Vpp differential output | at most -60 | -79.53 | dB | fast_hot | -80.62 | -79.53 | met on the schematic |
+| Power from both supplies at typical | at most 0.9 | 0.43775 | mW | tt | 0.43775 | 0.43775 | met on the schematic |
+| Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 120.54 | uV | fast_hot | 92.35 | 120.54 | met on the schematic |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 61.55 | dB | fast_hot sample 4 | 61.55 | 63.3 | met on the schematic |
+| Residual output offset after the model's search (absolute, worst case) | at most 3 |  | mV |  |  |  | not measured |
+| Clock cycles from reset to the trimmed code | at most 2048 |  | cycles |  |  |  | not measured |
+| Residual output offset on transistors at the model's code (absolute) | at most 3 |  | mV |  |  |  | not measured |
+| Residual output offset after trim, stretch | at most 1 |  | mV |  |  |  | not measured (stretch) |
+| Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.99718 | mV | slow_cold | 0.99718 | 1.0071 | met on the schematic |
+| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.725 | deg | fast_hot | 90.725 | 102.57 | met on the schematic |
+| Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.913 | deg | tt | 89.913 | 93.947 | met on the schematic |
+| Bias current after a supply ramp from all nodes at 0 V, over its intended value | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 |  | dB |  |  |  | not measured |
+| Dynamic range at 1.6 Vpp, from the model | at least 75 |  | dB |  |  |  | not measured (stretch) |
+| Failures of the self-checking calibration bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | at least 0.9, at most 1.1 | 1.0077 | mV | fast_hot | 0.99827 | 1.0077 | met on the schematic |
+| Output-referred trim range from mid-scale to the nearer end (design review DR2) | at least 28 | 31.446 | mV | slow_cold | 31.446 | 31.743 | met on the schematic |
+| Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.85473 | mV | tt sample 1 | 0.85473 | 0.98943 | met on the schematic |
+| Comparator decisions through the filter that disagree with the defined polarity | at most 0 | 0 |  | slow_cold sample 1 | 0 | 0 | met on the schematic |
+| The comparator's SR latch sits at a rail during the tones record (DR7) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Comparator decides +-1 mV right in both swap states, read through the level shifters | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Comparator input-referred noise, rms (DR2 budget) | at most 0.3 | 0.18155 | mV | fast_hot | 0.14996 | 0.18155 | met |
+| Overshoot of the trim DAC's V-to-I loop on a 30 mV step (its stability) | at most 0.2 | 0.086039 |  | slow_cold | 0.079208 | 0.086039 | met on the schematic |
+| Non-overlap of the buffered phases at their 10 % points, 2 pF a phase | at least 50 | 87.509 | ns | slow_cold | 87.509 | 88.408 | met on the schematic |
+| OTA open-loop DC gain at its operating point, in its integrator (DR10) | at least 60 | 80.644 | dB | slow_cold | 80.644 | 81.127 | met on the schematic |
 
 ## Commands
 
@@ -71,7 +109,26 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure stands on signoff/p
 
 ## Bench time table
 
-BENCH_TIMES
+The same CI run: runs of each bench (corners and samples), simulated clock periods of the whole filter
+in one run, the longest run and the sum of all runs in minutes of one core, and seconds of one core per
+simulated clock period (tones at tt; psrr and trim, which run at slow_cold and fast_hot only, their slowest
+run). Eight runs share the 8 cores; CI took 2296 s in all (38 minutes), of which `signoff run` 2289 s.
+Whole-filter decks start on their steady state (python/ladder.py --ic, --offset-ic) so that they settle
+32 (tones) or 64 (psrr) periods, or 40 (trim), before the measurement (DR6).
+
+| bench | runs | periods a run | longest run, min | all runs, core-min | s a period |
+|---|---|---|---|---|---|
+| clkbuf | 3 | - | 0.0 | 0.1 |  |
+| comp | 3 | - | 2.8 | 8.0 |  |
+| comp_noise | 3 | - | 0.0 | 0.0 |  |
+| dacloop | 3 | - | 0.1 | 0.1 |  |
+| noise | 3 | - | 0.0 | 0.1 |  |
+| psrr | 10 | 192 | 16.5 | 153.9 | 5.1 (worst run) |
+| stability | 3 | - | 0.1 | 0.2 |  |
+| startup | 3 | - | 0.1 | 0.3 |  |
+| tones | 3 | 160 | 16.1 | 46.0 | 5.7 |
+| trim | 10 | 96 | 8.7 | 81.2 | 5.4 (worst run) |
+| trimdac | 8 | - | 1.0 | 6.4 |  |
 
 ## Layout of the repository
 
