@@ -75,7 +75,7 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   maxord = 2: every variant stopped with 'timestep too small' at a phase edge, or (gear) ran slower;
   KLU ran slower. Fix: fewer periods instead: tones and the other whole-filter decks start on their
   steady state (python/ladder.py --ic, --offset-ic), one two-tone record gives both tones, the trim
-  bench needs one run of 144 periods.
+  bench needs two runs of 48 periods, each started on its code's offset.
 - **Gear still stopped with 'timestep too small' in 5 of 10 trim mismatch runs**, always at the
   very breakpoint where phi1 starts to fall (periods 4, 10, 13 or 15), reported on the input node.
   Tried on three failing samples: 10 pF at the input pins, cshunt 1e-15 and 1e-14, gmin 1e-11,
