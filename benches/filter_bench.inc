@@ -12,7 +12,7 @@ rsn sinn inn {rs}
 * phi1 high from t = 0 to T/2 - gap - tr, phi2 from T/2 to T - gap - tr: 85 ns of non-overlap.
 * The phase generator drives each pin through 1 kOhm into 5 pF: edges of about 15 ns with no
 * corner (piecewise-linear corners at phi1's falling edge stopped ngspice with 'timestep too
-* small' at slow_cold and under mismatch; docs/design-notes.md).
+* small' at slow_cold and under mismatch; doc/design-notes.md).
 vp1 phi1s 0 pulse({vdd} 0 {tper/2-gap-tr} {tr} {tr} {tper/2+gap-tr} {tper})
 vp2 phi2s 0 pulse(0 {vdd} {tper/2-tr} {tr} {tr} {tper/2-gap-tr} {tper})
 rp1 phi1s phi1 1k
@@ -32,6 +32,6 @@ cl2 outn 0 {cload}
 .ic v(xdut.v1p)={1.5+v1ic/2} v(xdut.v1n)={1.5-v1ic/2} v(xdut.i2p)={1.5+i2ic/2}
 + v(xdut.i2n)={1.5-i2ic/2} v(outp)={1.5+v3ic/2} v(outn)={1.5-v3ic/2}
 * ngspice finds no initial operating point of the whole filter with these nodes floating in phi1
-* (docs/design-notes.md): a 1 GOhm shunt from every node to ground lets it start. On the switched
+* (doc/design-notes.md): a 1 GOhm shunt from every node to ground lets it start. On the switched
 * nodes it leaks at most 1.5 nA, alike on both sides, which the CMFB takes up as common mode.
 .options method=gear reltol=1e-4 rshunt=1e9

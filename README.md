@@ -137,5 +137,5 @@ README.md  Makefile  .ci/run  requirements.txt
 xschem/    leaf cells (.sch, .sym)            spice/   hand-written levels (integrators, top)
 benches/   ngspice decks                      python/  ladder derivation, measurement, noise, trim
 signoff/   configuration, locked limits, pending
-tests/     pytest                             docs/    review table, design notes
+tests/     pytest                             doc/    review table, design notes
 ```
