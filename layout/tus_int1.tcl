@@ -1,0 +1,549 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tus_int1.tcl
+# Environment: TUS_ROOT (project root, default .), TUS_GDS (output, default build/gds/tus_int1.gds).
+
+set root [expr {[info exists env(TUS_ROOT)] ? $env(TUS_ROOT) : "."}]
+set gdsout [expr {[info exists env(TUS_GDS)] ? $env(TUS_GDS) : "$root/build/gds/tus_int1.gds"}]
+set top tus_int1
+
+# NETLIST READING
+
+proc spice_lines {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        # xschem writes its subcircuit lines as comments
+        regsub {^\*\*\.(subckt|ends)} $line {.\1} line
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s*\$.*$} $line {} line
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc read_subckts {paths} {
+    set subckts [dict create]
+    foreach path $paths {
+        set name ""
+        foreach line [spice_lines $path] {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            switch -glob -- [lindex $words 0] {
+                .subckt {
+                    set name [lindex $words 1]
+                    set ports {}
+                    foreach word [lrange $words 2 end] {
+                        if {[string first = $word] < 0} {lappend ports $word}
+                    }
+                    dict set subckts $name ports $ports
+                    dict set subckts $name elements {}
+                }
+                .ends { set name "" }
+                .* {}
+                default {
+                    if {$name ne ""} {
+                        set elements [dict get $subckts $name elements]
+                        dict set subckts $name elements [linsert $elements end $words]
+                    }
+                }
+            }
+        }
+    }
+    return $subckts
+}
+
+# microns from a SPICE value (5.6u, 5.6e-6)
+proc microns {value} {
+    set value [string tolower $value]
+    if {[regexp {^([-+0-9.e]+)u$} $value -> number]} {return [expr {double($number)}]}
+    if {[regexp {^([-+0-9.e]+)n$} $value -> number]} {return [expr {$number / 1000.0}]}
+    return [expr {$value * 1e6}]
+}
+
+# Leaf devices of a subcircuit, flat: {name model nets params}
+proc flatten {subckts name prefix netmap} {
+    set devices {}
+    foreach words [dict get $subckts $name elements] {
+        set positional {}
+        set params [dict create]
+        foreach word $words {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend positional $word
+            }
+        }
+        set instance $prefix[lindex $positional 0]
+        set model [lindex $positional end]
+        set nets {}
+        foreach net [lrange $positional 1 end-1] {
+            if {[dict exists $netmap $net]} {
+                lappend nets [dict get $netmap $net]
+            } elseif {$net eq "0"} {
+                lappend nets vss
+            } else {
+                lappend nets $prefix$net
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] net $nets {dict set inner $port $net}
+            lappend devices {*}[flatten $subckts $model ${instance}_ $inner]
+        } else {
+            lappend devices [list $instance $model $nets $params]
+        }
+    }
+    return $devices
+}
+
+set subckts [read_subckts [list $root/spice/tus_int1.sp {*}[glob $root/build/xschem/*.spice]]]
+if {![dict exists $subckts $top]} {error "no subcircuit $top in spice/tus_int1.sp"}
+set ports [dict get $subckts $top ports]
+set topmap [dict create]
+foreach port $ports {dict set topmap $port $port}
+set devices [flatten $subckts $top "" $topmap]
+
+# GEOMETRY HELPERS
+
+proc snap {value} {return [format %.3f [expr {round($value / 0.005) * 0.005}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# a via cut region of side s centred on (x, y)
+proc cut {layer x y {side 0.2}} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# ROUTING RULES (um)
+set track_width 0.3
+set track_pitch 0.62
+set trunk_pitch 0.8
+set device_gap 1.8
+
+# pins wait for their channel: row -> {x y net layer}
+set pins [dict create]
+set rows {}
+
+proc pin {row x y net layer {pad {0.15 0.15}}} {
+    global pins
+    dict lappend pins $row [list $x $y $net $layer $pad]
+}
+
+# DEVICE CELLS
+
+set devcells [dict create]
+load tus_scratch -silent
+
+proc device_cell {model finger_width length fingers} {
+    global devcells
+    set key "$model $finger_width $length $fingers"
+    if {[dict exists $devcells $key]} {return [dict get $devcells $key]}
+    load tus_scratch -silent
+    set before [cellname list children tus_scratch]
+    box 0 0 0 0
+    magic::gencell sg13g2::$model gen[dict size $devcells] w $finger_width l $length nf $fingers guard 0 \
+        topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 1
+    set cell ""
+    foreach child [cellname list children tus_scratch] {
+        if {[lsearch $before $child] < 0} {set cell $child}
+    }
+    if {$cell eq ""} {error "no cell made for $key"}
+    load $cell
+    select top cell
+    set bbox [box values]
+    # stripes alternate drain and source from the left; the gate bar lies along the bottom
+    set stripes {}
+    if {$fingers == 1} {
+        findlabel D; lappend stripes [lindex [box values] 0]
+        findlabel S; lappend stripes [lindex [box values] 0]
+        set stripe_y [lindex [box values] 1]
+    } else {
+        findlabel D0; set x0 [lindex [box values] 0]; set stripe_y [lindex [box values] 1]
+        findlabel S1; set pitch [expr {[lindex [box values] 0] - $x0}]
+        for {set i 0} {$i <= $fingers} {incr i} {lappend stripes [expr {$x0 + $i * $pitch}]}
+    }
+    # the gate bar: along the bottom, under the first finger
+    set gate [list [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}] \
+        [expr {$stripe_y - $finger_width / 2.0 - 0.22}]]
+    set info [list $cell $bbox $stripes $stripe_y $gate]
+    dict set devcells $key $info
+    load tus_scratch -silent
+    return $info
+}
+
+set capcell ""
+proc cap_cell {} {
+    global capcell
+    if {$capcell ne ""} {return $capcell}
+    load tus_scratch -silent
+    set before [cellname list children tus_scratch]
+    box 0 0 0 0
+    # guard 0: a guard ring would make it a cap_rfcmim
+    magic::gencell sg13g2::cap_cmim gencap w 5.6 l 5.6 nx 1 ny 1 guard 0 doports 1
+    foreach child [cellname list children tus_scratch] {
+        if {[lsearch $before $child] < 0} {set capcell $child}
+    }
+    load tus_scratch -silent
+    return $capcell
+}
+
+proc place {cell x y} {
+    global top
+    load $top -silent
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# SORTING THE DEVICES
+
+set nmos {}
+set pmos [dict create]
+set units {}
+foreach device $devices {
+    lassign $device name model nets params
+    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+    switch -- $model {
+        cap_cmim {
+            # top plate first: it faces the virtual ground
+            for {set i 0} {$i < $m} {incr i} {lappend units [lrange $nets 0 1]}
+        }
+        sg13_hv_nmos {
+            if {[lindex $nets 3] ne "vss"} {error "$name: nmos body must be vss"}
+            for {set i 0} {$i < $m} {incr i} {lappend nmos $device}
+        }
+        sg13_hv_pmos {
+            for {set i 0} {$i < $m} {incr i} {dict lappend pmos [lindex $nets 3] $device}
+        }
+        default {error "$name: no layout for $model"}
+    }
+}
+
+# COMMON-CENTROID CAPACITOR ARRAY
+
+# Units of each capacitor pair (p and n halves, same count) go into quads of positions mirrored
+# about both axes: p on one diagonal, n on the other, so both halves share the array's centre.
+# The smallest capacitors take the quads nearest the centre.
+set groups [dict create]
+foreach unit $units {dict incr groups $unit}
+set pairs {}
+set done {}
+dict for {plates count} $groups {
+    if {[lsearch -exact $done $plates] >= 0} continue
+    lassign $plates tp bp
+    set mate ""
+    dict for {other n} $groups {
+        if {$other eq $plates || [lsearch -exact $done $other] >= 0 || $n != $count} continue
+        lassign $other to bo
+        if {[regsub {p$} $tp n] eq $to && [regsub {p$} $bp n] eq $bo} {set mate $other}
+    }
+    if {$mate eq ""} {error "capacitor $plates has no n half"}
+    lappend pairs [list $count $plates $mate]
+    lappend done $plates $mate
+}
+set pairs [lsort -integer -index 0 $pairs]
+
+set active [llength $units]
+set columns 34
+set inner_rows [expr {2 * int(ceil($active / (2.0 * $columns)))}]
+set array_rows [expr {$inner_rows + 2}]
+set array_cols [expr {$columns + 2}]
+set centre_r [expr {($inner_rows - 1) / 2.0}]
+set centre_c [expr {($columns - 1) / 2.0}]
+set quads {}
+for {set r 0} {$r < $inner_rows / 2} {incr r} {
+    for {set c 0} {$c < $columns / 2} {incr c} {
+        set d [expr {hypot(($r - $centre_r) * 1.6, $c - $centre_c)}]
+        lappend quads [list $d $r $c]
+    }
+}
+set quads [lsort -real -decreasing -index 0 $quads]
+set quads [lreverse $quads]
+
+# position -> {top bottom}; the leftover of an odd count takes one diagonal pair
+set slot [dict create]
+set spare {}
+set q 0
+foreach pair $pairs {
+    lassign $pair count p n
+    set left $count
+    while {$left > 0} {
+        lassign [lindex $quads $q] - r c
+        incr q
+        set rr [expr {$inner_rows - 1 - $r}]
+        set cc [expr {$columns - 1 - $c}]
+        if {$left >= 2} {
+            dict set slot "$r $c" $p;  dict set slot "$rr $cc" $p
+            dict set slot "$r $cc" $n; dict set slot "$rr $c" $n
+            incr left -2
+        } else {
+            dict set slot "$r $c" $p;  dict set slot "$rr $cc" $n
+            lappend spare "$r $cc" "$rr $c"
+            incr left -1
+        }
+    }
+}
+
+# ROWS
+
+# Each row has a channel of horizontal Metal3 tracks below it, one a net. Pins drop to their
+# track on Metal2 (transistors) or Metal4 (capacitors); nets that span channels or leave the
+# cell meet on Metal4 trunks right of everything.
+set channels [dict create]
+set y 0.0
+set xright 0.0
+
+proc channel {row nets ybase} {
+    global channels track_pitch
+    set nets [lsort -unique $nets]
+    set tracks [dict create]
+    set ty [expr {$ybase + [llength $nets] * $track_pitch}]
+    foreach net $nets {
+        dict set tracks $net $ty
+        set ty [expr {$ty - $track_pitch}]
+    }
+    dict set channels $row $tracks
+    return [expr {$ybase + [llength $nets] * $track_pitch + 0.6}]
+}
+
+# a substrate or well tie column, wired to its net
+proc tap {row x yrow model wellnet} {
+    global top device_gap
+    load $top -silent
+    set x0 [expr {$x + 0.5}]
+    if {$model eq "sg13_hv_pmos"} {
+        set diff nsd; set contact nsc
+    } else {
+        set diff psd; set contact psc
+    }
+    rect $diff $x0 $yrow [expr {$x0 + 0.8}] [expr {$yrow + 2.0}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$yrow + 0.1}] [expr {$x0 + 0.7}] [expr {$yrow + 1.9}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$yrow + 0.15}] [expr {$x0 + 0.65}] [expr {$yrow + 1.85}]
+    pin $row [expr {$x0 + 0.4}] [expr {$yrow + 0.4}] $wellnet m1
+    return [expr {$x0 + 0.8 + $device_gap}]
+}
+
+# items: {name model nets params}; params may carry parts (pieces the device is cut into) and
+# fingers (of each piece)
+proc mos_row {row items model wellnet} {
+    global device_gap y xright top
+    set nets [list $wellnet]
+    foreach item $items {lappend nets {*}[lrange [lindex $item 2] 0 2]}
+    set yrow [expr {[channel $row $nets $y] + 0.8}]
+    set x 0.0
+    set height 2.0
+    set since_tap 1e9
+    foreach item $items {
+        lassign $item name dmodel nets params
+        set w [microns [dict get $params w]]
+        set l [microns [dict get $params l]]
+        set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+        set parts [expr {[dict exists $params parts] ? [dict get $params parts] : 1}]
+        set fingers [expr {[dict exists $params fingers] ? [dict get $params fingers] : $ng}]
+        set info [device_cell $dmodel [expr {$w / $parts / $fingers}] $l $fingers]
+        lassign $info cell bbox stripes stripe_y gate
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        if {$since_tap > 14} {
+            set x [tap $row $x $yrow $model $wellnet]
+            set since_tap 0
+        }
+        set ox [expr {$x - [lindex $bbox 0]}]
+        set oy [expr {$yrow - [lindex $bbox 1]}]
+        place $cell $ox $oy
+        lassign $nets d g s
+        set i 0
+        foreach sx $stripes {
+            pin $row [expr {$ox + $sx}] [expr {$oy + $stripe_y}] [expr {$i % 2 == 0 ? $d : $s}] m1
+            incr i
+        }
+        # the gate bar is 0.21 high: a flat pad keeps Metal1's area and the via's endcaps
+        pin $row [expr {$ox + [lindex $gate 0]}] [expr {$oy + [lindex $gate 1]}] $g m1 {0.25 0.105}
+        set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
+        set x [expr {$x + $width + $device_gap}]
+        set since_tap [expr {$since_tap + $width + $device_gap}]
+    }
+    set x [tap $row $x $yrow $model $wellnet]
+    if {$model eq "sg13_hv_pmos"} {
+        load $top -silent
+        rect nwell -1.0 [expr {$yrow - 0.8}] [expr {$x - $device_gap + 1.0}] [expr {$yrow + $height + 0.8}]
+    }
+    set xright [expr {max($xright, $x)}]
+    set y [expr {$yrow + $height + 2.0}]
+}
+
+# one unit capacitor centred on (cx, cy); pins below it
+set cap_pitch 7.4
+proc cap_tile {row cx cy topnet bottomnet} {
+    global top
+    place [cap_cell] $cx $cy
+    load $top -silent
+    # bottom plate: Metal5 tab down to a Via4
+    rect m5 [expr {$cx - 3.4}] [expr {$cy - 4.7}] [expr {$cx - 2.6}] [expr {$cy - 3.4}]
+    cut via4 [expr {$cx - 3.0}] [expr {$cy - 4.35}]
+    pin $row [expr {$cx - 3.0}] [expr {$cy - 4.35}] $bottomnet m4
+    # top plate: TopMetal1 tab out to a TopVia1 on its own Metal5 pad, then Via4
+    rect m6 [expr {$cx + 0.96}] [expr {$cy - 5.34}] [expr {$cx + 2.6}] [expr {$cy - 2.6}]
+    rect m5 [expr {$cx + 0.96}] [expr {$cy - 5.34}] [expr {$cx + 2.6}] [expr {$cy - 3.7}]
+    cut via5 [expr {$cx + 1.78}] [expr {$cy - 4.52}] 0.62
+    cut via4 [expr {$cx + 1.78}] [expr {$cy - 4.52}]
+    pin $row [expr {$cx + 1.78}] [expr {$cy - 4.52}] $topnet m4
+}
+
+proc cap_row {row ar} {
+    global y slot array_rows array_cols inner_rows columns cap_pitch xright
+    set tiles {}
+    set nets {}
+    for {set c 0} {$c < $array_cols} {incr c} {
+        set key "[expr {$ar - 1}] [expr {$c - 1}]"
+        if {[dict exists $slot $key]} {
+            set plates [dict get $slot $key]
+        } else {
+            # dummy: both plates on vss
+            set plates {vss vss}
+        }
+        lappend tiles $plates
+        lappend nets {*}$plates
+    }
+    set yrow [expr {[channel $row $nets $y] + 0.6}]
+    set cy [expr {$yrow + 5.34}]
+    set c 0
+    foreach plates $tiles {
+        cap_tile $row [expr {3.4 + $c * $cap_pitch}] $cy {*}$plates
+        incr c
+    }
+    set xright [expr {max($xright, 3.4 + ($array_cols - 1) * $cap_pitch + 3.4)}]
+    set y [expr {$cy + 3.4 + 0.6}]
+}
+
+# TRANSISTOR ROWS
+
+set nitems {}
+foreach device $nmos {lappend nitems $device}
+mos_row nmos $nitems sg13_hv_nmos vss
+
+dict for {body group} $pmos {
+    set items {}
+    lassign $group a b
+    set pa [lindex $a 3]
+    set pb [lindex $b 3]
+    set ng [expr {[dict exists $pa ng] ? [dict get $pa ng] : 1}]
+    if {[llength $group] == 2 && [dict get $pa w] eq [dict get $pb w] && [dict get $pa l] eq [dict get $pb l]
+        && $ng % 2 == 0} {
+        # input pair, common centroid: halves in the order A B B A
+        dict set pa parts 2; dict set pa fingers [expr {$ng / 2}]
+        dict set pb parts 2; dict set pb fingers [expr {$ng / 2}]
+        lset a 3 $pa
+        lset b 3 $pb
+        set items [list $a $b $b $a]
+    } else {
+        set items $group
+    }
+    mos_row pmos_$body $items sg13_hv_pmos $body
+}
+
+# CAPACITOR ROWS
+
+set y [expr {$y + 1.0}]
+for {set ar 0} {$ar < $array_rows} {incr ar} {
+    cap_row cap$ar $ar
+}
+
+# STUBS, TRACKS AND TRUNKS
+
+load $top -silent
+set spans [dict create]
+dict for {row rowpins} $pins {
+    set tracks [dict get $channels $row]
+    foreach p $rowpins {
+        lassign $p px py net layer pad
+        lassign $pad m1x m1y
+        set ty [dict get $tracks $net]
+        if {$layer eq "m1"} {
+            rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+            rect m1 [expr {$px - $m1x}] [expr {$py - $m1y}] [expr {$px + $m1x}] [expr {$py + $m1y}]
+            cut via1 $px $py
+            cut via2 $px $ty
+        } else {
+            rect m4 [expr {$px - 0.15}] [expr {$ty - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+            cut via3 $px $ty
+        }
+        set key "$row $net"
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] lo hi
+            dict set spans $key [list [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
+        } else {
+            dict set spans $key [list $px $px]
+        }
+    }
+}
+
+# nets on a trunk: ports, and nets in more than one channel
+set reach [dict create]
+dict for {key span} $spans {
+    lassign $key row net
+    dict lappend reach $net $row
+}
+set trunks {}
+dict for {net rowlist} $reach {
+    if {[llength $rowlist] > 1 || [lsearch -exact $ports $net] >= 0} {lappend trunks $net}
+}
+set trunks [lsort $trunks]
+set trunk_x0 [expr {$xright + 2.0}]
+set trunk_x [dict create]
+set k 0
+foreach net $trunks {
+    dict set trunk_x $net [expr {$trunk_x0 + $k * $trunk_pitch}]
+    incr k
+}
+set ytop [expr {$y + 2.0}]
+
+dict for {key span} $spans {
+    lassign $key row net
+    lassign $span lo hi
+    set ty [dict get [dict get $channels $row] $net]
+    if {[dict exists $trunk_x $net]} {
+        set hi [dict get $trunk_x $net]
+        cut via3 $hi $ty
+    }
+    rect m3 [expr {$lo - 0.3}] [expr {$ty - 0.15}] [expr {$hi + 0.3}] [expr {$ty + 0.15}]
+}
+foreach net $trunks {
+    set tx [dict get $trunk_x $net]
+    set lo 1e9
+    set hi -1e9
+    foreach row [dict get $reach $net] {
+        set ty [dict get [dict get $channels $row] $net]
+        set lo [expr {min($lo, $ty)}]
+        set hi [expr {max($hi, $ty)}]
+    }
+    if {[lsearch -exact $ports $net] >= 0} {set hi $ytop}
+    rect m4 [expr {$tx - 0.15}] [expr {$lo - 0.3}] [expr {$tx + 0.15}] [expr {$hi + 0.3}]
+}
+
+# PORTS
+
+set index 1
+foreach net $ports {
+    if {![dict exists $trunk_x $net]} {error "port $net reaches no device"}
+    set tx [dict get $trunk_x $net]
+    box [snap [expr {$tx - 0.15}]]um [snap [expr {$ytop - 0.3}]]um [snap [expr {$tx + 0.15}]]um [snap [expr {$ytop + 0.3}]]um
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# OUTPUT
+
+load $top -silent
+select top cell
+puts "tus_int1: [llength $devices] devices, $active capacitor units, [llength $trunks] trunks, box [box values]"
+file mkdir [file dirname $gdsout]
+gds write $gdsout
