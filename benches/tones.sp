@@ -4,14 +4,14 @@ tones: whole filter on transistors, coherent 1 kHz and 12 kHz sines through 600 
 * so python/measure.py reads each from its own DFT bin: gain_1k_db, atten_12k_db (12 kHz gain
 * against 1 kHz gain) and thd_1k_db (harmonics 2 to 7, clear of every intermodulation product up
 * to the fifth order). The run starts on the sines' steady state: the integrators' outputs are
-* set by .ic to what `python3 python/ladder.py --ic 3.78e-6 1e3 0.817 12e3 0.20425` prints
+* set by .ic to what `python3 python/ladder.py --ic 3.78e-6 1e3 0.8146 12e3 0.20365` prints
 * (tests/test_benches.py holds them to it). It settles 32 periods (0.25 ms) for what the ideal
 * equations leave out and records 1 ms (DR6). Power is taken over the record, long after the
 * strobe that sets the comparator's SR latch (DR7).
 .include filter_bench.inc
-* differential input amplitudes (peak): 0.817 V at 1 kHz gives 1.6 Vpp at the output at -0.18 dB
-.param ain=0.817 a12=0.20425
-.param v1ic=-0.133443 i2ic=-0.117850 v3ic=-0.427011
+* differential input amplitudes (peak): 0.8146 V at 1 kHz gives 1.6 Vpp at the output at -0.157 dB
+.param ain=0.8146 a12=0.20365
+.param v1ic=-0.128488 i2ic=-0.122168 v3ic=-0.419088
 vdd avdd 0 {vdd}
 vsp sinp x12p sin(1.5 {ain/2} 1k)
 vsp12 x12p 0 sin(0 {a12/2} 12k)

@@ -36,7 +36,7 @@ bb0 tb0 0 v={vdd} - v(t0)
 .control
 dc vcode 0 63 1
 let vo = v(outp) - v(outn)
-let kout = 2.4333
+let kout = 2.4167
 let steps = vo[1,63] - vo[0,62]
 * smallest step between adjacent codes, output-referred, mV
 let min_step_mv = 1e3*kout*vecmin(steps)

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Capacitor ratios of tusladder from the ladder prototype (specification, The IP; architecture.md,
-Signal path).
+"""Capacitor ratios of tusladder from the ladder prototype.
 
-Prototype: doubly terminated RC1-L2-C3 ladder, equal terminations R = 1, 0.25 dB Chebyshev, n = 3,
-passband edge w_p = 2*pi*3 kHz, clock f_s = 128 kHz. States V1, I2*R, V3, one LDI integrator each:
+Prototype: doubly terminated RC1-L2-C3 ladder, equal terminations R = 1, Chebyshev n = 3 with
+0.22 dB nominal ripple (so that 3 sigma of cap_cmim mismatch stays 0.01 dB inside the 0.25 dB
+limit), passband edge w_p = 2*pi*3 kHz, clock f_s = 128 kHz. States V1, I2*R, V3, one LDI
+integrator each:
 
-    C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch (DR14)
+    C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch
     L2 dI2/dt = V1 - V3
     C3 dV3/dt = I2 - V3/R
 
-Difference equations with the circuit's branch timing (DR1): INT1 and INT3 transfer charge in phi1
+Difference equations with the circuit's branch timing: INT1 and INT3 transfer charge in phi1
 of period n, INT2 in phi2 after them. INT1's damping is delay-free, INT3's is delayed one period:
 
     v1[n] = v1[n-1] + (2 s1 u[n]  - v1[n]   - (s1/s2) i2[n-1]) / k1
@@ -20,6 +21,9 @@ with k_j = f_s g_j / w_p = C_int/C_s before scaling, and v1, i2 scaled by s1, s2
 states reach the same peak as v3 over frequency (dynamic-range scaling). Each coefficient is a branch
 capacitor over its integrating capacitor; the counts below are whole unit capacitors Cu.
 """
+import copy
+import functools
+import itertools
 import json
 import math
 import sys
@@ -28,10 +32,16 @@ import numpy as np
 
 FS = 128e3       # clock, Hz
 FP = 3e3         # passband edge, Hz
-RIPPLE_DB = 0.25
+SPEC_RIPPLE_DB = 0.25
+RIPPLE_SPARE_DB = 0.01    # kept for finite OTA gain and parasitics
+RIPPLE_DB = 0.22          # nominal design ripple, below the limit by the mismatch spread and the spare
+MIN_ATTEN_DB = 33.0       # nominal attenuation at 12 kHz of the built counts
 ORDER = 3
 CU_W_UM = 5.6    # unit cap_cmim, square side (um): 1.5 fF/um^2 * 31.4 um^2 + 40 aF/um * 22.4 um = 48 fF
-MIN_SWITCHED_UNITS = 11   # smallest switched capacitor >= 0.5 pF (architecture.md, Budgets: noise)
+CU_SIGMA = 0.01 / CU_W_UM # cap_cmim mismatch: 1 % over the square root of the area in um^2, per unit
+MC_SAMPLES = 1000
+MC_SEED = 1
+MIN_SWITCHED_UNITS = 11   # smallest switched capacitor >= 0.5 pF (noise budget)
 MAX_RATIO_ERROR = 0.01    # rounding of any one branch to whole units
 CANDIDATES = 8            # integrating-capacitor sizes tried for each integrator
 
@@ -63,9 +73,11 @@ def response(f, c, fs=FS, inject=None):
     written with the branch coefficients c (capacitor ratios). With inject = k (1..3), per unit of
     charge over C_int put into integrator k instead (noise and offsets at a virtual ground)."""
     zi = np.exp(-2j * np.pi * np.asarray(f, float) / fs)
-    one = np.ones_like(zi)
-    a = np.zeros(zi.shape + (3, 3), complex)
     i1, i2, i3 = c["int1"], c["int2"], c["int3"]
+    shape = np.broadcast(zi, *(np.asarray(v) for n in (i1, i2, i3) for v in n.values())).shape
+    zi = np.broadcast_to(zi, shape)
+    one = np.ones(shape)
+    a = np.zeros(shape + (3, 3), complex)
     # INT1: (1 - z^-1) v1 + damp v1 + c_i2 z^-1 i2 = c_in u     (damping delay-free)
     a[..., 0, 0] = (1 - zi) + i1["damp"]
     a[..., 0, 1] = i1["i2"] * zi
@@ -76,9 +88,9 @@ def response(f, c, fs=FS, inject=None):
     # INT3: (1 - z^-1) v3 + damp z^-1 v3 - c_i2 z^-1 i2 = 0      (damping delayed one period)
     a[..., 2, 2] = (1 - zi) + i3["damp"] * zi
     a[..., 2, 1] = -i3["i2"] * zi
-    rhs = np.zeros(zi.shape + (3,), complex)
+    rhs = np.zeros(shape + (3,), complex)
     if inject is None:
-        rhs[..., 0] = i1["in"]
+        rhs[..., 0] = i1["in"] * one
     else:
         rhs[..., inject - 1] = 1.0
     return np.linalg.solve(a, rhs[..., None])[..., 0]
@@ -100,17 +112,37 @@ def state_peaks(c):
     return np.abs(response(np.linspace(1.0, FS / 2, 20001), c)).max(axis=0)
 
 
-def derive():
+def ripple_mismatch(units, samples=MC_SAMPLES, seed=MC_SEED):
+    """Passband ripple of whole-unit counts under cap_cmim mismatch: mean, sigma and mean + 3 sigma.
+    Each capacitor of N units draws one relative error of CU_SIGMA / sqrt(N)."""
+    rng = np.random.default_rng(seed)
+    drawn = {}
+    for name, u in units.items():
+        caps = {b: n * (1 + rng.standard_normal((samples, 1)) * CU_SIGMA / math.sqrt(n))
+                for b, n in u.items() if b != "max_ratio_error"}
+        drawn[name] = {b: caps[b] / caps["cint"] for b in caps if b != "cint"}
+    band = np.abs(response(np.linspace(1.0, FP, 601)[None, :], drawn)[..., 2])
+    ripple = 20 * np.log10(band.max(axis=1) / band.min(axis=1))
+    return {"mean_db": float(ripple.mean()), "sigma_db": float(ripple.std()),
+            "three_sigma_db": float(ripple.mean() + 3 * ripple.std())}
+
+
+def ratios(units, ideal):
+    return {name: {b: u[b] / u["cint"] for b in ideal[name]} for name, u in units.items()}
+
+
+@functools.lru_cache(maxsize=None)
+def _derive():
     g = chebyshev_g()
     wp = 2 * math.pi * FP
     k = [FS * gj / wp for gj in g]
     peaks = state_peaks(coefficients(k))
     s1, s2 = 1 / peaks[0], 1 / peaks[1]       # v3's peak is already ~1
     ideal = coefficients(k, s1, s2)
+
+    # CANDIDATE COUNTS
     # Each integrating capacitor in whole units, its smallest branch at least MIN_SWITCHED_UNITS,
-    # every branch rounded to within MAX_RATIO_ERROR; of those, the set with the fewest units whose
-    # gain and attenuation stay within 0.01 dB and 0.05 dB of the ideal ratios' and whose passband
-    # ripple stays within the specified 0.25 dB.
+    # every branch rounded to within MAX_RATIO_ERROR.
     options = {}
     for name, branches in ideal.items():
         first = math.ceil(MIN_SWITCHED_UNITS / min(branches.values()))
@@ -123,27 +155,37 @@ def derive():
             if len(found) == CANDIDATES:
                 break
         options[name] = found
+
+    # SMALLEST SET THAT HOLDS THE RIPPLE UNDER MISMATCH
+    # Gain and attenuation within 0.01 dB and 0.05 dB of the ideal ratios', attenuation at least
+    # MIN_ATTEN_DB, and the ripple at 3 sigma of capacitor mismatch within the limit less the spare.
     target = figures(ideal)
-    best = None
-    for u1 in options["int1"]:
-        for u2 in options["int2"]:
-            for u3 in options["int3"]:
-                units = {"int1": u1, "int2": u2, "int3": u3}
-                total = sum(sum(v for b, v in u.items() if b != "max_ratio_error") for u in units.values())
-                if best is not None and total >= best[0]:
-                    continue
-                got = figures({n: {b: u[b] / u["cint"] for b in ideal[n]} for n, u in units.items()})
-                if (abs(got["gain_1k_db"] - target["gain_1k_db"]) < 0.01
-                        and abs(got["atten_12k_db"] - target["atten_12k_db"]) < 0.05
-                        and got["ripple_db"] <= RIPPLE_DB):
-                    best = (total, units)
-    if best is None:
-        raise SystemExit("ladder.py: no whole-unit capacitor set meets the rounding bounds")
-    units = best[1]
-    rounded = {name: {b: u[b] / u["cint"] for b in ideal[name]} for name, u in units.items()}
+    sets = []
+    for u1, u2, u3 in itertools.product(options["int1"], options["int2"], options["int3"]):
+        units = {"int1": u1, "int2": u2, "int3": u3}
+        total = sum(n for u in units.values() for b, n in u.items() if b != "max_ratio_error")
+        sets.append((total, units))
+    sets.sort(key=lambda item: item[0])
+    for total, units in sets:
+        got = figures(ratios(units, ideal))
+        if (abs(got["gain_1k_db"] - target["gain_1k_db"]) < 0.01
+                and abs(got["atten_12k_db"] - target["atten_12k_db"]) < 0.05
+                and got["atten_12k_db"] >= MIN_ATTEN_DB
+                and got["ripple_db"] <= SPEC_RIPPLE_DB - RIPPLE_SPARE_DB):
+            spread = ripple_mismatch(units)
+            if spread["three_sigma_db"] <= SPEC_RIPPLE_DB - RIPPLE_SPARE_DB:
+                break
+    else:
+        raise SystemExit("ladder.py: no whole-unit capacitor set meets the rounding and ripple bounds")
+    rounded = ratios(units, ideal)
     return {"g": g, "k": k, "scale": {"s1": s1, "s2": s2}, "ideal": ideal, "units": units,
             "figures_ideal": figures(ideal), "figures_rounded": figures(rounded),
+            "ripple_mismatch": spread, "total_units": total,
             "state_peaks_rounded": list(state_peaks(rounded)), "cu_w_um": CU_W_UM}
+
+
+def derive():
+    return copy.deepcopy(_derive())
 
 
 def steady_state_ic(f, amp, t_sample, c=None):
@@ -214,5 +256,7 @@ if __name__ == "__main__":
             print(name, ", ".join(f"{b} = {v}" for b, v in u.items() if b != "max_ratio_error"),
                   "Cu; worst ratio error %.2f %%" % (100 * u["max_ratio_error"]))
         for key in ("figures_ideal", "figures_rounded"):
-            print(key, ", ".join(f"{n} = {v:.3f}" for n, v in result[key].items()))
+            print(key, ", ".join(f"{n} = {v:.4f}" for n, v in result[key].items()))
+        print("ripple under cap_cmim mismatch (%d samples): " % MC_SAMPLES
+              + ", ".join(f"{n} = {v:.4f}" for n, v in result["ripple_mismatch"].items()))
         print("state peaks (rounded ratios):", ", ".join(f"{x:.3f}" for x in result["state_peaks_rounded"]))

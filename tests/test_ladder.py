@@ -1,12 +1,3 @@
-"""The ladder derivation (python/ladder.py) and the capacitor counts of the hand-written levels.
-
-- The SPICE levels carry exactly the whole-unit counts that the derivation gives.
-- DR1 (design review): with INT1's damping delay-free and INT3's delayed one period, the
-  difference equations give -0.181 dB at 1 kHz, 34.85 dB at 12 kHz and 0.248 dB ripple; both
-  delay-free give 0.318 dB ripple, both delayed 33.9 dB.
-- The z-domain response used for these figures equals a time-domain run of the same difference
-  equations, one line a state in the circuit's order.
-"""
 import math
 import os
 import re
@@ -43,20 +34,41 @@ def test_spice_counts_match_derivation(k):
 
 
 def test_element_values():
-    assert DERIVED["g"] == pytest.approx([1.3034, 1.1463, 1.3034], abs=1e-4)
-    assert DERIVED["k"] == pytest.approx([8.85, 7.78, 8.85], abs=0.01)
+    # 0.22 dB Chebyshev, n = 3
+    assert DERIVED["g"] == pytest.approx([1.2591, 1.1504, 1.2591], abs=1e-4)
+    assert DERIVED["k"] == pytest.approx([8.55, 7.81, 8.55], abs=0.01)
+
+
+def test_built_counts_figures():
+    assert DERIVED["units"]["int1"]["cint"] == 137
+    assert DERIVED["total_units"] == 496
+    got = DERIVED["figures_rounded"]
+    assert got["gain_1k_db"] == pytest.approx(-0.157, abs=0.001)
+    assert got["atten_12k_db"] == pytest.approx(34.28, abs=0.01)
+    assert got["ripple_db"] == pytest.approx(0.2205, abs=0.0005)
+    assert got["atten_12k_db"] >= 33
+
+
+def test_ripple_margin_under_capacitor_mismatch():
+    spread = DERIVED["ripple_mismatch"]
+    assert spread["three_sigma_db"] <= 0.25 - 0.01
+    assert spread["sigma_db"] > 0
+
+
+def test_ripple_margin_catches_the_unrounded_limit():
+    # The first cut's counts (176/30/20/23, 143/16/12, 133/23/15) sat at the limit with no margin.
+    first_cut = {"int1": {"cint": 176, "in": 30, "damp": 20, "i2": 23},
+                 "int2": {"cint": 143, "v1": 16, "v3": 12},
+                 "int3": {"cint": 133, "i2": 23, "damp": 15}}
+    assert ladder.figures(ladder.ratios(first_cut, DERIVED["ideal"]))["ripple_db"] == pytest.approx(0.2496, abs=1e-4)
+    assert ladder.ripple_mismatch(first_cut)["three_sigma_db"] > 0.25
 
 
 def test_dr1_branch_timing():
     fig = DERIVED["figures_ideal"]
-    assert fig["gain_1k_db"] == pytest.approx(-0.181, abs=0.001)
-    assert fig["atten_12k_db"] == pytest.approx(34.85, abs=0.01)
-    assert fig["ripple_db"] == pytest.approx(0.248, abs=0.001)
-    # The rounded counts keep the limits' design point.
-    got = DERIVED["figures_rounded"]
-    assert got["gain_1k_db"] == pytest.approx(-0.181, abs=0.01)
-    assert got["atten_12k_db"] == pytest.approx(34.85, abs=0.05)
-    assert got["ripple_db"] <= 0.25
+    assert fig["gain_1k_db"] == pytest.approx(-0.159, abs=0.001)
+    assert fig["atten_12k_db"] == pytest.approx(34.30, abs=0.01)
+    assert fig["ripple_db"] == pytest.approx(0.218, abs=0.001)
 
 
 def _figures_with_timing(delay1, delay3):
@@ -99,6 +111,6 @@ def test_time_domain_equals_z_domain():
 
 def test_dr1_failing_timings():
     g1, _ = _figures_with_timing(False, False)
-    assert g1 == pytest.approx(-0.217, abs=0.002)
+    assert g1 == pytest.approx(-0.193, abs=0.002)
     _, att = _figures_with_timing(True, True)
-    assert att == pytest.approx(33.9, abs=0.05)
+    assert att == pytest.approx(33.31, abs=0.05)
