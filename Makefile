@@ -1,5 +1,5 @@
 # tusladder: the one entry point (architecture.md, Repository).
-#   make        netlist every xschem leaf cell into build/xschem
+#   make        netlist every xschem leaf cell into build/xschem, and draw INT1 (build/gds)
 #   make sim    the main job: the whole filter at typical, with its figures
 #   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
@@ -10,8 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim test unit signoff clean
-all: netlist
+.PHONY: all netlist gds png sim test unit signoff clean
+all: netlist gds
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# INT1's layout: the Magic script reads its device sizes and capacitor counts from the netlists.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+gds: build/gds/tus_int1.gds
+
+build/gds/tus_int1.gds: layout/tus_int1.tcl spice/tus_int1.sp build/xschem/tus_ota.spice build/xschem/tus_cmfb.spice build/xschem/tus_tg.spice
+	@mkdir -p build/gds
+	TUS_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/tus_int1.tcl > build/gds/tus_int1.log 2>&1 < /dev/null
+	@grep -q "^tus_int1:" build/gds/tus_int1.log && test -s $@ || { grep -i error build/gds/tus_int1.log; echo "magic wrote no tus_int1.gds"; rm -f $@; exit 1; }
+
+# The layout plot in doc/ (committed).
+png: build/gds/tus_int1.gds
+	klayout -zz -r python/layout_png.py -rd gds=$< -rd png=doc/tus_int1_layout.png
 
 # The main job: the whole filter at typical, with its figures (gain, attenuation, THD, power).
 sim: netlist

@@ -113,7 +113,7 @@ set devices [flatten $subckts $top "" $topmap]
 proc snap {value} {return [format %.3f [expr {round($value / 0.005) * 0.005}]]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -199,7 +199,7 @@ proc cap_cell {} {
 proc place {cell x y} {
     global top
     load $top -silent
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
 }
 
@@ -547,3 +547,4 @@ select top cell
 puts "tus_int1: [llength $devices] devices, $active capacitor units, [llength $trunks] trunks, box [box values]"
 file mkdir [file dirname $gdsout]
 gds write $gdsout
+quit -noprompt
