@@ -10,8 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds png sim test unit signoff clean
-all: netlist gds
+.PHONY: all netlist benchcells gds png sim test unit signoff clean
+all: netlist benchcells gds
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Leaf cells that a drawn block's bench uses as fixtures, as plain subcircuits for .include
+# (xschem writes a top-level netlist with its .subckt lines commented out).
+BENCH_CELLS := tus_clkbuf tus_bias tus_trimdac tus_tg
+benchcells: $(BENCH_CELLS:%=build/bench/%.spice)
+
+build/bench/%.spice: build/xschem/%.spice
+	@mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	@grep -q '^\.subckt ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
 
 # INT1's layout: the Magic script reads its device sizes and capacitor counts from the netlists.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,7 +56,7 @@ unit:
 # them, not configurations of their own). Only SIGNOFF PASS is signed off; OPEN means every
 # failure stands on signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist
+signoff: netlist benchcells gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: netlist unit signoff

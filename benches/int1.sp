@@ -1,6 +1,11 @@
 int1: the drawn INT1 after a differential input step, overshoot of its output in the charge-transfer phase
 .param fclk=128k tper={1/fclk} tr=15n gap=100n rs=600 vstep=1.0 tstep={4.75*tper}
 .options method=gear reltol=1e-4
+* fixtures around the drawn block, schematics (make benchcells)
+.include ../build/bench/tus_clkbuf.spice
+.include ../build/bench/tus_bias.spice
+.include ../build/bench/tus_trimdac.spice
+.include ../build/bench/tus_tg.spice
 vdd avdd 0 {vdd}
 vref vcm 0 1.5
 
@@ -61,8 +66,8 @@ let tstep = 4.75*tper
 let tstop = tstep + 1.5*tper
 tran 5n $&tstop
 let vd = v(v1p)-v(v1n)
-* the phi1 after the step: from its rising edge to just before it falls
-let t1 = tstep + tper/4
+* the phi1 after the step: from the held value just before its rising edge to just before it falls
+let t1 = tstep + tper/4 - 100n
 let t2 = tstep + tper/4 + tper/2 - 200n - 30n
 meas tran v_before find vd at=$&t1
 meas tran v_settled find vd at=$&t2

@@ -16,6 +16,7 @@ proc spice_lines {path} {
         set line [string trim $raw]
         # xschem writes its subcircuit lines as comments
         regsub {^\*\*\.(subckt|ends)} $line {.\1} line
+        regsub {^\*\+ } $line {+ } line
         if {$line eq "" || [string index $line 0] eq "*"} continue
         regsub {\s*\$.*$} $line {} line
         if {[string index $line 0] eq "+"} {
