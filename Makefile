@@ -59,7 +59,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist benchcells gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-test: netlist unit signoff
+test: netlist benchcells gds unit signoff
 
 clean:
 	rm -rf build
