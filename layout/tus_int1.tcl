@@ -228,6 +228,13 @@ foreach device $devices {
     }
 }
 
+# top plates: the nets that face a virtual ground or the CMFB gate
+set quiet {}
+foreach unit $units {
+    if {[lindex $unit 0] ne "vss" && [lsearch -exact $quiet [lindex $unit 0]] < 0} {lappend quiet [lindex $unit 0]}
+}
+set shielded {}
+
 # COMMON-CENTROID CAPACITOR ARRAY
 
 # Units of each capacitor pair (p and n halves, same count) go into quads of positions mirrored
@@ -302,9 +309,47 @@ set channels [dict create]
 set y 0.0
 set xright 0.0
 
+# p nets, then unpaired ones, then the n nets in reverse, so that each half sees the same
+# neighbours as its mate
+proc mirrored {nets} {
+    set first {}
+    set last {}
+    set lone {}
+    foreach net [lsort $nets] {
+        if {[regexp {^(.*)p$} $net -> stem] && [lsearch -exact $nets ${stem}n] >= 0} {
+            lappend first $net
+            set last [linsert $last 0 ${stem}n]
+        } elseif {!([regexp {^(.*)n$} $net -> stem] && [lsearch -exact $nets ${stem}p] >= 0)} {
+            lappend lone $net
+        }
+    }
+    return [concat $first $lone $last]
+}
+
+# Top-plate nets take the upper tracks and the rest the lower ones, between avdd and vss tracks
+# along the whole channel: a wire beside a virtual ground would otherwise add to a
+# capacitor ratio.
 proc channel {row nets ybase} {
-    global channels track_pitch
-    set nets [lsort -unique $nets]
+    global channels track_pitch quiet shielded
+    set upper {}
+    set lower {}
+    foreach net [lsort -unique $nets] {
+        if {[lsearch -exact $quiet $net] >= 0} {
+            lappend upper $net
+        } elseif {$net ni {vss avdd}} {
+            lappend lower $net
+        }
+    }
+    set upper [mirrored $upper]
+    set lower [mirrored $lower]
+    if {[llength $upper] && [llength $lower]} {
+        set nets [concat avdd $upper vss $lower]
+        lappend shielded $row
+    } else {
+        set supplies {}
+        foreach net {avdd vss} {if {$net in $nets} {lappend supplies $net}}
+        set nets [concat $upper $supplies $lower]
+    }
     set tracks [dict create]
     set ty [expr {$ybase + [llength $nets] * $track_pitch}]
     foreach net $nets {
@@ -496,7 +541,13 @@ set trunks {}
 dict for {net rowlist} $reach {
     if {[llength $rowlist] > 1 || [lsearch -exact $ports $net] >= 0} {lappend trunks $net}
 }
-set trunks [lsort $trunks]
+# trunks as the tracks: top plates between the supplies
+set quiet_trunks {}
+set other_trunks {}
+foreach net $trunks {
+    if {$net in $quiet} {lappend quiet_trunks $net} elseif {$net ni {avdd vss}} {lappend other_trunks $net}
+}
+set trunks [concat avdd [mirrored $quiet_trunks] vss [mirrored $other_trunks]]
 set trunk_x0 [expr {$xright + 2.0}]
 set trunk_x [dict create]
 set k 0
@@ -506,9 +557,25 @@ foreach net $trunks {
 }
 set ytop [expr {$y + 2.0}]
 
+# a shield runs from the channel's first pin
+set first [dict create]
+dict for {key span} $spans {
+    lassign $key row net
+    if {![dict exists $first $row] || [lindex $span 0] < [dict get $first $row]} {dict set first $row [lindex $span 0]}
+}
+dict for {row tracks} $channels {
+    foreach shield {avdd vss} {
+        if {[lsearch -exact $shielded $row] >= 0 && ![dict exists $spans "$row $shield"]} {
+            dict set spans "$row $shield" [list [dict get $first $row] [dict get $first $row]]
+            dict lappend reach $shield $row
+        }
+    }
+}
+
 dict for {key span} $spans {
     lassign $key row net
     lassign $span lo hi
+    if {$net in {avdd vss} && [lsearch -exact $shielded $row] >= 0} {set lo [dict get $first $row]}
     set ty [dict get [dict get $channels $row] $net]
     if {[dict exists $trunk_x $net]} {
         set hi [dict get $trunk_x $net]
