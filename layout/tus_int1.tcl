@@ -300,6 +300,23 @@ foreach pair $pairs {
     }
 }
 
+# centroid of each capacitor from the array centre, in unit pitches, for the log
+set sums [dict create]
+dict for {key plates} $slot {
+    lassign $key r c
+    dict lappend sums $plates [list [expr {$c - $centre_c}] [expr {$r - $centre_r}]]
+}
+dict for {plates places} $sums {
+    set sx 0.0
+    set sy 0.0
+    foreach place $places {
+        set sx [expr {$sx + [lindex $place 0]}]
+        set sy [expr {$sy + [lindex $place 1]}]
+    }
+    set n [llength $places]
+    puts [format "centroid %-22s %3d units  dx %+.3f  dy %+.3f" $plates $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
 # ROWS
 
 # Each row has a channel of horizontal Metal3 tracks below it, one a net. Pins drop to their
