@@ -1,12 +1,7 @@
-* tus_filter: the whole analog IP (architecture.md, Blocks and ports). Hold mux, INT1-INT3 with
-* their CMFBs, bias, 6-bit trim DAC into OTA1, comparator reading the output, level shifters
-* between the 1.2 V logic and avdd, clock buffers.
-* Polarities: V(outp)-V(outn) follows V(inp)-V(inn) (gain about -0.18 dB at 1 kHz). A higher trim
-* code moves the output offset up. cmp_out = 1 when V(outp) > V(outn) with cmp_swap = 0, and when
-* V(outp) < V(outn) with cmp_swap = 1 (the inputs are exchanged at the comparator). cmp_clk high
-* strobes the comparator; cmp_out holds between strobes. cal_hold = 1 holds INT1's input at vcm.
-* phi1/phi2: the bench's non-overlapping phases at avdd levels; INT1 and INT3 transfer in phi1,
-* INT2 in phi2; the output is valid at the end of phi1 and held through phi2.
+* Polarities: V(outp)-V(outn) follows V(inp)-V(inn). A higher trim code moves the output offset up.
+* cmp_out = (V(outp) > V(outn)) xor cmp_swap, updated by each high pulse of cmp_clk and held between.
+* cal_hold = 1 holds INT1's input at vcm. INT1 and INT3 transfer in phi1, INT2 in phi2; the output is
+* valid at the end of phi1 and held through phi2.
 .include tus_int1.sp
 .include tus_int2.sp
 .include tus_int3.sp
@@ -37,4 +32,9 @@ xint3 i2p i2n outp outn vcm ib3 p1 p1b p2 p2b avdd vss tus_int3
 * comparator on the output, and its decision down to the 1.2 V logic
 xcmp outp outn swap swapb cclk q avdd vss tus_comp
 xlsd q cmp_out dvdd avdd vss tus_lsdn
+* WIRE LOADS
+.include tus_filter_wires.inc
+.include tus_int1_wires.inc
+.include tus_int2_wires.inc
+.include tus_int3_wires.inc
 .ends tus_filter

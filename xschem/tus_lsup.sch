@@ -26,15 +26,15 @@ C {lab_pin.sym} 400 100 0 0 {name=p12 sig_type=std_logic lab=a}
 C {lab_pin.sym} 440 130 0 1 {name=p13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 100 0 1 {name=p14 sig_type=std_logic lab=vss}
 T {W = 0.5u: drives two small hv gates.} 490 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=M3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=M3 l=0.6u w=5.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 1 {name=p15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 100 0 0 {name=p16 sig_type=std_logic lab=a}
 C {lab_pin.sym} 860 130 0 1 {name=p17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 100 0 1 {name=p18 sig_type=std_logic lab=vss}
-T {Pull-down of n1 (n1 = not a). Gate at dvdd only,
-so minimum hv L; W = 4u: ~90 uA at VGS = 1.08 V, slow_cold,
-against <= 25 uA of the long PMOS.} 910 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=M4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Pull-down of n1 (n1 = not a). Drain sees avdd:
+L = 0.6u, the hv rating's length at 3.6 V (DR8); W = 5.4u keeps
+W/L = 9 against <= 25 uA of the long PMOS at VGS = 1.08 V.} 910 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=M4 l=0.6u w=5.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 1 {name=p19 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1240 100 0 0 {name=p20 sig_type=std_logic lab=ab}
 C {lab_pin.sym} 1280 130 0 1 {name=p21 sig_type=std_logic lab=vss}
