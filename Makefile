@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim test unit signoff clean
+.PHONY: all netlist sim test unit signoff crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -37,6 +37,13 @@ signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: netlist unit signoff
+
+# Block benches at the crossings of the operating ranges that the corners leave out; not in CI.
+# The figures are recorded in doc/crossings.md.
+CROSSINGS := ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs
+crossings: netlist
+	signoff sim crossings/crossings.toml clkbuf comp startup trimdac dacloop stability noise \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

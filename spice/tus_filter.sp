@@ -2,7 +2,6 @@
 * cmp_out = (V(outp) > V(outn)) xor cmp_swap, updated by each high pulse of cmp_clk and held between.
 * cal_hold = 1 holds INT1's input at vcm. INT1 and INT3 transfer in phi1, INT2 in phi2; the output is
 * valid at the end of phi1 and held through phi2.
-.include tus_int1.sp
 .include tus_int2.sp
 .include tus_int3.sp
 .subckt tus_filter inp inn outp outn vcm phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
