@@ -1,10 +1,3 @@
-* tus_int1: V1 integrator, charge transfer in phi1. INT1 of the leapfrog (architecture.md, Signal path).
-* Per side, every branch stray-insensitive (both plates switched; the top plate faces the virtual
-* ground and only ever sees it or vcm). Branch plates switch to their source in phi1 and to vcm in
-* phi2; the three right plates are one node (rp/rn) switched to the virtual ground in phi1.
-* Ratios: python/ladder.py (Cu = cap_cmim 5.6u x 5.6u, about 48 fF); tests/test_ladder.py holds
-* these counts to it. INT1's termination is delay-free (DR1); its input branch is twice the
-* termination branch (DR14). trp/trn: OTA1's folding nodes, for the trim DAC.
 .subckt tus_int1 up un i2p i2n outp outn vcm trp trn ib phi1 phi1b phi2 phi2b avdd vss
 * OTA: gp is the virtual ground fed back from outp, gn from outn.
 xota gn gp outp outn cmfb vbref trp trn ib avdd vss tus_ota

@@ -1,8 +1,3 @@
-* tus_int2: I2 integrator (the inductor's current, scaled), charge transfer in phi2. INT2 of the
-* leapfrog (architecture.md, Signal path). It reads V1 and V3 in phi2, while INT1 and INT3 hold
-* the values they reached at the end of phi1: the half-delay LDI coupling. Per side, branch plates
-* switch to their source in phi2 and to vcm in phi1; the right plates are one node switched to
-* the virtual ground in phi2. Ratios: python/ladder.py (Cu = cap_cmim 5.6u x 5.6u, about 48 fF).
 .subckt tus_int2 v1p v1n v3p v3n outp outn vcm ib phi1 phi1b phi2 phi2b avdd vss
 xota gn gp outp outn cmfb vbref trp trn ib avdd vss tus_ota
 xcmfb outp outn vcm vbref cmfb phi2 phi2b phi1 phi1b avdd vss tus_cmfb

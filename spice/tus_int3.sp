@@ -1,9 +1,3 @@
-* tus_int3: V3 integrator, charge transfer in phi1; its output is the filter's output, valid at
-* the end of phi1 and held through phi2 (architecture.md, Signal path). It reads I2 in phi1 while
-* INT2 holds. The output termination is delayed by one period (DR1): the damping capacitor samples
-* the held output in phi2 and gives its charge, crossed, in phi1. Both branches' right plates are
-* one node switched to the virtual ground in phi1 and to vcm in phi2.
-* Ratios: python/ladder.py (Cu = cap_cmim 5.6u x 5.6u, about 48 fF).
 .subckt tus_int3 i2p i2n outp outn vcm ib phi1 phi1b phi2 phi2b avdd vss
 xota gn gp outp outn cmfb vbref trp trn ib avdd vss tus_ota
 xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd vss tus_cmfb
