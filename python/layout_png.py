@@ -1,4 +1,4 @@
-"""Draws a PNG of a GDS with the kit's layer colours (klayout -zz -r python/layout_png.py)."""
+"""Draws a GDS as a PNG in the kit's layer colours; doc/tus_int1_layout.png is made by it (make png)."""
 import os
 
 import pya
