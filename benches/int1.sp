@@ -76,7 +76,8 @@ meas tran v_min min vd from=$&t1 to=$&t2
 let step = v_settled - v_before
 let beyond = max((v_max - v_settled)/step, (v_min - v_settled)/step)
 let overshoot = abs(100*beyond)
-echo "step_mv = $&step"
+let step_mv = 1000*step
+echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot"
 .endc
 .end
