@@ -98,3 +98,20 @@ def test_garbled_file_fails(tmp_path):
 def test_wrong_cell_fails():
     with pytest.raises(layout_rules.LayoutError):
         layout_rules.measure(BUILT, "nokit_cell")
+
+
+# COMMON CENTROID
+
+def test_capacitor_halves_share_the_centre():
+    """The Magic script logs each capacitor's centroid; p and n halves mirror about the centre."""
+    with open(os.path.join(HERE, "..", "build", "gds", "tus_int1.log")) as handle:
+        lines = [line.split() for line in handle if line.startswith("centroid ")]
+    centroids = {(top, bottom): (int(units), float(dx), float(dy))
+                 for _, top, bottom, units, _, _, dx, _, dy in lines}
+    assert len(centroids) >= 8
+    for (top, bottom), (units, dx, dy) in centroids.items():
+        assert abs(dx) <= 0.5 and abs(dy) <= 0.5, (top, bottom)
+        if top.endswith("p"):
+            mate = centroids[(top[:-1] + "n", bottom[:-1] + "n")]
+            assert mate[0] == units
+            assert mate[1] == pytest.approx(-dx) and mate[2] == pytest.approx(-dy)
