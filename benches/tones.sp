@@ -1,16 +1,12 @@
 tones: whole filter on transistors, coherent 1 kHz and 12 kHz sines through 600 ohm per side
-* One record carries both tones: 1 kHz for 1.6 Vpp differential at the output, and 12 kHz at a
-* quarter of its input amplitude. Each makes a whole number of cycles in 128 clock periods (1 ms),
-* so python/measure.py reads each from its own DFT bin: gain_1k_db, atten_12k_db (12 kHz gain
-* against 1 kHz gain) and thd_1k_db (harmonics 2 to 7, clear of every intermodulation product up
-* to the fifth order). The run starts on the sines' steady state: the integrators' outputs are
-* set by .ic to what `python3 python/ladder.py --ic 3.78e-6 1e3 0.817 12e3 0.20425` prints
-* (tests/test_benches.py holds them to it). It settles 32 periods (0.25 ms) for what the ideal
-* equations leave out and records 1 ms (DR6). Power is taken over the record, long after the
-* strobe that sets the comparator's SR latch (DR7).
 .include filter_bench.inc
+
+* SOURCES
+* 1 kHz and 12 kHz each make whole cycles in 128 periods (1 ms), so each has its own DFT bin.
 * differential input amplitudes (peak): 0.817 V at 1 kHz gives 1.6 Vpp at the output at -0.18 dB
 .param ain=0.817 a12=0.20425
+* Start on the sines' steady state: `python3 python/ladder.py --ic 3.78e-6 1e3 0.817 12e3 0.20425`.
+* 32 periods settle what the ideal equations leave out before the 1 ms record.
 .param v1ic=-0.133443 i2ic=-0.117850 v3ic=-0.427011
 vdd avdd 0 {vdd}
 vsp sinp x12p sin(1.5 {ain/2} 1k)
@@ -33,17 +29,56 @@ vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sinp) v(sinn) v(avdd) v(dvdd) i(vdd) i(vddl) v(xdut.q)
++ v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(vcm)
 tran 100n 1.25m 0 100n
-* power from both supplies, averaged over the 1 ms record
+
+* POWER
+* both supplies, averaged over the 1 ms record
 let pwr = -v(avdd)*i(vdd) - v(dvdd)*i(vddl)
 meas tran pavg avg pwr from=0.25m to=1.25m
 let power_mw = pavg*1e3
 echo "power_mw = $&power_mw"
-* latch state at the end of the record: q within 10 % of a rail means the SR latch is set (DR7)
+
+* LATCH
+* q within 10 % of a rail means the SR latch is set (DR7)
 meas tran comp_q_v find v(xdut.q) at=1.249m
 meas tran vavdd_end find v(avdd) at=1.249m
 let latch_set = (comp_q_v lt 0.1*vavdd_end) or (comp_q_v gt 0.9*vavdd_end)
 echo "latch_set = $&latch_set"
+
+* OUTPUT COMMON MODE
+* each integrator's (p + n)/2 - vcm over the record: the mean, and the largest excursion
+let cmv1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
+let cmi2 = (v(xdut.i2p) + v(xdut.i2n))/2 - v(vcm)
+let cmv3 = (v(outp) + v(outn))/2 - v(vcm)
+meas tran cmv1_avg avg cmv1 from=0.25m to=1.25m
+meas tran cmv1_max max cmv1 from=0.25m to=1.25m
+meas tran cmv1_min min cmv1 from=0.25m to=1.25m
+meas tran cmi2_avg avg cmi2 from=0.25m to=1.25m
+meas tran cmi2_max max cmi2 from=0.25m to=1.25m
+meas tran cmi2_min min cmi2 from=0.25m to=1.25m
+meas tran cmv3_avg avg cmv3 from=0.25m to=1.25m
+meas tran cmv3_max max cmv3 from=0.25m to=1.25m
+meas tran cmv3_min min cmv3 from=0.25m to=1.25m
+let v1_cm_mv = 1e3*abs(cmv1_avg)
+let i2_cm_mv = 1e3*abs(cmi2_avg)
+let v3_cm_mv = 1e3*abs(cmv3_avg)
+let v1_cm_peak_mv = 1e3*max(abs(cmv1_max), abs(cmv1_min))
+let i2_cm_peak_mv = 1e3*max(abs(cmi2_max), abs(cmi2_min))
+let v3_cm_peak_mv = 1e3*max(abs(cmv3_max), abs(cmv3_min))
+let v1_cm_pp_mv = 1e3*(cmv1_max - cmv1_min)
+let i2_cm_pp_mv = 1e3*(cmi2_max - cmi2_min)
+let v3_cm_pp_mv = 1e3*(cmv3_max - cmv3_min)
+echo "v1_cm_mv = $&v1_cm_mv"
+echo "i2_cm_mv = $&i2_cm_mv"
+echo "v3_cm_mv = $&v3_cm_mv"
+echo "v1_cm_peak_mv = $&v1_cm_peak_mv"
+echo "i2_cm_peak_mv = $&i2_cm_peak_mv"
+echo "v3_cm_peak_mv = $&v3_cm_peak_mv"
+echo "v1_cm_pp_mv = $&v1_cm_pp_mv"
+echo "i2_cm_pp_mv = $&i2_cm_pp_mv"
+echo "v3_cm_pp_mv = $&v3_cm_pp_mv"
+
 wrdata tones.txt v(outp) v(outn) v(sinp) v(sinn)
 .endc
 .end

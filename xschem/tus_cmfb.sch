@@ -10,7 +10,8 @@ phi1: Cs between vcm and vbref (refresh);  phi2: Cs between the output and cmfb 
 Steady state: V(cmfb) = V(vbref) + (V(outp)+V(outn))/2 - V(vcm). Cu = cap_cmim 5.6u x 5.6u, about 48 fF.
 Load on each OTA output: Cc + Cs = 0.29 pF in phi2, 0.19 pF in phi1, against 6.4-8.5 pF integrating caps.
 Cs against Cc plus the cmfb gates: a common-mode error falls to about 0.6 of itself each clock period (transient, tt).
-Switch charge leaves about 25-30 mV of output common-mode step between phi1 and phi2 (transient, all corners).
+Switch charge: MN3's channel charge on cmfb, reflected through Cc, stepped the output common mode by 25 mV between
+phi1 and phi2; half-size dummies on cmfb (MN3DP/MN3DN) leave 4-11 mV (whole filter, tt).
 Switches: transmission gates (tus_tg sizes) where the node swings (outputs) or sits at vcm = 1.5 V;
 NMOS only at vbref and cmfb (0.6-1.0 V), where the NMOS alone has Vgs >= 2 V.
 DR8: phi1/phi2 swing 0 to avdd, so NMOS L = 0.6u and PMOS L = 0.5u (VGS rating at 3.6 V).} -400 -850 0 0 0.25 0.25 {}
@@ -103,3 +104,15 @@ C {lab_pin.sym} 1320 870 0 1 {name=p164 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1280 900 0 0 {name=p165 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1320 930 0 1 {name=p166 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1320 900 0 1 {name=p167 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MN3DP l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=p168 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -20 1100 0 0 {name=p169 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 20 1130 0 1 {name=p170 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 20 1100 0 1 {name=p171 sig_type=std_logic lab=vss}
+T {MN3DP, MN3DN: dummies of MN3, half its width, drain and source on cmfb, gate phi2b. They take back the
+channel charge MN3 leaves on cmfb at the end of phi2, which Cc turned into a 25 mV output common-mode step.} 110 1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1100 0 0 {name=MN3DN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1070 0 1 {name=p172 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1280 1100 0 0 {name=p173 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 1320 1130 0 1 {name=p174 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1320 1100 0 1 {name=p175 sig_type=std_logic lab=vss}

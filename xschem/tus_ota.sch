@@ -56,7 +56,7 @@ C {lab_pin.sym} -80 270 0 1 {name=p128 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -120 300 0 0 {name=p129 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -80 330 0 1 {name=p130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 300 0 1 {name=p131 sig_type=std_logic lab=vss}
-T {MNBC: vcn diode, W/L = 1/6: vcn ~ 1.18 V puts the folding nodes at 0.32-0.37 V (ss-ff), 0.12 V above the sinks' Vdsat} 10 270 0 0 0.25 0.25 {}
+T {MNBC: vcn diode, W/L = 1/6: folding nodes at 0.28 / 0.35 / 0.43 V (slow_cold / tt / fast_hot; .op of OTA1 with bias and trim DAC)} 10 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 500 0 0 {name=MPBC l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 530 0 1 {name=p132 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -120 500 0 0 {name=p133 sig_type=std_logic lab=vcp}
