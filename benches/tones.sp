@@ -3,11 +3,11 @@ tones: whole filter on transistors, coherent 1 kHz and 12 kHz sines through 600 
 
 * SOURCES
 * 1 kHz and 12 kHz each make whole cycles in 128 periods (1 ms), so each has its own DFT bin.
-* differential input amplitudes (peak): 0.817 V at 1 kHz gives 1.6 Vpp at the output at -0.18 dB
-.param ain=0.817 a12=0.20425
-* Start on the sines' steady state: `python3 python/ladder.py --ic 3.78e-6 1e3 0.817 12e3 0.20425`.
+* differential input amplitudes (peak): 0.8146 V at 1 kHz gives 1.6 Vpp at the output at -0.157 dB
+.param ain=0.8146 a12=0.20365
+* Start on the sines' steady state: `python3 python/ladder.py --ic 3.78e-6 1e3 0.8146 12e3 0.20365`.
 * 32 periods settle what the ideal equations leave out before the 1 ms record.
-.param v1ic=-0.133443 i2ic=-0.117850 v3ic=-0.427011
+.param v1ic=-0.128488 i2ic=-0.122168 v3ic=-0.419088
 vdd avdd 0 {vdd}
 vsp sinp x12p sin(1.5 {ain/2} 1k)
 vsp12 x12p 0 sin(0 {a12/2} 12k)
