@@ -47,7 +47,8 @@ cl2 outn 0 {cload}
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(vcm)
-tran 100n 0.5m 0 100n uic
+* A 100 ns step cap stopped with 'timestep too small' when the bias start-up fired during the ramp.
+tran 20n 0.5m 0 20n uic
 
 * OUTPUT COMMON MODE AFTER 64 PERIODS
 * each integrator's (p + n)/2 - vcm, mean over the last period

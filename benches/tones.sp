@@ -25,6 +25,16 @@ vswap cmp_swap 0 0
 * one strobe of the comparator in the middle of phi2 of the third period, so that the SR latch is
 * set long before any record (DR7); INT3's output is held then (DR13)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
+* The level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN.
+.nodeset v(xdut.xls5.ab)=0 v(xdut.xls5.n1)=0 v(xdut.xls5.n2)={vdd} v(xdut.t5)={vdd} v(xdut.t5b)=0
++ v(xdut.xls4.ab)={vddl} v(xdut.xls4.n1)={vdd} v(xdut.xls4.n2)=0 v(xdut.t4)=0 v(xdut.t4b)={vdd}
++ v(xdut.xls3.ab)={vddl} v(xdut.xls3.n1)={vdd} v(xdut.xls3.n2)=0 v(xdut.t3)=0 v(xdut.t3b)={vdd}
++ v(xdut.xls2.ab)={vddl} v(xdut.xls2.n1)={vdd} v(xdut.xls2.n2)=0 v(xdut.t2)=0 v(xdut.t2b)={vdd}
++ v(xdut.xls1.ab)={vddl} v(xdut.xls1.n1)={vdd} v(xdut.xls1.n2)=0 v(xdut.t1)=0 v(xdut.t1b)={vdd}
++ v(xdut.xls0.ab)={vddl} v(xdut.xls0.n1)={vdd} v(xdut.xls0.n2)=0 v(xdut.t0)=0 v(xdut.t0b)={vdd}
++ v(xdut.xlsh.ab)={vddl} v(xdut.xlsh.n1)={vdd} v(xdut.xlsh.n2)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd}
++ v(xdut.xlsc.ab)={vddl} v(xdut.xlsc.n1)={vdd} v(xdut.xlsc.n2)=0 v(xdut.cclk)=0 v(xdut.cclkb)={vdd}
++ v(xdut.xlss.ab)={vddl} v(xdut.xlss.n1)={vdd} v(xdut.xlss.n2)=0 v(xdut.swap)=0 v(xdut.swapb)={vdd}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -54,6 +54,10 @@ def deck(header, netlist, code):
              "* input held at vcm through the hold mux, as during calibration",
              "vhold cal_hold 0 {vddl}"]
     lines += [f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}" for k in range(5, -1, -1)]
+    # the level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN
+    shifters = [(f"xls{k}", f"t{k}", (code >> k) & 1) for k in range(5, -1, -1)]
+    shifters += [("xlsh", "hold", 1), ("xlsc", "cclk", 0), ("xlss", "swap", 0)]
+    lines += [("+ " if n else ".nodeset ") + level_guess(*shifter) for n, shifter in enumerate(shifters)]
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
     clk, swap, last = ["0 0"], ["0 0"], "0"
@@ -70,6 +74,19 @@ def deck(header, netlist, code):
               f"tran 100n {PERIODS * T:.9g} 0 100n", f"wrdata trim{code}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def level_guess(instance, output, high):
+    """.nodeset terms for one tus_lsup whose input is high (1) or low (0)."""
+    if high:
+        values = [("ab", "0"), ("n1", "0"), ("n2", "{vdd}")]
+        out, outb = "{vdd}", "0"
+    else:
+        values = [("ab", "{vddl}"), ("n1", "{vdd}"), ("n2", "0")]
+        out, outb = "0", "{vdd}"
+    terms = [f"v(xdut.{instance}.{node})={value}" for node, value in values]
+    terms += [f"v(xdut.{output})={out}", f"v(xdut.{output}b)={outb}"]
+    return " ".join(terms)
 
 
 def simulate(folder, code, text):
