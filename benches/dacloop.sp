@@ -22,9 +22,18 @@ meas tran vrmax max v(x1.vr) from=30u to=45u
 meas tran vr2 find v(x1.vr) at=59u
 meas tran vrmin min v(x1.vr) from=60u to=79u
 meas tran vr3 find v(x1.vr) at=79u
+* peak to peak over the last 9 us of each level: an oscillation that the overshoot misses
+meas tran pmax1 max v(x1.vr) from=50u to=59u
+meas tran pmin1 min v(x1.vr) from=50u to=59u
+meas tran pmax2 max v(x1.vr) from=70u to=79u
+meas tran pmin2 min v(x1.vr) from=70u to=79u
+let pp1 = pmax1 - pmin1
+let pp2 = pmax2 - pmin2
+let settled_pp_uv = 1e6*0.5*(pp1 + pp2 + abs(pp1 - pp2))
 let over=(vrmax-vr2)/(vr2-vr1)
 let under=(vr3-vrmin)/(vr2-vr3)
 echo "overshoot = $&over"
 echo "undershoot = $&under"
+echo "settled_pp_uv = $&settled_pp_uv"
 .endc
 .end

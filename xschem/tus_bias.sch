@@ -28,10 +28,11 @@ C {lab_pin.sym} -80 -140 0 0 {name=p12 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -40 -110 0 1 {name=p13 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -40 -140 0 1 {name=p14 sig_type=std_logic lab=avdd}
 T {W/L = 40/2: K = 4 against MP1; R1 in its source} 10 -165 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 560 -300 0 0 {name=R1 w=1u l=124.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -300 0 0 {name=R1 w=0.5u l=62.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -330 0 1 {name=p15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 560 -270 0 1 {name=p16 sig_type=std_logic lab=ns}
-T {rppd 1/124.5 = 32.2 kOhm: sets 2.5 uA at tt.
+T {rppd 0.5/62.5 = 32.2 kOhm: sets 2.5 uA at tt.
+w = 0.5u as the trim DAC's resistor, so width variation cancels in the trim step.
 rppd, not rhigh: +-10 % over corners and flat
 in temperature (rhigh moves 0.66x..1.45x).} 630 -325 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 20 0 0 {name=MN1 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -100,12 +100,13 @@ C {lab_pin.sym} 1380 -40 0 0 {name=p58 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1420 -10 0 1 {name=p59 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 -40 0 1 {name=p60 sig_type=std_logic lab=avdd}
 T {cascode as on the bits: M0 sees the units' VSD} 1470 -65 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=1u l=315.7u model=rppd body=vss spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=320u model=rppd body=vss spiceprefix=X b=14 m=1}
 C {lab_pin.sym} 1420 120 0 1 {name=p61 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 180 0 1 {name=p62 sig_type=std_logic lab=vss}
-T {rppd 1/315.7 with 29 folds = 2.45 MOhm:
+T {rppd 0.5/320 with 14 folds = 2.45 MOhm:
 I_u = vcm/(32 R1) = 19 nA; I_u ~ 1/R1
-w = 1u as the bias resistor's, so width variation cancels in the step} 1490 125 0 0 0.20 0.20 {}
+w = 0.5u as the bias resistor's, so width variation cancels in the step.
+1 um wide it carries twice the plate capacitance and the loop rang (27 % overshoot)} 1490 125 0 0 0.20 0.20 {}
 T {bits: unit fingers MU (1/20), cascodes MUC (1/2), steering switches (gate low = on)} 1900 -400 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -280 0 0 {name=MU0 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -310 0 1 {name=p63 sig_type=std_logic lab=avdd}
