@@ -1,6 +1,5 @@
 trimdac: the trim DAC on OTA1 with its switched-capacitor CMFB, all 64 codes, output-referred step and range
 .param fclk=128k tper={1/fclk} tr=15n gap=100n settle=3
-.param kout=2.4333
 
 * SUPPLIES AND PHASES
 vdd avdd 0 {vdd}
