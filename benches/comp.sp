@@ -1,10 +1,10 @@
-comparator and level shifters: decisions at +-1 mV in both swap states, shifter delays, idle current, offset
+comparator and level shifters: decisions at +-1 mV in both swap states, shifter delays, idle current, kickback
 * tus_comp, driven as in tus_filter: cmp_clk and cmp_swap come from the 1.2 V logic through tus_lsup,
 * q goes back to it through tus_lsdn. The inputs sit at vcm = 1.5 V behind 1 kOhm and 5 pF a side,
 * standing in for INT3's held output and the filter's load (architecture.md, Signal path).
 * Timeline: five strobes (clk high 1 us) at t = 2k+1 us, inputs and swap changed at 2k+0.5 us, q read
-* at 2k+2.4 us with clk low (the SR latch holding); idle from 10 to 12 us; then a slow input ramp from
-* -16 to +16 mV over 200 strobes (0.5 us period) from 12 to 112 us for the offset.
+* at 2k+2.4 us with clk low (the SR latch holding); idle from 10 to 12 us. The offset is
+* benches/comp_offset.sp's, the noise benches/comp_noise.sp's.
 .param vcm = 1.5
 .param rsrc = 1k
 .param cload = 5p
@@ -15,8 +15,8 @@ vddc avddc 0 {vdd}
 vddl dvdd 0 {vddl}
 vcm vcm 0 {vcm}
 
-* differential input V(sp) - V(sn) = v(vd); k = 0..4: -1, +1, +1, -1, -1 mV; ramp from 12 us
-vvd vd 0 PWL(0 -1m 2.5u -1m 2.51u 1m 6.5u 1m 6.51u -1m 12u -1m 12.01u -16m 112u 16m)
+* differential input V(sp) - V(sn) = v(vd); k = 0..4: -1, +1, +1, -1, -1 mV
+vvd vd 0 PWL(0 -1m 2.5u -1m 2.51u 1m 6.5u 1m 6.51u -1m 12u -1m)
 ep sp vcm vd 0 0.5
 en sn vcm vd 0 -0.5
 rp sp inp {rsrc}
@@ -25,12 +25,9 @@ cp inp 0 {cload}
 cn inn 0 {cload}
 
 * logic-side strobe and swap at dvdd levels; swap high for k = 2, 3
-vclk clkl 0 PWL(0 0 1u 0 1.01u {vddl} 2u {vddl} 2.01u 0 3u 0 3.01u {vddl} 4u {vddl} 4.01u 0
+vclk clks 0 PWL(0 0 1u 0 1.01u {vddl} 2u {vddl} 2.01u 0 3u 0 3.01u {vddl} 4u {vddl} 4.01u 0
 + 5u 0 5.01u {vddl} 6u {vddl} 6.01u 0 7u 0 7.01u {vddl} 8u {vddl} 8.01u 0 9u 0 9.01u {vddl} 10u {vddl} 10.01u 0)
-vclkr clkr 0 PULSE(0 {vddl} 12.25u {tr} {tr} 240n 500n 200)
 vswap swapl 0 PWL(0 0 4.5u 0 4.51u {vddl} 8.5u {vddl} 8.51u 0)
-* the two strobe sources add: one before 12 us, the other after
-bclk clks 0 v = v(clkl) + v(clkr)
 
 xuclk clks clk clkb_nc dvdd avdd 0 tus_lsup
 xuswp swapl swap swapb dvdd avdd 0 tus_lsup
@@ -38,7 +35,7 @@ xc inp inn swap swapb clk q avddc 0 tus_comp
 xdn q ql dvdd avdd 0 tus_lsdn
 
 .options method=gear reltol=1e-4 maxord=2 abstol=1e-13 chgtol=1e-16
-.tran 1n 112u 0 20n
+.tran 1n 12u 0 20n
 .control
 save v(avdd) v(dvdd) v(ql) v(q) v(clk) v(clks) v(xc.qb) v(xc.sa) v(xc.sb) v(inp) v(inn) v(vd) i(vddc) i(vddl) i(vdda)
 run
@@ -72,12 +69,6 @@ let lsup_d = 1e9 * 0.5 * (tup_r + tup_f + abs(tup_r - tup_f))
 let lsdn_d = 1e9 * 0.5 * (tdn_r + tdn_f + abs(tdn_r - tdn_f))
 echo "lsup_delay_ns = $&lsup_d"
 echo "lsdn_delay_ns = $&lsdn_d"
-* integration time of the StrongARM, for the noise estimate (benches/comp_noise.sp): comparator clk at
-* mid-rail to sa 0.6 V (about one hv threshold) below avdd, where regeneration takes over; strobe k = 1
-let sath = va - 0.6
-meas tran tint trig v(clk) val=$&ah rise=2 targ v(xc.sa) val=$&sath fall=1 td=3u
-let tint_ns = tint * 1e9
-echo "comp_tint_ns = $&tint_ns"
 * idle current of the comparator (its own supply), clk low after five strobes, 10.5 to 12 us
 meas tran iidle avg i(vddc) from=10.5u to=12u
 let idle_ua = abs(iidle) * 1e6
@@ -94,13 +85,5 @@ meas tran kmax max vdi from=2.9u to=4.5u
 meas tran kmin min vdi from=2.9u to=4.5u
 let kick_mv = (kmax - kmin) * 1e3
 echo "comp_kick_mv = $&kick_mv"
-* offset: the input V(inp) - V(inn) at the first strobe of the ramp that sets q (swap = 0); the ramp
-* moves 0.16 mV a strobe, and half a step is taken off for the decision that came before
-meas tran tq when v(ql)=$&vh rise=1 td=12.2u
-meas tran vth find v(vd) at=$&tq
-let off_mv = vth * 1e3 - 0.08
-let off_abs = abs(off_mv)
-echo "comp_offset_mv = $&off_mv"
-echo "comp_offset_abs_mv = $&off_abs"
 .endc
 .end

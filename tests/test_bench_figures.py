@@ -118,3 +118,18 @@ def test_clkbuf_largest_skew_of_either_sign(name, value):
 @pytest.mark.parametrize("values", [dict(no12=60e-9, no21=95e-9), dict(no12=95e-9, no21=60e-9)])
 def test_clkbuf_smallest_nonoverlap(values):
     assert clkbuf(**values)["clk_nonoverlap_ns"] == pytest.approx(60.0, abs=1e-6)
+
+
+# COMPARATOR WORST-OF LINES
+
+def comp(**values):
+    lines = [line for line in deck_lines.deck_text("comp.sp").splitlines()
+             if re.match(r"let (lsup_d|lsdn_d) =|echo \"(lsup|lsdn)_delay_ns", line)]
+    return deck_lines.run(lines, scalars=values)
+
+
+@pytest.mark.parametrize("rise,fall", [(2e-9, 5e-9), (5e-9, 2e-9)])
+def test_comp_slowest_shifter_edge(rise, fall):
+    fig = comp(tup_r=rise, tup_f=fall, tdn_r=fall / 10, tdn_f=rise / 10)
+    assert fig["lsup_delay_ns"] == pytest.approx(5.0, abs=1e-6)
+    assert fig["lsdn_delay_ns"] == pytest.approx(0.5, abs=1e-6)
