@@ -21,7 +21,8 @@ xc inp inn swap swapb clk q avdd 0 tus_comp
 xdn q ql dvdd avdd 0 tus_lsdn
 vddl dvdd 0 {vddl}
 
-.options method=gear reltol=1e-4
+* the tighter charge and current tolerances carry the strobe of every mismatch sample through
+.options method=gear reltol=1e-4 maxord=2 abstol=1e-13 chgtol=1e-16
 
 .control
 save v(q) v(ql) v(dvdd)
