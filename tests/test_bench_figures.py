@@ -133,3 +133,21 @@ def test_comp_slowest_shifter_edge(rise, fall):
     fig = comp(tup_r=rise, tup_f=fall, tdn_r=fall / 10, tdn_f=rise / 10)
     assert fig["lsup_delay_ns"] == pytest.approx(5.0, abs=1e-6)
     assert fig["lsdn_delay_ns"] == pytest.approx(0.5, abs=1e-6)
+
+
+# FILTER OFFSET
+
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_offset_deck_carries_each_gain(k):
+    got = float(re.search(rf"(?m)^let g{k} = ([0-9.]+)", deck_lines.deck_text("offset.sp"))[1])
+    assert got == pytest.approx(offset_run(k), abs=1e-4)
+
+
+@pytest.mark.parametrize("vos", [(2e-3, -1e-3, 0.5e-3), (-1e-3, 0.5e-3, 2e-3)])
+def test_offset_figure_sums_the_three(vos):
+    lines = ["let g1 = 2.4333", "let g2 = 1.1667", "let g3 = 1.2667",
+             *deck_lines.control_lines("offset.sp", r"\* FIGURES")]
+    fig = deck_lines.run(lines, scalars=dict(vos1=vos[0], vos2=vos[1], vos3=vos[2]))
+    want = 1e3 * (2.4333 * vos[0] + 1.1667 * vos[1] + 1.2667 * vos[2])
+    assert fig["filter_offset_mv"] == pytest.approx(want, abs=1e-6)
+    assert fig["filter_offset_abs_mv"] == pytest.approx(abs(want), abs=1e-6)
