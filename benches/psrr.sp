@@ -4,7 +4,7 @@ psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vc
 * that code 63 sets, +31.5 mV (`python3 python/ladder.py --offset-ic 0.0315`; the sample's own
 * mismatch offset, about 5 mV rms at the output (the trimdac bench under mismatch at tt), is what
 * settles: 0.945^64 leaves 3 % of it), settles
-* 64 periods (0.5 ms) and records 128 (1 ms).
+* 16 periods and records 128 (1 ms); python/psrr.py fits the ladder's three modes with the tone.
 * python/psrr.py takes the 1 kHz component of the differential output from one sample a period at
 * the end of phi1. Run under fixed-seed mismatch (the psrr row's samples).
 .include filter_bench.inc
@@ -27,7 +27,7 @@ vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(avdd)
-tran 100n 1.5m 0 100n
+tran 100n 1.125m 0 100n
 wrdata psrr.txt v(outp) v(outn) v(avdd)
 .endc
 .end

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Supply rejection from the psrr bench's record (post of benches/psrr.sp).
-
-psrr_db = 20 log10(ripple amplitude on avdd / 1 kHz amplitude of the differential output), both
-taken from the same 128 samples, one a clock period at the end of phi1, after 0.5 ms of settling.
-The output's DC offset (full-scale trim code) falls in bin 0 and is not counted.
-"""
 import math
 import os
 import sys
@@ -12,22 +6,64 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ladder  # noqa: E402
 import measure  # noqa: E402
+
+F_CLOCK = 128e3
+F_RIPPLE = 1e3
+N_RECORD = 128
+T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
+
+
+def ladder_poles(c=None):
+    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations, in
+    the circuit's order (INT1 and INT3 in phi1, INT2 in phi2 after them)."""
+    c = c or ladder.built_coefficients()
+    c1, c2, c3 = c["int1"], c["int2"], c["int3"]
+    m = np.zeros((3, 3))
+    for j in range(3):
+        v1, i2, v3 = np.eye(3)[j]
+        v1n = (v1 - c1["i2"] * i2) / (1 + c1["damp"])
+        v3n = v3 + c3["i2"] * i2 - c3["damp"] * v3
+        i2n = i2 + c2["v1"] * v1n - c2["v3"] * v3n
+        m[:, j] = (v1n, i2n, v3n)
+    return np.linalg.eigvals(m)
+
+
+def ripple_fit(samples, cycles, poles):
+    """Complex amplitude of the tone with `cycles` periods in the record, fitted by least squares
+    together with a constant and the ladder's natural modes (each pole's p^n, real and imaginary
+    parts), so that a settling tail and the sample's offset stay out of the tone."""
+    n = np.arange(len(samples))
+    w = 2 * np.pi * cycles / len(samples)
+    columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)]
+    for p in poles:
+        if p.imag >= 0:
+            columns.append((p ** n).real)
+        if abs(p.imag) > 1e-12 and p.imag > 0:
+            columns.append((p ** n).imag)
+    basis = np.column_stack(columns)
+    coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(coef[0], -coef[1])
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    f_clock, n, t_rec, offset = 128e3, 128, 0.5e-3, measure.T_SAMPLE
+    nominal = os.environ.get("TUS_NOMINAL_RIPPLE")
     try:
         cols = measure.read_wrdata(os.path.join(folder, "psrr.txt"), ["outp", "outn", "avdd"])
-        instants = t_rec + offset + np.arange(n) / f_clock
+        instants = T_RECORD + measure.T_SAMPLE + np.arange(N_RECORD) / F_CLOCK
         vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
         vs = measure.sample(cols["time"], cols["avdd"], instants)
-        cycles = measure.coherent_cycles(1e3, f_clock, n)
-        a_out = abs(measure.tone(vo, cycles)[0])
+        cycles = measure.coherent_cycles(F_RIPPLE, F_CLOCK, N_RECORD)
+        poles = ladder_poles()
+        a_out = abs(ripple_fit(vo, cycles, poles))
         a_sup = abs(measure.tone(vs, cycles)[0])
-        if a_sup == 0:
-            raise measure.RecordError("no ripple on avdd")
+        if a_sup < 1e-6:
+            if not nominal:
+                raise measure.RecordError("no ripple on avdd")
+            # the floor run: no ripple on avdd, read against the ripple the bench would apply
+            a_sup = float(nominal)
         if a_out == 0:
             raise measure.RecordError("output 1 kHz component is exactly zero: not a simulation")
     except measure.RecordError as err:
