@@ -65,9 +65,9 @@ xl3n o3n 0 cap_cmim w=5.6u l=5.6u m=104
 save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
 tran 20n 62.5u 0 50n
 * gains from an offset at each virtual ground to the filter's output (difference equations)
-let g1 = 2.4333
+let g1 = 2.4167
 let g2 = 1.1667
-let g3 = 1.2667
+let g3 = 1.2500
 * each output read 20 ns before the end of its integrator's charge-transfer phase, periods 6 and 7
 let v1 = v(o1p) - v(o1n)
 let v2 = v(o2p) - v(o2n)

@@ -29,8 +29,8 @@ def offset_run(k, vos=1e-3, periods=3000):
 
 # OFFSET GAINS
 
-def test_int1_offset_gain_is_2_4333():
-    assert offset_run(1) == pytest.approx(2.4333, abs=1e-4)
+def test_int1_offset_gain_is_2_4167():
+    assert offset_run(1) == pytest.approx(2.4167, abs=1e-4)
     assert offset_run(1) == pytest.approx(ladder.offset_gain(), rel=1e-6)
 
 
