@@ -91,3 +91,30 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   Cause: R1 grew from 204.5 to 320 um for the 1 mV step, which moved the pole at vr down towards
   the crossover; the bench also fed the DAC an ideal 0.25 uA instead of its corner's bias. Fix: the
   bench takes ibd from tus_bias, and CC is 10.8 pF (2 x 60u x 60u): overshoot 8-9 % at every corner.
+
+## Review repairs (R1-R12) and the drawn INT1
+
+- **INT3's output common mode sat 0.25 V above vcm and ramped each half period.** Cause: the global
+  1 GOhm shunt drained about 0.85 nA from each CMFB gate node between refreshes. Fix: no global shunt
+  (R1, R5); tones at tt then reads 21 / 8 / 6 mV of mean common-mode error on v1 / i2 / v3.
+- **The shunt biased every whole-filter trim figure.** benches/shunt_op.sp at tt: the 31-to-32 step is
+  1.001 mV without it and 1.890 mV with 1 GOhm on every node.
+- **25 mV output common-mode step between phases.** Cause: MN3's channel charge on cmfb. Fix: half-size
+  dummies on cmfb in tus_cmfb, which leave 4-11 mV.
+- **The whole filter's operating point went NaN without the shunt.** Bench elements on the virtual
+  grounds and CMFB gates did not help. Fix: .nodeset guesses for the clock-buffer and level-shifter nodes.
+- **Power-up deck stopped when the bias start-up fired during the ramp (tt).** Fix: 20 ns step cap. It
+  still stops at slow_cold (listed).
+- **Faster simulation not found (R10).** reltol 3e-4 with a 400 ns step cap ran at 2.9 s a period in
+  12-period trials but stopped with 'timestep too small' at period 149 of a tones run; trtol 20,
+  reltol 5e-4, smooth phase sources, slower clock-buffer outputs, trap or gear maxord 2 all stopped or
+  ran slower. About 85 % of the time points lie within 20 ns of the four phase edges. The decks stay at
+  reltol 1e-4 with a 100 ns cap (3.8 s a period at tt).
+- **INT1 layout: gates of multi-finger devices unconnected in LVS.** Fix: conn_gates 1, and the gate
+  position computed from the stripe geometry (findlabel picked the wrong label on multi-finger cells
+  and shorted ib to avdd).
+- **INT1 layout: V1.c and M1.d errors.** Fix: Metal1 pads on stripes and gate bars, the generator's own
+  vias off.
+- **INT1 layout: LU.a / LU.b with ties every 25 um.** Fix: a tie every 14 um of row.
+- **Extracted INT1 crept about 10 mV a period before the step.** Cause: alphabetical trunk order put
+  cmfb beside gn (94 fF). Fix: mirrored tracks and trunks between avdd and vss shields; 0.5 mV left.
