@@ -9,9 +9,15 @@ doubly terminated RC-L-C ladder simulated as a leapfrog of three lossless discre
 every branch stray-insensitive. The specification (binding) and the architecture are kept beside
 the project; the locked limits are signoff/tusladder.limits.toml.
 
-This landing is the whole circuit at transistor level on the schematic, with a bench for every
-transistor row; the drawn first integrator, the real-number model, the calibration logic and its
-flow follow (signoff/pending lists every part not built yet).
+The whole circuit runs at transistor level on the schematic, with a bench for every transistor row.
+The first integrator, tus_int1, is drawn in Magic Tcl (layout/tus_int1.tcl, built by `make`) and
+signed off in signoff/tus_int1.toml: DRC clean, LVS match, and the overshoot of its output on the
+extracted netlist (0.008 % at tt, 4.3 % at slow_cold, 0.010 % at fast_hot, limit 8 %, from
+`signoff run signoff/tus_int1.toml` on the layout branch). The whole-filter benches still run INT1's
+schematic with its wire-load estimate; the real-number model, the calibration logic and its flow
+follow (signoff/pending lists every part not built yet).
+
+![tus_int1 layout](doc/tus_int1_layout.png)
 
 ## Block diagram
 
@@ -47,6 +53,13 @@ code moves the output offset up; cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 | tus_cal | RTL, not built yet | calibration search (third issue). Rules it is held to: its clk comes a quarter period after phi1, and cmp_clk is launched on clk's falling edge, in the middle of phi2 while INT3 holds (second review, case 2); its search bench sweeps the 3-sigma comparator and filter offsets taken from mismatch runs at the same corner, not fixed budgets (second review, case 4) |
 
 ## Results
+
+The capacitor counts changed since this table was made (0.22 dB nominal ripple, python/ladder.py:
+-0.157 dB at 1 kHz, 34.28 dB at 12 kHz, 0.2205 dB ripple, 0.225 dB at 3 sigma of capacitor mismatch),
+the global shunt was removed and wire loads were added; CI has not been run on those changes yet, so
+the table below is the previous landing's. Single runs after the changes, at tt: gain -0.1595 dB,
+attenuation 34.287 dB, THD -87.85 dB, power 0.427 mW (tones); at slow_cold: -0.1596 dB, 34.287 dB,
+-85.19 dB.
 
 Figures from the CI run of commit 7122088 (`.ci/run` on a fresh clone, empty HOME, 8 cores): `signoff run
 signoff/tusladder.toml`, every binding row at tt, slow_cold and fast_hot, on the schematic (nothing is drawn
