@@ -228,10 +228,17 @@ foreach device $devices {
     }
 }
 
-# top plates: the nets that face a virtual ground or the CMFB gate
+# quiet nets, shielded from the clocks: top plates, the nets that face a virtual ground or the
+# CMFB gate,
 set quiet {}
 foreach unit $units {
     if {[lindex $unit 0] ne "vss" && [lsearch -exact $quiet [lindex $unit 0]] < 0} {lappend quiet [lindex $unit 0]}
+}
+# and the bias nodes: vbref is a gate node sampled onto the CMFB caps, ib the OTA's bias input,
+# vcm the reference. A clock track beside vbref (50 fF from phi2b, no phi2 beside it to cancel)
+# moved INT1's output common mode by 0.2 V at each phi2 edge and its step overshot 11 % at slow_cold.
+foreach net {vbref ib vcm} {
+    if {[lsearch -exact $quiet $net] < 0} {lappend quiet $net}
 }
 set shielded {}
 
