@@ -10,8 +10,9 @@ specification asks: "an estimate from the kT/C of each switched capacitor plus O
    adds 2kT/C per side, 4kT/C differential, white over 0..f_s/2, at the branch's input. The CMFB's
    switched capacitors (read from $SIGNOFF_NETLIST) inject common-mode charge only; they are
    listed and not added to the differential noise.
-2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads, biased
-   by tus_bias, the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
+2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads and
+   tus_cmfb (held in its phi2 state, its DC level through a 1e15 H inductor), biased by tus_bias,
+   the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
    spectrum is split into the white floor and the 1/f excess. The white part is sampled at the
    end of each transfer phase: its variance, the unity-feedback output noise integrated to 1 GHz,
    over the integrator's feedback factor, folds evenly into 0..f_s/2. The 1/f excess lies in band
@@ -124,11 +125,16 @@ xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimda
 vsrc inp outn dc 0 ac 1
 vfb inn outp 0
 xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
-* continuous common-mode servo standing in for the switched-capacitor CMFB in a small-signal run
-* (more cmfb sinks more current and lowers the outputs)
-rcp outp ocm 100meg
-rcn outn ocm 100meg
-ecm cmfb 0 vol='v(vbref) + 10*(v(ocm) - 1.5)'
+* tus_cmfb held in its phi2 state by DC clock levels: Cs between the outputs and cmfb
+vph1 phi1 0 0
+vph1b phi1b 0 {{vdd}}
+vph2 phi2 0 {{vdd}}
+vph2b phi2b 0 0
+xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
+* DC only (1e15 H, open at every analysed frequency): cmfb at vbref + (outp+outn)/2 - vcm, the level
+* the switched-capacitor CMFB reaches in steady state (capacitors carry no DC)
+ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
+lcm es cmfb 1e15
 cl1 outp 0 5p
 cl2 outn 0 5p
 * loads of the unused bias outputs, like their consumers' diodes
