@@ -107,6 +107,38 @@ def diff_at(cols, instants):
     return measure.sample(cols["time"], cols["outp"] - cols["outn"], np.asarray(instants, float))
 
 
+def decisions(cols, code):
+    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read, expected): the
+    output sampled at the end of phi1 of the strobe's period, cmp_out read mid-phi1 of the next."""
+    dvdd = float(np.mean(cols["dvdd"]))
+    if not 1.0 < dvdd < 1.5:
+        raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
+    rows = []
+    for period, sw in STROBES:
+        vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
+        read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
+        if 0.2 * dvdd < read < 0.8 * dvdd:
+            raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
+                            f"code {code}: not a logic level")
+        rows.append((period, sw, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ sw))
+    return rows
+
+
+def figures(records):
+    """offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
+    means, mismatches = [], 0
+    for code in CODES:
+        cols = records[code]
+        periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
+        means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
+        for period, sw, vout, got, want in decisions(cols, code):
+            mismatches += int(got != want)
+            print(f"code {code}, strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
+                  f"cmp_out {got}, expected {want}", file=sys.stderr)
+    v_hi, v_lo = means
+    return (v_hi + v_lo) / 2, (v_hi - v_lo) / (CODES[0] - CODES[1]), mismatches
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -115,26 +147,8 @@ def main():
         print("trim.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
         return 1
     try:
-        means, mismatches = [], 0
-        for code in CODES:
-            cols = simulate(folder, code, deck(header, netlist, code))
-            periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
-            means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
-            dvdd = float(np.mean(cols["dvdd"]))
-            for period, sw in STROBES:
-                vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
-                read = float(measure.sample(cols["time"], cols["cmp_out"],
-                                            np.array([(period + 1) * T + T_MIDPHI1]))[0])
-                if 0.2 * dvdd < read < 0.8 * dvdd:
-                    raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
-                                    f"code {code}: not a logic level")
-                got, want = int(read > 0.5 * dvdd), int(vout > 0) ^ sw
-                mismatches += int(got != want)
-                print(f"code {code}, strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
-                      f"cmp_out {got}, expected {want}", file=sys.stderr)
-        v_hi, v_lo = means
-        step = (v_hi - v_lo) / (CODES[0] - CODES[1])
-        offset = (v_hi + v_lo) / 2
+        records = {code: simulate(folder, code, deck(header, netlist, code)) for code in CODES}
+        offset, step, mismatches = figures(records)
     except (TrimError, measure.RecordError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1
