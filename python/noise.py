@@ -114,6 +114,22 @@ def ratios(caps, cint):
     return r
 
 
+def branch_ktc_psd(c, temp_k, f_nyquist):
+    """One-sided differential PSD (V^2/Hz) of one branch's kT/C at its input: switched on both
+    plates, it samples kT/C on each phase (2kT/C a side), and the two sides add (4kT/C), white
+    over 0..f_s/2."""
+    return 4 * K_B * temp_k / c / f_nyquist
+
+
+def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
+    """Output variance (V^2) of every switched branch's kT/C: its PSD times the branch
+    coefficient times its integrator's injection gain, summed over the band's bins of width df."""
+    var = 0.0
+    for (k, b), c in sorted(caps.items()):
+        var += np.sum(branch_ktc_psd(c, temp_k, f_nyquist) * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
+    return var
+
+
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}
 .include {netlist}
@@ -187,11 +203,7 @@ def main():
     nyq = ladder.FS / 2
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
-    # kT/C of every switched branch, at that branch's input: coefficient times injection gain.
-    ktc_var = 0.0
-    for (k, b), c in sorted(caps.items()):
-        psd = 4 * K_B * temp_k / c / nyq
-        ktc_var += np.sum(psd * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
+    ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, nyq)
     # OTA noise, input-referred.
     fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
     white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
