@@ -4,9 +4,12 @@ a known digital biquad response").
 The biquad below runs its difference equation on a coherent sine; known harmonics are added to its
 output. The records are written as ngspice wrdata files whose output is held for a whole clock
 period, as the filter's output is, with time points that do not fall on the sampling instants.
+A second record is right only at the end of phi1 and garbage elsewhere in the period, so that a
+wrong sampling instant or edge fails.
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -41,9 +44,11 @@ def run_biquad(x):
     return y
 
 
-def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=None, nan=False):
+def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=None, nan=False,
+                 valid=None):
     """A wrdata file: input and output held over each clock period, 7 time points a period. The
-    input is the sum of the tones; harmonics are added to the first tone's output."""
+    input is the sum of the tones; harmonics are added to the first tone's output. With valid =
+    (start, end) in a period, the output is right only there and fixed-seed garbage elsewhere."""
     periods = periods or int(round((T_REC + OFFSET) * FS)) + N + 2
     warmup = 400                     # the biquad runs 400 periods before t = 0: 0.85^400 = 5e-29
     k = np.arange(-warmup, periods)
@@ -61,6 +66,14 @@ def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=
     t = t.ravel()
     yy = np.repeat(y, 7)
     xx = np.repeat(x, 7)
+    if valid:
+        t = (k[:, None] + np.array([0.0, valid[0] * FS - 1e-6, valid[0] * FS, valid[1] * FS,
+                                    valid[1] * FS + 1e-6, 0.999])[None, :]) / FS
+        t = t.ravel()
+        garbage = np.random.default_rng(7).uniform(-1.0, 1.0, (len(k), 6))
+        garbage[:, 2:4] = y[:, None]
+        yy = garbage.ravel()
+        xx = np.repeat(x, 6)
     if nan:
         yy[len(yy) // 2] = np.nan
     with open(path, "w") as f:
@@ -127,3 +140,32 @@ def test_broken_line_fails(tmp_path):
         f.write("1.0e-3 oops\n")
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig
+
+
+def phi1_fall():
+    """Start of phi1's falling edge in a period, from the phase sources of benches/filter_bench.inc."""
+    text = open(os.path.join(ROOT, "benches", "filter_bench.inc")).read()
+    line = re.search(r"(?m)^\.param fclk=.*$", text)[0]
+    tr = float(re.search(r"\btr=([0-9.]+)n", line)[1]) * 1e-9
+    gap = float(re.search(r"\bgap=([0-9.]+)n", line)[1]) * 1e-9
+    return 1 / FS / 2 - gap - tr
+
+
+# The output is right only over the last 0.5 us of phi1 (INT3's charge transfer) up to phi1's fall.
+VALID = (phi1_fall() - 0.5e-6, phi1_fall())
+
+
+def test_output_valid_only_at_the_end_of_phi1(tmp_path):
+    write_record(tmp_path / "tones.txt", valid=VALID)
+    code, fig, err = run_post(tmp_path)
+    assert code == 0, err
+    assert fig["gain_1k_db"] == pytest.approx(20 * math.log10(abs(h_biquad(1e3))), abs=0.01)
+
+
+@pytest.mark.parametrize("instant", [0.1e-6, VALID[0] - 0.05e-6, VALID[1] + 0.05e-6,
+                                     1 / FS / 2 + VALID[1] - 0.02e-6])
+def test_wrong_sampling_instant_fails(tmp_path, instant):
+    """Phi1's start, before the window, phi1's falling edge, and the end of phi2 (the wrong phase)."""
+    write_record(tmp_path / "tones.txt", valid=VALID)
+    code, fig, err = run_post(tmp_path, TUS_TSAMPLE=repr(instant))
+    assert code != 0 or abs(fig["gain_1k_db"] - 20 * math.log10(abs(h_biquad(1e3)))) > 0.5
