@@ -1,7 +1,3 @@
-# tusladder: the one entry point (architecture.md, Repository).
-#   make        netlist every xschem leaf cell into build/xschem, and draw INT1 (build/gds)
-#   make sim    the main job: the whole filter at typical, with its figures
-#   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -15,7 +11,7 @@ all: netlist benchcells gds
 
 netlist: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem (kit-notes.md, SG13G2), and several runs at
+# xschem exits 1 with no netlist where HOME has no .xschem, and several runs at
 # once need the undo buffer in memory.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem

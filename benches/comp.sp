@@ -1,7 +1,5 @@
 comparator and level shifters: decisions at +-1 mV in both swap states, shifter delays, idle current, kickback
-* tus_comp, driven as in tus_filter: cmp_clk and cmp_swap come from the 1.2 V logic through tus_lsup,
-* q goes back to it through tus_lsdn. The inputs sit at vcm = 1.5 V behind 1 kOhm and 5 pF a side,
-* standing in for INT3's held output and the filter's load (architecture.md, Signal path).
+* inputs behind 1 kOhm and 5 pF a side, as INT3's held output with the filter's load
 * Timeline: five strobes (clk high 1 us) at t = 2k+1 us, inputs and swap changed at 2k+0.5 us, q read
 * at 2k+2.4 us with clk low (the SR latch holding); idle from 10 to 12 us. The offset is
 * benches/comp_offset.sp's, the noise benches/comp_noise.sp's.

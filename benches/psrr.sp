@@ -1,11 +1,6 @@
 psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vcm
-* The input sources sit at vcm (through the 600 ohm source resistors); the trim code is full scale
-* (63), where supply modulation of the DAC current shows (DR11). The run starts on the output offset
-* that code 63 sets, +31.5 mV (`python3 python/ladder.py --offset-ic 0.0315`; the sample's own
-* mismatch offset, about 5 mV rms at the output, is what settles), settles 16 periods and records
-* 128 (1 ms); python/psrr.py fits the ladder's three modes with the tone, so the tail stays out.
-* python/psrr.py takes the 1 kHz component of the differential output from one sample a period at
-* the end of phi1. Run under fixed-seed mismatch (the psrr row's samples).
+* Code 63, where supply modulation of the DAC current shows (DR11). The start is the offset that code
+* sets (python3 python/ladder.py --offset-ic 0.0315); python/psrr.py fits the ladder's modes out.
 .include filter_bench.inc
 .param ripple=0.1 fripple=1k
 .param v1ic=0.023625 i2ic=0.021000 v3ic=0.031500

@@ -1,6 +1,5 @@
 shunt_op: trim DAC on OTA1 at codes 31 and 32 by .op, without and with a 1 GOhm shunt on every node
-* OTA1 in unity differential feedback with tus_bias and tus_trimdac, as in the trim DAC's bench.
-* Not a sign-off bench: it records what the former global rshunt option did to the DAC's bias.
+* Not a sign-off bench: it shows what a global rshunt option does to the DAC's bias.
 .param kout=2.4333
 vdd avdd 0 {vdd}
 vref vcm 0 1.5

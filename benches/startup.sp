@@ -1,15 +1,11 @@
-startup: tus_bias from a supply ramp with every node at 0 V (architecture, Benches; design review DR9)
-* x1 is the cell under test: avdd ramps from 0 V to {vdd} in {tramp} with every node at 0 V (uic).
-* x2 is the same cell at the same corner with avdd at {vdd} from t = 0 and its core preset
-* near its operating point (.ic below), so that it settles in the intended state whatever its
-* start-up circuit does: its ib1 current is the intended current of this corner (DR9).
-* Each output is loaded as a consumer loads it: a diode-connected hv PMOS from avdd (OTA-like
-* 10/2 on ib1..ib3, the trim DAC's 1/20 on ibd), through a 0 V source that reads the current.
+startup: tus_bias from a supply ramp with every node at 0 V, against its intended current
+* x2 runs from a preset operating point at the same corner: its ib1 is the intended current (DR9)
 .param tramp=20u
 .options method=gear reltol=1e-4
 vdd avdd 0 pwl(0 0 {tramp} {vdd})
 vidd avdd avddc 0
 x1 ib1 ib2 ib3 ibd avddc 0 tus_bias
+* LOADS, AS THE CONSUMERS' DIODES
 vm1 l1 ib1 0
 xl1 l1 l1 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
 vm2 l2 ib2 0

@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""Capacitor ratios of tusladder from the ladder prototype.
-
-Prototype: doubly terminated RC1-L2-C3 ladder, equal terminations R = 1, Chebyshev n = 3 with
-0.22 dB nominal ripple (so that 3 sigma of cap_cmim mismatch stays 0.01 dB inside the 0.25 dB
-limit), passband edge w_p = 2*pi*3 kHz, clock f_s = 128 kHz. States V1, I2*R, V3, one LDI
-integrator each:
-
-    C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch
-    L2 dI2/dt = V1 - V3
-    C3 dV3/dt = I2 - V3/R
-
-Difference equations with the circuit's branch timing: INT1 and INT3 transfer charge in phi1
-of period n, INT2 in phi2 after them. INT1's damping is delay-free, INT3's is delayed one period:
-
-    v1[n] = v1[n-1] + (2 s1 u[n]  - v1[n]   - (s1/s2) i2[n-1]) / k1
-    i2[n] = i2[n-1] + ((s2/s1) v1[n] - s2 v3[n])               / k2
-    v3[n] = v3[n-1] + (i2[n-1] / s2 - v3[n-1])                 / k3
-
-with k_j = f_s g_j / w_p = C_int/C_s before scaling, and v1, i2 scaled by s1, s2 so that all three
-states reach the same peak as v3 over frequency (dynamic-range scaling). Each coefficient is a branch
-capacitor over its integrating capacitor; the counts below are whole unit capacitors Cu.
-"""
 import copy
 import functools
 import itertools
@@ -46,6 +24,12 @@ MAX_RATIO_ERROR = 0.01    # rounding of any one branch to whole units
 CANDIDATES = 8            # integrating-capacitor sizes tried for each integrator
 
 
+# PROTOTYPE
+# Doubly terminated RC1-L2-C3 ladder, R = 1, states V1, I2*R, V3, one LDI integrator each:
+#     C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch
+#     L2 dI2/dt = V1 - V3
+#     C3 dV3/dt = I2 - V3/R
+
 def chebyshev_g(order=ORDER, ripple_db=RIPPLE_DB):
     """Element values g_1..g_n of the equally terminated Chebyshev lowpass prototype."""
     beta = math.log(1 / math.tanh(ripple_db / 17.37))
@@ -57,6 +41,14 @@ def chebyshev_g(order=ORDER, ripple_db=RIPPLE_DB):
         g.append(4 * a[k - 2] * a[k - 1] / (b[k - 2] * g[-1]))
     return g
 
+
+# DIFFERENCE EQUATIONS
+# INT1 and INT3 transfer in phi1 of period n, INT2 in phi2 after them. INT1's damping is
+# delay-free and INT3's is delayed one period (a later choice moves the ripple or the stopband):
+#     v1[n] = v1[n-1] + (2 s1 u[n]  - v1[n]   - (s1/s2) i2[n-1]) / k1
+#     i2[n] = i2[n-1] + ((s2/s1) v1[n] - s2 v3[n])               / k2
+#     v3[n] = v3[n-1] + (i2[n-1] / s2 - v3[n-1])                 / k3
+# k_j = f_s g_j / w_p is C_int/C_s before scaling; s1, s2 scale v1 and i2 to v3's peak.
 
 def coefficients(k, s1=1.0, s2=1.0):
     """Branch capacitor over integrating capacitor, per integrator and branch (magnitudes)."""

@@ -1,4 +1,3 @@
-"""Draws a GDS as a PNG in the kit's layer colours; doc/tus_int1_layout.png is made by it (make png)."""
 import os
 
 import pya

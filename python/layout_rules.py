@@ -1,10 +1,3 @@
-"""Two of the kit's layout rules measured on a GDS: latch-up tie distance (LU.b) and the space
-beside wide metal lines.
-
-    python3 python/layout_rules.py build/gds/tus_int1.gds [CELL]
-
-Prints one `name = value` line a figure and exits 1 on any violation or unreadable input.
-"""
 import math
 import os
 import re
@@ -174,7 +167,7 @@ def measure(gds, cell=None, lyp_path=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
+        print("usage: python3 python/layout_rules.py GDS [CELL]", file=sys.stderr)
         return 2
     try:
         figures, places = measure(argv[1], argv[2] if len(argv) == 3 else None)

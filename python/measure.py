@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Gain, attenuation and THD of the filter from coherent sine records (specification, The IP:
-"a Python measurement takes gain, attenuation and THD from a coherent sine").
-
-The output of INT3 is valid at the end of its charge-transfer phase (architecture.md, Signal path);
-the record is sampled once a clock period at that instant, and the input source (ahead of the
-600 ohm source resistors) at the same instants. A record holds a whole number of periods of the
-tone, so the tone and its harmonics fall on DFT bins and no window is needed.
-
-Used as the post of benches/tones.sp: reads the two records the deck wrote in $SIGNOFF_DIR and
-prints `name = value` lines. Any defect of a record is an error (exit 1), never a figure.
-"""
 import math
 import os
 import sys
@@ -17,6 +6,9 @@ import sys
 import numpy as np
 
 
+# INT3's output is valid at the end of its charge-transfer phase: the record is sampled there once a
+# period, and the source ahead of the 600 ohm resistors at the same instants. Records are coherent,
+# so no window.
 T_RECORD = 0.25e-3   # record start in benches/tones.sp: after 32 periods of settling
 T_SAMPLE = 3.77e-6   # sampling instant in each period: 20 ns before phi1 falls (benches/filter_bench.inc)
 

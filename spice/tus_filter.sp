@@ -1,11 +1,11 @@
-* Polarities: V(outp)-V(outn) follows V(inp)-V(inn). A higher trim code moves the output offset up.
-* cmp_out = (V(outp) > V(outn)) xor cmp_swap, updated by each high pulse of cmp_clk and held between.
-* cal_hold = 1 holds INT1's input at vcm. INT1 and INT3 transfer in phi1, INT2 in phi2; the output is
-* valid at the end of phi1 and held through phi2.
 .include tus_int2.sp
 .include tus_int3.sp
 .subckt tus_filter inp inn outp outn vcm phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
 + cal_hold cmp_clk cmp_swap cmp_out avdd dvdd vss
+
+* POLARITIES
+* A higher trim code moves the output offset up. cmp_out = (V(outp) > V(outn)) xor cmp_swap, taken
+* at each cmp_clk pulse and held between.
 xclk phi1 phi2 p1 p1b p2 p2b avdd vss tus_clkbuf
 xbias ib1 ib2 ib3 ibd avdd vss tus_bias
 * 1.2 V logic pins up to avdd
