@@ -1,29 +1,12 @@
-stability: differential and common-mode loop gain of each OTA in its integrator, charge-transfer phase held
-* Each of OTA1..3 sits in a copy of its integrator as built (spice/tus_int1.sp, tus_int2.sp, tus_int3.sp):
-* tus_ota, tus_cmfb, the cap_cmim units and the tus_tg switches of the level, with the clock phases held at
-* DC in the integrator's charge-transfer phase, and the wire-load estimates of the filter. The loops are
-* broken by double injection, voltage and current (R. D. Middlebrook, "Measurement of loop gain in feedback
-* systems", 1975), which keeps the DC operating point and holds for any loading at the break:
-*     Tv = -v(return side)/v(forward side)   (voltage injected in series at the break)
-*     Ti =  i(into return side)/i(into forward side)   (current injected at the break)
-*     T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* Both injections run in one AC analysis on separate copies of the same circuit: four copies for each OTA
-* (differential voltage, differential current, common-mode voltage, common-mode current).
-* Differential break: in series with both OTA inputs (forward side hp, hn: the OTA gates; return side gp,
-* gn: the level's virtual grounds). Common-mode break: between tus_cmfb's cmfb node (return side cx) and
-* the OTA's cmfb gate (forward side cy).
-* DC only paths (1e15 H, open at every analysed frequency): each virtual ground to the output it integrates
-* onto, and the cmfb gate to vbref + (outp+outn)/2 - vcm, which is the level the switched-capacitor CMFB
-* reaches in steady state (capacitors carry no DC).
-
+stability: differential and common-mode loop gain of each OTA in a copy of its integrator, charge-transfer phase held
+* 1e15 H: open at every analysed frequency, a DC path only
 .param lbig = 1e15
-* wire loads per unit cap_cmim, as in the levels' wire-load estimates
+* wire loads per unit cap_cmim, as the filter's estimates
 .param wl_bot=1.2f wl_top=0.5f
 
 * OTA AND BIAS
-* tus_bias sinks the corner's own bias current out of ib; its other outputs into consumer-like diodes.
-* ibd is the trim DAC's bias: OTA1's copies feed their DAC from it, the others load it with a diode.
-* The cmfb gate (forward side cy) reaches vbref + (outp+outn)/2 - vcm at DC only.
+* unused bias outputs into consumer-like diodes; ibd feeds OTA1's trim DAC, else a diode
+* cmfb gate at DC: vbref + (outp+outn)/2 - vcm, the level the switched-capacitor CMFB settles to
 .subckt stb_ota hp hn outp outn cy vbref trp trn ibd vcm avdd
 xota hn hp outp outn cy vbref trp trn ib avdd 0 tus_ota
 xbias ib ibx2 ibx3 ibd avdd 0 tus_bias
@@ -33,8 +16,8 @@ ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 lcm es cy {lbig}
 .ends
 
-* INT1, charge transfer in phi1
-* up un: the hold mux's output, i2p i2n: INT2's held output; both at vcm (AC ground) here.
+* INT1 AS BUILT, CHARGE TRANSFER IN PHI1
+* up un: the hold mux's output, i2p i2n: INT2's held output, both at vcm (AC ground)
 .subckt stb_int1 gp gn hp hn cx cy outp outn up un i2p i2n vcm phi1 phi1b phi2 phi2b avdd
 xo hp hn outp outn cy vbref trp trn ibd vcm avdd stb_ota
 xcmfb outp outn vcm vbref cx phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
@@ -80,13 +63,14 @@ cwop outp 0 {30f + 137*wl_bot}
 cwon outn 0 {30f + 137*wl_bot}
 cwtp trp 0 20f
 cwtn trn 0 20f
-* DC only: each virtual ground follows the output it integrates onto
+* DC only: virtual ground to the output it integrates onto
 lgp gp outp {lbig}
 lgn gn outn {lbig}
 .ends
 
-* INT2, charge transfer in phi2; its CMFB runs on the swapped phases
-* v1p v1n: INT1's output, v3p v3n: INT3's held output; both at vcm (AC ground) here.
+* INT2 AS BUILT, CHARGE TRANSFER IN PHI2
+* its CMFB runs on the swapped phases
+* v1p v1n: INT1's output, v3p v3n: INT3's held output, both at vcm (AC ground)
 .subckt stb_int2 gp gn hp hn cx cy outp outn v1p v1n v3p v3n vcm phi1 phi1b phi2 phi2b avdd
 xo hp hn outp outn cy vbref trp trn ibd vcm avdd stb_ota
 xld ibd ibd avdd avdd sg13_hv_pmos w=1u l=20u ng=1 m=1
@@ -124,8 +108,8 @@ lgp gp outp {lbig}
 lgn gn outn {lbig}
 .ends
 
-* INT3, charge transfer in phi1
-* i2p i2n: INT2's held output at vcm (AC ground) here.
+* INT3 AS BUILT, CHARGE TRANSFER IN PHI1
+* i2p i2n: INT2's held output, at vcm (AC ground)
 .subckt stb_int3 gp gn hp hn cx cy outp outn i2p i2n vcm phi1 phi1b phi2 phi2b avdd
 xo hp hn outp outn cy vbref trp trn ibd vcm avdd stb_ota
 xld ibd ibd avdd avdd sg13_hv_pmos w=1u l=20u ng=1 m=1
@@ -173,29 +157,29 @@ vcm vcm 0 1.5
 von hi 0 {vdd}
 voff lo 0 0
 
-* OTA1 (INT1, transfers in phi1): C_int 137 Cu; input 24 Cu, damping 16 Cu (delay-free, in parallel with
-* C_int in phi1), coupling from INT2 18 Cu
+* OTA1 IN INT1
 xa1 gpa1 gna1 hpa1 hna1 cxa1 cya1 opa1 ona1 vcm vcm vcm vcm vcm hi lo lo hi avdd stb_int1
 xb1 gpb1 gnb1 hpb1 hnb1 cxb1 cyb1 opb1 onb1 vcm vcm vcm vcm vcm hi lo lo hi avdd stb_int1
 xc1 gpc1 gnc1 hpc1 hnc1 cxc1 cyc1 opc1 onc1 vcm vcm vcm vcm vcm hi lo lo hi avdd stb_int1
 xd1 gpd1 gnd1 hpd1 hnd1 cxd1 cyd1 opd1 ond1 vcm vcm vcm vcm vcm hi lo lo hi avdd stb_int1
 
-* OTA2 (INT2, transfers in phi2): C_int 141 Cu; from INT1 16 Cu, from INT3 12 Cu
+* OTA2 IN INT2
 xa2 gpa2 gna2 hpa2 hna2 cxa2 cya2 opa2 ona2 vcm vcm vcm vcm vcm lo hi hi lo avdd stb_int2
 xb2 gpb2 gnb2 hpb2 hnb2 cxb2 cyb2 opb2 onb2 vcm vcm vcm vcm vcm lo hi hi lo avdd stb_int2
 xc2 gpc2 gnc2 hpc2 hnc2 cxc2 cyc2 opc2 onc2 vcm vcm vcm vcm vcm lo hi hi lo avdd stb_int2
 xd2 gpd2 gnd2 hpd2 hnd2 cxd2 cyd2 opd2 ond2 vcm vcm vcm vcm vcm lo hi hi lo avdd stb_int2
 
-* OTA3 (INT3, transfers in phi1): C_int 102 Cu; from INT2 18 Cu, damping 12 Cu (delayed, on vcm in phi1);
-* 5 pF load per side
+* OTA3 IN INT3
 xa3 gpa3 gna3 hpa3 hna3 cxa3 cya3 opa3 ona3 vcm vcm vcm hi lo lo hi avdd stb_int3
 xb3 gpb3 gnb3 hpb3 hnb3 cxb3 cyb3 opb3 onb3 vcm vcm vcm hi lo lo hi avdd stb_int3
 xc3 gpc3 gnc3 hpc3 hnc3 cxc3 cyc3 opc3 onc3 vcm vcm vcm hi lo lo hi avdd stb_int3
 xd3 gpd3 gnd3 hpd3 hnd3 cxd3 cyd3 opd3 ond3 vcm vcm vcm hi lo lo hi avdd stb_int3
 
 * PROBES
-* Copy a: differential voltage injection; b: differential current injection; c: common-mode voltage
-* injection; d: common-mode current injection. Every probe source is 0 V at DC.
+* Double injection (R. D. Middlebrook, "Measurement of loop gain in feedback systems", 1975), one copy
+* each: a differential voltage, b differential current, c common-mode voltage, d common-mode current.
+* Differential break: OTA gates hp hn (forward) from the virtual grounds gp gn (return); common-mode
+* break: the OTA's cmfb gate cy (forward) from tus_cmfb's cmfb node cx (return). 0 V at DC.
 vzpa1 hpa1 gpa1 dc 0 ac 0.5
 vzna1 hna1 gna1 dc 0 ac 0.5 180
 vzca1 cya1 cxa1 dc 0
@@ -276,8 +260,8 @@ while k <= 3
     let tvc = -v(cxc3)/v(cyc3)
     let iyc = -i(vzcd3)
   end
-  * differential loop: the injected differential current is 1 A, split into the return side (1 - iy) and
-  * the OTA inputs (iy)
+  * Tv = -v(return)/v(forward), Ti = i(return)/i(forward), T = (Tv Ti - 1)/(Tv + Ti + 2)
+  * the injected 1 A splits into the return side (1 - iy) and the OTA inputs (iy)
   let ti = (1 - iy)/iy
   let tdm = (tv*ti - 1)/(tv + ti + 2)
   echo "ota = $&k"
