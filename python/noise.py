@@ -1,27 +1,4 @@
 #!/usr/bin/env python3
-"""noise bench (command): integrated output noise over 0 to 3.4 kHz, rms differential, as the
-specification asks: "an estimate from the kT/C of each switched capacitor plus OTA noise from
-.noise" (architecture.md, Benches and sign-off; design review DR12).
-
-1. kT/C. Every switched capacitor of INT1-INT3 is read from the hand-written levels
-   (spice/tus_int*.sp: XC<k>_<branch><side>, m units of w x l), at the corner's MIM area
-   capacitance (read from the kit's cornerCAP.lib section named in $SIGNOFF_HEADER) and the
-   corner's temperature. A stray-insensitive branch samples kT/C on each of its two phases, so it
-   adds 2kT/C per side, 4kT/C differential, white over 0..f_s/2, at the branch's input. The CMFB's
-   switched capacitors (read from $SIGNOFF_NETLIST) inject common-mode charge only; they are
-   listed and not added to the differential noise.
-2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads and
-   tus_cmfb (held in its phi2 state, its DC level through a 1e15 H inductor), biased by tus_bias,
-   the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
-   spectrum is split into the white floor and the 1/f excess. The white part is sampled at the
-   end of each transfer phase: its variance, the unity-feedback output noise integrated to 1 GHz,
-   over the integrator's feedback factor, folds evenly into 0..f_s/2. The 1/f excess lies in band
-   and is not folded. The OTA noise enters like an offset at the virtual ground: through every
-   branch capacitor of its integrator (sum of the branch ratios), and for INT3 also straight to
-   the output sample.
-3. Each source is shaped to the output by the leapfrog's difference equations (python/ladder.py's
-   response, with the capacitor ratios read from the levels) and integrated over 0..3.4 kHz.
-"""
 import math
 import os
 import re
@@ -35,6 +12,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 
+# kT/C of every switched capacitor of the levels plus the OTAs' .noise, shaped to the output by the
+# ladder's difference equations and integrated over the band, rms differential. An estimate: ngspice
+# has no periodic noise analysis.
 K_B = 1.380649e-23
 F_BAND = 3.4e3
 CU_PERIMETER_F_PER_UM = 40e-18   # the kit's cmim_core CJSW (capacitors_mod.lib), F per um of edge
@@ -90,7 +70,8 @@ def integrator_caps(carea):
 
 
 def cmfb_caps(netlist_path, carea):
-    """Switched capacitors of tus_cmfb in the netlist signoff simulates."""
+    """Switched capacitors of tus_cmfb in the netlist signoff simulates: they inject common-mode
+    charge only, so they are printed and not added to the differential noise."""
     text = open(netlist_path).read()
     body = re.search(r"(?ims)^\.subckt\s+tus_cmfb\b(.*?)^\.ends", text)
     if not body:
@@ -204,7 +185,10 @@ def main():
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
     ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, nyq)
-    # OTA noise, input-referred.
+    # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
+    # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the
+    # 1/f excess lies in band, unfolded. It enters like an offset at the virtual ground: through every
+    # branch of its integrator, and for INT3 also straight to the output sample.
     fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
     white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
     flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)

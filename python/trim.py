@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""trim bench (command): the untrimmed output offset and the trim step of one mismatch sample on
-transistors, and the transistor comparator read back through the filter (second review, case 1).
-
-Two transients of the whole filter on the same sample (the same netlist and seed draw the same
-mismatch), input held at vcm by cal_hold: code 60 (28 codes above mid-scale) and code 4 (28
-below), each for 48 periods, each starting on the output offset its code sets (python/ladder.py
---offset-ic), so that only the sample's own offset, about 5 mV rms, settles (0.945^40 leaves 10 %).
-The output, sampled once a period at the end of phi1, is averaged over the 8 periods before the
-first strobe: offset_mv = (v60 + v4)/2 (the offset at mid-scale, code 32, for a straight DAC)
-and step_mv = (v60 - v4)/56.
-
-In each run the comparator is strobed twice in the middle of phi2 (while INT3 holds, DR13), once
-with cmp_swap low and once high. 28 codes, about 28 mV, lie well beyond the 15 mV filter and
-8 mV comparator offsets (3 sigma, architecture.md, Calibration), so every decision is known: with
-the defined polarity, cmp_out = (V(outp) > V(outn)) xor cmp_swap, read after the down-shifter.
-cmp_mismatches counts the decisions that differ; a reversed comparator, crossed outputs, a dead
-swap path or a dead down-shifter shows as 2 or more. (The case proposes codes 12 above and below
-the model's code; the model is not built yet, so the codes sit 28 either side of mid-scale.)
-
-residual_mv (the offset at the model's code) is not printed: the model's search is not built yet
-(signoff/pending).
-"""
 import os
 import subprocess
 import sys
@@ -33,10 +11,16 @@ sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 import measure  # noqa: E402
 
+# One mismatch sample, two whole-filter runs, input held at vcm: codes 28 above and below mid-scale,
+# each started on the offset its code sets (ladder.py --offset-ic), so only the sample's own offset
+# settles. offset = (v60 + v4)/2, step = (v60 - v4)/56, from the output at the end of phi1 over the
+# 8 periods before the first strobe.
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
 AVERAGE = 8
 CODES = (60, 4)
+# Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's offsets,
+# so each decision is known: cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 STROBES = [(40, 0), (44, 1)]                      # (period, cmp_swap)
 PERIODS = 48
 

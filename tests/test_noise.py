@@ -1,9 +1,4 @@
-"""python/noise.py's kT/C against known answers.
-
-A branch switched on both plates samples kT/C on each phase, on each side of the differential
-path: 4kT/C of differential variance at its input, white over 0..f_s/2. 1 pF at 300 K gives
-4 * 1.380649e-23 * 300 / 1e-12 = 1.6568e-8 V^2 (128.7 uV rms); kT/C or 2kT/C is a factor 4 or 2 off.
-"""
+"""python/noise.py's kT/C against known answers."""
 import os
 import sys
 
@@ -15,6 +10,8 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 import noise  # noqa: E402
 
 NYQ = 64e3
+# Switched on both plates, a branch samples kT/C on each phase and each side: 4kT/C differential.
+# 1 pF at 300 K: 4 * 1.380649e-23 * 300 / 1e-12 = 1.6568e-8 V^2; kT/C or 2kT/C is a factor 4 or 2 off.
 VAR_1P_300K = 1.6568e-8
 
 

@@ -1,10 +1,4 @@
-"""python/trim.py's measurement on synthetic records of known offset, step and comparator decisions.
-
-Each record is written as the deck writes it (wrdata, wr_singlescale, wr_vecnames) and read back by
-measure.read_wrdata. The differential output is the known value only from 0.3 us before the sampling
-instant to phi1's fall, and wrong elsewhere in each period; cmp_out changes 60 ns after each strobe
-and holds until the next.
-"""
+"""python/trim.py's measurement on records of known offset, step and comparator decisions."""
 import os
 import sys
 
@@ -20,6 +14,8 @@ T = trim.T
 DVDD = 1.2
 OFFSET = 3.1e-3
 STEP = 1.02e-3
+# The output is right only from 0.3 us before the sampling instant to phi1's fall, wrong elsewhere;
+# cmp_out changes 60 ns after each strobe and holds until the next.
 VALID = (measure.T_SAMPLE - 0.3e-6, measure.T_SAMPLE + 0.015e-6)
 
 
