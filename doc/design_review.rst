@@ -1,0 +1,255 @@
+Design review
+=============
+
+We keep here every fault that the reviews of tusladder found, each with its failing case, its
+severity, the fix (or the reason for none) and the test or run that would fail if it came back.
+A run is a bench of ``signoff/tusladder.toml`` or ``signoff/tus_int1.toml``; a test is a pytest
+module in ``tests/``. Items that are not built yet stand in ``signoff/pending`` under the key
+given in the last column.
+
+Severity: *serious* breaks a limit of the specification or the calibration at some corner;
+*lesser* costs margin or makes a figure untrustworthy.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR1
+     - Both terminations damped delay-free give 0.318 dB of ripple; both delayed give 33.9 dB at
+       12 kHz.
+     - serious
+     - INT1's damping delay-free, INT3's delayed by one period; counts derived from these
+       equations.
+     - ``tests/test_ladder.py`` (branch timing, both failing timings, built-count figures);
+       tones rows gain_1k and atten_12k at every corner.
+   * - DR2
+     - slow_cold with +15 mV filter and +8 mV comparator offset of one sign: a gm-derived DAC
+       step leaves 21-25 mV of range.
+     - serious
+     - Unit current vcm/R with R of the bias resistor's type; comparator budget 8 mV.
+     - trimdac rows trim_step (1.0 mV +- 10 %) and trim_range (28 mV) at every corner.
+   * - DR3
+     - Offset just under a code boundary in both searches: the mean code leaves 1.5 LSB with
+       truncation.
+     - serious
+     - Final code (c1 + c2 + 1) >> 1.
+     - The logic bench's fine offset sweep. Pending (review_dr3): tus_cal is not built.
+   * - DR4
+     - Search row at corners without mismatch never meets a large offset.
+     - serious
+     - The search bench sweeps the four sign pairs of the 3-sigma offsets.
+     - Pending (review_dr4): the model is not built.
+   * - DR5
+     - Integrators powering up anywhere in their swing are 2.3 mV off at cycle 128.
+     - serious
+     - 256 cycles before the first decision; the model starts saturated.
+     - Pending (review_dr5): tus_cal and the model are not built.
+   * - DR6
+     - About 10,800 whole-filter periods in one CI run, past 120 minutes on 2 cores.
+     - serious
+     - Steady-state starts, short records, a bench time table.
+     - Superseded by R10; README time table.
+   * - DR7
+     - A symmetric SR latch solved at mid-rail draws 0.3-0.7 mW of phantom power.
+     - serious
+     - Every whole-filter deck strobes the comparator once before the record.
+     - tones row latch_set at every corner; power taken after the strobe.
+   * - DR8
+     - hv gates at 3.6 V exceed the 3.3 V rating.
+     - lesser
+     - Rated lengths (NMOS 0.6 um, PMOS 0.5 um) wherever a device sees the supply; the datasheet
+       states the 0.3 V of stress.
+     - Device lengths in the schematics (see R6). Datasheet pending (datasheet).
+   * - DR9
+     - startup.bias_ratio divided by typical's current reads 0.6-1.6 for a working bias.
+     - lesser
+     - Divide by the same corner's intended current.
+     - startup row at every corner.
+   * - DR10
+     - A0 lowest at fast_hot with constant-gm bias.
+     - lesser
+     - A0 at least 60 dB at every corner.
+     - stability row ota_gain at every corner.
+   * - DR11
+     - Supply modulation of the DAC current shows only at full-scale code.
+     - lesser
+     - psrr runs at code 63.
+     - psrr bench.
+   * - DR12
+     - DAC noise reaches the output 2.5 times.
+     - lesser
+     - The noise bench includes the DAC on OTA1.
+     - noise bench.
+   * - DR13
+     - A strobe in INT3's transfer phase reads a moving output.
+     - lesser
+     - cmp_clk strobes in the half period in which INT3 holds.
+     - Whole-filter decks and the trim bench strobe in mid-phi2.
+   * - DR14
+     - The -0.18 dB design point needs the input branch twice the termination branch.
+     - lesser
+     - Input branch derived as 2 s1 / k1 in the ladder equations.
+     - ``tests/test_ladder.py`` element values.
+   * - DR15
+     - kT/C alone is about 88 uV at fast_hot against the 100 uV of the 75 dB stretch.
+     - lesser
+     - None: the dynamic-range row is a stretch.
+     - model.dr_db, pending (model).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - Case 1
+     - A reversed comparator decision passes sign-off.
+     - serious
+     - One polarity throughout: cmp_out = (outp > outn) xor cmp_swap, and a higher code moves the
+       output up.
+     - trim row comparator_path (five mismatch samples at slow_cold and fast_hot, codes either
+       side of the cancelling code, both swap states).
+   * - Case 2
+     - tus_cal strobes on a switching edge.
+     - serious
+     - clk a quarter period after phi1; cmp_clk launched on clk's falling edge, mid-phi2.
+     - Pending (review2_case2): tus_cal is not built.
+   * - Case 3
+     - Monotonicity simulated without mismatch.
+     - serious
+     - Five fixed-seed mismatch samples.
+     - trimdac row trim_monotonic_mismatch at every corner.
+   * - Case 4
+     - The search sweeps budgeted, not simulated, offsets.
+     - serious
+     - 3-sigma rows of 30 samples bound the offsets that the search sweeps.
+     - comp_offset row comp_offset_3sigma; the filter offset row and the search bench pending
+       (filter_offset_3sigma, review2_case4).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - 1 GOhm on every node leaks 4 nA from the DAC's inner nodes: about 1.9 mV on the 31-to-32
+       step.
+     - serious
+     - No global shunt; .nodeset guesses for the clock buffer and level shifters.
+     - shunt_op bench at tt: 1.001 mV without, 1.890 mV with the shunt.
+   * - R2
+     - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
+     - serious
+     - One estimate file a level (``spice/tus_int*_wires.inc``, ``tus_filter_wires.inc``).
+     - Every whole-filter run includes them; INT1's goes once its layout key is applied.
+   * - R3
+     - The built counts give 0.2496 dB of ripple; 0.05 % on one ratio breaks 0.25 dB.
+     - serious
+     - Counts for 0.22 dB nominal: 0.225 dB at 3 sigma of capacitor mismatch, 34.28 dB at 12 kHz.
+     - ``tests/test_ladder.py`` (built counts, mismatch Monte Carlo, the unrounded limit caught).
+   * - R4
+     - The filter's own start from 0 V is never simulated.
+     - serious
+     - powerup deck: supply ramp, no .ic, cal_hold high, 64 periods.
+     - powerup rows at every corner.
+   * - R5
+     - INT3's output common mode 0.25 V above vcm, ramping each half period.
+     - serious
+     - Cause was the global shunt draining the CMFB gates; shunt removed, dummies on cmfb.
+     - tones rows cm_* and cm_peak_* at every corner.
+   * - R6
+     - tus_lsup pull-downs at L = 0.45 um with avdd on the drain.
+     - lesser
+     - L = 0.6 um.
+     - Schematic; comp bench's shifter delay at every corner.
+   * - R7
+     - Trim step from a fixed gain and an ideal servo; ideal capacitors in the stability bench.
+     - serious
+     - tus_cmfb and cap_cmim in the benches; whole-filter step row.
+     - ``tests/test_bench_figures.py`` (gain 2.4167 from the equations); trimdac on tus_cmfb.
+   * - R8
+     - psrr.py, trim.py and noise.py untested; a wrong sampling instant passes.
+     - lesser
+     - Known-answer tests.
+     - ``tests/test_psrr.py``, ``tests/test_measure.py``, ``tests/test_benches.py``.
+   * - R9
+     - PSRR figure near the reltol floor; the sample's offset leaks into the 1 kHz bin.
+     - lesser
+     - Fit the ladder's three modes with the sine.
+     - ``tests/test_psrr.py``; no-ripple record (``make psrr-floor``).
+   * - R10
+     - CI at 296 core-minutes before extraction.
+     - serious
+     - A per-bench budget and a faster whole-filter simulation.
+     - README time table. Pending (ci_budget).
+   * - R11
+     - Comparator noise from 7 of 31 devices and a stored integration time.
+     - lesser
+     - .noise of the real cell with the run's own timing.
+     - comp_noise row at every corner.
+   * - R12
+     - The DAC loop check passes an oscillation; resistor widths differ; OTA notes disagree with
+       the operating point.
+     - lesser
+     - Settled peak to peak bounded; one width (0.5 um); notes from .op.
+     - dacloop row dac_loop.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - P1
+     - A phase margin cannot be measured inside the flat extracted INT1.
+     - serious
+     - The row is the overshoot of the drawn INT1's output after an input step, at its ports.
+     - ``signoff/tus_int1.toml`` row int1_overshoot at every corner.
+   * - P2
+     - The CI budget does not close at 5 s a period.
+     - serious
+     - A per-bench budget at about 3 s a period; a looser tolerance only where tones, psrr and
+       trim agree with reltol 1e-4.
+     - Pending (ci_budget).
+   * - P3
+     - The search bench cannot take 3 sigma from other runs.
+     - serious
+     - Own rows of 30 samples hold the comparator offset to 8 mV and the filter offset to 15 mV.
+     - comp_offset_3sigma; the filter row pending (filter_offset_3sigma).
+   * - P4
+     - INT1's layout key would not reach the trim bench.
+     - serious
+     - tus_filter stops including INT1; every whole-filter deck and command lists tus_int1.
+     - Pending (int1_layout_key).
+   * - P5
+     - A crossing duplicated slow_cold.
+     - lesser
+     - ss at -40 C with avdd 3.6 V and vddl 1.08 V.
+     - ``crossings/crossings.toml``, ``make crossings``.

@@ -118,3 +118,10 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
 - **INT1 layout: LU.a / LU.b with ties every 25 um.** Fix: a tie every 14 um of row.
 - **Extracted INT1 crept about 10 mV a period before the step.** Cause: alphabetical trunk order put
   cmfb beside gn (94 fF). Fix: mirrored tracks and trunks between avdd and vss shields; 0.5 mV left.
+- **Drawn INT1's step overshot 11 % at slow_cold (limit 8 %) after the CMFB dummies went in.** The
+  schematic read 0 %, the layout before the dummies 4.3 %. Removing the two dummies from the extracted
+  netlist left 11.9 %, so the devices were not the cause. Cause: the dummies' phi2b connection gave the
+  router a phi2b track beside vbref (50 fF, with 1.6 fF from phi2 left to cancel it); each phi2 edge
+  kicked vbref, which the CMFB samples, and moved INT1's output common mode by 0.2 V a side. Fix: vbref,
+  ib and vcm are routed among the shielded quiet nets. `signoff run signoff/tus_int1.toml`: 0.002 to
+  0.004 % at the three corners.
