@@ -61,9 +61,7 @@ def coefficients(k, s1=1.0, s2=1.0):
 
 
 def response(f, c, fs=FS, inject=None):
-    """States (v1, i2, v3) per unit input at frequency f, from the difference equations above,
-    written with the branch coefficients c (capacitor ratios). With inject = k (1..3), per unit of
-    charge over C_int put into integrator k instead (noise and offsets at a virtual ground)."""
+    """States (v1, i2, v3) at f per unit input, or per unit charge over C_int into integrator inject."""
     zi = np.exp(-2j * np.pi * np.asarray(f, float) / fs)
     i1, i2, i3 = c["int1"], c["int2"], c["int3"]
     shape = np.broadcast(zi, *(np.asarray(v) for n in (i1, i2, i3) for v in n.values())).shape
@@ -84,6 +82,7 @@ def response(f, c, fs=FS, inject=None):
     if inject is None:
         rhs[..., 0] = i1["in"] * one
     else:
+        # noise or offset at a virtual ground
         rhs[..., inject - 1] = 1.0
     return np.linalg.solve(a, rhs[..., None])[..., 0]
 
@@ -105,11 +104,11 @@ def state_peaks(c):
 
 
 def ripple_mismatch(units, samples=MC_SAMPLES, seed=MC_SEED):
-    """Passband ripple of whole-unit counts under cap_cmim mismatch: mean, sigma and mean + 3 sigma.
-    Each capacitor of N units draws one relative error of CU_SIGMA / sqrt(N)."""
+    """Passband ripple of whole-unit counts under cap_cmim mismatch: mean, sigma and mean + 3 sigma."""
     rng = np.random.default_rng(seed)
     drawn = {}
     for name, u in units.items():
+        # one draw of CU_SIGMA / sqrt(N) a capacitor of N units
         caps = {b: n * (1 + rng.standard_normal((samples, 1)) * CU_SIGMA / math.sqrt(n))
                 for b, n in u.items() if b != "max_ratio_error"}
         drawn[name] = {b: caps[b] / caps["cint"] for b in caps if b != "cint"}
@@ -181,18 +180,13 @@ def derive():
 
 
 def steady_state_ic(f, amp, t_sample, c=None):
-    """Differential voltages (v1, i2, v3) to start a whole-filter deck on its sine steady state.
-
-    The input is amp*sin(2 pi f t), sampled by INT1's input branch at the end of phi1, t_sample
-    into each period. A transient deck's operating point at t = 0 (phi1 high) stands for the end
-    of phi1 of period 0 with the input at u(0): INT1 and INT3 then hold v1[0] and v3[0], INT2
-    holds i2[-1]. The input branch keeps tracking u until t_sample, so v1 starts short by
-    c_in*(u(t_sample) - u(0)). Starting here the filter's own transient (poles at |z| = 0.945,
-    80 dB in 162 periods) is not excited, bar the ratios' and the OTAs' departures from the ideal.
-    """
+    """Differential (v1, i2, v3) that start a deck on the steady state of amp sin(2 pi f t)."""
     c = c or built_coefficients()
     w = 2 * math.pi * f
     x = response(f, c) * amp * np.exp(1j * w * t_sample)
+    # The operating point at t = 0 (phi1 high) stands for the end of phi1 of period 0, where INT1
+    # and INT3 hold v1[0] and v3[0] and INT2 holds i2[-1]. The input branch tracks u until
+    # t_sample, so v1 starts short by c_in (u(t_sample) - u(0)).
     v1 = x[0].imag - c["int1"]["in"] * amp * math.sin(w * t_sample)   # u(0) = 0
     i2 = (x[1] * np.exp(-1j * w / FS)).imag
     v3 = x[2].imag
@@ -200,16 +194,14 @@ def steady_state_ic(f, amp, t_sample, c=None):
 
 
 def offset_gain(c=None):
-    """DC gain from an offset at INT1's virtual ground to the output. An offset there enters every
-    INT1 branch capacitor's charge (each is switched between the virtual ground and vcm), so it
-    acts as an input of the sum of INT1's branch ratios; the leapfrog at z = 1 carries it on."""
+    """DC gain from an offset at INT1's virtual ground to the output."""
     c = c or built_coefficients()
+    # every INT1 branch switches between the virtual ground and vcm, so each carries the offset
     return float(sum(c["int1"].values()) * response(0.0, c, inject=1)[2].real)
 
 
 def offset_state(v3, c=None):
-    """DC states (v1, i2, v3) that an offset at INT1's virtual ground (a trim current) sets up,
-    scaled to the output offset v3."""
+    """DC states (v1, i2, v3) of an offset at INT1's virtual ground, scaled to the output v3."""
     states = response(0.0, c or built_coefficients(), inject=1).real
     return tuple(float(x) for x in states / states[2] * v3)
 

@@ -6,9 +6,9 @@ import sys
 import numpy as np
 
 
-# INT3's output is valid at the end of its charge-transfer phase: the record is sampled there once a
-# period, and the source ahead of the 600 ohm resistors at the same instants. Records are coherent,
-# so no window.
+# SAMPLING
+# INT3's output is valid only at the end of its charge-transfer phase, so output and source are
+# sampled there, once a period.
 T_RECORD = 0.25e-3   # record start in benches/tones.sp: after 32 periods of settling
 T_SAMPLE = 3.77e-6   # sampling instant in each period: 20 ns before phi1 falls (benches/filter_bench.inc)
 
@@ -55,11 +55,11 @@ def sample(time, wave, instants):
 
 
 def tone(samples, cycles):
-    """Complex amplitude of the tone that makes `cycles` whole periods in the record, and the
-    record's DFT (one-sided, amplitude-scaled)."""
+    """Complex amplitude of the tone of `cycles` periods in the record, and the one-sided DFT."""
     n = len(samples)
     if cycles < 1 or 2 * cycles >= n:
         raise RecordError(f"{cycles} cycles in {n} samples: tone not below the Nyquist bin")
+    # coherent record, no window
     spectrum = np.fft.rfft(samples - np.mean(samples)) * 2 / n
     return spectrum[cycles], spectrum
 
@@ -83,12 +83,12 @@ def gain_db(out, inp, cycles):
 
 
 def thd_db(out, cycles, harmonics=range(2, 8)):
-    """Total harmonic distortion, dB: harmonics 2..7 (their aliases folded back to their bins)
-    against the fundamental. With a second tone at 12 times the first in the record, bins 2..7
-    hold no intermodulation product up to the fifth order (12 +- 1..4, 24 +- 1, ...)."""
+    """Total harmonic distortion, dB: harmonics 2..7 against the fundamental."""
     n = len(out)
     a1, spectrum = tone(out, cycles)
     power = 0.0
+    # With the 12 kHz tone in the record, bins 2..7 still hold no intermodulation product up to
+    # the fifth order (12 +- 1..4, 24 +- 1). Aliases fold back to their bins.
     for h in harmonics:
         k = (h * cycles) % n
         k = min(k, n - k)

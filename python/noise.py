@@ -12,9 +12,6 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 
-# kT/C of every switched capacitor of the levels plus the OTAs' .noise, shaped to the output by the
-# ladder's difference equations and integrated over the band, rms differential. An estimate: ngspice
-# has no periodic noise analysis.
 K_B = 1.380649e-23
 F_BAND = 3.4e3
 CU_PERIMETER_F_PER_UM = 40e-18   # the kit's cmim_core CJSW (capacitors_mod.lib), F per um of edge
@@ -70,8 +67,7 @@ def integrator_caps(carea):
 
 
 def cmfb_caps(netlist_path, carea):
-    """Switched capacitors of tus_cmfb in the netlist signoff simulates: they inject common-mode
-    charge only, so they are printed and not added to the differential noise."""
+    """Total switched capacitance of tus_cmfb in the simulated netlist."""
     text = open(netlist_path).read()
     body = re.search(r"(?ims)^\.subckt\s+tus_cmfb\b(.*?)^\.ends", text)
     if not body:
@@ -96,15 +92,13 @@ def ratios(caps, cint):
 
 
 def branch_ktc_psd(c, temp_k, f_nyquist):
-    """One-sided differential PSD (V^2/Hz) of one branch's kT/C at its input: switched on both
-    plates, it samples kT/C on each phase (2kT/C a side), and the two sides add (4kT/C), white
-    over 0..f_s/2."""
+    """One-sided differential PSD (V^2/Hz) of one branch's kT/C, white over 0..f_s/2."""
+    # switched on both plates: kT/C on each phase, 2kT/C a side, 4kT/C differential
     return 4 * K_B * temp_k / c / f_nyquist
 
 
 def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
-    """Output variance (V^2) of every switched branch's kT/C: its PSD times the branch
-    coefficient times its integrator's injection gain, summed over the band's bins of width df."""
+    """Output variance (V^2) of every branch's kT/C through its coefficient and injection gain."""
     var = 0.0
     for (k, b), c in sorted(caps.items()):
         var += np.sum(branch_ktc_psd(c, temp_k, f_nyquist) * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
@@ -184,6 +178,9 @@ def main():
     nyq = ladder.FS / 2
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
+    # ESTIMATE
+    # ngspice has no periodic noise analysis: kT/C and the OTAs' .noise are shaped to the output
+    # by the ladder's difference equations instead.
     ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, nyq)
     # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
     # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the

@@ -16,8 +16,8 @@ T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
 
 
 def ladder_poles(c=None):
-    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations, in
-    the circuit's order (INT1 and INT3 in phi1, INT2 in phi2 after them)."""
+    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations."""
+    # circuit order: INT1 and INT3 in phi1, INT2 in phi2 after them
     c = c or ladder.built_coefficients()
     c1, c2, c3 = c["int1"], c["int2"], c["int3"]
     m = np.zeros((3, 3))
@@ -31,9 +31,8 @@ def ladder_poles(c=None):
 
 
 def ripple_fit(samples, cycles, poles):
-    """Complex amplitude of the tone with `cycles` periods in the record, fitted by least squares
-    together with a constant and the ladder's natural modes (each pole's p^n, real and imaginary
-    parts), so that a settling tail and the sample's offset stay out of the tone."""
+    """Complex amplitude of the tone of `cycles` periods, fitted with a constant and the ladder's modes."""
+    # the modes take the settling tail, the constant the sample's offset
     n = np.arange(len(samples))
     w = 2 * np.pi * cycles / len(samples)
     columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)]

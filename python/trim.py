@@ -11,16 +11,13 @@ sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 import measure  # noqa: E402
 
-# One mismatch sample, two whole-filter runs, input held at vcm: codes 28 above and below mid-scale,
-# each started on the offset its code sets (ladder.py --offset-ic), so only the sample's own offset
-# settles. offset = (v60 + v4)/2, step = (v60 - v4)/56, from the output at the end of phi1 over the
-# 8 periods before the first strobe.
+# RUNS
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
-AVERAGE = 8
-CODES = (60, 4)
-# Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's offsets,
-# so each decision is known: cmp_out = (V(outp) > V(outn)) xor cmp_swap.
+AVERAGE = 8                                       # periods averaged before the first strobe
+CODES = (60, 4)                                   # 28 above and below mid-scale
+# Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's
+# offsets, so each decision is known.
 STROBES = [(40, 0), (44, 1)]                      # (period, cmp_swap)
 PERIODS = 48
 
@@ -30,6 +27,7 @@ class TrimError(Exception):
 
 
 def deck(header, netlist, code):
+    # start on the offset the code sets, so only the sample's own offset settles
     v1, i2, v3 = ladder.offset_state((code - 32) * 1e-3)
     lines = [f"trim: whole filter, one mismatch sample, code {code}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/filter_bench.inc",
@@ -92,24 +90,25 @@ def diff_at(cols, instants):
 
 
 def decisions(cols, code):
-    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read, expected): the
-    output sampled at the end of phi1 of the strobe's period, cmp_out read mid-phi1 of the next."""
+    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read, expected)."""
     dvdd = float(np.mean(cols["dvdd"]))
     if not 1.0 < dvdd < 1.5:
         raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
     rows = []
     for period, sw in STROBES:
         vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
+        # output at the end of phi1 of the strobe's period, cmp_out mid-phi1 of the next
         read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
         if 0.2 * dvdd < read < 0.8 * dvdd:
             raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
                             f"code {code}: not a logic level")
+        # cmp_out = (V(outp) > V(outn)) xor cmp_swap
         rows.append((period, sw, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ sw))
     return rows
 
 
 def figures(records):
-    """offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
+    """Offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
     means, mismatches = [], 0
     for code in CODES:
         cols = records[code]
