@@ -1,4 +1,3 @@
-"""Run a deck's own figure lines in ngspice on values that a test chooses."""
 import os
 import re
 import subprocess
@@ -12,8 +11,7 @@ def deck_text(name):
 
 
 def control_lines(name, start, stop=".endc"):
-    """The lines of a deck's control section from the first line that matches `start` (a regular
-    expression) up to `stop`, comments left out."""
+    """Control lines from the first that matches the pattern `start` up to `stop`, without comments."""
     lines = deck_text(name).splitlines()
     first = next(i for i, line in enumerate(lines) if re.match(start, line))
     body = []

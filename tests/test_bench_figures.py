@@ -1,4 +1,3 @@
-"""The block benches' figure lines and the gains they carry from the ladder's difference equations."""
 import os
 import re
 import sys
@@ -12,11 +11,9 @@ import ladder  # noqa: E402
 
 
 def offset_run(k, vos=1e-3, periods=3000):
-    """Output v3 after a constant offset vos at INT<k>'s virtual ground, from the difference
-    equations in the circuit's order (INT1 and INT3 in phi1, INT2 in phi2 after them). Every branch
-    of that integrator is switched between the virtual ground and vcm, so each carries -C_b vos
-    into the integrating capacitor a period."""
+    """Output v3 per unit offset vos at INT<k>'s virtual ground, stepped in the circuit's order."""
     c = ladder.built_coefficients()
+    # every branch of that integrator carries -C_b vos into C_int a period
     c1, c2, c3 = c["int1"], c["int2"], c["int3"]
     e = [sum(c[f"int{j}"].values()) * vos * (j == k) for j in (1, 2, 3)]
     v1 = i2 = v3 = 0.0
@@ -40,8 +37,8 @@ def test_trimdac_deck_carries_the_gain():
 
 
 def test_offset_gain_is_not_the_input_gain():
-    # a constant input of 1 reaches the output with the DC gain of the ladder (0 dB with the
-    # input branch twice the termination), not with 2.4333
+    # a constant input of 1 reaches the output with the ladder's DC gain (0 dB with the input
+    # branch twice the termination), not with the offset gain
     c = ladder.built_coefficients()
     assert abs(ladder.response(0.0, c)[2]) == pytest.approx(1.0, abs=0.02)
     assert abs(offset_run(1) - 1.0) > 1.0

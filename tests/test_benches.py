@@ -1,4 +1,3 @@
-"""Numbers the benches carry from the ladder derivation (python/ladder.py)."""
 import os
 import re
 import sys
@@ -30,7 +29,7 @@ def test_trimdac_offset_gain():
 
 
 def test_sampling_instant_inside_phi1():
-    """The output is sampled 20 ns before phi1 starts to fall (benches/filter_bench.inc)."""
+    # sampled 20 ns before phi1 starts to fall
     import measure
     tper, tr, gap = 1 / 128e3, 15e-9, 100e-9
     fall = tper / 2 - gap - tr

@@ -103,7 +103,7 @@ def test_wrong_cell_fails():
 # COMMON CENTROID
 
 def test_capacitor_halves_share_the_centre():
-    """The Magic script logs each capacitor's centroid; p and n halves mirror about the centre."""
+    # the Magic script logs each capacitor's centroid; p and n halves mirror about the centre
     with open(os.path.join(HERE, "..", "build", "gds", "tus_int1.log")) as handle:
         lines = [line.split() for line in handle if line.startswith("centroid ")]
     centroids = {(top, bottom): (int(units), float(dx), float(dy))

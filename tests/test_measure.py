@@ -1,12 +1,3 @@
-"""python/measure.py against a known digital biquad (specification, The IP: "It is tested against
-a known digital biquad response").
-
-The biquad below runs its difference equation on a coherent sine; known harmonics are added to its
-output. The records are written as ngspice wrdata files whose output is held for a whole clock
-period, as the filter's output is, with time points that do not fall on the sampling instants.
-A second record is right only at the end of phi1 and garbage elsewhere in the period, so that a
-wrong sampling instant or edge fails.
-"""
 import math
 import os
 import re
@@ -24,7 +15,8 @@ FS = 128e3
 N = 128
 T_REC = measure.T_RECORD
 OFFSET = measure.T_SAMPLE
-# Biquad lowpass, b/a coefficients fixed here: poles at 0.85*exp(+-j*0.15), zeros at -1.
+# KNOWN BIQUAD
+# lowpass, poles at 0.85 exp(+-j 0.15), zeros at -1
 B = np.array([1.0, 2.0, 1.0])
 A = np.array([1.0, -2 * 0.85 * math.cos(0.15), 0.85 ** 2])
 B = B * (A.sum() / B.sum())          # unity gain at DC
@@ -46,9 +38,9 @@ def run_biquad(x):
 
 def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=None, nan=False,
                  valid=None):
-    """A wrdata file: input and output held over each clock period, 7 time points a period. The
-    input is the sum of the tones; harmonics are added to the first tone's output. With valid =
-    (start, end) in a period, the output is right only there and fixed-seed garbage elsewhere."""
+    """A wrdata file of the biquad's input and output, held over each clock period."""
+    # Time points miss the sampling instants. With valid = (start, end) in a period, the output is
+    # right only there and fixed-seed garbage elsewhere, so a wrong instant or edge fails.
     periods = periods or int(round((T_REC + OFFSET) * FS)) + N + 2
     warmup = 400                     # the biquad runs 400 periods before t = 0: 0.85^400 = 5e-29
     k = np.arange(-warmup, periods)
@@ -143,7 +135,7 @@ def test_broken_line_fails(tmp_path):
 
 
 def phi1_fall():
-    """Start of phi1's falling edge in a period, from the phase sources of benches/filter_bench.inc."""
+    """Start of phi1's falling edge in a period, from the filter bench's phase sources."""
     text = open(os.path.join(ROOT, "benches", "filter_bench.inc")).read()
     line = re.search(r"(?m)^\.param fclk=.*$", text)[0]
     tr = float(re.search(r"\btr=([0-9.]+)n", line)[1]) * 1e-9
@@ -165,7 +157,7 @@ def test_output_valid_only_at_the_end_of_phi1(tmp_path):
 @pytest.mark.parametrize("instant", [0.1e-6, VALID[0] - 0.05e-6, VALID[1] + 0.05e-6,
                                      1 / FS / 2 + VALID[1] - 0.02e-6])
 def test_wrong_sampling_instant_fails(tmp_path, instant):
-    """Phi1's start, before the window, phi1's falling edge, and the end of phi2 (the wrong phase)."""
+    # phi1's start, before the window, phi1's falling edge, and the end of phi2 (the wrong phase)
     write_record(tmp_path / "tones.txt", valid=VALID)
     code, fig, err = run_post(tmp_path, TUS_TSAMPLE=repr(instant))
     assert code != 0 or abs(fig["gain_1k_db"] - 20 * math.log10(abs(h_biquad(1e3)))) > 0.5

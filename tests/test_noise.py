@@ -1,4 +1,3 @@
-"""python/noise.py's kT/C against known answers."""
 import os
 import sys
 

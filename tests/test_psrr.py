@@ -1,4 +1,3 @@
-"""python/psrr.py on records with a known supply rejection."""
 import math
 import os
 import subprocess
@@ -16,9 +15,8 @@ PERIODS = 150
 
 
 def write_record(path, out_amp, ripple=0.1, tail=0.0, offset=15e-3, phase=0.7):
-    """avdd with a 1 kHz ripple; the differential output holds, through each period, a 1 kHz tone,
-    an offset and a settling tail in the ladder's slowest mode. It is valid only from the end of
-    phi1 (measure.T_SAMPLE into the period) and reads wrong before it."""
+    """avdd with a 1 kHz ripple, and an output of a 1 kHz tone, an offset and a settling tail."""
+    # the tail is the ladder's slowest mode; the output is wrong before measure.T_SAMPLE in a period
     poles = psrr.ladder_poles()
     slow = max(poles, key=abs)
     k = np.arange(PERIODS)

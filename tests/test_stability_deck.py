@@ -1,4 +1,3 @@
-"""benches/stability.sp holds each integrator's capacitors and switches as the level builds them."""
 import os
 import re
 

@@ -1,4 +1,3 @@
-"""python/trim.py's measurement on records of known offset, step and comparator decisions."""
 import os
 import sys
 
