@@ -2,14 +2,19 @@ clock buffers: edges, phi/phib skew, non-overlap with 2 pF a output
 .param cl = 2p
 .param tr = 15n
 vdda avdd 0 {vdd}
+
+* PHASES
 * 128 kHz, period 7.8125 us; ph1 and ph2 high 3.8 us each, 100 ns apart at mid-rail
 vph1 ph1 0 PULSE(0 {vdd} 0.1u {tr} {tr} 3.8u 7.8125u 3)
 vph2 ph2 0 PULSE(0 {vdd} 4.0063u {tr} {tr} 3.8u 7.8125u 3)
+
+* BUFFERS INTO 2 PF
 xb ph1 ph2 phi1 phi1b phi2 phi2b avdd 0 tus_clkbuf
 c1 phi1 0 {cl}
 c2 phi1b 0 {cl}
 c3 phi2 0 {cl}
 c4 phi2b 0 {cl}
+
 .options method=gear reltol=1e-4
 .tran 0.1n 16u 0 5n
 .control

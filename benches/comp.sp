@@ -1,18 +1,17 @@
 comparator and level shifters: decisions at +-1 mV in both swap states, shifter delays, idle current, kickback
-* inputs behind 1 kOhm and 5 pF a side, as INT3's held output with the filter's load
-* Timeline: five strobes (clk high 1 us) at t = 2k+1 us, inputs and swap changed at 2k+0.5 us, q read
-* at 2k+2.4 us with clk low (the SR latch holding); idle from 10 to 12 us. The offset is
-* benches/comp_offset.sp's, the noise benches/comp_noise.sp's.
 .param vcm = 1.5
 .param rsrc = 1k
 .param cload = 5p
 .param tr = 10n
 
+* SUPPLIES
 vdda avdd 0 {vdd}
 vddc avddc 0 {vdd}
 vddl dvdd 0 {vddl}
 vcm vcm 0 {vcm}
 
+* INPUT
+* 1 kOhm and 5 pF a side, as INT3's held output with the filter's load
 * differential input V(sp) - V(sn) = v(vd); k = 0..4: -1, +1, +1, -1, -1 mV
 vvd vd 0 PWL(0 -1m 2.5u -1m 2.51u 1m 6.5u 1m 6.51u -1m 12u -1m)
 ep sp vcm vd 0 0.5
@@ -22,11 +21,14 @@ rn sn inn {rsrc}
 cp inp 0 {cload}
 cn inn 0 {cload}
 
+* STROBE AND SWAP
+* five strobes (clk high 1 us) at t = 2k+1 us; inputs and swap change at 2k+0.5 us
 * logic-side strobe and swap at dvdd levels; swap high for k = 2, 3
 vclk clks 0 PWL(0 0 1u 0 1.01u {vddl} 2u {vddl} 2.01u 0 3u 0 3.01u {vddl} 4u {vddl} 4.01u 0
 + 5u 0 5.01u {vddl} 6u {vddl} 6.01u 0 7u 0 7.01u {vddl} 8u {vddl} 8.01u 0 9u 0 9.01u {vddl} 10u {vddl} 10.01u 0)
 vswap swapl 0 PWL(0 0 4.5u 0 4.51u {vddl} 8.5u {vddl} 8.51u 0)
 
+* CELLS
 xuclk clks clk clkb_nc dvdd avdd 0 tus_lsup
 xuswp swapl swap swapb dvdd avdd 0 tus_lsup
 xc inp inn swap swapb clk q avddc 0 tus_comp

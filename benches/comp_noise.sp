@@ -1,6 +1,7 @@
 comp_noise: comparator input-referred noise of one decision, from .noise of tus_comp at the start of its integration phase
 .param vcm=1.5 rsrc=1k cload=5p tr=15n lbig=1e15
 
+* INPUT
 vdda avdd 0 {vdd}
 vcm vcm 0 {vcm}
 vin vin 0 dc 0 ac 1
@@ -11,6 +12,7 @@ rn sn inn {rsrc} noisy=0
 cp inp 0 {cload}
 cn inn 0 {cload}
 
+* CELLS
 vsw swap 0 0
 vswb swapb 0 {vdd}
 * xc: the cell for .noise, evaluating (clk at avdd), its inputs straight from the source so that

@@ -1,12 +1,18 @@
 dacloop: the trim DAC's V-to-I loop, 30 mV step on vcm at code 32 (its stability)
 .options method=gear reltol=1e-4
+
+* SUPPLY AND STEP
 vdd avdd 0 {vdd}
 vcm vcm 0 pulse(1.5 1.53 30u 10n 10n 30u 100u)
+
+* BIAS
 * the DAC's bias from tus_bias at the same corner; its other outputs into consumer-like diodes
 xbias ib1 ib2 ib3 ib avdd 0 tus_bias
 xl1 ib1 ib1 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
 xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
 xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+
+* DAC AT CODE 32
 vop op 0 0.5
 von on 0 0.5
 vt5 t5 0 {vdd}

@@ -1,12 +1,13 @@
 psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vcm
-* Code 63, where supply modulation of the DAC current shows (DR11). The start is the offset that code
-* sets (python3 python/ladder.py --offset-ic 0.0315); python/psrr.py fits the ladder's modes out.
 .include filter_bench.inc
 .param ripple=0.1 fripple=1k
+* Start on the offset that code 63 sets: `python3 python/ladder.py --offset-ic 0.0315`. The
+* settling that remains is fitted out with the ladder's modes in python/psrr.py.
 .param v1ic=0.023625 i2ic=0.021000 v3ic=0.031500
 vdd avdd 0 sin({vdd} {ripple} {fripple})
 vsp sinp 0 1.5
 vsn sinn 0 1.5
+* code 63, where supply modulation of the DAC current shows (DR11)
 vt5 trim5 0 {vddl}
 vt4 trim4 0 {vddl}
 vt3 trim3 0 {vddl}

@@ -1,8 +1,9 @@
 shunt_op: trim DAC on OTA1 at codes 31 and 32 by .op, without and with a 1 GOhm shunt on every node
-* Not a sign-off bench: it shows what a global rshunt option does to the DAC's bias.
 .param kout=2.4333
 vdd avdd 0 {vdd}
 vref vcm 0 1.5
+
+* OTA1 AND TRIM DAC
 xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
 xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
 xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
@@ -11,7 +12,7 @@ xota outn outp outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
 xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dp dn vcm ibd avdd 0 tus_trimdac
 vip dp trp 0
 vin dn trn 0
-* DC common-mode servo in place of the switched-capacitor CMFB, as in the trim DAC's bench
+* DC common-mode servo in place of the switched-capacitor CMFB
 rcp outp ocm 100meg
 rcn outn ocm 100meg
 ecm cmfb 0 vol='v(vbref) + 10*(v(ocm) - 1.5)'
@@ -31,7 +32,8 @@ vb1 tb1 0 0
 vt0 t0 0 {vdd}
 vb0 tb0 0 0
 
-* rsh = 1e9 puts back the former global shunt; 1e30 leaves it out
+* SHUNT
+* Not a sign-off bench: rsh = 1e9 puts back the former global shunt, 1e30 leaves it out.
 .param rsh=1e30
 .options rshunt={rsh}
 .control

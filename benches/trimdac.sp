@@ -54,6 +54,7 @@ vb0 tb0 0 pulse({vdd} 0 {(settle+1/2)*tper+0.2u} {tr} {tr} {1*tper/2-tr} {1*tper
 save v(outp) v(outn)
 tran 20n 275u 0 50n
 let tper = 1/128e3
+* OTA1's offset to the filter output: `python3 python/ladder.py --offset-gain`
 let kout = 2.4167
 let vd = v(outp) - v(outn)
 * each code read 20 ns before the end of the phase it was set in
