@@ -1,6 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tus_int1.tcl
-# Environment: TUS_ROOT (project root, default .), TUS_GDS (output, default build/gds/tus_int1.gds).
-
+# PATHS
 set root [expr {[info exists env(TUS_ROOT)] ? $env(TUS_ROOT) : "."}]
 set gdsout [expr {[info exists env(TUS_GDS)] ? $env(TUS_GDS) : "$root/build/gds/tus_int1.gds"}]
 set top tus_int1
