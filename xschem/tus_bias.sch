@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tus_bias: constant-gm bias with start-up. Sinks 2.5 uA at ib1..ib3 and 0.23 uA at ibd (tt), cascoded.} -400 -600 0 0 0.40 0.40 {}
-T {gm of MP1 = const/R1 (K = 4; I ~ 1/R1^1.5 in moderate inversion). The OTA input pairs (40/2 at 10 uA) have
-MP1's current density, so their gm tracks 1/R1 too (design review DR2). ib1 moves 0.70x (slow_cold) to 1.37x (fast_hot).
-Cell current ~5.8 uA at tt (core 5 uA, cascode bias 0.63 uA, start-up 0.07 uA); outputs are the consumers'.
-Every gate may see the full supply during a ramp: NMOS L >= 0.6u, PMOS L >= 0.5u everywhere (DR8).} -400 -560 0 0 0.22 0.22 {}
+T {Every gate may see the full supply during a ramp: NMOS L >= 0.6u, PMOS L >= 0.5u everywhere (DR8).} -400 -560 0 0 0.22 0.22 {}
 C {iopin.sym} -380 -380 0 0 {name=p1 lab=ib1}
 C {iopin.sym} -380 -350 0 0 {name=p2 lab=ib2}
 C {iopin.sym} -380 -320 0 0 {name=p3 lab=ib3}
@@ -16,6 +12,9 @@ C {iopin.sym} -380 -290 0 0 {name=p4 lab=ibd}
 C {iopin.sym} -380 -260 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -380 -230 0 0 {name=p6 lab=vss}
 T {core (beta multiplier)} -100 -420 0 0 0.30 0.30 {}
+T {gm of MP1 = const/R1 (K = 4; I ~ 1/R1^1.5 in moderate inversion); the OTA input pairs (40/2 at 10 uA)
+share MP1's current density, so their gm tracks 1/R1 too (DR2). ib1 moves 0.70x (slow_cold) to 1.37x (fast_hot).
+Cell ~5.8 uA at tt: core 5 uA, cascode bias 0.63 uA, start-up 0.07 uA; outputs are the consumers'.} -100 -390 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -300 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -330 0 1 {name=p7 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -80 -300 0 0 {name=p8 sig_type=std_logic lab=vp}

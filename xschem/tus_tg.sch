@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tus_tg: hv transmission gate. a-b closed while ck is high (ckb low).} -200 -260 0 0 0.4 0.4 {}
-T {NMOS L = 0.6u, PMOS L = 0.5u: the kit rates hv gates at VGS <= 3.3 V from these lengths up;
-ck swings 0 to avdd = 3.6 V at fast_hot (architecture, DR8).} -200 -220 0 0 0.25 0.25 {}
-T {W: R_on ~ 3 kOhm at mid-rail (vcm = 1.5 V) against <= 5 pF: tau = 15 ns << 3.9 us half period.
-Kept small for charge injection; the PMOS is 2x wide to even out the mid-rail conductance.} -200 -170 0 0 0.25 0.25 {}
+T {L = 0.6u: the kit rates hv gates at VGS <= 3.3 V from this length up;
+ck swings 0 to avdd = 3.6 V at fast_hot (DR8).
+W = 1u: R_on ~ 3 kOhm at mid-rail (vcm = 1.5 V) against <= 5 pF,
+tau = 15 ns << 3.9 us half period; small for charge injection} 110 -75 0 0 0.20 0.20 {}
+T {L = 0.5u: the same VGS rating (DR8).
+W = 2u: twice the NMOS, evens out the mid-rail conductance} 110 55 0 0 0.20 0.20 {}
 C {iopin.sym} -180 -60 0 0 {name=p1 lab=a}
 C {iopin.sym} -180 -30 0 0 {name=p2 lab=b}
 C {ipin.sym} -180 0 0 0 {name=p3 lab=ck}

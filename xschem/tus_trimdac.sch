@@ -4,14 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tus_trimdac: 6-bit binary-weighted offset-trim current DAC, sourcing into OTA1's folding nodes iop/ion.} -400 -600 0 0 0.40 0.40 {}
-T {I(iop) - I(ion) = (2c - 63) I_u, I(iop) + I(ion) = 63 I_u, c = sum trimh<k> 2^k. Bit k high: 2^k I_u into iop; low: into ion.
-I_u = vcm / (32 R1) = 19 nA at tt: the amplifier holds vr at vcm, so M0 (32 unit fingers) carries vcm/R1 = 0.61 uA and
-each unit finger of MU0..MU5 mirrors 1/32 of it. Set I_u by R1 alone (I_u ~ 1/R1), R1 of the constant-gm resistor's type
-(rppd, design review DR2). R1 sets the step to 1.0 mV at the filter's output (benches/trimdac.sp; a first cut of
-204.5 um gave 1.57 mV). Total about 2.4 uA at tt: outputs 1.2, M0 0.61, ib 0.22, amplifier 0.33.
-Unit finger W/L = 1/20: sigma(I_u)/I_u ~ 1 %; at 30 nA the 31-to-32 step's sigma was 0.084 LSB (16 mismatch samples, tt).
-Every gate may see the full supply: NMOS L >= 0.6u, PMOS L >= 0.5u everywhere (DR8).} -400 -560 0 0 0.22 0.22 {}
+T {Every gate may see the full supply: NMOS L >= 0.6u, PMOS L >= 0.5u everywhere (DR8).} -400 -560 0 0 0.22 0.22 {}
 C {ipin.sym} -380 -360 0 0 {name=p1 lab=trimh5}
 C {ipin.sym} -380 -330 0 0 {name=p2 lab=trimh4}
 C {ipin.sym} -380 -300 0 0 {name=p3 lab=trimh3}
@@ -31,6 +24,7 @@ C {iopin.sym} -380 90 0 0 {name=p16 lab=ib}
 C {iopin.sym} -380 120 0 0 {name=p17 lab=avdd}
 C {iopin.sym} -380 150 0 0 {name=p18 lab=vss}
 T {bias: ib is the diode of tus_bias's ibd (0.22 uA at tt); its gate is also the cascode gate} -100 -400 0 0 0.30 0.30 {}
+T {cell about 2.4 uA at tt: outputs 1.2, M0 0.61, ib 0.22, amplifier 0.33} -100 -370 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -300 0 0 {name=MIB l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -330 0 1 {name=p19 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -80 -300 0 0 {name=p20 sig_type=std_logic lab=ib}
@@ -93,7 +87,8 @@ C {lab_pin.sym} 1420 -230 0 1 {name=p53 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1380 -200 0 0 {name=p54 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 -170 0 1 {name=p55 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1420 -200 0 1 {name=p56 sig_type=std_logic lab=avdd}
-T {32 unit fingers: I_ref = 32 I_u = vcm/R1} 1470 -225 0 0 0.20 0.20 {}
+T {32 unit fingers: I_ref = 32 I_u = vcm/R1 = 0.61 uA at tt;
+each unit finger of MU0..MU5 mirrors 1/32 of it} 1470 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -40 0 0 {name=M0C l=2u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=p57 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1380 -40 0 0 {name=p58 sig_type=std_logic lab=ib}
@@ -104,10 +99,14 @@ C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=320u model=rppd body=vss s
 C {lab_pin.sym} 1420 120 0 1 {name=p61 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 180 0 1 {name=p62 sig_type=std_logic lab=vss}
 T {rppd 0.5/320 with 14 folds = 2.45 MOhm:
-I_u = vcm/(32 R1) = 19 nA; I_u ~ 1/R1
+I_u = vcm/(32 R1) = 19 nA; I_u ~ 1/R1, set by R1 alone
+of the constant-gm resistor's type (rppd, DR2): 1.0 mV a step at the
+filter's output (a first cut of 204.5 um gave 1.57 mV).
 w = 0.5u as the bias resistor's, so width variation cancels in the step.
-1 um wide it carries twice the plate capacitance and the loop rang (27 % overshoot)} 1490 125 0 0 0.20 0.20 {}
+1 um wide it carries twice the plate capacitance and the loop rang (27 % overshoot)} 1490 45 0 0 0.20 0.20 {}
 T {bits: unit fingers MU (1/20), cascodes MUC (1/2), steering switches (gate low = on)} 1900 -400 0 0 0.30 0.30 {}
+T {Bit k high: 2^k I_u into iop; low: into ion. I(iop) - I(ion) = (2c - 63) I_u, I(iop) + I(ion) = 63 I_u, c = sum trimh<k> 2^k.
+Unit finger W/L = 1/20: sigma(I_u)/I_u ~ 1 %; at 30 nA the 31-to-32 step's sigma was 0.084 LSB (16 mismatch samples, tt).} 1900 -370 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -280 0 0 {name=MU0 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -310 0 1 {name=p63 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1920 -280 0 0 {name=p64 sig_type=std_logic lab=vg}
