@@ -9,6 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlist benchcells gds png sim test unit signoff crossings clean
 all: netlist benchcells gds
 
+# NETLISTS
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem, and several runs at
@@ -28,7 +29,8 @@ build/bench/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $< > $@
 	@grep -q '^\.subckt ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
 
-# INT1's layout: the Magic script reads its device sizes and capacitor counts from the netlists.
+# LAYOUT
+# The Magic script reads INT1's device sizes and capacitor counts from the netlists.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 gds: build/gds/tus_int1.gds
 
