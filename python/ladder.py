@@ -140,9 +140,9 @@ def _derive():
         found = []
         for n_int in range(first, first + 200):
             counts = {b: round(v * n_int) for b, v in branches.items()}
-            err = max(abs(counts[b] / n_int / v - 1) for b, v in branches.items())
-            if err < MAX_RATIO_ERROR:
-                found.append({"cint": n_int, **counts, "max_ratio_error": err})
+            error = max(abs(counts[b] / n_int / v - 1) for b, v in branches.items())
+            if error < MAX_RATIO_ERROR:
+                found.append({"cint": n_int, **counts, "max_ratio_error": error})
             if len(found) == CANDIDATES:
                 break
         options[name] = found
@@ -217,8 +217,8 @@ if __name__ == "__main__":
         # ladder.py --ic T_SAMPLE F1 AMP1 [F2 AMP2 ...]: the .param line of a whole-filter deck
         # (benches/tones.sp) for the sum of these sines; the equations are linear.
         args = [float(x) for x in sys.argv[sys.argv.index("--ic") + 1:]]
-        ts, tones = args[0], list(zip(args[1::2], args[2::2]))
-        v1, i2, v3 = (sum(x) for x in zip(*(steady_state_ic(f, a, ts) for f, a in tones)))
+        t_sample, tones = args[0], list(zip(args[1::2], args[2::2]))
+        v1, i2, v3 = (sum(x) for x in zip(*(steady_state_ic(f, a, t_sample) for f, a in tones)))
         print(f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}")
         sys.exit(0)
     if "--offset-ic" in sys.argv:

@@ -175,28 +175,28 @@ def main():
 
     f = np.linspace(1.0, F_BAND, 4001)
     df = f[1] - f[0]
-    nyq = ladder.FS / 2
+    f_nyquist = ladder.FS / 2
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
     # ESTIMATE
     # ngspice has no periodic noise analysis: kT/C and the OTAs' .noise are shaped to the output
     # by the ladder's difference equations instead.
-    ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, nyq)
+    ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist)
     # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
     # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the
     # 1/f excess lies in band, unfolded. It enters like an offset at the virtual ground: through every
     # branch of its integrator, and for INT3 also straight to the output sample.
-    fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
-    white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
-    flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)
+    f_ota, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
+    white = float(np.median(in_psd[(f_ota > 2e5) & (f_ota < 2e6)]))
+    flicker = np.maximum(np.interp(f, f_ota, in_psd) - white, 0.0)
     # Sampled white variance at unity feedback: output noise integrated to 1 GHz, less the 1/f
     # part, which lies below 10 kHz.
-    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[fr < 1e4], fr[fr < 1e4])), 0.0)
+    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[f_ota < 1e4], f_ota[f_ota < 1e4])), 0.0)
     ota_var = 0.0
     for k in (1, 2, 3):
         branches = coeff[f"int{k}"]
         beta = cint[k] / (cint[k] + sum(caps[(k, b)] for b in branches))
-        folded = on_white_var / beta / nyq + flicker
+        folded = on_white_var / beta / f_nyquist + flicker
         shape = np.abs(sum(branches.values()) * gains[k]) + (1.0 if k == 3 else 0.0)
         ota_var += np.sum(folded * shape ** 2) * df
     total_uv = math.sqrt(ktc_var + ota_var) * 1e6

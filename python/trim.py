@@ -43,11 +43,11 @@ def deck(header, netlist, code):
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
     clk, swap, last = ["0 0"], ["0 0"], "0"
-    for period, sw in [(2, 0)] + STROBES:
+    for period, swapped in [(2, 0)] + STROBES:
         t0 = (period + 0.75) * T
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
                 f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
-        level = "{vddl}" if sw else "0"
+        level = "{vddl}" if swapped else "0"
         ts = period * T + 1e-6
         swap += [f"{ts:.9g} {last}", f"{ts + 15e-9:.9g} {level}"]
         last = level
@@ -95,7 +95,7 @@ def decisions(cols, code):
     if not 1.0 < dvdd < 1.5:
         raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
     rows = []
-    for period, sw in STROBES:
+    for period, swapped in STROBES:
         vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
         # output at the end of phi1 of the strobe's period, cmp_out mid-phi1 of the next
         read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
@@ -103,7 +103,7 @@ def decisions(cols, code):
             raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
                             f"code {code}: not a logic level")
         # cmp_out = (V(outp) > V(outn)) xor cmp_swap
-        rows.append((period, sw, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ sw))
+        rows.append((period, swapped, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ swapped))
     return rows
 
 
@@ -114,9 +114,9 @@ def figures(records):
         cols = records[code]
         periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
         means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
-        for period, sw, vout, got, want in decisions(cols, code):
+        for period, swapped, vout, got, want in decisions(cols, code):
             mismatches += int(got != want)
-            print(f"code {code}, strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
+            print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "
                   f"cmp_out {got}, expected {want}", file=sys.stderr)
     v_hi, v_lo = means
     return (v_hi + v_lo) / 2, (v_hi - v_lo) / (CODES[0] - CODES[1]), mismatches
