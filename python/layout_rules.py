@@ -26,6 +26,8 @@ class LayoutError(Exception):
     pass
 
 
+# INPUT
+
 def kit_layers(lyp_path=None):
     """Drawing layers of the kit's layer properties: {name: (layer, datatype)}."""
     if lyp_path is None:
@@ -73,6 +75,8 @@ def flat(layout, top, layers, name):
     region.merge()
     return region
 
+
+# SUBSTRATE TIE DISTANCE
 
 def disk(radius, dbu):
     points = [db.Point(round(radius / dbu * math.cos(2 * math.pi * k / DISK_POINTS)),
@@ -124,6 +128,8 @@ def worst_tie_distance(nplus, ties, dbu, tolerance_um=0.05):
     return high
 
 
+# WIDE-LINE SPACING
+
 def wide_spacing(metal, wider_um, space_um, run_um, dbu):
     """Edge pairs closer than space_um over a parallel run above run_um, one side on a line wider
     than wider_um."""
@@ -142,6 +148,8 @@ def wide_spacing(metal, wider_um, space_um, run_um, dbu):
                 break
     return found
 
+
+# FIGURES
 
 def measure(gds, cell=None, lyp_path=None):
     """{figure: value} and {rule: [places]} for a GDS."""

@@ -13,6 +13,8 @@ T_RECORD = 0.25e-3   # record start in benches/tones.sp: after 32 periods of set
 T_SAMPLE = 3.77e-6   # sampling instant in each period: 20 ns before phi1 falls (benches/filter_bench.inc)
 
 
+# RECORDS
+
 class RecordError(Exception):
     """A record that can't give a figure: missing, empty, short, broken or not coherent."""
 
@@ -53,6 +55,8 @@ def sample(time, wave, instants):
                           f"sampling needs {instants[0]:.6g}..{instants[-1]:.6g} s")
     return np.interp(instants, time, wave)
 
+
+# SPECTRUM
 
 def tone(samples, cycles):
     """Complex amplitude of the tone of `cycles` periods in the record, and the one-sided DFT."""
@@ -101,6 +105,8 @@ def thd_db(out, cycles, harmonics=range(2, 8)):
         raise RecordError("harmonic bins are exactly zero: record is not a simulation")
     return 10 * math.log10(power / abs(a1) ** 2)
 
+
+# TONES BENCH
 
 def sampled_record(path, f_clock, t_start, n, offset, out=("outp", "outn"), inp=("sinp", "sinn")):
     """Differential output and input sampled once a clock period from t_start + offset."""

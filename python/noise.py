@@ -31,6 +31,8 @@ def spice_number(text):
     return float(m[1]) * scale
 
 
+# CAPACITORS
+
 def cap_area_density(header_path):
     """cap_carea (F/um^2) of the corner's cornerCAP.lib section named in the header."""
     text = open(header_path).read()
@@ -91,6 +93,8 @@ def ratios(caps, cint):
     return r
 
 
+# KT/C
+
 def branch_ktc_psd(c, temp_k, f_nyquist):
     """One-sided differential PSD (V^2/Hz) of one branch's kT/C, white over 0..f_s/2."""
     # switched on both plates: kT/C on each phase, 2kT/C a side, 4kT/C differential
@@ -104,6 +108,8 @@ def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
         var += np.sum(branch_ktc_psd(c, temp_k, f_nyquist) * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
     return var
 
+
+# OTA NOISE
 
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}

@@ -26,6 +26,8 @@ class TrimError(Exception):
     pass
 
 
+# DECK
+
 def deck(header, netlist, code):
     # start on the offset the code sets, so only the sample's own offset settles
     v1, i2, v3 = ladder.offset_state((code - 32) * 1e-3)
@@ -70,6 +72,8 @@ def level_guess(instance, output, high):
     terms += [f"v(xdut.{output})={out}", f"v(xdut.{output}b)={outb}"]
     return " ".join(terms)
 
+
+# RECORDS
 
 def simulate(folder, code, text):
     path = os.path.join(folder, f"trim{code}.sp")
