@@ -1,5 +1,4 @@
 shunt_op: trim DAC on OTA1 at codes 31 and 32 by .op, without and with a 1 GOhm shunt on every node
-.param kout=2.4333
 vdd avdd 0 {vdd}
 vref vcm 0 1.5
 
@@ -54,7 +53,7 @@ alter vb1 dc = 0
 alter vt0 dc = $hi
 alter vb0 dc = 0
 op
-let out = 2.4333e3*(v(outp) - v(outn))
+let out = 2.4167e3*(v(outp) - v(outn))
 let idac = 1e9*(i(vip) - i(vin))
 let isum = 1e9*(i(vip) + i(vin))
 set out31 = "$&out"
@@ -78,7 +77,7 @@ alter vb1 dc = $hi
 alter vt0 dc = 0
 alter vb0 dc = $hi
 op
-let out = 2.4333e3*(v(outp) - v(outn))
+let out = 2.4167e3*(v(outp) - v(outn))
 let idac = 1e9*(i(vip) - i(vin))
 let isum = 1e9*(i(vip) + i(vin))
 let step = out - $out31

@@ -112,7 +112,7 @@ C {lab_pin.sym} 1960 -310 0 1 {name=p63 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1920 -280 0 0 {name=p64 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1960 -250 0 1 {name=p65 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1960 -280 0 1 {name=p66 sig_type=std_logic lab=avdd}
-T {1 unit finger: 30 nA} 2010 -305 0 0 0.20 0.20 {}
+T {1 unit finger: 19 nA} 2010 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -120 0 0 {name=MUC0 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -150 0 1 {name=p67 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1920 -120 0 0 {name=p68 sig_type=std_logic lab=ib}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 2480 -310 0 1 {name=p79 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2440 -280 0 0 {name=p80 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2480 -250 0 1 {name=p81 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 2480 -280 0 1 {name=p82 sig_type=std_logic lab=avdd}
-T {2 unit fingers: 60 nA} 2530 -305 0 0 0.20 0.20 {}
+T {2 unit fingers: 38 nA} 2530 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -120 0 0 {name=MUC1 l=2u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 -150 0 1 {name=p83 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 2440 -120 0 0 {name=p84 sig_type=std_logic lab=ib}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 3000 -310 0 1 {name=p95 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2960 -280 0 0 {name=p96 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 3000 -250 0 1 {name=p97 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 3000 -280 0 1 {name=p98 sig_type=std_logic lab=avdd}
-T {4 unit fingers: 120 nA} 3050 -305 0 0 0.20 0.20 {}
+T {4 unit fingers: 76 nA} 3050 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -120 0 0 {name=MUC2 l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 -150 0 1 {name=p99 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 2960 -120 0 0 {name=p100 sig_type=std_logic lab=ib}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 3520 -310 0 1 {name=p111 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 3480 -280 0 0 {name=p112 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 3520 -250 0 1 {name=p113 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 3520 -280 0 1 {name=p114 sig_type=std_logic lab=avdd}
-T {8 unit fingers: 240 nA} 3570 -305 0 0 0.20 0.20 {}
+T {8 unit fingers: 152 nA} 3570 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -120 0 0 {name=MUC3 l=2u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -150 0 1 {name=p115 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 3480 -120 0 0 {name=p116 sig_type=std_logic lab=ib}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 4040 -310 0 1 {name=p127 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 4000 -280 0 0 {name=p128 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4040 -250 0 1 {name=p129 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 4040 -280 0 1 {name=p130 sig_type=std_logic lab=avdd}
-T {16 unit fingers: 480 nA} 4090 -305 0 0 0.20 0.20 {}
+T {16 unit fingers: 304 nA} 4090 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4020 -120 0 0 {name=MUC4 l=2u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4040 -150 0 1 {name=p131 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 4000 -120 0 0 {name=p132 sig_type=std_logic lab=ib}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 4560 -310 0 1 {name=p143 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 4520 -280 0 0 {name=p144 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4560 -250 0 1 {name=p145 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 4560 -280 0 1 {name=p146 sig_type=std_logic lab=avdd}
-T {32 unit fingers: 960 nA} 4610 -305 0 0 0.20 0.20 {}
+T {32 unit fingers: 608 nA} 4610 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4540 -120 0 0 {name=MUC5 l=2u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 -150 0 1 {name=p147 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 4520 -120 0 0 {name=p148 sig_type=std_logic lab=ib}
