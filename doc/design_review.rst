@@ -121,8 +121,8 @@ Second review of the plan
      - serious
      - One polarity throughout: cmp_out = (outp > outn) xor cmp_swap, and a higher code moves the
        output up.
-     - trim row comparator_path (five mismatch samples at slow_cold and fast_hot, codes either
-       side of the cancelling code, both swap states).
+     - trim row comparator_path (five mismatch samples at slow_cold and fast_hot, codes 4 and 60,
+       28 either side of mid-scale and beyond the 3-sigma offsets, both swap states).
    * - Case 2
      - tus_cal strobes on a switching edge.
      - serious
@@ -157,7 +157,8 @@ Review of the first landing
        step.
      - serious
      - No global shunt; .nodeset guesses for the clock buffer and level shifters.
-     - shunt_op bench at tt: 1.001 mV without, 1.890 mV with the shunt.
+     - shunt_op bench at tt (``signoff sim signoff/tusladder.toml shunt_op --corner tt``, and with
+       ``--at rsh=1e9``): 0.9895 mV without, 1.8667 mV with the shunt.
    * - R2
      - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
      - serious

@@ -98,7 +98,8 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   1 GOhm shunt drained about 0.85 nA from each CMFB gate node between refreshes. Fix: no global shunt
   (R1, R5); tones at tt then reads 21 / 8 / 6 mV of mean common-mode error on v1 / i2 / v3.
 - **The shunt biased every whole-filter trim figure.** benches/shunt_op.sp at tt: the 31-to-32 step is
-  1.001 mV without it and 1.890 mV with 1 GOhm on every node.
+  0.9895 mV without it and 1.8667 mV with 1 GOhm on every node (`--at rsh=1e9`), taken at the
+  offset gain of the built counts, 2.4167.
 - **25 mV output common-mode step between phases.** Cause: MN3's channel charge on cmfb. Fix: half-size
   dummies on cmfb in tus_cmfb, which leave 4-11 mV.
 - **The whole filter's operating point went NaN without the shunt.** Bench elements on the virtual
