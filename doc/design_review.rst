@@ -187,13 +187,17 @@ Review of the first landing
    * - R7
      - Trim step from a fixed gain and an ideal servo; ideal capacitors in the stability bench.
      - serious
-     - tus_cmfb and cap_cmim in the benches; whole-filter step row.
-     - ``tests/test_bench_figures.py`` (gain 2.4167 from the equations); trimdac on tus_cmfb.
+     - tus_cmfb and cap_cmim in the benches: trimdac on tus_cmfb, stability on a copy of each
+       integrator as built, noise with tus_cmfb held in its phi2 state; a whole-filter step row.
+     - ``tests/test_bench_figures.py`` (gain 2.4167 from the equations), ``tests/test_stability_deck.py``
+       (the deck's capacitors equal the levels'); trim row trim_step_filter.
    * - R8
      - psrr.py, trim.py and noise.py untested; a wrong sampling instant passes.
      - lesser
      - Known-answer tests.
-     - ``tests/test_psrr.py``, ``tests/test_measure.py``, ``tests/test_benches.py``.
+     - ``tests/test_psrr.py``, ``tests/test_trim.py`` (stuck, reversed and swap-following
+       comparator records), ``tests/test_noise.py`` (4kT/C of one branch), ``tests/test_measure.py``
+       (a record right only at the end of phi1), ``tests/test_bench_figures.py``.
    * - R9
      - PSRR figure near the reltol floor; the sample's offset leaks into the 1 kHz bin.
      - lesser
