@@ -47,8 +47,10 @@ cl2 outn 0 {cload}
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(vcm)
-* A 100 ns step cap stopped with 'timestep too small' when the bias start-up fired during the ramp.
-tran 20n 0.5m 0 20n uic
+* Step cap 10 ns: the nine level shifters flip together while the supplies ramp (ss, -40 C: avdd 1.9 V,
+* dvdd 0.68 V), and the hold mux switches in about 10 ns; a 20 ns cap stopped there at slow_cold with
+* 'timestep too small' on inp, a 100 ns cap at tt when the bias started.
+tran 10n 0.5m 0 10n uic
 
 * OUTPUT COMMON MODE AFTER 64 PERIODS
 * each integrator's (p + n)/2 - vcm, mean over the last period
