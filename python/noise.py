@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""noise bench (command): integrated output noise over 0 to 3.4 kHz, rms differential, as the
-specification asks: "an estimate from the kT/C of each switched capacitor plus OTA noise from
-.noise" (architecture.md, Benches and sign-off; design review DR12).
-
-1. kT/C. Every switched capacitor of INT1-INT3 is read from the hand-written levels
-   (spice/tus_int*.sp: XC<k>_<branch><side>, m units of w x l), at the corner's MIM area
-   capacitance (read from the kit's cornerCAP.lib section named in $SIGNOFF_HEADER) and the
-   corner's temperature. A stray-insensitive branch samples kT/C on each of its two phases, so it
-   adds 2kT/C per side, 4kT/C differential, white over 0..f_s/2, at the branch's input. The CMFB's
-   switched capacitors (read from $SIGNOFF_NETLIST) inject common-mode charge only; they are
-   listed and not added to the differential noise.
-2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads, biased
-   by tus_bias, the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
-   spectrum is split into the white floor and the 1/f excess. The white part is sampled at the
-   end of each transfer phase: its variance, the unity-feedback output noise integrated to 1 GHz,
-   over the integrator's feedback factor, folds evenly into 0..f_s/2. The 1/f excess lies in band
-   and is not folded. The OTA noise enters like an offset at the virtual ground: through every
-   branch capacitor of its integrator (sum of the branch ratios), and for INT3 also straight to
-   the output sample.
-3. Each source is shaped to the output by the leapfrog's difference equations (python/ladder.py's
-   response, with the capacitor ratios read from the levels) and integrated over 0..3.4 kHz.
-"""
 import math
 import os
 import re
@@ -34,6 +12,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 
+# kT/C of every switched capacitor of the levels plus the OTAs' .noise, shaped to the output by the
+# ladder's difference equations and integrated over the band, rms differential. An estimate: ngspice
+# has no periodic noise analysis.
 K_B = 1.380649e-23
 F_BAND = 3.4e3
 CU_PERIMETER_F_PER_UM = 40e-18   # the kit's cmim_core CJSW (capacitors_mod.lib), F per um of edge
@@ -89,7 +70,8 @@ def integrator_caps(carea):
 
 
 def cmfb_caps(netlist_path, carea):
-    """Switched capacitors of tus_cmfb in the netlist signoff simulates."""
+    """Switched capacitors of tus_cmfb in the netlist signoff simulates: they inject common-mode
+    charge only, so they are printed and not added to the differential noise."""
     text = open(netlist_path).read()
     body = re.search(r"(?ims)^\.subckt\s+tus_cmfb\b(.*?)^\.ends", text)
     if not body:
@@ -113,6 +95,22 @@ def ratios(caps, cint):
     return r
 
 
+def branch_ktc_psd(c, temp_k, f_nyquist):
+    """One-sided differential PSD (V^2/Hz) of one branch's kT/C at its input: switched on both
+    plates, it samples kT/C on each phase (2kT/C a side), and the two sides add (4kT/C), white
+    over 0..f_s/2."""
+    return 4 * K_B * temp_k / c / f_nyquist
+
+
+def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
+    """Output variance (V^2) of every switched branch's kT/C: its PSD times the branch
+    coefficient times its integrator's injection gain, summed over the band's bins of width df."""
+    var = 0.0
+    for (k, b), c in sorted(caps.items()):
+        var += np.sum(branch_ktc_psd(c, temp_k, f_nyquist) * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
+    return var
+
+
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}
 .include {netlist}
@@ -124,11 +122,16 @@ xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimda
 vsrc inp outn dc 0 ac 1
 vfb inn outp 0
 xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
-* continuous common-mode servo standing in for the switched-capacitor CMFB in a small-signal run
-* (more cmfb sinks more current and lowers the outputs)
-rcp outp ocm 100meg
-rcn outn ocm 100meg
-ecm cmfb 0 vol='v(vbref) + 10*(v(ocm) - 1.5)'
+* tus_cmfb held in its phi2 state by DC clock levels: Cs between the outputs and cmfb
+vph1 phi1 0 0
+vph1b phi1b 0 {{vdd}}
+vph2 phi2 0 {{vdd}}
+vph2b phi2b 0 0
+xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
+* DC only (1e15 H, open at every analysed frequency): cmfb at vbref + (outp+outn)/2 - vcm, the level
+* the switched-capacitor CMFB reaches in steady state (capacitors carry no DC)
+ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
+lcm es cmfb 1e15
 cl1 outp 0 5p
 cl2 outn 0 5p
 * loads of the unused bias outputs, like their consumers' diodes
@@ -181,12 +184,11 @@ def main():
     nyq = ladder.FS / 2
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
-    # kT/C of every switched branch, at that branch's input: coefficient times injection gain.
-    ktc_var = 0.0
-    for (k, b), c in sorted(caps.items()):
-        psd = 4 * K_B * temp_k / c / nyq
-        ktc_var += np.sum(psd * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
-    # OTA noise, input-referred.
+    ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, nyq)
+    # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
+    # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the
+    # 1/f excess lies in band, unfolded. It enters like an offset at the virtual ground: through every
+    # branch of its integrator, and for INT3 also straight to the output sample.
     fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
     white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
     flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)
