@@ -111,6 +111,44 @@ def sampled_record(path, f_clock, t_start, n, offset, out=("outp", "outn"), inp=
     return vo, vi
 
 
+def subcircuits(paths):
+    """Bodies of every .subckt in the files, by name: lists of lowercase words a line."""
+    found = {}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise RecordError(f"no netlist {path}")
+        name = None
+        for line in open(path):
+            words = line.lower().split()
+            if not words or words[0][0] in "*+":
+                continue
+            if words[0] == ".subckt" and len(words) > 1:
+                name = words[1]
+                found.setdefault(name, [])
+            elif words[0].startswith(".ends"):
+                name = None
+            elif name is not None:
+                found[name].append(words)
+    return found
+
+
+def drawn(paths, parent="tus_filter", instance="xint1"):
+    """1 if the subcircuit that PARENT's INSTANCE uses is flat (extracted), 0 if it is a level of
+    subcircuits (a schematic)."""
+    bodies = subcircuits(paths)
+    used = [name for name, body in bodies.items() if name.startswith(parent)
+            for words in body if words[0] == instance]
+    if len(set(used)) != 1:
+        raise RecordError(f"no single {parent} with an instance {instance}")
+    (name,) = set(used)
+    parents = [words for words in bodies[name] if words[0] == instance]
+    cell = [t for t in parents[0][1:] if "=" not in t][-1]
+    if cell not in bodies or not bodies[cell]:
+        raise RecordError(f"no subcircuit {cell}")
+    nested = [w for w in bodies[cell] if w[0][0] == "x" and any(t.startswith("tus_") for t in w[1:] if "=" not in t)]
+    return 0 if nested else 1
+
+
 def main(argv):
     env = os.environ
     folder = env.get("SIGNOFF_DIR", ".")
@@ -129,6 +167,7 @@ def main(argv):
         print(f"atten_12k_db = {g1 - g12:.4f}")
         print(f"thd_1k_db = {thd:.2f}")
         print(f"vout_1k_vpp = {2 * abs(tone(vo, c1)[0]):.4f}")
+        print(f"int1_drawn = {drawn([os.path.join(folder, 'run.sp'), os.path.join(folder, 'cells.spice')])}")
     except RecordError as err:
         print(f"measure.py: {err}", file=sys.stderr)
         return 1

@@ -82,8 +82,11 @@ def run_post(folder, **env):
 
 def test_biquad_gain_attenuation_thd(tmp_path):
     write_record(tmp_path / "tones.txt", harmonics=HARMONICS)
+    (tmp_path / "run.sp").write_text(FILTER.format(cell="tus_int1"))
+    (tmp_path / "cells.spice").write_text(FLAT)
     code, fig, err = run_post(tmp_path)
     assert code == 0, err
+    assert fig["int1_drawn"] == 1
     g1 = 20 * math.log10(abs(h_biquad(1e3)))
     g12 = 20 * math.log10(abs(h_biquad(12e3)))
     assert fig["gain_1k_db"] == pytest.approx(g1, abs=0.01)
@@ -127,3 +130,37 @@ def test_broken_line_fails(tmp_path):
         f.write("1.0e-3 oops\n")
     code, fig, err = run_post(tmp_path)
     assert code != 0 and not fig
+
+
+# DRAWN INT1 IN A RUN
+
+FILTER = """.subckt tus_filter a b vss
+xint1 a b vss {cell}
+.ends
+"""
+LEVEL = """.subckt tus_int1 a b vss
+xota a b vss tus_ota
+c1 a b 1p
+.ends
+"""
+FLAT = """.subckt tus_int1 a b vss
+X0 a b vss vss sg13_hv_nmos w=1u l=1u
+C0 a b 1f
+.ends
+"""
+
+
+@pytest.mark.parametrize("cells, cell, want", [(FLAT, "tus_int1", 1), (LEVEL, "tus_int1", 0),
+                                                (FLAT + LEVEL.replace("tus_int1 ", "tus_int1_schematic "),
+                                                 "tus_int1_schematic", 0)])
+def test_drawn_reads_the_instance_in_use(tmp_path, cells, cell, want):
+    (tmp_path / "run.sp").write_text(FILTER.format(cell=cell))
+    (tmp_path / "cells.spice").write_text(cells)
+    assert measure.drawn([tmp_path / "run.sp", tmp_path / "cells.spice"]) == want
+
+
+def test_drawn_fails_without_the_cell(tmp_path):
+    (tmp_path / "run.sp").write_text(FILTER.format(cell="tus_int1"))
+    (tmp_path / "cells.spice").write_text("")
+    with pytest.raises(measure.RecordError):
+        measure.drawn([tmp_path / "run.sp", tmp_path / "cells.spice"])
