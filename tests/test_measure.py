@@ -38,7 +38,13 @@ def run_biquad(x):
 
 def write_record(path, tones=((1e3, 0.8), (12e3, 0.2)), harmonics=None, periods=None, nan=False,
                  valid=None):
-    """A wrdata file of the biquad's input and output, held over each clock period."""
+    """A wrdata file of the biquad's input and output, held over each clock period, beside the
+    run's netlist with a drawn INT1."""
+    folder = os.path.dirname(path)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(FILTER.format(cell="tus_int1"))
+    with open(os.path.join(folder, "cells.spice"), "w") as f:
+        f.write(FLAT)
     # Time points miss the sampling instants. With valid = (start, end) in a period, the output is
     # right only there and fixed-seed garbage elsewhere, so a wrong instant or edge fails.
     periods = periods or int(round((T_REC + OFFSET) * FS)) + N + 2
@@ -89,6 +95,7 @@ def test_biquad_gain_attenuation_thd(tmp_path):
     write_record(tmp_path / "tones.txt", harmonics=HARMONICS)
     code, fig, err = run_post(tmp_path)
     assert code == 0, err
+    assert fig["int1_drawn"] == 1
     g1 = 20 * math.log10(abs(h_biquad(1e3)))
     g12 = 20 * math.log10(abs(h_biquad(12e3)))
     assert fig["gain_1k_db"] == pytest.approx(g1, abs=0.01)
@@ -161,3 +168,37 @@ def test_wrong_sampling_instant_fails(tmp_path, instant):
     write_record(tmp_path / "tones.txt", valid=VALID)
     code, fig, err = run_post(tmp_path, TUS_TSAMPLE=repr(instant))
     assert code != 0 or abs(fig["gain_1k_db"] - 20 * math.log10(abs(h_biquad(1e3)))) > 0.5
+
+
+# DRAWN INT1 IN A RUN
+
+FILTER = """.subckt tus_filter a b vss
+xint1 a b vss {cell}
+.ends
+"""
+LEVEL = """.subckt tus_int1 a b vss
+xota a b vss tus_ota
+c1 a b 1p
+.ends
+"""
+FLAT = """.subckt tus_int1 a b vss
+X0 a b vss vss sg13_hv_nmos w=1u l=1u
+C0 a b 1f
+.ends
+"""
+
+
+@pytest.mark.parametrize("cells, cell, want", [(FLAT, "tus_int1", 1), (LEVEL, "tus_int1", 0),
+                                                (FLAT + LEVEL.replace("tus_int1 ", "tus_int1_schematic "),
+                                                 "tus_int1_schematic", 0)])
+def test_drawn_reads_the_instance_in_use(tmp_path, cells, cell, want):
+    (tmp_path / "run.sp").write_text(FILTER.format(cell=cell))
+    (tmp_path / "cells.spice").write_text(cells)
+    assert measure.drawn([tmp_path / "run.sp", tmp_path / "cells.spice"]) == want
+
+
+def test_drawn_fails_without_the_cell(tmp_path):
+    (tmp_path / "run.sp").write_text(FILTER.format(cell="tus_int1"))
+    (tmp_path / "cells.spice").write_text("")
+    with pytest.raises(measure.RecordError):
+        measure.drawn([tmp_path / "run.sp", tmp_path / "cells.spice"])
