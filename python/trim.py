@@ -136,12 +136,14 @@ def main():
     try:
         records = {code: simulate(folder, code, deck(header, netlist, code)) for code in CODES}
         offset, step, mismatches = figures(records)
+        drawn = measure.drawn([netlist, os.path.join(ROOT, "spice", "tus_filter.sp")])
     except (TrimError, measure.RecordError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"cmp_mismatches = {mismatches}")
+    print(f"int1_drawn = {drawn}")
     return 0
 
 
