@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells gds png sim test unit signoff crossings clean
+.PHONY: all netlist benchcells gds png sim test unit signoff crossings psrr-floor clean
 all: netlist benchcells gds
 
 netlist: $(NETLISTS)
@@ -61,12 +61,37 @@ signoff: netlist benchcells gds
 
 test: netlist benchcells gds unit signoff
 
-# Block benches at the crossings of the operating ranges that the corners leave out; not in CI.
-# The figures are recorded in doc/crossings.md.
+# Block benches at the crossings of the operating ranges that the corners leave out, once each with
+# no mismatch samples, and the drawn INT1's step on its extracted layout. Not in CI; doc/crossings.md.
 CROSSINGS := ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs
-crossings: netlist
-	signoff sim crossings/crossings.toml clkbuf comp startup trimdac dacloop stability noise \
-	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
+CROSSING_BENCHES := clkbuf comp comp_noise comp_offset startup trimdac dacloop stability offset noise
+crossings: netlist benchcells gds
+	@mkdir -p build/crossings
+	@set -o pipefail; rc=0; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log || rc=1; \
+	signoff sim crossings/int1.toml int1 --corner $(CROSSINGS) -j 2 \
+	  --out build/crossings/int1 2>&1 | tee build/crossings/int1.log || rc=1; \
+	exit $$rc
+
+# The PSRR bench's numerical floor at tt: two mismatch samples, each with the bench's 100 mV of
+# ripple on avdd and with none; the no-ripple record, read against 100 mV, must stand 10 dB above
+# the same sample's figure. Not in CI (four whole-filter runs); build/psrr-floor/floor.txt,
+# doc/psrr-floor.md.
+PSRR_FLOOR_RUN := signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 --at ripple=0.1,0 -j 2 \
+  --out build/psrr-floor/runs
+psrr-floor: netlist benchcells
+	@mkdir -p build/psrr-floor
+	set -o pipefail; TUS_NOMINAL_RIPPLE=0.1 $(PSRR_FLOOR_RUN) 2>&1 | tee build/psrr-floor/runs.log
+	@rc=0; runs=build/psrr-floor/runs/spec/psrr; out=build/psrr-floor/floor.txt; \
+	{ echo "PSRR floor, psrr bench at tt, samples 1 and 2 with 100 mV and with 0 V of 1 kHz ripple on avdd"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes'), $$(date -u '+%F %H:%M') UTC"; \
+	  echo "runs: TUS_NOMINAL_RIPPLE=0.1 $(PSRR_FLOOR_RUN)"; \
+	  for s in 1 2; do \
+	    echo "sample $$s: python3 python/psrr.py --floor $$runs/tt_ripple_0.1_sample_$$s $$runs/tt_ripple_0.0_sample_$$s 0.1"; \
+	    python3 python/psrr.py --floor $$runs/tt_ripple_0.1_sample_$$s $$runs/tt_ripple_0.0_sample_$$s 0.1 2>&1 || rc=1; \
+	  done; } > $$out; \
+	cat $$out; exit $$rc
 
 clean:
 	rm -rf build
