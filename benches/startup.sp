@@ -1,8 +1,9 @@
 startup: tus_bias from a supply ramp with every node at 0 V (architecture, Benches; design review DR9)
-* x1 is the cell under test: avdd ramps from 0 V to {vdd} in {tramp} with every node at 0 V (uic).
-* x2 is the same cell at the same corner with avdd at {vdd} from t = 0 and its core preset
-* near its operating point (.ic below), so that it settles in the intended state whatever its
-* start-up circuit does: its ib1 current is the intended current of this corner (DR9).
+* x1 is the cell under test: avdd ramps from 0 V to {vdd} in {tramp}, from the operating point at
+* 0 V of supply, where every node is at 0 V.
+* x2 is the same cell at the same corner with avdd at {vdd} from t = 0, its operating point steered
+* into the intended state (.nodeset below) whatever its start-up circuit does: its ib1 current is
+* the intended current of this corner (DR9).
 * Each output is loaded as a consumer loads it: a diode-connected hv PMOS from avdd (OTA-like
 * 10/2 on ib1..ib3, the trim DAC's 1/20 on ibd), through a 0 V source that reads the current.
 .param tramp=20u
@@ -26,12 +27,13 @@ xlr1 lr1 lr1 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr2 rb2 rb2 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr3 rb3 rb3 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlrd rbd rbd avdd2 avdd2 sg13_hv_pmos w=1u l=20u ng=1 m=1
-.ic v(x2.vp)={vdd-1.1} v(x2.vn)=0.8 v(x2.vnc)=1.7 v(x2.ns)={vdd-0.08}
-.ic v(rb1)={vdd-1} v(lr1)={vdd-1} v(rb2)={vdd-1} v(rb3)={vdd-1} v(rbd)={vdd-1.3}
+* no uic: with x2 preset by .ic, x2.st stopped the run at t = 0.2 ns at ss, 3.0 V, res bcs
+.nodeset v(x2.vp)={vdd-1.1} v(x2.vn)=0.8 v(x2.vnc)=1.7 v(x2.ns)={vdd-0.08}
+.nodeset v(rb1)={vdd-1} v(lr1)={vdd-1} v(rb2)={vdd-1} v(rb3)={vdd-1} v(rbd)={vdd-1.3}
 
 .save i(vm1) i(vm2) i(vm3) i(vmd) i(vidd) i(vr1) v(avdd)
 .control
-tran 20n 200u uic
+tran 20n 200u
 * ib1 after the ramp: mean over the last 40 us (the ramp ends at 20 us)
 meas tran ib1_after avg i(vm1) from=160u to=200u
 meas tran ib2_after avg i(vm2) from=160u to=200u
