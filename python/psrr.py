@@ -47,33 +47,66 @@ def ripple_fit(samples, cycles, poles):
     return complex(coef[0], -coef[1])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    nominal = os.environ.get("TUS_NOMINAL_RIPPLE")
+FLOOR_MARGIN_DB = 10.0        # the no-ripple record must read at least this far above the figure
+
+
+def amplitudes(folder, nominal=None):
+    """1 kHz amplitude on avdd and at the output, and the output's mean, from the deck's record.
+    A record with no ripple on avdd reads against `nominal`, the ripple the bench would apply."""
+    cols = measure.read_wrdata(os.path.join(folder, "psrr.txt"), ["outp", "outn", "avdd"])
+    instants = T_RECORD + measure.T_SAMPLE + np.arange(N_RECORD) / F_CLOCK
+    vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
+    vs = measure.sample(cols["time"], cols["avdd"], instants)
+    cycles = measure.coherent_cycles(F_RIPPLE, F_CLOCK, N_RECORD)
+    a_out = abs(ripple_fit(vo, cycles, ladder_poles()))
+    a_sup = abs(measure.tone(vs, cycles)[0])
+    if a_sup < 1e-6:
+        if not nominal:
+            raise measure.RecordError(f"{folder}: no ripple on avdd")
+        a_sup = float(nominal)
+    if a_out == 0:
+        raise measure.RecordError(f"{folder}: output 1 kHz component is exactly zero: not a simulation")
+    return a_sup, a_out, float(np.mean(vo))
+
+
+def floor(ripple_folder, floor_folder, nominal):
+    """The PSRR figure of one sample against the same sample's record with no ripple on avdd,
+    read against the nominal ripple: the floor must stand FLOOR_MARGIN_DB above the figure."""
+    a_sup, a_out, _ = amplitudes(ripple_folder)
+    cols = measure.read_wrdata(os.path.join(floor_folder, "psrr.txt"), ["outp", "outn", "avdd"])
+    if np.ptp(cols["avdd"]) > 1e-6:
+        raise measure.RecordError(f"{floor_folder}: {np.ptp(cols['avdd']) * 1e3:.3g} mV p-p on avdd in the no-ripple record")
+    _, a_floor, offset = amplitudes(floor_folder, nominal)
+    psrr_db = 20 * math.log10(a_sup / a_out)
+    floor_db = 20 * math.log10(float(nominal) / a_floor)
+    print(f"psrr_db = {psrr_db:.2f}")
+    print(f"psrr_out_1k_uv = {a_out * 1e6:.3f}")
+    print(f"floor_db = {floor_db:.2f}")
+    print(f"floor_out_1k_uv = {a_floor * 1e6:.3f}")
+    print(f"floor_offset_mv = {offset * 1e3:.3f}")
+    print(f"floor_margin_db = {floor_db - psrr_db:.2f}")
+    return 0 if floor_db - psrr_db >= FLOOR_MARGIN_DB else 1
+
+
+def main(argv):
     try:
-        cols = measure.read_wrdata(os.path.join(folder, "psrr.txt"), ["outp", "outn", "avdd"])
-        instants = T_RECORD + measure.T_SAMPLE + np.arange(N_RECORD) / F_CLOCK
-        vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
-        vs = measure.sample(cols["time"], cols["avdd"], instants)
-        cycles = measure.coherent_cycles(F_RIPPLE, F_CLOCK, N_RECORD)
-        poles = ladder_poles()
-        a_out = abs(ripple_fit(vo, cycles, poles))
-        a_sup = abs(measure.tone(vs, cycles)[0])
-        if a_sup < 1e-6:
-            if not nominal:
-                raise measure.RecordError("no ripple on avdd")
-            # the floor run: no ripple on avdd, read against the ripple the bench would apply
-            a_sup = float(nominal)
-        if a_out == 0:
-            raise measure.RecordError("output 1 kHz component is exactly zero: not a simulation")
-    except measure.RecordError as err:
+        if argv[:1] == ["--floor"]:
+            if len(argv) != 4:
+                raise measure.RecordError("usage: psrr.py --floor RIPPLE_RUN NO_RIPPLE_RUN NOMINAL_V")
+            code = floor(argv[1], argv[2], argv[3])
+            if code:
+                print(f"psrr.py: floor less than {FLOOR_MARGIN_DB:g} dB above the figure", file=sys.stderr)
+            return code
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        a_sup, a_out, offset = amplitudes(folder, os.environ.get("TUS_NOMINAL_RIPPLE"))
+    except (measure.RecordError, ValueError) as err:
         print(f"psrr.py: {err}", file=sys.stderr)
         return 1
     print(f"psrr_db = {20 * math.log10(a_sup / a_out):.2f}")
     print(f"psrr_out_1k_uv = {a_out * 1e6:.2f}")
-    print(f"offset_fullscale_mv = {np.mean(vo) * 1e3:.3f}")
+    print(f"offset_fullscale_mv = {offset * 1e3:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
