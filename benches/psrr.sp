@@ -22,6 +22,17 @@ vhold cal_hold 0 0
 vswap cmp_swap 0 0
 * one strobe of the comparator in the middle of phi2 of the third period (DR7)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
+* The level shifters' states at t = 0 as guesses, code 63: from all-zero guesses the operating point
+* went NaN at tt (nominal and sample 1).
+.nodeset v(xdut.xls5.ab)=0 v(xdut.xls5.n1)=0 v(xdut.xls5.n2)={vdd} v(xdut.t5)={vdd} v(xdut.t5b)=0
++ v(xdut.xls4.ab)=0 v(xdut.xls4.n1)=0 v(xdut.xls4.n2)={vdd} v(xdut.t4)={vdd} v(xdut.t4b)=0
++ v(xdut.xls3.ab)=0 v(xdut.xls3.n1)=0 v(xdut.xls3.n2)={vdd} v(xdut.t3)={vdd} v(xdut.t3b)=0
++ v(xdut.xls2.ab)=0 v(xdut.xls2.n1)=0 v(xdut.xls2.n2)={vdd} v(xdut.t2)={vdd} v(xdut.t2b)=0
++ v(xdut.xls1.ab)=0 v(xdut.xls1.n1)=0 v(xdut.xls1.n2)={vdd} v(xdut.t1)={vdd} v(xdut.t1b)=0
++ v(xdut.xls0.ab)=0 v(xdut.xls0.n1)=0 v(xdut.xls0.n2)={vdd} v(xdut.t0)={vdd} v(xdut.t0b)=0
++ v(xdut.xlsh.ab)={vddl} v(xdut.xlsh.n1)={vdd} v(xdut.xlsh.n2)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd}
++ v(xdut.xlsc.ab)={vddl} v(xdut.xlsc.n1)={vdd} v(xdut.xlsc.n2)=0 v(xdut.cclk)=0 v(xdut.cclkb)={vdd}
++ v(xdut.xlss.ab)={vddl} v(xdut.xlss.n1)={vdd} v(xdut.xlss.n2)=0 v(xdut.swap)=0 v(xdut.swapb)={vdd}
 .control
 set wr_singlescale
 set wr_vecnames
