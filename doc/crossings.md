@@ -1,0 +1,71 @@
+# Block benches at the crossings
+
+The three corners (tt; slow_cold: ss, 3.0 V, -40 C, res and cap wcs; fast_hot: ff, 3.6 V, 85 C,
+res and cap bcs) leave out crossings that the specification's ranges allow. Each block's short
+bench runs once at each of them, outside CI, with no mismatch samples:
+
+| crossing | process | avdd | vddl | temp | res, cap | why |
+|---|---|---|---|---|---|---|
+| ss_cold_hivdd | ss | 3.6 V | 1.08 V | -40 C | wcs | level shifters: weakest low side against the strongest high side |
+| ff_hot_lovdd | ff | 3.0 V | 1.32 V | 85 C | bcs | fast and hot at low supply: least OTA headroom at the fastest settling |
+| ss_passive_bcs | ss | 3.0 V | 1.08 V | -40 C | bcs | slow transistors, low resistors and small capacitors |
+| ff_passive_wcs | ff | 3.6 V | 1.32 V | 85 C | wcs | fast transistors, high resistors and large capacitors |
+
+The corners are in crossings/corners.toml; crossings/crossings.toml adds them to
+signoff/tusladder.toml for the block benches, crossings/int1.toml to signoff/tus_int1.toml for the
+drawn INT1 (its step bench on the extracted layout). The whole-filter benches (tones, psrr, trim,
+powerup) are not run here.
+
+    make crossings
+
+runs, in about 4 minutes on 2 cores,
+
+    signoff sim crossings/crossings.toml clkbuf comp comp_noise comp_offset startup trimdac dacloop \
+      stability offset noise --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs --samples 0 -j 2
+    signoff sim crossings/int1.toml int1 --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs -j 2
+
+and leaves the logs in build/crossings/. One bench at one crossing:
+`signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`.
+
+## Results
+
+Every block figure is from the schematic with its wire-load estimate, except int1 (extracted
+layout). Rows with mismatch samples (trim_monotonic_mismatch, comp_offset_3sigma, and the filter
+offset) are not judged here: comp_offset and offset run once without mismatch, and their figures
+are the systematic part only.
+
+| bench | row: figure, limit | ss_cold_hivdd | ff_hot_lovdd | ss_passive_bcs | ff_passive_wcs | met |
+|---|---|---|---|---|---|---|
+| clkbuf | clock_nonoverlap: clk_nonoverlap_ns >= 50 ns | 87.74 | 88.13 | 87.51 | 88.41 | met |
+| clkbuf | (no row) clk_edge_ns / clk_skew_ns | 2.63 / 0.29 | 2.75 / 0.21 | 2.97 / 0.36 | 2.34 / 0.12 |  |
+| comp | comp_decisions: comp_ok >= 1 | 1 | 1 | 1 | 1 | met |
+| comp | (no row) lsup_delay_ns / comp_kick_mv | 4.75 / 3.40 | 2.45 / 2.47 | 4.50 / 2.37 | 2.16 / 3.54 |  |
+| comp_noise | comp_noise: comp_noise_mv <= 0.3 mV | 0.107 | 0.152 | 0.123 | 0.136 | met |
+| comp_offset | comp_offset_3sigma: 3 sigma of 30 samples within +-8 mV (not judged) | 0.008 | -0.008 | 0.008 | -0.008 | no mismatch: bisection's last step |
+| startup | startup: bias_ratio 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | met (ss_passive_bcs after the bench mend below) |
+| startup | (no row) ib_intended_ua | 1.785 | 3.424 | 2.403 | 2.549 |  |
+| trimdac | trim_step: step_mv 0.9 to 1.1 mV | 0.977 | 1.004 | 1.002 | 0.980 | met |
+| trimdac | trim_range: range_mv >= 28 mV | 30.77 | 31.60 | 31.55 | 30.86 | met |
+| trimdac | trim_monotonic: min_step_mv >= 0.1 mV | 0.976 | 0.996 | 1.001 | 0.976 | met |
+| dacloop | dac_loop: overshoot <= 0.2 | 0.088 | 0.079 | 0.099 | 0.070 | met |
+| stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.2 | 91.3 | 91.2 | 90.5 | met |
+| stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.1 | 90.0 | 89.8 | met |
+| stability | ota_gain: a0_db >= 60 dB | 80.68 | 81.09 | 80.85 | 80.94 | met |
+| offset | (3-sigma row held back) filter_offset_mv | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
+| noise | noise: noise_uv <= 150 uV | 94.03 | 122.95 | 98.08 | 117.48 | met |
+| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 1.20 | 0.003 | 0.002 | 0.003 | met |
+
+All block rows are met at all four crossings.
+
+## What the crossings showed
+
+- **The start-up bench's reference cell stopped at ss_passive_bcs** ('timestep too small' at
+  t = 0.2 ns on x2.st), so startup.bias_ratio was not measured there. The reference cell was preset
+  by .ic under uic, with fixed node voltages, and the jump of the other nodes from 0 V at t = 0
+  stopped the run at this crossing alone. The bench now starts from an operating point: the cell
+  under test at 0 V of supply (every node at 0 V, as before) and the reference steered into its
+  intended state by .nodeset. bias_ratio reads 1.000 at tt, slow_cold, fast_hot and all four
+  crossings; the intended currents (1.76-3.46 uA) are those of the old bench where it ran.
+- The worst integrated noise of the block benches is now at ff_hot_lovdd, 122.95 uV (fast_hot:
+  120.54 uV in the last CI run), within 150 uV.
+- The up level shifter is slowest at ss_cold_hivdd, 4.75 ns, against a half period of 3.9 us.

@@ -1,0 +1,48 @@
+# PSRR floor
+
+The psrr bench reads about 40-55 uV of 1 kHz at the output for 100 mV of ripple on avdd, against
+about 150 uV of reltol on each node and an output offset of 28-32 mV (trim code 63 plus the sample's
+own), part of which can leak into a 1 kHz fit. python/psrr.py fits the tone together with a constant
+and the ladder's three natural modes. To show that the figure is the circuit's and not the
+simulator's or the fit's, each sample also runs with no ripple at all (the same deck, `ripple = 0`):
+what the fit then finds at 1 kHz, read against the bench's 100 mV, is the floor, and it must stand
+at least 10 dB above the same sample's PSRR figure.
+
+    make psrr-floor
+
+runs, outside CI (four whole-filter runs of 144 periods, about 13 minutes of one core each, 26
+minutes on 2 cores),
+
+    TUS_NOMINAL_RIPPLE=0.1 signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 \
+      --at ripple=0.1,0 -j 2 --out build/psrr-floor/runs
+    python3 python/psrr.py --floor RUN_WITH_RIPPLE RUN_WITHOUT 0.1      (for samples 1 and 2)
+
+and writes build/psrr-floor/floor.txt: what it ran, the commit, and for each sample the figure,
+the floor and the margin. It fails if a run fails or a margin is under 10 dB. The comparison
+(`--floor`) has its known-answer tests in tests/test_psrr_floor.py.
+
+## Result at tt
+
+Schematic with its wire-load estimate, fixed-seed mismatch samples 1 and 2, trim code 63, commit
+7b99b91 (the psrr deck with the level-shifter guesses below):
+
+| sample | PSRR, dB | output at 1 kHz, uV | floor, dB | output at 1 kHz, no ripple, uV | output offset, mV | floor - PSRR, dB |
+|---|---|---|---|---|---|---|
+| 1 | 65.16 | 55.22 | 105.77 | 0.515 | 31.63 | 40.61 |
+| 2 | 67.74 | 41.04 | 109.15 | 0.349 | 27.87 | 41.42 |
+
+The floor stands about 40 dB above the figure (at least 10 dB is required), so numerical noise and
+offset leakage through the fit move the PSRR figure by at most about 0.1 dB (0.5 uV on 41-55 uV).
+A rerun of sample 2 after the deck's .nodeset change read 41.04 uV against 41.40 uV before: the
+same size as the floor.
+
+## On the way
+
+- The first run stopped in sample 1 at tt, with and without ripple: 'Transient op failed', every
+  node NaN, trouble reported on the clock buffer's xdut.xclk.c1. The deck with no mismatch failed
+  the same way; sample 2 passed by dynamic gmin stepping. Cause: the psrr deck sets trim code 63
+  and gave Newton no guesses for the nine level shifters, which the tones deck (code 32) gives
+  for the same reason. Fix: .nodeset of the level shifters' states at code 63 in benches/psrr.sp;
+  both samples then start by dynamic gmin stepping. The psrr row's CI runs (slow_cold, fast_hot)
+  use the same deck.
+- `signoff sim --at` takes `--samples 0` or at least 2, so the floor runs two samples.
