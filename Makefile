@@ -1,7 +1,3 @@
-# tusladder: the one entry point (architecture.md, Repository).
-#   make        netlist every xschem leaf cell into build/xschem, and draw INT1 (build/gds)
-#   make sim    the main job: the whole filter at typical, with its figures
-#   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -13,9 +9,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlist benchcells gds png sim test unit signoff crossings psrr-floor clean
 all: netlist benchcells gds
 
+# NETLISTS
 netlist: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem (kit-notes.md, SG13G2), and several runs at
+# xschem exits 1 with no netlist where HOME has no .xschem, and several runs at
 # once need the undo buffer in memory.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -32,7 +29,8 @@ build/bench/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $< > $@
 	@grep -q '^\.subckt ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
 
-# INT1's layout: the Magic script reads its device sizes and capacitor counts from the netlists.
+# LAYOUT
+# The Magic script reads INT1's device sizes and capacitor counts from the netlists.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 gds: build/gds/tus_int1.gds
 
@@ -61,8 +59,8 @@ signoff: netlist benchcells gds
 
 test: netlist benchcells gds unit signoff
 
-# Block benches at the crossings of the operating ranges that the corners leave out, once each with
-# no mismatch samples, and the drawn INT1's step on its extracted layout. Not in CI; doc/crossings.md.
+# OUTSIDE CI
+# Block benches once at each crossing that the corners leave out, no mismatch; INT1 extracted.
 CROSSINGS := ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs
 CROSSING_BENCHES := clkbuf comp comp_noise comp_offset startup trimdac dacloop stability offset noise
 crossings: netlist benchcells gds
@@ -74,10 +72,8 @@ crossings: netlist benchcells gds
 	  --out build/crossings/int1 2>&1 | tee build/crossings/int1.log || rc=1; \
 	exit $$rc
 
-# The PSRR bench's numerical floor at tt: two mismatch samples, each with the bench's 100 mV of
-# ripple on avdd and with none; the no-ripple record, read against 100 mV, must stand 10 dB above
-# the same sample's figure. Not in CI (four whole-filter runs); build/psrr-floor/floor.txt,
-# doc/psrr-floor.md.
+# psrr's floor at tt: two samples with and without ripple; the floor must read 10 dB better.
+# signoff's --at wants --samples 0 or at least 2.
 PSRR_FLOOR_RUN := signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 --at ripple=0.1,0 -j 2 \
   --out build/psrr-floor/runs
 psrr-floor: netlist benchcells

@@ -1,17 +1,13 @@
 psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vcm
-* The input sources sit at vcm (through the 600 ohm source resistors); the trim code is full scale
-* (63), where supply modulation of the DAC current shows (DR11). The run starts on the output offset
-* that code 63 sets, +31.5 mV (`python3 python/ladder.py --offset-ic 0.0315`; the sample's own
-* mismatch offset, about 5 mV rms at the output, is what settles), settles 16 periods and records
-* 128 (1 ms); python/psrr.py fits the ladder's three modes with the tone, so the tail stays out.
-* python/psrr.py takes the 1 kHz component of the differential output from one sample a period at
-* the end of phi1. Run under fixed-seed mismatch (the psrr row's samples).
 .include filter_bench.inc
 .param ripple=0.1 fripple=1k
+* Start on the offset that code 63 sets: `python3 python/ladder.py --offset-ic 0.0315`. The
+* settling that remains is fitted out with the ladder's modes in python/psrr.py.
 .param v1ic=0.023625 i2ic=0.021000 v3ic=0.031500
 vdd avdd 0 sin({vdd} {ripple} {fripple})
 vsp sinp 0 1.5
 vsn sinn 0 1.5
+* code 63, where supply modulation of the DAC current shows (DR11)
 vt5 trim5 0 {vddl}
 vt4 trim4 0 {vddl}
 vt3 trim3 0 {vddl}
@@ -22,8 +18,7 @@ vhold cal_hold 0 0
 vswap cmp_swap 0 0
 * one strobe of the comparator in the middle of phi2 of the third period (DR7)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
-* The level shifters' states at t = 0 as guesses, code 63: from all-zero guesses the operating point
-* went NaN at tt (nominal and sample 1).
+* level shifters at code 63 as guesses: from all-zero guesses the operating point went NaN at tt
 .nodeset v(xdut.xls5.ab)=0 v(xdut.xls5.n1)=0 v(xdut.xls5.n2)={vdd} v(xdut.t5)={vdd} v(xdut.t5b)=0
 + v(xdut.xls4.ab)=0 v(xdut.xls4.n1)=0 v(xdut.xls4.n2)={vdd} v(xdut.t4)={vdd} v(xdut.t4b)=0
 + v(xdut.xls3.ab)=0 v(xdut.xls3.n1)=0 v(xdut.xls3.n2)={vdd} v(xdut.t3)={vdd} v(xdut.t3b)=0

@@ -1,16 +1,11 @@
-startup: tus_bias from a supply ramp with every node at 0 V (architecture, Benches; design review DR9)
-* x1 is the cell under test: avdd ramps from 0 V to {vdd} in {tramp}, from the operating point at
-* 0 V of supply, where every node is at 0 V.
-* x2 is the same cell at the same corner with avdd at {vdd} from t = 0, its operating point steered
-* into the intended state (.nodeset below) whatever its start-up circuit does: its ib1 current is
-* the intended current of this corner (DR9).
-* Each output is loaded as a consumer loads it: a diode-connected hv PMOS from avdd (OTA-like
-* 10/2 on ib1..ib3, the trim DAC's 1/20 on ibd), through a 0 V source that reads the current.
+startup: tus_bias from a supply ramp with every node at 0 V, against its intended current
+* x2 runs from an operating point steered by .nodeset at the same corner: its ib1 is the intended current (DR9)
 .param tramp=20u
 .options method=gear reltol=1e-4
 vdd avdd 0 pwl(0 0 {tramp} {vdd})
 vidd avdd avddc 0
 x1 ib1 ib2 ib3 ibd avddc 0 tus_bias
+* LOADS, AS THE CONSUMERS' DIODES
 vm1 l1 ib1 0
 xl1 l1 l1 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
 vm2 l2 ib2 0
@@ -27,7 +22,7 @@ xlr1 lr1 lr1 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr2 rb2 rb2 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr3 rb3 rb3 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlrd rbd rbd avdd2 avdd2 sg13_hv_pmos w=1u l=20u ng=1 m=1
-* no uic: with x2 preset by .ic, x2.st stopped the run at t = 0.2 ns at ss, 3.0 V, res bcs
+* no uic: x2 preset by .ic stopped on x2.st at t = 0.2 ns at ss, 3.0 V, -40 C, res bcs
 .nodeset v(x2.vp)={vdd-1.1} v(x2.vn)=0.8 v(x2.vnc)=1.7 v(x2.ns)={vdd-0.08}
 .nodeset v(rb1)={vdd-1} v(lr1)={vdd-1} v(rb2)={vdd-1} v(rb3)={vdd-1} v(rbd)={vdd-1.3}
 

@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""Capacitor ratios of tusladder from the ladder prototype.
-
-Prototype: doubly terminated RC1-L2-C3 ladder, equal terminations R = 1, Chebyshev n = 3 with
-0.22 dB nominal ripple (so that 3 sigma of cap_cmim mismatch stays 0.01 dB inside the 0.25 dB
-limit), passband edge w_p = 2*pi*3 kHz, clock f_s = 128 kHz. States V1, I2*R, V3, one LDI
-integrator each:
-
-    C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch
-    L2 dI2/dt = V1 - V3
-    C3 dV3/dt = I2 - V3/R
-
-Difference equations with the circuit's branch timing: INT1 and INT3 transfer charge in phi1
-of period n, INT2 in phi2 after them. INT1's damping is delay-free, INT3's is delayed one period:
-
-    v1[n] = v1[n-1] + (2 s1 u[n]  - v1[n]   - (s1/s2) i2[n-1]) / k1
-    i2[n] = i2[n-1] + ((s2/s1) v1[n] - s2 v3[n])               / k2
-    v3[n] = v3[n-1] + (i2[n-1] / s2 - v3[n-1])                 / k3
-
-with k_j = f_s g_j / w_p = C_int/C_s before scaling, and v1, i2 scaled by s1, s2 so that all three
-states reach the same peak as v3 over frequency (dynamic-range scaling). Each coefficient is a branch
-capacitor over its integrating capacitor; the counts below are whole unit capacitors Cu.
-"""
 import copy
 import functools
 import itertools
@@ -46,6 +24,12 @@ MAX_RATIO_ERROR = 0.01    # rounding of any one branch to whole units
 CANDIDATES = 8            # integrating-capacitor sizes tried for each integrator
 
 
+# PROTOTYPE
+# Doubly terminated RC1-L2-C3 ladder, R = 1, states V1, I2*R, V3, one LDI integrator each:
+#     C1 dV1/dt = (2 Vin - V1)/R - I2      input branch twice the termination branch
+#     L2 dI2/dt = V1 - V3
+#     C3 dV3/dt = I2 - V3/R
+
 def chebyshev_g(order=ORDER, ripple_db=RIPPLE_DB):
     """Element values g_1..g_n of the equally terminated Chebyshev lowpass prototype."""
     beta = math.log(1 / math.tanh(ripple_db / 17.37))
@@ -58,6 +42,14 @@ def chebyshev_g(order=ORDER, ripple_db=RIPPLE_DB):
     return g
 
 
+# DIFFERENCE EQUATIONS
+# INT1 and INT3 transfer in phi1 of period n, INT2 in phi2 after them. INT1's damping is
+# delay-free and INT3's is delayed one period (a later choice moves the ripple or the stopband):
+#     v1[n] = v1[n-1] + (2 s1 u[n]  - v1[n]   - (s1/s2) i2[n-1]) / k1
+#     i2[n] = i2[n-1] + ((s2/s1) v1[n] - s2 v3[n])               / k2
+#     v3[n] = v3[n-1] + (i2[n-1] / s2 - v3[n-1])                 / k3
+# k_j = f_s g_j / w_p is C_int/C_s before scaling; s1, s2 scale v1 and i2 to v3's peak.
+
 def coefficients(k, s1=1.0, s2=1.0):
     """Branch capacitor over integrating capacitor, per integrator and branch (magnitudes)."""
     k1, k2, k3 = k
@@ -69,9 +61,7 @@ def coefficients(k, s1=1.0, s2=1.0):
 
 
 def response(f, c, fs=FS, inject=None):
-    """States (v1, i2, v3) per unit input at frequency f, from the difference equations above,
-    written with the branch coefficients c (capacitor ratios). With inject = k (1..3), per unit of
-    charge over C_int put into integrator k instead (noise and offsets at a virtual ground)."""
+    """States (v1, i2, v3) at f per unit input, or per unit charge over C_int into integrator inject."""
     zi = np.exp(-2j * np.pi * np.asarray(f, float) / fs)
     i1, i2, i3 = c["int1"], c["int2"], c["int3"]
     shape = np.broadcast(zi, *(np.asarray(v) for n in (i1, i2, i3) for v in n.values())).shape
@@ -92,6 +82,7 @@ def response(f, c, fs=FS, inject=None):
     if inject is None:
         rhs[..., 0] = i1["in"] * one
     else:
+        # noise or offset at a virtual ground
         rhs[..., inject - 1] = 1.0
     return np.linalg.solve(a, rhs[..., None])[..., 0]
 
@@ -113,11 +104,11 @@ def state_peaks(c):
 
 
 def ripple_mismatch(units, samples=MC_SAMPLES, seed=MC_SEED):
-    """Passband ripple of whole-unit counts under cap_cmim mismatch: mean, sigma and mean + 3 sigma.
-    Each capacitor of N units draws one relative error of CU_SIGMA / sqrt(N)."""
+    """Passband ripple of whole-unit counts under cap_cmim mismatch: mean, sigma and mean + 3 sigma."""
     rng = np.random.default_rng(seed)
     drawn = {}
     for name, u in units.items():
+        # one draw of CU_SIGMA / sqrt(N) a capacitor of N units
         caps = {b: n * (1 + rng.standard_normal((samples, 1)) * CU_SIGMA / math.sqrt(n))
                 for b, n in u.items() if b != "max_ratio_error"}
         drawn[name] = {b: caps[b] / caps["cint"] for b in caps if b != "cint"}
@@ -149,9 +140,9 @@ def _derive():
         found = []
         for n_int in range(first, first + 200):
             counts = {b: round(v * n_int) for b, v in branches.items()}
-            err = max(abs(counts[b] / n_int / v - 1) for b, v in branches.items())
-            if err < MAX_RATIO_ERROR:
-                found.append({"cint": n_int, **counts, "max_ratio_error": err})
+            error = max(abs(counts[b] / n_int / v - 1) for b, v in branches.items())
+            if error < MAX_RATIO_ERROR:
+                found.append({"cint": n_int, **counts, "max_ratio_error": error})
             if len(found) == CANDIDATES:
                 break
         options[name] = found
@@ -189,18 +180,13 @@ def derive():
 
 
 def steady_state_ic(f, amp, t_sample, c=None):
-    """Differential voltages (v1, i2, v3) to start a whole-filter deck on its sine steady state.
-
-    The input is amp*sin(2 pi f t), sampled by INT1's input branch at the end of phi1, t_sample
-    into each period. A transient deck's operating point at t = 0 (phi1 high) stands for the end
-    of phi1 of period 0 with the input at u(0): INT1 and INT3 then hold v1[0] and v3[0], INT2
-    holds i2[-1]. The input branch keeps tracking u until t_sample, so v1 starts short by
-    c_in*(u(t_sample) - u(0)). Starting here the filter's own transient (poles at |z| = 0.945,
-    80 dB in 162 periods) is not excited, bar the ratios' and the OTAs' departures from the ideal.
-    """
+    """Differential (v1, i2, v3) that start a deck on the steady state of amp sin(2 pi f t)."""
     c = c or built_coefficients()
     w = 2 * math.pi * f
     x = response(f, c) * amp * np.exp(1j * w * t_sample)
+    # The operating point at t = 0 (phi1 high) stands for the end of phi1 of period 0, where INT1
+    # and INT3 hold v1[0] and v3[0] and INT2 holds i2[-1]. The input branch tracks u until
+    # t_sample, so v1 starts short by c_in (u(t_sample) - u(0)).
     v1 = x[0].imag - c["int1"]["in"] * amp * math.sin(w * t_sample)   # u(0) = 0
     i2 = (x[1] * np.exp(-1j * w / FS)).imag
     v3 = x[2].imag
@@ -208,16 +194,14 @@ def steady_state_ic(f, amp, t_sample, c=None):
 
 
 def offset_gain(c=None):
-    """DC gain from an offset at INT1's virtual ground to the output. An offset there enters every
-    INT1 branch capacitor's charge (each is switched between the virtual ground and vcm), so it
-    acts as an input of the sum of INT1's branch ratios; the leapfrog at z = 1 carries it on."""
+    """DC gain from an offset at INT1's virtual ground to the output."""
     c = c or built_coefficients()
+    # every INT1 branch switches between the virtual ground and vcm, so each carries the offset
     return float(sum(c["int1"].values()) * response(0.0, c, inject=1)[2].real)
 
 
 def offset_state(v3, c=None):
-    """DC states (v1, i2, v3) that an offset at INT1's virtual ground (a trim current) sets up,
-    scaled to the output offset v3."""
+    """DC states (v1, i2, v3) of an offset at INT1's virtual ground, scaled to the output v3."""
     states = response(0.0, c or built_coefficients(), inject=1).real
     return tuple(float(x) for x in states / states[2] * v3)
 
@@ -233,8 +217,8 @@ if __name__ == "__main__":
         # ladder.py --ic T_SAMPLE F1 AMP1 [F2 AMP2 ...]: the .param line of a whole-filter deck
         # (benches/tones.sp) for the sum of these sines; the equations are linear.
         args = [float(x) for x in sys.argv[sys.argv.index("--ic") + 1:]]
-        ts, tones = args[0], list(zip(args[1::2], args[2::2]))
-        v1, i2, v3 = (sum(x) for x in zip(*(steady_state_ic(f, a, ts) for f, a in tones)))
+        t_sample, tones = args[0], list(zip(args[1::2], args[2::2]))
+        v1, i2, v3 = (sum(x) for x in zip(*(steady_state_ic(f, a, t_sample) for f, a in tones)))
         print(f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}")
         sys.exit(0)
     if "--offset-ic" in sys.argv:

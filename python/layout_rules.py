@@ -1,10 +1,3 @@
-"""Two of the kit's layout rules measured on a GDS: latch-up tie distance (LU.b) and the space
-beside wide metal lines.
-
-    python3 python/layout_rules.py build/gds/tus_int1.gds [CELL]
-
-Prints one `name = value` line a figure and exits 1 on any violation or unreadable input.
-"""
 import math
 import os
 import re
@@ -32,6 +25,8 @@ DISK_POINTS = 64
 class LayoutError(Exception):
     pass
 
+
+# INPUT
 
 def kit_layers(lyp_path=None):
     """Drawing layers of the kit's layer properties: {name: (layer, datatype)}."""
@@ -80,6 +75,8 @@ def flat(layout, top, layers, name):
     region.merge()
     return region
 
+
+# SUBSTRATE TIE DISTANCE
 
 def disk(radius, dbu):
     points = [db.Point(round(radius / dbu * math.cos(2 * math.pi * k / DISK_POINTS)),
@@ -131,6 +128,8 @@ def worst_tie_distance(nplus, ties, dbu, tolerance_um=0.05):
     return high
 
 
+# WIDE-LINE SPACING
+
 def wide_spacing(metal, wider_um, space_um, run_um, dbu):
     """Edge pairs closer than space_um over a parallel run above run_um, one side on a line wider
     than wider_um."""
@@ -149,6 +148,8 @@ def wide_spacing(metal, wider_um, space_um, run_um, dbu):
                 break
     return found
 
+
+# FIGURES
 
 def measure(gds, cell=None, lyp_path=None):
     """{figure: value} and {rule: [places]} for a GDS."""
@@ -174,7 +175,7 @@ def measure(gds, cell=None, lyp_path=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
+        print("usage: python3 python/layout_rules.py GDS [CELL]", file=sys.stderr)
         return 2
     try:
         figures, places = measure(argv[1], argv[2] if len(argv) == 3 else None)

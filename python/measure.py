@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Gain, attenuation and THD of the filter from coherent sine records (specification, The IP:
-"a Python measurement takes gain, attenuation and THD from a coherent sine").
-
-The output of INT3 is valid at the end of its charge-transfer phase (architecture.md, Signal path);
-the record is sampled once a clock period at that instant, and the input source (ahead of the
-600 ohm source resistors) at the same instants. A record holds a whole number of periods of the
-tone, so the tone and its harmonics fall on DFT bins and no window is needed.
-
-Used as the post of benches/tones.sp: reads the two records the deck wrote in $SIGNOFF_DIR and
-prints `name = value` lines. Any defect of a record is an error (exit 1), never a figure.
-"""
 import math
 import os
 import sys
@@ -17,9 +6,14 @@ import sys
 import numpy as np
 
 
+# SAMPLING
+# INT3's output is valid only at the end of its charge-transfer phase, so output and source are
+# sampled there, once a period.
 T_RECORD = 0.25e-3   # record start in benches/tones.sp: after 32 periods of settling
 T_SAMPLE = 3.77e-6   # sampling instant in each period: 20 ns before phi1 falls (benches/filter_bench.inc)
 
+
+# RECORDS
 
 class RecordError(Exception):
     """A record that can't give a figure: missing, empty, short, broken or not coherent."""
@@ -62,12 +56,14 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
+# SPECTRUM
+
 def tone(samples, cycles):
-    """Complex amplitude of the tone that makes `cycles` whole periods in the record, and the
-    record's DFT (one-sided, amplitude-scaled)."""
+    """Complex amplitude of the tone of `cycles` periods in the record, and the one-sided DFT."""
     n = len(samples)
     if cycles < 1 or 2 * cycles >= n:
         raise RecordError(f"{cycles} cycles in {n} samples: tone not below the Nyquist bin")
+    # coherent record, no window
     spectrum = np.fft.rfft(samples - np.mean(samples)) * 2 / n
     return spectrum[cycles], spectrum
 
@@ -91,12 +87,12 @@ def gain_db(out, inp, cycles):
 
 
 def thd_db(out, cycles, harmonics=range(2, 8)):
-    """Total harmonic distortion, dB: harmonics 2..7 (their aliases folded back to their bins)
-    against the fundamental. With a second tone at 12 times the first in the record, bins 2..7
-    hold no intermodulation product up to the fifth order (12 +- 1..4, 24 +- 1, ...)."""
+    """Total harmonic distortion, dB: harmonics 2..7 against the fundamental."""
     n = len(out)
     a1, spectrum = tone(out, cycles)
     power = 0.0
+    # With the 12 kHz tone in the record, bins 2..7 still hold no intermodulation product up to
+    # the fifth order (12 +- 1..4, 24 +- 1). Aliases fold back to their bins.
     for h in harmonics:
         k = (h * cycles) % n
         k = min(k, n - k)
@@ -109,6 +105,8 @@ def thd_db(out, cycles, harmonics=range(2, 8)):
         raise RecordError("harmonic bins are exactly zero: record is not a simulation")
     return 10 * math.log10(power / abs(a1) ** 2)
 
+
+# TONES BENCH
 
 def sampled_record(path, f_clock, t_start, n, offset, out=("outp", "outn"), inp=("sinp", "sinn")):
     """Differential output and input sampled once a clock period from t_start + offset."""

@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""noise bench (command): integrated output noise over 0 to 3.4 kHz, rms differential, as the
-specification asks: "an estimate from the kT/C of each switched capacitor plus OTA noise from
-.noise" (architecture.md, Benches and sign-off; design review DR12).
-
-1. kT/C. Every switched capacitor of INT1-INT3 is read from the hand-written levels
-   (spice/tus_int*.sp: XC<k>_<branch><side>, m units of w x l), at the corner's MIM area
-   capacitance (read from the kit's cornerCAP.lib section named in $SIGNOFF_HEADER) and the
-   corner's temperature. A stray-insensitive branch samples kT/C on each of its two phases, so it
-   adds 2kT/C per side, 4kT/C differential, white over 0..f_s/2, at the branch's input. The CMFB's
-   switched capacitors (read from $SIGNOFF_NETLIST) inject common-mode charge only; they are
-   listed and not added to the differential noise.
-2. OTA noise. .noise of tus_ota in unity differential feedback with the bench's 5 pF loads, biased
-   by tus_bias, the trim DAC on OTA1's folding nodes at full scale (DR12). Its input-referred
-   spectrum is split into the white floor and the 1/f excess. The white part is sampled at the
-   end of each transfer phase: its variance, the unity-feedback output noise integrated to 1 GHz,
-   over the integrator's feedback factor, folds evenly into 0..f_s/2. The 1/f excess lies in band
-   and is not folded. The OTA noise enters like an offset at the virtual ground: through every
-   branch capacitor of its integrator (sum of the branch ratios), and for INT3 also straight to
-   the output sample.
-3. Each source is shaped to the output by the leapfrog's difference equations (python/ladder.py's
-   response, with the capacitor ratios read from the levels) and integrated over 0..3.4 kHz.
-"""
 import math
 import os
 import re
@@ -52,6 +30,8 @@ def spice_number(text):
              "p": 1e-12, "f": 1e-15}[m[2]]
     return float(m[1]) * scale
 
+
+# CAPACITORS
 
 def cap_area_density(header_path):
     """cap_carea (F/um^2) of the corner's cornerCAP.lib section named in the header."""
@@ -89,7 +69,7 @@ def integrator_caps(carea):
 
 
 def cmfb_caps(netlist_path, carea):
-    """Switched capacitors of tus_cmfb in the netlist signoff simulates."""
+    """Total switched capacitance of tus_cmfb in the simulated netlist."""
     text = open(netlist_path).read()
     body = re.search(r"(?ims)^\.subckt\s+tus_cmfb\b(.*?)^\.ends", text)
     if not body:
@@ -113,6 +93,24 @@ def ratios(caps, cint):
     return r
 
 
+# KT/C
+
+def branch_ktc_psd(c, temp_k, f_nyquist):
+    """One-sided differential PSD (V^2/Hz) of one branch's kT/C, white over 0..f_s/2."""
+    # switched on both plates: kT/C on each phase, 2kT/C a side, 4kT/C differential
+    return 4 * K_B * temp_k / c / f_nyquist
+
+
+def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
+    """Output variance (V^2) of every branch's kT/C through its coefficient and injection gain."""
+    var = 0.0
+    for (k, b), c in sorted(caps.items()):
+        var += np.sum(branch_ktc_psd(c, temp_k, f_nyquist) * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
+    return var
+
+
+# OTA NOISE
+
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}
 .include {netlist}
@@ -124,11 +122,16 @@ xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimda
 vsrc inp outn dc 0 ac 1
 vfb inn outp 0
 xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
-* continuous common-mode servo standing in for the switched-capacitor CMFB in a small-signal run
-* (more cmfb sinks more current and lowers the outputs)
-rcp outp ocm 100meg
-rcn outn ocm 100meg
-ecm cmfb 0 vol='v(vbref) + 10*(v(ocm) - 1.5)'
+* tus_cmfb held in its phi2 state by DC clock levels: Cs between the outputs and cmfb
+vph1 phi1 0 0
+vph1b phi1b 0 {{vdd}}
+vph2 phi2 0 {{vdd}}
+vph2b phi2b 0 0
+xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
+* DC only (1e15 H, open at every analysed frequency): cmfb at vbref + (outp+outn)/2 - vcm, the level
+* the switched-capacitor CMFB reaches in steady state (capacitors carry no DC)
+ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
+lcm es cmfb 1e15
 cl1 outp 0 5p
 cl2 outn 0 5p
 * loads of the unused bias outputs, like their consumers' diodes
@@ -178,26 +181,28 @@ def main():
 
     f = np.linspace(1.0, F_BAND, 4001)
     df = f[1] - f[0]
-    nyq = ladder.FS / 2
+    f_nyquist = ladder.FS / 2
     gains = {k: ladder.response(f, coeff, inject=k)[:, 2] for k in (1, 2, 3)}
 
-    # kT/C of every switched branch, at that branch's input: coefficient times injection gain.
-    ktc_var = 0.0
-    for (k, b), c in sorted(caps.items()):
-        psd = 4 * K_B * temp_k / c / nyq
-        ktc_var += np.sum(psd * np.abs(coeff[f"int{k}"][b] * gains[k]) ** 2) * df
-    # OTA noise, input-referred.
-    fr, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
-    white = float(np.median(in_psd[(fr > 2e5) & (fr < 2e6)]))
-    flicker = np.maximum(np.interp(f, fr, in_psd) - white, 0.0)
+    # ESTIMATE
+    # ngspice has no periodic noise analysis: kT/C and the OTAs' .noise are shaped to the output
+    # by the ladder's difference equations instead.
+    ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist)
+    # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
+    # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the
+    # 1/f excess lies in band, unfolded. It enters like an offset at the virtual ground: through every
+    # branch of its integrator, and for INT3 also straight to the output sample.
+    f_ota, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
+    white = float(np.median(in_psd[(f_ota > 2e5) & (f_ota < 2e6)]))
+    flicker = np.maximum(np.interp(f, f_ota, in_psd) - white, 0.0)
     # Sampled white variance at unity feedback: output noise integrated to 1 GHz, less the 1/f
     # part, which lies below 10 kHz.
-    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[fr < 1e4], fr[fr < 1e4])), 0.0)
+    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[f_ota < 1e4], f_ota[f_ota < 1e4])), 0.0)
     ota_var = 0.0
     for k in (1, 2, 3):
         branches = coeff[f"int{k}"]
         beta = cint[k] / (cint[k] + sum(caps[(k, b)] for b in branches))
-        folded = on_white_var / beta / nyq + flicker
+        folded = on_white_var / beta / f_nyquist + flicker
         shape = np.abs(sum(branches.values()) * gains[k]) + (1.0 if k == 3 else 0.0)
         ota_var += np.sum(folded * shape ** 2) * df
     total_uv = math.sqrt(ktc_var + ota_var) * 1e6

@@ -16,8 +16,8 @@ T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
 
 
 def ladder_poles(c=None):
-    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations, in
-    the circuit's order (INT1 and INT3 in phi1, INT2 in phi2 after them)."""
+    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations."""
+    # circuit order: INT1 and INT3 in phi1, INT2 in phi2 after them
     c = c or ladder.built_coefficients()
     c1, c2, c3 = c["int1"], c["int2"], c["int3"]
     m = np.zeros((3, 3))
@@ -31,9 +31,8 @@ def ladder_poles(c=None):
 
 
 def ripple_fit(samples, cycles, poles):
-    """Complex amplitude of the tone with `cycles` periods in the record, fitted by least squares
-    together with a constant and the ladder's natural modes (each pole's p^n, real and imaginary
-    parts), so that a settling tail and the sample's offset stay out of the tone."""
+    """Complex amplitude of the tone of `cycles` periods, fitted with a constant and the ladder's modes."""
+    # the modes take the settling tail, the constant the sample's offset
     n = np.arange(len(samples))
     w = 2 * np.pi * cycles / len(samples)
     columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)]
@@ -47,12 +46,12 @@ def ripple_fit(samples, cycles, poles):
     return complex(coef[0], -coef[1])
 
 
-FLOOR_MARGIN_DB = 10.0        # the no-ripple record must read at least this far above the figure
+FLOOR_MARGIN_DB = 10.0        # the floor reads at least this much better than the figure
 
 
 def amplitudes(folder, nominal=None):
-    """1 kHz amplitude on avdd and at the output, and the output's mean, from the deck's record.
-    A record with no ripple on avdd reads against `nominal`, the ripple the bench would apply."""
+    """1 kHz amplitude on avdd and at the output, and the output's mean."""
+    # a record with no ripple on avdd reads against `nominal`, the ripple the bench would apply
     cols = measure.read_wrdata(os.path.join(folder, "psrr.txt"), ["outp", "outn", "avdd"])
     instants = T_RECORD + measure.T_SAMPLE + np.arange(N_RECORD) / F_CLOCK
     vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
@@ -70,8 +69,7 @@ def amplitudes(folder, nominal=None):
 
 
 def floor(ripple_folder, floor_folder, nominal):
-    """The PSRR figure of one sample against the same sample's record with no ripple on avdd,
-    read against the nominal ripple: the floor must stand FLOOR_MARGIN_DB above the figure."""
+    """A sample's PSRR figure against its own no-ripple record, read against the nominal ripple."""
     a_sup, a_out, _ = amplitudes(ripple_folder)
     cols = measure.read_wrdata(os.path.join(floor_folder, "psrr.txt"), ["outp", "outn", "avdd"])
     if np.ptp(cols["avdd"]) > 1e-6:

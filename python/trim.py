@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""trim bench (command): the untrimmed output offset and the trim step of one mismatch sample on
-transistors, and the transistor comparator read back through the filter (second review, case 1).
-
-Two transients of the whole filter on the same sample (the same netlist and seed draw the same
-mismatch), input held at vcm by cal_hold: code 60 (28 codes above mid-scale) and code 4 (28
-below), each for 48 periods, each starting on the output offset its code sets (python/ladder.py
---offset-ic), so that only the sample's own offset, about 5 mV rms, settles (0.945^40 leaves 10 %).
-The output, sampled once a period at the end of phi1, is averaged over the 8 periods before the
-first strobe: offset_mv = (v60 + v4)/2 (the offset at mid-scale, code 32, for a straight DAC)
-and step_mv = (v60 - v4)/56.
-
-In each run the comparator is strobed twice in the middle of phi2 (while INT3 holds, DR13), once
-with cmp_swap low and once high. 28 codes, about 28 mV, lie well beyond the 15 mV filter and
-8 mV comparator offsets (3 sigma, architecture.md, Calibration), so every decision is known: with
-the defined polarity, cmp_out = (V(outp) > V(outn)) xor cmp_swap, read after the down-shifter.
-cmp_mismatches counts the decisions that differ; a reversed comparator, crossed outputs, a dead
-swap path or a dead down-shifter shows as 2 or more. (The case proposes codes 12 above and below
-the model's code; the model is not built yet, so the codes sit 28 either side of mid-scale.)
-
-residual_mv (the offset at the model's code) is not printed: the model's search is not built yet
-(signoff/pending).
-"""
 import os
 import subprocess
 import sys
@@ -33,10 +11,13 @@ sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 import measure  # noqa: E402
 
+# RUNS
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
-AVERAGE = 8
-CODES = (60, 4)
+AVERAGE = 8                                       # periods averaged before the first strobe
+CODES = (60, 4)                                   # 28 above and below mid-scale
+# Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's
+# offsets, so each decision is known.
 STROBES = [(40, 0), (44, 1)]                      # (period, cmp_swap)
 PERIODS = 48
 
@@ -45,7 +26,10 @@ class TrimError(Exception):
     pass
 
 
+# DECK
+
 def deck(header, netlist, code):
+    # start on the offset the code sets, so only the sample's own offset settles
     v1, i2, v3 = ladder.offset_state((code - 32) * 1e-3)
     lines = [f"trim: whole filter, one mismatch sample, code {code}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/filter_bench.inc",
@@ -61,11 +45,11 @@ def deck(header, netlist, code):
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
     clk, swap, last = ["0 0"], ["0 0"], "0"
-    for period, sw in [(2, 0)] + STROBES:
+    for period, swapped in [(2, 0)] + STROBES:
         t0 = (period + 0.75) * T
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
                 f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
-        level = "{vddl}" if sw else "0"
+        level = "{vddl}" if swapped else "0"
         ts = period * T + 1e-6
         swap += [f"{ts:.9g} {last}", f"{ts + 15e-9:.9g} {level}"]
         last = level
@@ -89,6 +73,8 @@ def level_guess(instance, output, high):
     return " ".join(terms)
 
 
+# RECORDS
+
 def simulate(folder, code, text):
     path = os.path.join(folder, f"trim{code}.sp")
     open(path, "w").write(text)
@@ -107,6 +93,39 @@ def diff_at(cols, instants):
     return measure.sample(cols["time"], cols["outp"] - cols["outn"], np.asarray(instants, float))
 
 
+def decisions(cols, code):
+    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read, expected)."""
+    dvdd = float(np.mean(cols["dvdd"]))
+    if not 1.0 < dvdd < 1.5:
+        raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
+    rows = []
+    for period, swapped in STROBES:
+        vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
+        # output at the end of phi1 of the strobe's period, cmp_out mid-phi1 of the next
+        read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
+        if 0.2 * dvdd < read < 0.8 * dvdd:
+            raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
+                            f"code {code}: not a logic level")
+        # cmp_out = (V(outp) > V(outn)) xor cmp_swap
+        rows.append((period, swapped, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ swapped))
+    return rows
+
+
+def figures(records):
+    """Offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
+    means, mismatches = [], 0
+    for code in CODES:
+        cols = records[code]
+        periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
+        means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
+        for period, swapped, vout, got, want in decisions(cols, code):
+            mismatches += int(got != want)
+            print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "
+                  f"cmp_out {got}, expected {want}", file=sys.stderr)
+    v_hi, v_lo = means
+    return (v_hi + v_lo) / 2, (v_hi - v_lo) / (CODES[0] - CODES[1]), mismatches
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -115,26 +134,8 @@ def main():
         print("trim.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
         return 1
     try:
-        means, mismatches = [], 0
-        for code in CODES:
-            cols = simulate(folder, code, deck(header, netlist, code))
-            periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
-            means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
-            dvdd = float(np.mean(cols["dvdd"]))
-            for period, sw in STROBES:
-                vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
-                read = float(measure.sample(cols["time"], cols["cmp_out"],
-                                            np.array([(period + 1) * T + T_MIDPHI1]))[0])
-                if 0.2 * dvdd < read < 0.8 * dvdd:
-                    raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
-                                    f"code {code}: not a logic level")
-                got, want = int(read > 0.5 * dvdd), int(vout > 0) ^ sw
-                mismatches += int(got != want)
-                print(f"code {code}, strobe in period {period}: cmp_swap {sw}, output {vout * 1e3:+.2f} mV, "
-                      f"cmp_out {got}, expected {want}", file=sys.stderr)
-        v_hi, v_lo = means
-        step = (v_hi - v_lo) / (CODES[0] - CODES[1])
-        offset = (v_hi + v_lo) / 2
+        records = {code: simulate(folder, code, deck(header, netlist, code)) for code in CODES}
+        offset, step, mismatches = figures(records)
     except (TrimError, measure.RecordError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1

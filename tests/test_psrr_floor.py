@@ -1,4 +1,3 @@
-"""python/psrr.py --floor: one sample's PSRR figure against its own record with no ripple."""
 import math
 import os
 import subprocess

@@ -98,7 +98,8 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   1 GOhm shunt drained about 0.85 nA from each CMFB gate node between refreshes. Fix: no global shunt
   (R1, R5); tones at tt then reads 21 / 8 / 6 mV of mean common-mode error on v1 / i2 / v3.
 - **The shunt biased every whole-filter trim figure.** benches/shunt_op.sp at tt: the 31-to-32 step is
-  1.001 mV without it and 1.890 mV with 1 GOhm on every node.
+  0.9895 mV without it and 1.8667 mV with 1 GOhm on every node (`--at rsh=1e9`), taken at the
+  offset gain of the built counts, 2.4167.
 - **25 mV output common-mode step between phases.** Cause: MN3's channel charge on cmfb. Fix: half-size
   dummies on cmfb in tus_cmfb, which leave 4-11 mV.
 - **The whole filter's operating point went NaN without the shunt.** Bench elements on the virtual
@@ -118,3 +119,10 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
 - **INT1 layout: LU.a / LU.b with ties every 25 um.** Fix: a tie every 14 um of row.
 - **Extracted INT1 crept about 10 mV a period before the step.** Cause: alphabetical trunk order put
   cmfb beside gn (94 fF). Fix: mirrored tracks and trunks between avdd and vss shields; 0.5 mV left.
+- **Drawn INT1's step overshot 11 % at slow_cold (limit 8 %) after the CMFB dummies went in.** The
+  schematic read 0 %, the layout before the dummies 4.3 %. Removing the two dummies from the extracted
+  netlist left 11.9 %, so the devices were not the cause. Cause: the dummies' phi2b connection gave the
+  router a phi2b track beside vbref (50 fF, with 1.6 fF from phi2 left to cancel it); each phi2 edge
+  kicked vbref, which the CMFB samples, and moved INT1's output common mode by 0.2 V a side. Fix: vbref,
+  ib and vcm are routed among the shielded quiet nets. `signoff run signoff/tus_int1.toml`: 0.002 to
+  0.004 % at the three corners.
