@@ -1,5 +1,5 @@
 startup: tus_bias from a supply ramp with every node at 0 V, against its intended current
-* x2 runs from a preset operating point at the same corner: its ib1 is the intended current (DR9)
+* x2 runs from an operating point steered by .nodeset at the same corner: its ib1 is the intended current (DR9)
 .param tramp=20u
 .options method=gear reltol=1e-4
 vdd avdd 0 pwl(0 0 {tramp} {vdd})
@@ -22,12 +22,13 @@ xlr1 lr1 lr1 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr2 rb2 rb2 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlr3 rb3 rb3 avdd2 avdd2 sg13_hv_pmos w=10u l=2u ng=1 m=1
 xlrd rbd rbd avdd2 avdd2 sg13_hv_pmos w=1u l=20u ng=1 m=1
-.ic v(x2.vp)={vdd-1.1} v(x2.vn)=0.8 v(x2.vnc)=1.7 v(x2.ns)={vdd-0.08}
-.ic v(rb1)={vdd-1} v(lr1)={vdd-1} v(rb2)={vdd-1} v(rb3)={vdd-1} v(rbd)={vdd-1.3}
+* no uic: x2 preset by .ic stopped on x2.st at t = 0.2 ns at ss, 3.0 V, -40 C, res bcs
+.nodeset v(x2.vp)={vdd-1.1} v(x2.vn)=0.8 v(x2.vnc)=1.7 v(x2.ns)={vdd-0.08}
+.nodeset v(rb1)={vdd-1} v(lr1)={vdd-1} v(rb2)={vdd-1} v(rb3)={vdd-1} v(rbd)={vdd-1.3}
 
 .save i(vm1) i(vm2) i(vm3) i(vmd) i(vidd) i(vr1) v(avdd)
 .control
-tran 20n 200u uic
+tran 20n 200u
 * ib1 after the ramp: mean over the last 40 us (the ramp ends at 20 us)
 meas tran ib1_after avg i(vm1) from=160u to=200u
 meas tran ib2_after avg i(vm2) from=160u to=200u
