@@ -51,7 +51,7 @@ are the systematic part only.
 | stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.2 | 91.3 | 91.2 | 90.5 | met |
 | stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.1 | 90.0 | 89.8 | met |
 | stability | ota_gain: a0_db >= 60 dB | 80.68 | 81.09 | 80.85 | 80.94 | met |
-| offset | (3-sigma row held back) filter_offset_mv | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
+| offset | filter_offset_3sigma (30 samples, in CI): filter_offset_mv | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
 | noise | noise: noise_uv <= 150 uV | 94.03 | 122.95 | 98.08 | 117.48 | met |
 | int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 1.20 | 0.003 | 0.002 | 0.003 | met |
 
