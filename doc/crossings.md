@@ -18,7 +18,7 @@ powerup) are not run here.
 
     make crossings
 
-runs, in about 4 minutes on 2 cores,
+runs, in 4.5 minutes on 2 cores,
 
     signoff sim crossings/crossings.toml clkbuf comp comp_noise comp_offset startup trimdac dacloop \
       stability offset noise --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs --samples 0 -j 2
@@ -30,8 +30,8 @@ and leaves the logs in build/crossings/. One bench at one crossing:
 ## Results
 
 Every block figure is from the schematic with its wire-load estimate, except int1 (extracted
-layout). Rows with mismatch samples (trim_monotonic_mismatch, comp_offset_3sigma, and the filter
-offset) are not judged here: comp_offset and offset run once without mismatch, and their figures
+layout). Rows with mismatch samples (trim_monotonic_mismatch, comp_offset_3sigma,
+filter_offset_3sigma) are not judged here: comp_offset and offset run once without mismatch, and their figures
 are the systematic part only.
 
 | bench | row: figure, limit | ss_cold_hivdd | ff_hot_lovdd | ss_passive_bcs | ff_passive_wcs | met |
@@ -48,14 +48,15 @@ are the systematic part only.
 | trimdac | trim_range: range_mv >= 28 mV | 30.77 | 31.60 | 31.55 | 30.86 | met |
 | trimdac | trim_monotonic: min_step_mv >= 0.1 mV | 0.976 | 0.996 | 1.001 | 0.976 | met |
 | dacloop | dac_loop: overshoot <= 0.2 | 0.088 | 0.079 | 0.099 | 0.070 | met |
-| stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.2 | 91.3 | 91.2 | 90.5 | met |
-| stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.1 | 90.0 | 89.8 | met |
-| stability | ota_gain: a0_db >= 60 dB | 80.68 | 81.09 | 80.85 | 80.94 | met |
-| offset | (3-sigma row held back) filter_offset_mv | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
-| noise | noise: noise_uv <= 150 uV | 94.03 | 122.95 | 98.08 | 117.48 | met |
-| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 1.20 | 0.003 | 0.002 | 0.003 | met |
+| stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.4 | 91.1 | 91.0 | 90.7 | met |
+| stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.0 | 90.0 | 89.9 | met |
+| stability | ota_gain: a0_db >= 60 dB, worst OTA | 80.21 | 80.80 | 80.45 | 80.58 | met |
+| offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
+| noise | noise: noise_uv <= 150 uV | 92.58 | 121.67 | 96.87 | 115.95 | met |
+| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 1.20 | 0.003 | 0.002 | 0.003 | met (tt, slow_cold, fast_hot: 0.002-0.004) |
 
-All block rows are met at all four crossings.
+All block rows are met at all four crossings. The figures are from `make crossings` at commit
+ddc6e58.
 
 ## What the crossings showed
 
@@ -66,6 +67,9 @@ All block rows are met at all four crossings.
   under test at 0 V of supply (every node at 0 V, as before) and the reference steered into its
   intended state by .nodeset. bias_ratio reads 1.000 at tt, slow_cold, fast_hot and all four
   crossings; the intended currents (1.76-3.46 uA) are those of the old bench where it ran.
-- The worst integrated noise of the block benches is now at ff_hot_lovdd, 122.95 uV (fast_hot:
-  120.54 uV in the last CI run), within 150 uV.
+- The integrated noise is highest at ff_hot_lovdd, 121.67 uV, within 150 uV: fast and hot with
+  the small capacitors of bcs, as at fast_hot.
 - The up level shifter is slowest at ss_cold_hivdd, 4.75 ns, against a half period of 3.9 us.
+- INT1's overshoot is 1.20 % at ss_cold_hivdd and below 0.005 % at every other corner and
+  crossing: a peak 1.9 mV over the settled 157 mV step. The cause is not isolated; slow and
+  cold at 3.6 V has the largest clock swing against the slowest devices. It is within the 8 % row.
