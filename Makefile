@@ -108,7 +108,7 @@ psrr-floor: netlist benchcells gds
 	@mkdir -p build/psrr-floor
 	set -o pipefail; TUS_NOMINAL_RIPPLE=0.1 $(PSRR_FLOOR_RUN) 2>&1 | tee build/psrr-floor/runs.log
 	@rc=0; runs=build/psrr-floor/runs/spec/psrr; out=build/psrr-floor/floor.txt; \
-	{ echo "PSRR floor, psrr bench at tt, samples 1 and 2 with 100 mV and with 0 V of 1 kHz ripple on avdd"; \
+	{ echo "PSRR floor, psrr bench at tt (INT1 as signoff/tusladder.toml keys it), samples 1 and 2 with 100 mV and with 0 V of 1 kHz ripple on avdd"; \
 	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes'), $$(date -u '+%F %H:%M') UTC"; \
 	  echo "runs: TUS_NOMINAL_RIPPLE=0.1 $(PSRR_FLOOR_RUN)"; \
 	  for s in 1 2; do \
