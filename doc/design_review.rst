@@ -137,8 +137,7 @@ Second review of the plan
      - The search sweeps budgeted, not simulated, offsets.
      - serious
      - 3-sigma rows of 30 samples bound the offsets that the search sweeps.
-     - comp_offset row comp_offset_3sigma; the filter offset row and the search bench pending
-       (filter_offset_3sigma, review2_case4).
+     - comp_offset_3sigma and filter_offset_3sigma rows; the search bench pending (review2_case4).
 
 Review of the first landing
 ---------------------------
@@ -163,7 +162,8 @@ Review of the first landing
      - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
      - serious
      - One estimate file a level (``spice/tus_int*_wires.inc``, ``tus_filter_wires.inc``).
-     - Every whole-filter run includes them; INT1's goes once its layout key is applied.
+     - Every whole-filter run includes them; INT1's now only in the schematic variant
+       (tones_schematic), since the whole filter runs the drawn INT1.
    * - R3
      - The built counts give 0.2496 dB of ripple; 0.05 % on one ratio breaks 0.25 dB.
      - serious
@@ -173,7 +173,7 @@ Review of the first landing
      - The filter's own start from 0 V is never simulated.
      - serious
      - powerup deck: supply ramp, no .ic, cal_hold high, 64 periods.
-     - powerup rows at every corner.
+     - powerup rows at every corner (10 ns step cap through the level shifters' flip).
    * - R5
      - INT3's output common mode 0.25 V above vcm, ramping each half period.
      - serious
@@ -202,7 +202,9 @@ Review of the first landing
      - PSRR figure near the reltol floor; the sample's offset leaks into the 1 kHz bin.
      - lesser
      - Fit the ladder's three modes with the sine.
-     - ``tests/test_psrr.py``; no-ripple record (``make psrr-floor``).
+     - ``tests/test_psrr.py``, ``tests/test_psrr_floor.py``; the no-ripple record of
+       ``make psrr-floor`` (doc/psrr-floor.md): 40.6 and 41.4 dB of margin at tt, on INT1's
+       schematic. Its rerun on the drawn INT1 is pending (psrr_floor_drawn).
    * - R10
      - CI at 296 core-minutes before extraction.
      - serious
@@ -247,14 +249,15 @@ Review of the revised plan
      - The search bench cannot take 3 sigma from other runs.
      - serious
      - Own rows of 30 samples hold the comparator offset to 8 mV and the filter offset to 15 mV.
-     - comp_offset_3sigma; the filter row pending (filter_offset_3sigma).
+     - comp_offset_3sigma and filter_offset_3sigma, 30 samples each.
    * - P4
      - INT1's layout key would not reach the trim bench.
      - serious
      - tus_filter stops including INT1; every whole-filter deck and command lists tus_int1.
-     - Pending (int1_layout_key).
+     - tones row int1_drawn and trim row int1_drawn_trim (the run's INT1 is flat, read from its
+       own netlist); ``tests/test_measure.py``; tones_schematic row gain_1k_schematic at tt.
    * - P5
      - A crossing duplicated slow_cold.
      - lesser
      - ss at -40 C with avdd 3.6 V and vddl 1.08 V.
-     - ``crossings/crossings.toml``, ``make crossings``.
+     - ``make crossings`` (doc/crossings.md): every block row met at the four crossings.

@@ -126,3 +126,28 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   kicked vbref, which the CMFB samples, and moved INT1's output common mode by 0.2 V a side. Fix: vbref,
   ib and vcm are routed among the shielded quiet nets. `signoff run signoff/tus_int1.toml`: 0.002 to
   0.004 % at the three corners.
+- **Power-up deck stopped at slow_cold ('timestep too small' on inp at 12.65 us of the 20 us ramp).**
+  At ss, -40 C the nine tus_lsup shifters stay undecided until dvdd reaches their pull-downs'
+  threshold (avdd 1.90 V, dvdd 0.68 V) and then flip together; hold rises in about 10 ns and the hold
+  mux switches at inp, which a 20 ns step cap stepped into. Ramps of 18 to 22 us with that cap passed
+  except 20 us; itl4 = 50 did not help. Fix: 10 ns step cap in benches/powerup.sp; all three corners
+  run (23 / 10 / 9 mV of common mode, 0.5 mV of output at tt).
+- **Start-up bench stopped at slow_cold and at ss_passive_bcs ('timestep too small' at 0.2 ns on
+  x2.st).** The reference cell was preset by .ic under uic while its other nodes jumped from 0 V.
+  Fix: no uic; the run starts from an operating point with the tested cell at 0 V of supply and the
+  reference steered by .nodeset. bias_ratio 1.000 at the three corners and the four crossings.
+- **psrr at tt, sample 1: 'Transient op failed', every node NaN (xdut.xclk.c1).** At code 63 the deck
+  gave Newton no guess for the level shifters. Fix: .nodeset of their states at code 63, as the
+  tones deck has for code 32.
+- **INT2's CMFB phase was wrong in the stability deck.** The deck held INT2's tus_cmfb with Cs on
+  the outputs; INT2 drives its CMFB with the phases swapped. Fix: the deck is now a copy of each
+  integrator as built (counts, switches, CMFB phases, DAC, wire loads), and a test holds its
+  capacitor lines to the levels'.
+- **Faster whole-filter simulation, fourth trial: chgtol.** Over 12.8 periods of tones at tt,
+  chgtol 1e-13 took 18 % fewer Newton iterations than the default (22,129 against 26,841, 5,003
+  against 6,803 time points); chgtol 1e-12 stopped at 23 us on inp. The gain is too small for the
+  budget and was not taken into the decks. The drawn INT1 costs about 1.3 times the schematic's
+  time a period (same trial: 7,048 time points, 470 s against 354 s on a loaded machine).
+- **An early start-up fault could not be proven**: the bench did not run at slow_cold (above), so
+  the planted circuit fault is a trim DAC bit of half weight (tests/faults/dac_bit5_half.patch),
+  which the trim_step row catches at every corner (0.74 mV against 0.9 to 1.1 mV).
