@@ -87,6 +87,21 @@ def response(f, c, fs=FS, inject=None):
     return np.linalg.solve(a, rhs[..., None])[..., 0]
 
 
+def step(state, u, c):
+    """One clock period of the difference equations: (v1, i2, v3) after input u."""
+    v1, i2, v3 = state
+    i1, i2c, i3 = c["int1"], c["int2"], c["int3"]
+    v1 = (v1 + i1["in"] * u - i1["i2"] * i2) / (1 + i1["damp"])    # INT1, phi1, damping delay-free
+    v3 = v3 + i3["i2"] * i2 - i3["damp"] * v3                        # INT3, phi1, damping delayed
+    i2 = i2 + i2c["v1"] * v1 - i2c["v3"] * v3                        # INT2, phi2, this period's v1, v3
+    return v1, i2, v3
+
+
+def period_matrix(c):
+    """State-update matrix of one period with no input: its eigenvalues are the ladder's modes."""
+    return np.column_stack([step(column, 0.0, c) for column in np.eye(3)])
+
+
 def figures(c):
     """Gain at 1 kHz, attenuation at 12 kHz relative to 1 kHz, passband ripple 0-3 kHz (dB)."""
     h1, h12 = (abs(response(f, c)[2]) for f in (1e3, 12e3))

@@ -17,17 +17,7 @@ T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
 
 def ladder_poles(c=None):
     """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations."""
-    # circuit order: INT1 and INT3 in phi1, INT2 in phi2 after them
-    c = c or ladder.built_coefficients()
-    c1, c2, c3 = c["int1"], c["int2"], c["int3"]
-    m = np.zeros((3, 3))
-    for j in range(3):
-        v1, i2, v3 = np.eye(3)[j]
-        v1n = (v1 - c1["i2"] * i2) / (1 + c1["damp"])
-        v3n = v3 + c3["i2"] * i2 - c3["damp"] * v3
-        i2n = i2 + c2["v1"] * v1n - c2["v3"] * v3n
-        m[:, j] = (v1n, i2n, v3n)
-    return np.linalg.eigvals(m)
+    return np.linalg.eigvals(ladder.period_matrix(c or ladder.built_coefficients()))
 
 
 def ripple_fit(samples, cycles, poles):

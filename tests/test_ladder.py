@@ -114,3 +114,16 @@ def test_dr1_failing_timings():
     assert g1 == pytest.approx(-0.193, abs=0.002)
     _, att = _figures_with_timing(True, True)
     assert att == pytest.approx(33.31, abs=0.05)
+
+
+def test_step_is_the_z_domain_response():
+    # a 1 kHz sine stepped through ladder.step settles on ladder.response's amplitude
+    c = DERIVED["ideal"]
+    n = 4096
+    state, out = (0.0, 0.0, 0.0), []
+    for t in range(n):
+        state = ladder.step(state, math.sin(2 * math.pi * 1e3 * t / ladder.FS), c)
+        out.append(state[2])
+    rec = np.array(out[-2048:])
+    amplitude = 2 * abs(np.fft.rfft(rec)[16]) / 2048
+    assert amplitude == pytest.approx(abs(ladder.response(1e3, c)[2]), rel=1e-4)
