@@ -151,3 +151,10 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
 - **An early start-up fault could not be proven**: the bench did not run at slow_cold (above), so
   the planted circuit fault is a trim DAC bit of half weight (tests/faults/dac_bit5_half.patch),
   which the trim_step row catches at every corner (0.74 mV against 0.9 to 1.1 mV).
+- **Faster whole-filter simulation, fifth trial: trapezoidal integration.** Over 25.6 periods of tones
+  at slow_cold with the drawn INT1, trap took 46,551 Newton iterations against gear's 58,990 (1.27
+  times fewer), and trap with a 400 ns step cap 44,058 (1.34 times); both ran through. Over 12.8
+  periods at tt, trap took 20,401 against 26,841. trap with chgtol 1e-13 stopped at the first phi1
+  edge. 1.34 times is short of the 1.7 the budget needs, and trap stopped in 6 of 10 trim samples
+  before the phase sources were smoothed, so the decks stay on gear until a full agreement run
+  (tones, one psrr and one trim sample against gear) and every corner and sample have run with it.
