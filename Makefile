@@ -6,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells schematic_int1 gds png sim test unit signoff crossings psrr-floor clean
-all: netlist benchcells schematic_int1 gds
+.PHONY: all netlist benchcells gds png sim test unit signoff crossings psrr-floor clean
+all: netlist benchcells gds
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -28,34 +28,6 @@ build/bench/%.spice: build/xschem/%.spice
 	@mkdir -p build/bench
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $< > $@
 	@grep -q '^\.subckt ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
-
-# SCHEMATIC INT1
-# The whole filter with INT1's schematic and its wire-load estimate in place of the drawn INT1, for
-# the schematic's own gain row (generated from spice/tus_filter.sp, benches/filter_bench.inc and
-# benches/tones.sp).
-SCHEMATIC_INT1 := build/bench/tus_int1_schematic.sp build/bench/tus_filter_schematic.sp \
-	build/bench/filter_bench_schematic.inc build/bench/tones_schematic.sp
-schematic_int1: $(SCHEMATIC_INT1)
-
-build/bench/tus_int1_schematic.sp: spice/tus_int1.sp
-	@mkdir -p build/bench
-	sed -e 's/^\.subckt tus_int1 /.subckt tus_int1_schematic /' $< > $@
-
-build/bench/tus_filter_schematic.sp: spice/tus_filter.sp
-	@mkdir -p build/bench
-	sed -e 's#^\.include \(.*\)#.include ../../spice/\1#' -e 's/^\.subckt tus_filter /.subckt tus_filter_schematic /' \
-	    -e 's/ tus_int1$$/ tus_int1_schematic/' -e '1i .include tus_int1_schematic.sp' \
-	    -e '/tus_filter_wires.inc/a .include ../../spice/tus_int1_wires.inc' $< > $@
-	@grep -q ' tus_int1_schematic$$' $@ || { echo "no INT1 instance in $<"; rm -f $@; exit 1; }
-
-build/bench/filter_bench_schematic.inc: benches/filter_bench.inc
-	@mkdir -p build/bench
-	sed -e 's#^\.include ../spice/tus_filter.sp#.include tus_filter_schematic.sp#' -e 's/ tus_filter$$/ tus_filter_schematic/' $< > $@
-	@grep -q ' tus_filter_schematic$$' $@ || { echo "no filter instance in $<"; rm -f $@; exit 1; }
-
-build/bench/tones_schematic.sp: benches/tones.sp
-	@mkdir -p build/bench
-	sed -e '1s/^tones:/tones_schematic: INT1 on its schematic,/' -e 's/^\.include filter_bench.inc/.include filter_bench_schematic.inc/' $< > $@
 
 # LAYOUT
 # The Magic script reads INT1's device sizes and capacitor counts from the netlists.
@@ -82,7 +54,7 @@ unit:
 # them, not configurations of their own). Only SIGNOFF PASS is signed off; OPEN means every
 # failure stands on signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist benchcells gds schematic_int1
+signoff: netlist benchcells gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: netlist benchcells gds unit signoff
