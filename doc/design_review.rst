@@ -162,8 +162,8 @@ Review of the first landing
      - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
      - serious
      - One estimate file a level (``spice/tus_int*_wires.inc``, ``tus_filter_wires.inc``).
-     - Every whole-filter run includes them; INT1's now only in the schematic variant
-       (tones_schematic), since the whole filter runs the drawn INT1.
+     - Every whole-filter run includes them. INT1's is dropped once its layout key is applied
+       (pending int1_layout_key).
    * - R3
      - The built counts give 0.2496 dB of ripple; 0.05 % on one ratio breaks 0.25 dB.
      - serious
@@ -203,8 +203,7 @@ Review of the first landing
      - lesser
      - Fit the ladder's three modes with the sine.
      - ``tests/test_psrr.py``, ``tests/test_psrr_floor.py``; the no-ripple record of
-       ``make psrr-floor`` (doc/psrr-floor.md): 40.6 and 41.4 dB of margin at tt, on INT1's
-       schematic. Its rerun on the drawn INT1 is pending (psrr_floor_drawn).
+       ``make psrr-floor`` (doc/psrr-floor.md): 40.6 and 41.4 dB of margin at tt.
    * - R10
      - CI at 296 core-minutes before extraction.
      - serious
@@ -254,8 +253,10 @@ Review of the revised plan
      - INT1's layout key would not reach the trim bench.
      - serious
      - tus_filter stops including INT1; every whole-filter deck and command lists tus_int1.
-     - tones row int1_drawn and trim row int1_drawn_trim (the run's INT1 is flat, read from its
-       own netlist); ``tests/test_measure.py``; tones_schematic row gain_1k_schematic at tt.
+     - tones and trim print int1_drawn, read from the run's own netlist (``tests/test_measure.py``).
+       The layout key is pending (int1_layout_key): on the drawn INT1, PSRR read 35-37 dB and the
+       trim step 1.13-1.26 mV, from asymmetric supply shields and right plates beside the virtual
+       grounds.
    * - P5
      - A crossing duplicated slow_cold.
      - lesser

@@ -158,3 +158,15 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   edge. 1.34 times is short of the 1.7 the budget needs, and trap stopped in 6 of 10 trim samples
   before the phase sources were smoothed, so the decks stay on gear until a full agreement run
   (tones, one psrr and one trim sample against gear) and every corner and sample have run with it.
+- **The whole filter on the drawn INT1 failed PSRR and the trim step.** With INT1's layout key (CI
+  run of 3336ff2, stopped after the whole-filter benches) psrr read 35.1-36.9 dB against 40 dB at
+  slow_cold and fast_hot (62.8-66.7 dB on the schematic), and the whole-filter trim step 1.13-1.26 mV
+  against 0.9-1.1 mV (0.93-1.00 mV on the schematic). tones met: -0.167 to -0.169 dB, 34.29 dB, THD
+  -83.3 to -87.9 dB, and the extracted INT1 cost about 8.5 s of one core a period against 5 to 6.
+  Cause, read from the extracted netlist: the channel order [avdd, p nets, lone nets, n nets, vss]
+  puts gp beside the avdd shield (376 fF) and gn beside vss (498 fF, 22 fF to avdd), so ripple on
+  avdd enters the virtual grounds differentially. And 234 fF (gp-rp) and 244 fF (gn-rn) from each
+  virtual ground to its switched right plate act as an extra branch that samples the virtual
+  ground's offset each period, raising the offset gain from 2.42 by about a fifth. Fix (not done):
+  the same shield on both ends of the quiet group, and the right plates' tracks and straps kept off
+  the virtual grounds. The whole filter runs INT1's schematic until then (pending int1_layout_key).
