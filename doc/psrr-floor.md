@@ -25,8 +25,8 @@ the floor and the margin. It fails if a run fails or a margin is under 10 dB. Th
 
 INT1 and the rest of the filter on their schematics with the wire-load estimate, fixed-seed
 mismatch samples 1 and 2, trim code 63, commit 7b99b91 (the psrr deck with the level-shifter
-guesses below). Since then the whole-filter benches run INT1 from its layout; `make psrr-floor`
-has not been run on that yet.
+guesses below). The whole-filter benches still run INT1's schematic, so the record holds for
+them.
 
 | sample | PSRR, dB | output at 1 kHz, uV | floor, dB | output at 1 kHz, no ripple, uV | output offset, mV | floor - PSRR, dB |
 |---|---|---|---|---|---|---|
