@@ -25,11 +25,16 @@ def runs(tmp_path):
     return ripple, quiet
 
 
-def test_floor_30_db_under(runs):
+def measured(runs, out_ripple, out_quiet, quiet_ripple=0.0, swap=False):
+    """Floor figures of a ripple run and a quiet run with the given 1 kHz outputs."""
     ripple, quiet = runs
-    write_record(ripple / "psrr.txt", 100e-6)
-    write_record(quiet / "psrr.txt", 3e-6, ripple=0.0)
-    code, fig, err = floor(ripple, quiet)
+    write_record(ripple / "psrr.txt", out_ripple)
+    write_record(quiet / "psrr.txt", out_quiet, ripple=quiet_ripple)
+    return floor(quiet, ripple) if swap else floor(ripple, quiet)
+
+
+def test_floor_30_db_under(runs):
+    code, fig, err = measured(runs, 100e-6, 3e-6)
     assert code == 0, err
     assert fig["psrr_db"] == pytest.approx(60.0, abs=0.05)
     assert fig["floor_db"] == pytest.approx(20 * math.log10(0.1 / 3e-6), abs=0.05)
@@ -37,37 +42,25 @@ def test_floor_30_db_under(runs):
 
 
 def test_floor_6_db_under_fails(runs):
-    ripple, quiet = runs
-    write_record(ripple / "psrr.txt", 100e-6)
-    write_record(quiet / "psrr.txt", 50e-6, ripple=0.0)
-    code, fig, err = floor(ripple, quiet)
+    code, fig, err = measured(runs, 100e-6, 50e-6)
     assert code == 1 and "floor less than 10 dB" in err
     assert fig["floor_margin_db"] == pytest.approx(6.02, abs=0.05)
 
 
 def test_twice_the_ripple_at_the_output(runs):
-    ripple, quiet = runs
-    write_record(ripple / "psrr.txt", 200e-6)
-    write_record(quiet / "psrr.txt", 3e-6, ripple=0.0)
-    code, fig, err = floor(ripple, quiet)
+    code, fig, err = measured(runs, 200e-6, 3e-6)
     assert code == 0, err
     assert fig["psrr_db"] == pytest.approx(53.98, abs=0.05)
     assert fig["floor_margin_db"] == pytest.approx(36.48, abs=0.05)
 
 
 def test_runs_swapped_fail(runs):
-    ripple, quiet = runs
-    write_record(ripple / "psrr.txt", 100e-6)
-    write_record(quiet / "psrr.txt", 3e-6, ripple=0.0)
-    code, fig, err = floor(quiet, ripple)
+    code, fig, err = measured(runs, 100e-6, 3e-6, swap=True)
     assert code == 1 and "no ripple on avdd" in err and not fig
 
 
 def test_ripple_in_the_quiet_run_fails(runs):
-    ripple, quiet = runs
-    write_record(ripple / "psrr.txt", 100e-6)
-    write_record(quiet / "psrr.txt", 3e-6)
-    code, fig, err = floor(ripple, quiet)
+    code, fig, err = measured(runs, 100e-6, 3e-6, quiet_ripple=0.1)
     assert code == 1 and "no-ripple record" in err
 
 
