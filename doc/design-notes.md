@@ -170,3 +170,9 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   ground's offset each period, raising the offset gain from 2.42 by about a fifth. Fix (not done):
   the same shield on both ends of the quiet group, and the right plates' tracks and straps kept off
   the virtual grounds. The whole filter runs INT1's schematic until then (pending int1_layout_key).
+- **First try at symmetric shields (not kept).** Ordering the quiet tracks and trunks as [lone, p
+  nets, vss, n nets, lone, avdd] moved the supply coupling instead of cancelling it: gp-avdd fell
+  to nearly 0 but gn-avdd rose to 246 fF, because channels without lone quiet nets leave gn beside
+  avdd, and gp-rp / gn-rn stayed at 236 / 241 fF (signoff extract). A symmetric channel needs the
+  same net at both ends of the quiet group (a second vss track) and the right plates kept off the
+  virtual grounds; that and its whole-filter runs are left for the next layout pass.
