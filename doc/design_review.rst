@@ -248,7 +248,7 @@ Review of the revised plan
      - The search bench cannot take 3 sigma from other runs.
      - serious
      - Own rows of 30 samples hold the comparator offset to 8 mV and the filter offset to 15 mV.
-     - comp_offset_3sigma and filter_offset_3sigma, 30 samples each.
+     - comp_offset_3sigma and filter_offset_3sigma, 30 samples each at every corner.
    * - P4
      - INT1's layout key would not reach the trim bench.
      - serious

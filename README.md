@@ -44,10 +44,11 @@ samples. Verdict SIGNOFF OPEN: the rows that are not measured wait for the model
 calibration logic (signoff/pending). Later commits changed documents and tests only. The rows
 after the specification's are the project's own.
 
-The two 3-sigma offset rows run at tt in CI. The same 30-sample runs at slow_cold and fast_hot,
-outside CI (`signoff sim signoff/tusladder.toml comp_offset --corner slow_cold,fast_hot --samples 30`,
-and the same for offset), read 5.45 and 6.93 mV for the comparator and 11.82 and 12.92 mV for the
-filter.
+The two 3-sigma offset rows ran at tt in that CI run and now run at all three corners.
+`signoff sim signoff/tusladder.toml comp_offset offset --corner tt,slow_cold,fast_hot --samples 30`
+on bb94256 with the rows at every corner reads 6.15, 5.45 and 6.93 mV for the comparator and 12.42, 11.82 and
+12.92 mV for the filter (3 sigma about the mean; rows at most 8 and 15 mV), in 34 minutes of one
+core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
