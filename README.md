@@ -160,7 +160,8 @@ overshoot of its output after an input step on the extracted netlist.
 From the same CI run (python/bench_times.py build/signoff/tusladder/spec): runs of each bench,
 simulated clock periods of one whole-filter run, the longest run and the sum of all runs in minutes
 of one core, and seconds of one core a period in the longest run. Eight runs shared the 8 cores.
-CI took 2708 s in all. The sum, 312 core-minutes, is over the 200 core-minute budget, so a machine
+CI took 2708 s in all. The offset rows at slow_cold and fast_hot, added since, take about 22
+core-minutes more. The sum, 312 core-minutes, is over the 200 core-minute budget, so a machine
 with 2 cores would need about 160 minutes (pending ci_budget).
 
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
