@@ -6,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells gds png sim test unit signoff crossings psrr-floor clean
-all: netlist benchcells gds
+.PHONY: all netlist benchcells schematic_int1 gds extracted png sim test unit signoff crossings psrr-floor clean
+all: netlist benchcells schematic_int1 gds extracted
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -29,6 +29,34 @@ build/bench/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $< > $@
 	@grep -q '^\.subckt ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
 
+# SCHEMATIC INT1
+# The whole filter with INT1's schematic and its wire-load estimate in place of the drawn INT1, for
+# the schematic's own gain row (generated from spice/tus_filter.sp, benches/filter_bench.inc and
+# benches/tones.sp).
+SCHEMATIC_INT1 := build/bench/tus_int1_schematic.sp build/bench/tus_filter_schematic.sp \
+	build/bench/filter_bench_schematic.inc build/bench/tones_schematic.sp
+schematic_int1: $(SCHEMATIC_INT1)
+
+build/bench/tus_int1_schematic.sp: spice/tus_int1.sp
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt tus_int1 /.subckt tus_int1_schematic /' $< > $@
+
+build/bench/tus_filter_schematic.sp: spice/tus_filter.sp
+	@mkdir -p build/bench
+	sed -e 's#^\.include \(.*\)#.include ../../spice/\1#' -e 's/^\.subckt tus_filter /.subckt tus_filter_schematic /' \
+	    -e 's/ tus_int1$$/ tus_int1_schematic/' -e '1i .include tus_int1_schematic.sp' \
+	    -e '/tus_filter_wires.inc/a .include ../../spice/tus_int1_wires.inc' $< > $@
+	@grep -q ' tus_int1_schematic$$' $@ || { echo "no INT1 instance in $<"; rm -f $@; exit 1; }
+
+build/bench/filter_bench_schematic.inc: benches/filter_bench.inc
+	@mkdir -p build/bench
+	sed -e 's#^\.include ../spice/tus_filter.sp#.include tus_filter_schematic.sp#' -e 's/ tus_filter$$/ tus_filter_schematic/' $< > $@
+	@grep -q ' tus_filter_schematic$$' $@ || { echo "no filter instance in $<"; rm -f $@; exit 1; }
+
+build/bench/tones_schematic.sp: benches/tones.sp
+	@mkdir -p build/bench
+	sed -e '1s/^tones:/tones_schematic: INT1 on its schematic,/' -e 's/^\.include filter_bench.inc/.include filter_bench_schematic.inc/' $< > $@
+
 # LAYOUT
 # The Magic script reads INT1's device sizes and capacitor counts from the netlists.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,12 +67,20 @@ build/gds/tus_int1.gds: layout/tus_int1.tcl spice/tus_int1.sp build/xschem/tus_o
 	TUS_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/tus_int1.tcl > build/gds/tus_int1.log 2>&1 < /dev/null
 	@grep -q "^tus_int1:" build/gds/tus_int1.log && test -s $@ || { grep -i error build/gds/tus_int1.log; echo "magic wrote no tus_int1.gds"; rm -f $@; exit 1; }
 
+# The drawn INT1 as the whole filter simulates it (signoff/tusladder.toml, extracted =): Magic's
+# extraction (signoff extract) with its parallel cap_cmim units as one instance each.
+extracted: build/extracted/tus_int1_merged.spice
+
+build/extracted/tus_int1_merged.spice: build/gds/tus_int1.gds python/merge_mim.py
+	signoff extract signoff/tus_int1.toml
+	python3 python/merge_mim.py build/extracted/tus_int1.spice $@
+
 # The layout plot in doc/ (committed).
 png: build/gds/tus_int1.gds
 	klayout -zz -r python/layout_png.py -rd gds=$< -rd png=doc/tus_int1_layout.png
 
 # The main job: the whole filter at typical, with its figures (gain, attenuation, THD, power).
-sim: netlist
+sim: netlist benchcells gds extracted
 	signoff sim signoff/tusladder.toml tones --corner tt
 
 unit:
@@ -54,7 +90,7 @@ unit:
 # them, not configurations of their own). Only SIGNOFF PASS is signed off; OPEN means every
 # failure stands on signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist benchcells gds
+signoff: netlist benchcells gds schematic_int1 extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: netlist benchcells gds unit signoff
@@ -63,7 +99,7 @@ test: netlist benchcells gds unit signoff
 # Block benches once at each crossing that the corners leave out, no mismatch; INT1 extracted.
 CROSSINGS := ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs
 CROSSING_BENCHES := clkbuf comp comp_noise comp_offset startup trimdac dacloop stability offset noise
-crossings: netlist benchcells gds
+crossings: netlist benchcells gds extracted
 	@mkdir -p build/crossings
 	@set -o pipefail; rc=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
@@ -76,7 +112,7 @@ crossings: netlist benchcells gds
 # signoff's --at wants --samples 0 or at least 2.
 PSRR_FLOOR_RUN := signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 --at ripple=0.1,0 -j 2 \
   --out build/psrr-floor/runs
-psrr-floor: netlist benchcells gds
+psrr-floor: netlist benchcells gds extracted
 	@mkdir -p build/psrr-floor
 	set -o pipefail; TUS_NOMINAL_RIPPLE=0.1 $(PSRR_FLOOR_RUN) 2>&1 | tee build/psrr-floor/runs.log
 	@rc=0; runs=build/psrr-floor/runs/spec/psrr; out=build/psrr-floor/floor.txt; \

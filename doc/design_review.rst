@@ -162,8 +162,8 @@ Review of the first landing
      - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
      - serious
      - One estimate file a level (``spice/tus_int*_wires.inc``, ``tus_filter_wires.inc``).
-     - Every whole-filter run includes them. INT1's is dropped once its layout key is applied
-       (pending int1_layout_key).
+     - Every whole-filter run includes them. INT1's is dropped: the whole filter runs the drawn
+       INT1's extraction (layout key; int1_drawn and int1_drawn_trim rows).
    * - R3
      - The built counts give 0.2496 dB of ripple; 0.05 % on one ratio breaks 0.25 dB.
      - serious
@@ -207,7 +207,8 @@ Review of the first landing
    * - R10
      - CI at 296 core-minutes before extraction.
      - serious
-     - A per-bench budget and a faster whole-filter simulation.
+     - A per-bench budget and a faster whole-filter simulation; the trim bench fits the ladder's
+       modes and runs 2 x 24 periods in place of 2 x 48.
      - README time table. Pending (ci_budget).
    * - R11
      - Comparator noise from 7 of 31 devices and a stored integration time.
@@ -253,10 +254,8 @@ Review of the revised plan
      - INT1's layout key would not reach the trim bench.
      - serious
      - tus_filter stops including INT1; every whole-filter deck and command lists tus_int1.
-     - tones and trim print int1_drawn, read from the run's own netlist (``tests/test_measure.py``).
-       The layout key is pending (int1_layout_key): on the drawn INT1, PSRR read 35-37 dB and the
-       trim step 1.13-1.26 mV, from asymmetric supply shields and right plates beside the virtual
-       grounds.
+     - tones and trim print int1_drawn, read from the run's own netlist (``tests/test_measure.py``);
+       rows int1_drawn and int1_drawn_trim. The schematic's gain stays as row gain_1k_schematic.
    * - P5
      - A crossing duplicated slow_cold.
      - lesser

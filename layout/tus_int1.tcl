@@ -244,7 +244,7 @@ set shielded {}
 
 # Units of each capacitor pair (p and n halves, same count) go into quads of positions mirrored
 # about both axes: p on one diagonal, n on the other, so both halves share the array's centre.
-# The smallest capacitors take the quads nearest the centre.
+# The smallest capacitors take the quads nearest the centre (below: by rows).
 set groups [dict create]
 foreach unit $units {dict incr groups $unit}
 set pairs {}
@@ -271,10 +271,13 @@ set array_rows [expr {$inner_rows + 2}]
 set array_cols [expr {$columns + 2}]
 set centre_r [expr {($inner_rows - 1) / 2.0}]
 set centre_c [expr {($columns - 1) / 2.0}]
+# Quads fill the middle rows first, whole rows at a time: the branch capacitors, whose right
+# plates add every fF of their wiring to the offset gain, then sit in the four middle rows and
+# their right plates run in four channels only.
 set quads {}
 for {set r 0} {$r < $inner_rows / 2} {incr r} {
     for {set c 0} {$c < $columns / 2} {incr c} {
-        set d [expr {hypot(($r - $centre_r) * 1.6, $c - $centre_c)}]
+        set d [expr {abs($r - $centre_r) * $columns + abs($c - $centre_c)}]
         lappend quads [list $d $r $c]
     }
 }
@@ -348,9 +351,42 @@ proc mirrored {nets} {
     return [concat $first $lone $last]
 }
 
-# Top-plate nets take the upper tracks and the rest the lower ones, between avdd and vss tracks
-# along the whole channel: a wire beside a virtual ground would otherwise add to a
-# capacitor ratio.
+# Quiet nets take the upper tracks in three groups, each between vss tracks: the virtual grounds,
+# the right plates that switch onto them, and the rest. With avdd beside gp and vss beside gn the
+# whole filter's PSRR fell to 35-37 dB, and with the right plates beside the virtual grounds each
+# gained a parasitic branch (234-244 fF) that raised the trim step by a fifth. vss.NAME tracks and
+# trunks are vss: each such track runs to the vss trunk with a via at every vss trunk it crosses.
+set virtual {gp gn}
+set plates {rp rn}
+foreach net [concat $virtual $plates] {
+    if {[lsearch -exact $quiet $net] < 0} {error "$net is not a quiet net"}
+}
+proc quiet_order {nets} {
+    global virtual plates
+    set groups [dict create vg {} rp {} other {}]
+    foreach net $nets {
+        if {$net in $virtual} {set g vg} elseif {$net in $plates} {set g rp} else {set g other}
+        dict lappend groups $g $net
+    }
+    set order {}
+    dict for {g members} $groups {
+        if {![llength $members]} continue
+        if {$g eq "rp"} {
+            # every fF on a right plate adds to the offset gain, and one between rp and rn counts
+            # twice: each right plate has an empty track on either side and a vss track between them
+            set k 0
+            foreach net [mirrored $members] {
+                lappend order vss.rp$k gap.[incr k] gap.[incr k] $net gap.[incr k] gap.[incr k]
+            }
+        } else {
+            lappend order vss.$g {*}[mirrored $members]
+        }
+    }
+    return $order
+}
+proc is_vss {net} {return [expr {$net eq "vss" || [string match vss.* $net]}]}
+# gap.N: a track left empty
+
 proc channel {row nets ybase} {
     global channels track_pitch quiet shielded
     set upper {}
@@ -362,24 +398,24 @@ proc channel {row nets ybase} {
             lappend lower $net
         }
     }
-    set upper [mirrored $upper]
-    set lower [mirrored $lower]
-    if {[llength $upper] && [llength $lower]} {
-        set nets [concat avdd $upper vss $lower]
+    set supplies {}
+    if {[llength $upper]} {
+        set order [concat [quiet_order $upper] vss [mirrored $lower]]
         lappend shielded $row
     } else {
-        set supplies {}
-        foreach net {avdd vss} {if {$net in $nets} {lappend supplies $net}}
-        set nets [concat $upper $supplies $lower]
+        if {"vss" in $nets} {lappend supplies vss}
+        set order [concat $supplies [mirrored $lower]]
     }
+    # avdd, where the row needs it, on the top track beside a vss shield or the row's own vss
+    if {"avdd" in $nets} {set order [linsert $order 0 avdd]}
     set tracks [dict create]
-    set ty [expr {$ybase + [llength $nets] * $track_pitch}]
-    foreach net $nets {
+    set ty [expr {$ybase + [llength $order] * $track_pitch}]
+    foreach net $order {
         dict set tracks $net $ty
         set ty [expr {$ty - $track_pitch}]
     }
     dict set channels $row $tracks
-    return [expr {$ybase + [llength $nets] * $track_pitch + 0.6}]
+    return [expr {$ybase + [llength $order] * $track_pitch + 0.6}]
 }
 
 # a substrate or well tie column, wired to its net
@@ -563,13 +599,13 @@ set trunks {}
 dict for {net rowlist} $reach {
     if {[llength $rowlist] > 1 || [lsearch -exact $ports $net] >= 0} {lappend trunks $net}
 }
-# trunks as the tracks: top plates between the supplies
+# trunks as the tracks: avdd, the quiet groups between vss trunks, the vss trunk, the rest
 set quiet_trunks {}
 set other_trunks {}
 foreach net $trunks {
     if {$net in $quiet} {lappend quiet_trunks $net} elseif {$net ni {avdd vss}} {lappend other_trunks $net}
 }
-set trunks [concat avdd [mirrored $quiet_trunks] vss [mirrored $other_trunks]]
+set trunks [concat avdd [quiet_order $quiet_trunks] vss [mirrored $other_trunks]]
 set trunk_x0 [expr {$xright + 2.0}]
 set trunk_x [dict create]
 set k 0
@@ -577,6 +613,7 @@ foreach net $trunks {
     dict set trunk_x $net [expr {$trunk_x0 + $k * $trunk_pitch}]
     incr k
 }
+set vss_trunks [lsearch -all -inline -glob $trunks vss*]
 set ytop [expr {$y + 2.0}]
 
 # a shield runs from the channel's first pin
@@ -586,35 +623,48 @@ dict for {key span} $spans {
     if {![dict exists $first $row] || [lindex $span 0] < [dict get $first $row]} {dict set first $row [lindex $span 0]}
 }
 dict for {row tracks} $channels {
-    foreach shield {avdd vss} {
-        if {[lsearch -exact $shielded $row] >= 0 && ![dict exists $spans "$row $shield"]} {
-            dict set spans "$row $shield" [list [dict get $first $row] [dict get $first $row]]
-            dict lappend reach $shield $row
+    dict for {net ty} $tracks {
+        if {[is_vss $net] && ![dict exists $spans "$row $net"]} {
+            dict set spans "$row $net" [list [dict get $first $row] [dict get $first $row]]
         }
     }
 }
 
+set vss_lo 1e9
+set vss_hi -1e9
 dict for {key span} $spans {
     lassign $key row net
     lassign $span lo hi
-    if {$net in {avdd vss} && [lsearch -exact $shielded $row] >= 0} {set lo [dict get $first $row]}
     set ty [dict get [dict get $channels $row] $net]
-    if {[dict exists $trunk_x $net]} {
+    if {[is_vss $net]} {
+        # every vss track reaches the vss trunk and meets each vss trunk on its way
+        if {[lsearch -exact $shielded $row] >= 0} {set lo [dict get $first $row]}
+        set hi [dict get $trunk_x vss]
+        foreach t $vss_trunks {cut via3 [dict get $trunk_x $t] $ty}
+        set vss_lo [expr {min($vss_lo, $ty)}]
+        set vss_hi [expr {max($vss_hi, $ty)}]
+    } elseif {[dict exists $trunk_x $net]} {
         set hi [dict get $trunk_x $net]
         cut via3 $hi $ty
     }
     rect m3 [expr {$lo - 0.3}] [expr {$ty - 0.15}] [expr {$hi + 0.3}] [expr {$ty + 0.15}]
 }
 foreach net $trunks {
+    if {[string match gap.* $net]} continue
     set tx [dict get $trunk_x $net]
-    set lo 1e9
-    set hi -1e9
-    foreach row [dict get $reach $net] {
-        set ty [dict get [dict get $channels $row] $net]
-        set lo [expr {min($lo, $ty)}]
-        set hi [expr {max($hi, $ty)}]
+    if {[is_vss $net]} {
+        set lo $vss_lo
+        set hi $ytop
+    } else {
+        set lo 1e9
+        set hi -1e9
+        foreach row [dict get $reach $net] {
+            set ty [dict get [dict get $channels $row] $net]
+            set lo [expr {min($lo, $ty)}]
+            set hi [expr {max($hi, $ty)}]
+        }
+        if {[lsearch -exact $ports $net] >= 0} {set hi $ytop}
     }
-    if {[lsearch -exact $ports $net] >= 0} {set hi $ytop}
     rect m4 [expr {$tx - 0.15}] [expr {$lo - 0.3}] [expr {$tx + 0.15}] [expr {$hi + 0.3}]
 }
 

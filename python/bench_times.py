@@ -7,7 +7,7 @@ PERIODS = {
     "tones": 160,
     "tones_schematic": 160,
     "psrr": 144,
-    "trim": 96,
+    "trim": 48,                 # two codes of python/trim.py, 24 periods each
     "powerup": 64,
 }
 

@@ -102,6 +102,23 @@ def period_matrix(c):
     return np.column_stack([step(column, 0.0, c) for column in np.eye(3)])
 
 
+def modes(c=None):
+    """The ladder's natural modes: z-plane poles of one period of the difference equations."""
+    return np.linalg.eigvals(period_matrix(c or built_coefficients()))
+
+
+def mode_columns(n, poles):
+    """Real basis of the modes over periods n: p**n for a real pole, its real and imaginary parts
+    for each complex pair."""
+    columns = []
+    for p in poles:
+        if abs(p.imag) <= 1e-12:
+            columns.append((p.real ** n))
+        elif p.imag > 0:
+            columns += [(p ** n).real, (p ** n).imag]
+    return columns
+
+
 def figures(c):
     """Gain at 1 kHz, attenuation at 12 kHz relative to 1 kHz, passband ripple 0-3 kHz (dB)."""
     h1, h12 = (abs(response(f, c)[2]) for f in (1e3, 12e3))

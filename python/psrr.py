@@ -17,7 +17,7 @@ T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
 
 def ladder_poles(c=None):
     """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations."""
-    return np.linalg.eigvals(ladder.period_matrix(c or ladder.built_coefficients()))
+    return ladder.modes(c)
 
 
 def ripple_fit(samples, cycles, poles):
@@ -25,12 +25,7 @@ def ripple_fit(samples, cycles, poles):
     # the modes take the settling tail, the constant the sample's offset
     n = np.arange(len(samples))
     w = 2 * np.pi * cycles / len(samples)
-    columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)]
-    for p in poles:
-        if p.imag >= 0:
-            columns.append((p ** n).real)
-        if abs(p.imag) > 1e-12 and p.imag > 0:
-            columns.append((p ** n).imag)
+    columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)] + ladder.mode_columns(n, poles)
     basis = np.column_stack(columns)
     coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return complex(coef[0], -coef[1])

@@ -14,12 +14,15 @@ import measure  # noqa: E402
 # RUNS
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
-AVERAGE = 8                                       # periods averaged before the first strobe
 CODES = (60, 4)                                   # 28 above and below mid-scale
+# The ladder's modes fall by only 0.89 and 0.94 a period, so a window's mean would need some 120
+# periods to settle to 0.1 %: the output over periods 4 to 19 is fitted with a constant and the
+# three modes, and the constant is the settled output.
+FIT = (4, 20)
 # Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's
-# offsets, so each decision is known.
-STROBES = [(40, 0), (44, 1)]                      # (period, cmp_swap)
-PERIODS = 48
+# offsets and the tail left at period 20, so each decision is known.
+STROBES = [(20, 0), (22, 1)]                      # (period, cmp_swap)
+PERIODS = 24
 
 
 class TrimError(Exception):
@@ -111,13 +114,21 @@ def decisions(cols, code):
     return rows
 
 
+def settled(samples):
+    """The value a record of one sample a period settles to: a constant fitted with the ladder's modes."""
+    n = np.arange(len(samples))
+    basis = np.column_stack([np.ones(len(samples))] + ladder.mode_columns(n, ladder.modes()))
+    coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(coef[0])
+
+
 def figures(records):
     """Offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
     means, mismatches = [], 0
     for code in CODES:
         cols = records[code]
-        periods = np.arange(STROBES[0][0] - AVERAGE, STROBES[0][0])
-        means.append(float(np.mean(diff_at(cols, periods * T + measure.T_SAMPLE))))
+        periods = np.arange(*FIT)
+        means.append(settled(diff_at(cols, periods * T + measure.T_SAMPLE)))
         for period, swapped, vout, got, want in decisions(cols, code):
             mismatches += int(got != want)
             print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "

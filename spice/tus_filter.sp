@@ -44,7 +44,6 @@ xlsd q cmp_out dvdd avdd vss tus_lsdn
 
 * WIRE LOADS
 .include tus_filter_wires.inc
-.include tus_int1_wires.inc
 .include tus_int2_wires.inc
 .include tus_int3_wires.inc
 .ends tus_filter

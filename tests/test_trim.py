@@ -6,6 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
+import ladder  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
@@ -31,15 +32,17 @@ MODES = {
 }
 
 
-def write_record(path, code, mode, dvdd=DVDD, read_level=None):
-    """One record of trim.PERIODS periods at `code`; cmp_out decides as MODES[mode]."""
-    vout = OFFSET + (code - 32) * STEP
+def write_record(path, code, mode, dvdd=DVDD, read_level=None, tail=None):
+    """One record of trim.PERIODS periods at `code`; cmp_out decides as MODES[mode]. tail(k) is
+    added to the output in period k."""
+    settled = OFFSET + (code - 32) * STEP
     strobes = [(2, 0)] + trim.STROBES
     # cmp_out's level after each strobe: the value set at (period + 0.75) T + 60 ns
-    edges = [((p + 0.75) * T + 60e-9, MODES[mode](vout, sw)) for p, sw in strobes]
+    edges = [((p + 0.75) * T + 60e-9, MODES[mode](settled, sw)) for p, sw in strobes]
     rows = []
     for k in range(trim.PERIODS):
         t0 = k * T
+        vout = settled + (tail(k) if tail else 0.0)
         instants = [t0, t0 + VALID[0] - 1e-12, t0 + VALID[0], t0 + VALID[1], t0 + VALID[1] + 1e-12,
                     t0 + 0.75 * T + 60e-9 - 1e-12, t0 + 0.75 * T + 60e-9, t0 + T - 1e-12]
         for n, t in enumerate(instants):
@@ -68,6 +71,23 @@ def test_right_polarity_offset_and_step(tmp_path):
     assert offset == pytest.approx(OFFSET, abs=1e-6)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
+
+
+def test_settling_tail_fitted_out(tmp_path):
+    # each code's own tail in the ladder's three modes, 4 mV at period 0: the window's mean keeps
+    # about a third of it, the fit none
+    poles = ladder.modes()
+    def tail(sign):
+        return lambda k: sign * 4e-3 * float(np.real(sum(p ** k for p in poles)) / 3)
+    recs = {code: write_record(tmp_path / f"trim{code}.txt", code, "right", tail=tail(s))
+            for code, s in zip(trim.CODES, (1, -0.5))}
+    offset, step, wrong = trim.figures(recs)
+    assert offset == pytest.approx(OFFSET, abs=1e-6)
+    assert step == pytest.approx(STEP, rel=1e-4)
+    assert wrong == 0
+    window = np.arange(*trim.FIT)
+    mean_error = np.mean([tail(1)(k) for k in window])
+    assert abs(mean_error) > 2e-4
 
 
 @pytest.mark.parametrize("mode, count", [("stuck_0", 2), ("stuck_1", 2), ("reversed", 4),

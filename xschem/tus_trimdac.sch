@@ -87,7 +87,7 @@ C {lab_pin.sym} 1420 -230 0 1 {name=p53 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1380 -200 0 0 {name=p54 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 -170 0 1 {name=p55 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1420 -200 0 1 {name=p56 sig_type=std_logic lab=avdd}
-T {32 unit fingers: I_ref = 32 I_u = vcm/R1 = 0.61 uA at tt;
+T {32 unit fingers: I_ref = 32 I_u = vcm/R1 = 0.58 uA at tt;
 each unit finger of MU0..MU5 mirrors 1/32 of it} 1470 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -40 0 0 {name=M0C l=2u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 1 {name=p57 sig_type=std_logic lab=d0}
@@ -95,13 +95,15 @@ C {lab_pin.sym} 1380 -40 0 0 {name=p58 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1420 -10 0 1 {name=p59 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 -40 0 1 {name=p60 sig_type=std_logic lab=avdd}
 T {cascode as on the bits: M0 sees the units' VSD} 1470 -65 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=320u model=rppd body=vss spiceprefix=X b=14 m=1}
+C {sg13g2_pr/rppd.sym} 1420 150 0 0 {name=R1 w=0.5u l=336u model=rppd body=vss spiceprefix=X b=14 m=1}
 C {lab_pin.sym} 1420 120 0 1 {name=p61 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 180 0 1 {name=p62 sig_type=std_logic lab=vss}
-T {rppd 0.5/320 with 14 folds = 2.45 MOhm:
-I_u = vcm/(32 R1) = 19 nA; I_u ~ 1/R1, set by R1 alone
+T {rppd 0.5/336 with 14 folds = 2.57 MOhm:
+I_u = vcm/(32 R1) = 18.2 nA; I_u ~ 1/R1, set by R1 alone
 of the constant-gm resistor's type (rppd, DR2): 1.0 mV a step at the
-filter's output (a first cut of 204.5 um gave 1.57 mV).
+drawn filter's output, whose right-plate wiring raises the offset gain
+from 2.42 by about 7 %; 0.95 mV at 2.42 (a first cut of 204.5 um gave
+1.57 mV, 320 um 1.05-1.09 mV on the drawn INT1).
 w = 0.5u as the bias resistor's, so width variation cancels in the step.
 1 um wide it carries twice the plate capacitance and the loop rang (27 % overshoot)} 1490 45 0 0 0.20 0.20 {}
 T {bits: unit fingers MU (1/20), cascodes MUC (1/2), steering switches (gate low = on)} 1900 -400 0 0 0.30 0.30 {}
@@ -112,7 +114,7 @@ C {lab_pin.sym} 1960 -310 0 1 {name=p63 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1920 -280 0 0 {name=p64 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1960 -250 0 1 {name=p65 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1960 -280 0 1 {name=p66 sig_type=std_logic lab=avdd}
-T {1 unit finger: 19 nA} 2010 -305 0 0 0.20 0.20 {}
+T {1 unit finger: 18.2 nA} 2010 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -120 0 0 {name=MUC0 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -150 0 1 {name=p67 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1920 -120 0 0 {name=p68 sig_type=std_logic lab=ib}
@@ -136,7 +138,7 @@ C {lab_pin.sym} 2480 -310 0 1 {name=p79 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2440 -280 0 0 {name=p80 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2480 -250 0 1 {name=p81 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 2480 -280 0 1 {name=p82 sig_type=std_logic lab=avdd}
-T {2 unit fingers: 38 nA} 2530 -305 0 0 0.20 0.20 {}
+T {2 unit fingers: 36 nA} 2530 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -120 0 0 {name=MUC1 l=2u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 -150 0 1 {name=p83 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 2440 -120 0 0 {name=p84 sig_type=std_logic lab=ib}
@@ -160,7 +162,7 @@ C {lab_pin.sym} 3000 -310 0 1 {name=p95 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2960 -280 0 0 {name=p96 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 3000 -250 0 1 {name=p97 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 3000 -280 0 1 {name=p98 sig_type=std_logic lab=avdd}
-T {4 unit fingers: 76 nA} 3050 -305 0 0 0.20 0.20 {}
+T {4 unit fingers: 73 nA} 3050 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -120 0 0 {name=MUC2 l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 -150 0 1 {name=p99 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 2960 -120 0 0 {name=p100 sig_type=std_logic lab=ib}
@@ -184,7 +186,7 @@ C {lab_pin.sym} 3520 -310 0 1 {name=p111 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 3480 -280 0 0 {name=p112 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 3520 -250 0 1 {name=p113 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 3520 -280 0 1 {name=p114 sig_type=std_logic lab=avdd}
-T {8 unit fingers: 152 nA} 3570 -305 0 0 0.20 0.20 {}
+T {8 unit fingers: 146 nA} 3570 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -120 0 0 {name=MUC3 l=2u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -150 0 1 {name=p115 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 3480 -120 0 0 {name=p116 sig_type=std_logic lab=ib}
@@ -208,7 +210,7 @@ C {lab_pin.sym} 4040 -310 0 1 {name=p127 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 4000 -280 0 0 {name=p128 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4040 -250 0 1 {name=p129 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 4040 -280 0 1 {name=p130 sig_type=std_logic lab=avdd}
-T {16 unit fingers: 304 nA} 4090 -305 0 0 0.20 0.20 {}
+T {16 unit fingers: 292 nA} 4090 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4020 -120 0 0 {name=MUC4 l=2u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4040 -150 0 1 {name=p131 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 4000 -120 0 0 {name=p132 sig_type=std_logic lab=ib}
@@ -232,7 +234,7 @@ C {lab_pin.sym} 4560 -310 0 1 {name=p143 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 4520 -280 0 0 {name=p144 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4560 -250 0 1 {name=p145 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 4560 -280 0 1 {name=p146 sig_type=std_logic lab=avdd}
-T {32 unit fingers: 608 nA} 4610 -305 0 0 0.20 0.20 {}
+T {32 unit fingers: 584 nA} 4610 -305 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4540 -120 0 0 {name=MUC5 l=2u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 -150 0 1 {name=p147 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 4520 -120 0 0 {name=p148 sig_type=std_logic lab=ib}

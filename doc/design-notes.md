@@ -167,12 +167,59 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   puts gp beside the avdd shield (376 fF) and gn beside vss (498 fF, 22 fF to avdd), so ripple on
   avdd enters the virtual grounds differentially. And 234 fF (gp-rp) and 244 fF (gn-rn) from each
   virtual ground to its switched right plate act as an extra branch that samples the virtual
-  ground's offset each period, raising the offset gain from 2.42 by about a fifth. Fix (not done):
-  the same shield on both ends of the quiet group, and the right plates' tracks and straps kept off
-  the virtual grounds. The whole filter runs INT1's schematic until then (pending int1_layout_key).
+  ground's offset each period, raising the offset gain from 2.42 by about a fifth. Fix: below.
 - **First try at symmetric shields (not kept).** Ordering the quiet tracks and trunks as [lone, p
   nets, vss, n nets, lone, avdd] moved the supply coupling instead of cancelling it: gp-avdd fell
   to nearly 0 but gn-avdd rose to 246 fF, because channels without lone quiet nets leave gn beside
   avdd, and gp-rp / gn-rn stayed at 236 / 241 fF (signoff extract). A symmetric channel needs the
   same net at both ends of the quiet group (a second vss track) and the right plates kept off the
   virtual grounds; that and its whole-filter runs are left for the next layout pass.
+- **Symmetric shields, second try (kept in part).** Quiet tracks and trunks in groups, each between
+  vss tracks (vss.NAME in layout/tus_int1.tcl, tied to the vss trunk in every channel): [avdd, vss,
+  gp gn, vss, rp rn, vss, the CMFB and bias nets, vss, the rest]. gp-avdd fell from 376 fF to under
+  5 fF and gp/gn saw equal shields (530 / 532 fF to vss). The whole filter on it (signoff sim,
+  psrr and trim at slow_cold and fast_hot, 2 samples each) read PSRR 60.8-63.4 dB, met, but the
+  whole-filter trim step rose to 1.23-1.30 mV: the right plates now lay beside vss and each other
+  (rp-vss 333 fF, rp-rn 230 fF, which counts twice as rp and rn move apart by the virtual grounds'
+  differential offset). Any capacitance on a right plate is a branch with no input that samples
+  the virtual ground's offset each period, so it adds to the offset gain by its share of the
+  58 branch units (about 2.9 pF): the right plates need the least wire, not only the right
+  neighbours.
+- **Trim step with the right plates' wiring cut.** Each right plate got an empty track on either
+  side and a vss track between rp and rn (rp 341 fF in all, 244 to vss): trim step 1.08-1.13 mV.
+  Then the common-centroid quads filled the middle rows first, whole rows at a time, so that the
+  branch capacitors sit in the four middle rows and the right plates run in four channels, not ten
+  (track length 1,738 um to about 1,050 um a plate): rp 235 fF in all, of which 154 fF to vss and
+  2.7 fF to rn (and 62 fF to its own branches' bottom plates, which scale all three branches alike,
+  as gp-outp does the integrating capacitor). The cell shrank to 297 x 320 um (area 96,928 um^2).
+  signoff run signoff/tus_int1.toml: PASS.
+- **The trim bench's window mean was biased on the drawn INT1.** The ladder's modes fall by only 0.89
+  and 0.94 a period (python/ladder.py modes), so 32 periods of settling leave 15 % of the start's
+  error. The deck starts on the state of the code's offset at the ideal offset gain; on the drawn
+  INT1 the gain was higher and the mean of periods 32-39 read 1.0-1.4 mV short of the settled
+  output (records of the CI-stopped layout key run, refitted). Fix: python/trim.py fits periods
+  4-19 with a constant and the three modes; fits over 4-19, 4-39 and 10-39 of the same records
+  agree within 0.05 mV. Each code now runs 24 periods in place of 48.
+- **Whole-filter trim step at 1.05-1.09 mV with the right plates' wiring at its least.** With
+  rp at 154 fF to vss and the trim DAC's R1 of 320 um, the drawn filter read 1.05-1.09 mV (signoff
+  sim trim, slow_cold and fast_hot, 2 samples each), too near 1.1 mV for 5 samples a corner; the
+  block bench (trimdac, offset gain 2.42) read 0.99 mV. Two empty tracks on either side of each
+  right plate took rp to vss from 154 to 124 fF. Fix: R1 from 320 to 336 um (I_u 18.2 nA): the
+  block step reads 0.94-0.95 mV (signoff sim trimdac, three corners) and the DAC loop's overshoot
+  0.100-0.107 (limit 0.2).
+- **'Timestep too small' on the drawn INT1, about one whole-filter run in ten.** trim at fast_hot
+  sample 1 (gear) stopped at cmp_clk's fall in period 22, and at slow_cold sample 2 (trap, 10 pF on
+  the input pins) at phi2's fall in period 16, both 'trouble with node inp', where no run on INT1's
+  schematic had stopped. Before the stop under trap, holdb and the switches' inner body nodes
+  alternated in sign from step to step. Magic writes each of the 402 drawn units as its own
+  cap_cmim, and the kit's cap_cmim puts 55 mOhm in series with the plate: 402 inner nodes of about
+  3 fs. Fix: the whole filter runs Magic's extraction with parallel units merged into one instance
+  with m (python/merge_mim.py, `extracted =` in signoff/tusladder.toml); both stopped decks ran
+  through with it. Wider cmp_clk edges (40 ns) or 10 pF on the input pins also ran the first deck
+  through and were not kept.
+- **Faster whole-filter simulation, sixth trial: trapezoidal integration on the drawn INT1.** With
+  trap and 10 pF on the input pins, tones at tt read -0.1472 dB, 34.286 dB, -85.94 dB against gear's
+  -0.1473 dB, 34.285 dB, -86.71 dB; psrr at fast_hot, samples 1 and 2, 62.65 / 63.12 dB against
+  62.53 / 63.19 dB; trim at slow_cold and fast_hot steps within 0.1 uV and offsets within
+  0.03 mV. It agreed, but it stopped in one run of eleven with the ringing above, so the decks stay
+  on gear (pending ci_budget).
