@@ -157,7 +157,8 @@ Review of the first landing
      - serious
      - No global shunt; .nodeset guesses for the clock buffer and level shifters.
      - shunt_op bench at tt (``signoff sim signoff/tusladder.toml shunt_op --corner tt``, and with
-       ``--at rsh=1e9``): 0.9895 mV without, 1.8667 mV with the shunt.
+       ``--at rsh=1e9``): 0.9895 mV without, 1.8667 mV with the shunt (R1 320 um); with R1 336 um
+       (commit 6cabca4) 0.9425 and 1.8185 mV.
    * - R2
      - No wire or MIM plate loads, so the stray-insensitive arrangement is never exercised.
      - serious

@@ -44,19 +44,19 @@ are the systematic part only.
 | comp_offset | comp_offset_3sigma: 3 sigma of 30 samples within +-8 mV (not judged) | 0.008 | -0.008 | 0.008 | -0.008 | no mismatch: bisection's last step |
 | startup | startup: bias_ratio 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | met (ss_passive_bcs after the bench mend below) |
 | startup | (no row) ib_intended_ua | 1.785 | 3.424 | 2.403 | 2.549 |  |
-| trimdac | trim_step: step_mv 0.9 to 1.1 mV | 0.977 | 1.004 | 1.002 | 0.980 | met |
-| trimdac | trim_range: range_mv >= 28 mV | 30.77 | 31.60 | 31.55 | 30.86 | met |
-| trimdac | trim_monotonic: min_step_mv >= 0.1 mV | 0.976 | 0.996 | 1.001 | 0.976 | met |
-| dacloop | dac_loop: overshoot <= 0.2 | 0.088 | 0.079 | 0.099 | 0.070 | met |
+| trimdac | trim_step: step_mv 0.9 to 1.1 mV | 0.931 | 0.956 | 0.954 | 0.933 | met |
+| trimdac | trim_range: range_mv >= 28 mV | 29.30 | 30.10 | 30.05 | 29.39 | met |
+| trimdac | trim_monotonic: min_step_mv >= 0.1 mV | 0.929 | 0.949 | 0.953 | 0.930 | met |
+| dacloop | dac_loop: overshoot <= 0.2 | 0.108 | 0.098 | 0.120 | 0.088 | met |
 | stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.4 | 91.1 | 91.0 | 90.7 | met |
 | stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.0 | 90.0 | 89.9 | met |
-| stability | ota_gain: a0_db >= 60 dB, worst OTA | 80.21 | 80.80 | 80.45 | 80.58 | met |
-| offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | 0.488 | 0.502 | 0.501 | 0.490 | no mismatch: systematic part |
-| noise | noise: noise_uv <= 150 uV | 92.58 | 121.67 | 96.87 | 115.95 | met |
-| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 1.20 | 0.003 | 0.002 | 0.003 | met (tt, slow_cold, fast_hot: 0.002-0.004) |
+| stability | ota_gain: a0_db >= 60 dB, worst OTA | 80.23 | 80.82 | 80.47 | 80.60 | met |
+| offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | 0.465 | 0.478 | 0.477 | 0.467 | no mismatch: systematic part |
+| noise | noise: noise_uv <= 150 uV | 92.45 | 121.59 | 96.76 | 115.86 | met |
+| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 0 | 0.0001 | 0.0001 | 0.0001 | met |
 
 All block rows are met at all four crossings. The figures are from `make crossings` at commit
-ddc6e58.
+6cabca4 (trim DAC R1 336 um, INT1's layout with its quiet nets in groups between vss tracks).
 
 ## What the crossings showed
 
@@ -70,6 +70,6 @@ ddc6e58.
 - The integrated noise is highest at ff_hot_lovdd, 121.67 uV, within 150 uV: fast and hot with
   the small capacitors of bcs, as at fast_hot.
 - The up level shifter is slowest at ss_cold_hivdd, 4.75 ns, against a half period of 3.9 us.
-- INT1's overshoot is 1.20 % at ss_cold_hivdd and below 0.005 % at every other corner and
-  crossing: a peak 1.9 mV over the settled 157 mV step. The cause is not isolated; slow and
-  cold at 3.6 V has the largest clock swing against the slowest devices. It is within the 8 % row.
+- INT1's overshoot was 1.20 % at ss_cold_hivdd on the layout of commit ddc6e58 (a peak 1.9 mV over
+  the settled 157 mV step; cause not isolated) and is 0 there on the layout of 6cabca4, whose
+  quiet nets run between vss tracks; below 0.0002 % at every crossing.

@@ -192,7 +192,8 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   (track length 1,738 um to about 1,050 um a plate): rp 235 fF in all, of which 154 fF to vss and
   2.7 fF to rn (and 62 fF to its own branches' bottom plates, which scale all three branches alike,
   as gp-outp does the integrating capacitor). The cell shrank to 297 x 320 um (area 96,928 um^2).
-  signoff run signoff/tus_int1.toml: PASS.
+  signoff run signoff/tus_int1.toml: PASS. (With the two empty tracks of the next note it is
+  306 x 335 um, 102,500 um^2.)
 - **The trim bench's window mean was biased on the drawn INT1.** The ladder's modes fall by only 0.89
   and 0.94 a period (python/ladder.py modes), so 32 periods of settling leave 15 % of the start's
   error. The deck starts on the state of the code's offset at the ideal offset gain; on the drawn

@@ -10,8 +10,8 @@ at least 10 dB above the same sample's PSRR figure.
 
     make psrr-floor
 
-runs, outside CI (four whole-filter runs of 144 periods, about 13 minutes of one core each, 26
-minutes on 2 cores),
+runs, outside CI (four whole-filter runs of 144 periods, about 13 minutes of one core each on INT1's
+schematic and more on the drawn INT1, 26 minutes or more on 2 cores),
 
     TUS_NOMINAL_RIPPLE=0.1 signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 \
       --at ripple=0.1,0 -j 2 --out build/psrr-floor/runs
@@ -23,20 +23,20 @@ the floor and the margin. It fails if a run fails or a margin is under 10 dB. Th
 
 ## Result at tt
 
-INT1 and the rest of the filter on their schematics with the wire-load estimate, fixed-seed
-mismatch samples 1 and 2, trim code 63, commit 7b99b91 (the psrr deck with the level-shifter
-guesses below). The whole-filter benches still run INT1's schematic, so the record holds for
-them.
+The drawn INT1 (its extraction, parallel MIM units merged) and the rest of the filter on their
+schematics with the wire-load estimate, fixed-seed mismatch samples 1 and 2, trim code 63, commit
+6cabca4 (the working tree differed in documents only), run alongside a CI run on the same machine.
 
 | sample | PSRR, dB | output at 1 kHz, uV | floor, dB | output at 1 kHz, no ripple, uV | output offset, mV | floor - PSRR, dB |
 |---|---|---|---|---|---|---|
-| 1 | 65.16 | 55.22 | 105.77 | 0.515 | 31.63 | 40.61 |
-| 2 | 67.74 | 41.04 | 109.15 | 0.349 | 27.87 | 41.42 |
+| 1 | 65.85 | 50.97 | 104.05 | 0.627 | 27.37 | 38.20 |
+| 2 | 65.68 | 51.98 | 93.13 | 2.205 | 26.39 | 27.45 |
 
-The floor stands about 40 dB above the figure (at least 10 dB is required), so numerical noise and
-offset leakage through the fit move the PSRR figure by at most about 0.1 dB (0.5 uV on 41-55 uV).
-A rerun of sample 2 after the deck's .nodeset change read 41.04 uV against 41.40 uV before: the
-same size as the floor.
+The floor stands 27-38 dB above the figure (at least 10 dB is required), so numerical noise and
+offset leakage through the fit move the PSRR figure by at most about 0.4 dB (2.2 uV on 52 uV).
+
+On INT1's schematic (commit 7b99b91, before the layout key) the same record read 65.16 / 67.74 dB
+with floors 40.61 / 41.42 dB under them.
 
 ## On the way
 
