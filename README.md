@@ -37,6 +37,7 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 ## Results
 
 Figures from the CI run of commit 6cabca4 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 59
+minutes), the same to the last digit in the CI run of 31b3620 (documents changed only; 49
 minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot. Every whole-filter
 row (tones, psrr, trim, powerup) runs the drawn INT1's extracted netlist (rows int1_drawn and
 int1_drawn_trim hold it) with INT2, INT3 and the top level on their schematics with wire-load
@@ -157,34 +158,33 @@ filter simulates that extraction with its parallel MIM units merged (`make extra
 
 ## Bench time table
 
-From the same CI run (python/bench_times.py build/signoff/tusladder/spec): runs of each bench,
-simulated clock periods of one whole-filter run, the longest run and the sum of all runs in minutes
-of one core, and seconds of one core a period in the longest run. CI took 3530 s and 358 minutes of
-CPU time (`time .ci/run`: user). For most of the whole-filter runs `make psrr-floor` and
-`make crossings` (two runs each) shared the 8 cores with CI's eight, twelve runs on eight cores, so
-the runs' wall times below, and the 9.9-10.4 s a period, are longer than CI alone would give. By
-its CPU time it is over the 200 core-minute budget: a machine with 2 cores would need about 180 minutes (pending
-ci_budget). The whole filter on the drawn INT1 runs at about 1.3 times the time a period of INT1's
-schematic (doc/design-notes.md); the trim bench now runs 2 x 24 periods in place of 2 x 48.
+From the CI run of 31b3620, alone on the machine (python/bench_times.py
+build/signoff/tusladder/spec): runs of each bench, simulated clock periods of one whole-filter
+run, the longest run and the sum of all runs in minutes of one core, and seconds of one core a
+period in the longest run. Eight runs shared the 8 cores. CI took 2932 s and 359 minutes of CPU
+time (`time .ci/run`: user), over the 200 core-minute budget: a machine with 2 cores would need
+about 180 minutes (pending ci_budget). The whole filter on the drawn INT1 runs at about 1.4 times
+the time a period of INT1's schematic (tones_schematic against tones below); the trim bench now
+runs 2 x 24 periods in place of 2 x 48.
 
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
 | comp | 3 | - | 0.1 | 0.2 |  |
 | comp_noise | 3 | - | 0.0 | 0.1 |  |
-| comp_offset | 90 | - | 0.3 | 18.6 |  |
+| comp_offset | 90 | - | 0.3 | 17.4 |  |
 | dacloop | 3 | - | 0.0 | 0.1 |  |
 | noise | 3 | - | 0.0 | 0.1 |  |
-| offset | 90 | - | 0.3 | 16.4 |  |
-| powerup | 3 | 64 | 10.3 | 30.5 | 9.6 |
-| psrr | 10 | 144 | 23.8 | 203.8 | 9.9 |
-| stability | 3 | - | 0.4 | 1.0 |  |
-| startup | 3 | - | 0.1 | 0.2 |  |
-| tones | 3 | 160 | 27.0 | 75.4 | 10.1 |
-| tones_schematic | 1 | 160 | 15.0 | 15.0 | 5.6 |
-| trim | 10 | 48 | 8.3 | 64.2 | 10.4 |
-| trimdac | 8 | - | 0.4 | 2.8 |  |
-| all | 236 | | | 428.6 | |
+| offset | 90 | - | 0.3 | 17.4 |  |
+| powerup | 3 | 64 | 10.2 | 30.4 | 9.5 |
+| psrr | 10 | 144 | 17.5 | 157.7 | 7.3 |
+| stability | 3 | - | 0.3 | 0.8 |  |
+| startup | 3 | - | 0.1 | 0.3 |  |
+| tones | 3 | 160 | 20.4 | 57.5 | 7.6 |
+| tones_schematic | 1 | 160 | 14.5 | 14.5 | 5.4 |
+| trim | 10 | 48 | 6.2 | 56.3 | 7.7 |
+| trimdac | 8 | - | 0.4 | 2.7 |  |
+| all | 236 | | | 355.6 | |
 
 ## Repository
 
