@@ -373,7 +373,7 @@ proc quiet_order {nets} {
         if {![llength $members]} continue
         if {$g eq "rp"} {
             # every fF on a right plate adds to the offset gain, and one between rp and rn counts
-            # twice: each right plate has an empty track on either side and a vss track between them
+            # twice: each right plate has two empty tracks on either side and a vss track between them
             set k 0
             foreach net [mirrored $members] {
                 lappend order vss.rp$k gap.[incr k] gap.[incr k] $net gap.[incr k] gap.[incr k]
@@ -613,7 +613,8 @@ foreach net $trunks {
     dict set trunk_x $net [expr {$trunk_x0 + $k * $trunk_pitch}]
     incr k
 }
-set vss_trunks [lsearch -all -inline -glob $trunks vss*]
+set vss_trunks {}
+foreach net $trunks {if {[is_vss $net]} {lappend vss_trunks $net}}
 set ytop [expr {$y + 2.0}]
 
 # a shield runs from the channel's first pin
@@ -631,7 +632,6 @@ dict for {row tracks} $channels {
 }
 
 set vss_lo 1e9
-set vss_hi -1e9
 dict for {key span} $spans {
     lassign $key row net
     lassign $span lo hi
@@ -642,7 +642,6 @@ dict for {key span} $spans {
         set hi [dict get $trunk_x vss]
         foreach t $vss_trunks {cut via3 [dict get $trunk_x $t] $ty}
         set vss_lo [expr {min($vss_lo, $ty)}]
-        set vss_hi [expr {max($vss_hi, $ty)}]
     } elseif {[dict exists $trunk_x $net]} {
         set hi [dict get $trunk_x $net]
         cut via3 $hi $ty

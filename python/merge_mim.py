@@ -10,31 +10,35 @@ import sys
 
 def merge(lines, model="cap_cmim"):
     """Lines of a SPICE netlist with parallel unit instances of MODEL merged into one with m."""
-    out, counts, first = [], {}, {}
+    out, units = [], {}                   # units: (plus, minus, params) -> [place in out, count]
     for line in lines:
         words = line.split()
-        unit = (len(words) >= 4 and words[0][:1] in "Xx" and words[3] == model
-                and not any(w.lower().startswith("m=") for w in words[4:]))
         if line.lower().startswith(".ends"):
-            out = flush(out, counts, first, model)
-            counts, first = {}, {}
-        if unit:
+            name_units(out, units, model)
+            units = {}
+        if (len(words) >= 4 and words[0][:1] in "Xx" and words[3] == model
+                and not any(w.lower().startswith("m=") for w in words[4:])):
             key = (words[1], words[2], " ".join(words[4:]))
-            if key not in counts:
-                counts[key] = 0
-                first[key] = len(out)
+            if key not in units:
+                units[key] = [len(out), 0]
                 out.append(None)
-            counts[key] += 1
+            units[key][1] += 1
             continue
         out.append(line)
-    return flush(out, counts, first, model)
-
-
-def flush(out, counts, first, model):
-    for (plus, minus, params), count in counts.items():
-        name = f"Xmim_{plus}_{minus}"
-        out[first[(plus, minus, params)]] = f"{name} {plus} {minus} {model} {params} m={count}".replace("  ", " ")
+    name_units(out, units, model)
     return out
+
+
+def name_units(out, units, model):
+    """Write each merged instance into its place; the same nets with another size get _2, _3..."""
+    names = set()
+    for (plus, minus, params), (place, count) in units.items():
+        name, k = f"Xmim_{plus}_{minus}", 1
+        while name in names:
+            k += 1
+            name = f"Xmim_{plus}_{minus}_{k}"
+        names.add(name)
+        out[place] = " ".join(w for w in (name, plus, minus, model, params, f"m={count}") if w)
 
 
 def main(argv):

@@ -15,11 +15,6 @@ N_RECORD = 128
 T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
 
 
-def ladder_poles(c=None):
-    """z-plane poles of the leapfrog: eigenvalues of one period of the difference equations."""
-    return ladder.modes(c)
-
-
 def ripple_fit(samples, cycles, poles):
     """Complex amplitude of the tone of `cycles` periods, fitted with a constant and the ladder's modes."""
     # the modes take the settling tail, the constant the sample's offset
@@ -42,7 +37,7 @@ def amplitudes(folder, nominal=None):
     vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
     vs = measure.sample(cols["time"], cols["avdd"], instants)
     cycles = measure.coherent_cycles(F_RIPPLE, F_CLOCK, N_RECORD)
-    a_out = abs(ripple_fit(vo, cycles, ladder_poles()))
+    a_out = abs(ripple_fit(vo, cycles, ladder.modes()))
     a_sup = abs(measure.tone(vs, cycles)[0])
     if a_sup < 1e-6:
         if not nominal:

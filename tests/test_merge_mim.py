@@ -28,7 +28,9 @@ def test_parallel_units_become_one_instance():
     # another net pair, the plates the other way round (top plate first) and another size stay apart
     assert "Xmim_a_c a c cap_cmim l=5.6u w=5.6u m=1" in out
     assert "Xmim_b_a b a cap_cmim l=5.6u w=5.6u m=1" in out
-    assert "Xmim_a_b a b cap_cmim l=7u w=7u m=1" in out
+    assert "Xmim_a_b_2 a b cap_cmim l=7u w=7u m=1" in out
+    names = [line.split()[0] for line in out if line.startswith("Xmim_")]
+    assert len(names) == len(set(names))
 
 
 def test_other_lines_kept_in_order():

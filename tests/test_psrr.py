@@ -8,6 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
+import ladder  # noqa: E402
 import psrr  # noqa: E402
 
 FS = 128e3
@@ -17,7 +18,7 @@ PERIODS = 150
 def write_record(path, out_amp, ripple=0.1, tail=0.0, offset=15e-3, phase=0.7):
     """avdd with a 1 kHz ripple, and an output of a 1 kHz tone, an offset and a settling tail."""
     # the tail is the ladder's slowest mode; the output is wrong before measure.T_SAMPLE in a period
-    poles = psrr.ladder_poles()
+    poles = ladder.modes()
     slow = max(poles, key=abs)
     k = np.arange(PERIODS)
     t_valid = k / FS + psrr.measure.T_SAMPLE
@@ -45,7 +46,7 @@ def run(folder, **env):
 
 
 def test_poles_inside_unit_circle_and_slowest_near_0_945():
-    poles = psrr.ladder_poles()
+    poles = ladder.modes()
     assert len(poles) == 3 and np.all(np.abs(poles) < 1)
     assert max(abs(poles)) == pytest.approx(0.945, abs=0.01)
 
