@@ -83,5 +83,12 @@ echo "max_step_mv = $&max_step_mv"
 echo "step_mv = $&step_mv"
 echo "range_mv = $&range_mv"
 echo "ota1_offset_mid_mv = $&off_mid_mv"
+* each code's output for the search bench, mV
+let k = 0
+while k < 64
+  let code_mv = 1e3*kout*vo[k]
+  echo "dac_code $&k $&code_mv"
+  let k = k + 1
+end
 .endc
 .end
