@@ -21,8 +21,8 @@ module tus_model_run #(
 
   logic       rst_n = 1'b0;
   real        vin = 0.0;
-  real        ota1_offset = 0.0;
-  real        filter_offset = 0.0;
+  real        ota1_offset = 0.0;     // input-referred, added to the filter offset's share
+  real        filter_offset = 0.0;   // output-referred at code 32, carried by OTA1
   real        comp_offset = 0.0;
   real        comp_noise = 0.0;
   int         seed = 1;
@@ -50,6 +50,7 @@ module tus_model_run #(
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
+    void'($value$plusargs("ota1_offset=%f", ota1_offset));
     void'($value$plusargs("filter_offset=%f", filter_offset));
     void'($value$plusargs("comp_offset=%f", comp_offset));
     void'($value$plusargs("comp_noise=%f", comp_noise));
@@ -66,7 +67,7 @@ module tus_model_run #(
       tone_hz[k] = hz;
       tone_v[k] = v;
     end
-    ota1_offset = filter_offset / model.OFFSET_GAIN;
+    ota1_offset = ota1_offset + filter_offset / model.OFFSET_GAIN;
   end
 
   // the DAC table, one line a code (mV), loaded while reset holds the code at 32

@@ -107,12 +107,16 @@ def _build(folder, units):
 def _dac_file(folder, dac_mv):
     if dac_mv is None:
         return None
-    values = np.asarray(dac_mv, dtype=float)
+    try:
+        values = np.asarray(dac_mv, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"dac_mv is not a table of numbers: {dac_mv!r}") from None
     if values.shape != (64,) or not np.all(np.isfinite(values)):
         raise ModelError("dac_mv needs 64 finite values, one a code")
     if abs(values[32]) > 1e-9:
         raise ModelError(f"dac_mv[32] = {values[32]}: the table is relative to code 32")
     text = "".join(f"{v:.12e}\n" for v in values)
+    os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"dac_{hashlib.sha1(text.encode()).hexdigest()[:12]}.txt")
     if not os.path.isfile(path):
         partial = path + f".{os.getpid()}"
