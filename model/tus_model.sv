@@ -1,6 +1,6 @@
+// Real-number model of the tusladder filter, its trim DAC and comparator, around tus_cal.
 `timescale 1ns / 1ps
 
-// Real-number model of the tusladder filter, its trim DAC and comparator, around tus_cal.
 module tus_model #(
   // capacitor counts in unit cap_cmim, as in spice/tus_int*.sp
   parameter real C1_INT  = 137.0,

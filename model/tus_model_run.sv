@@ -1,6 +1,6 @@
+// Driver top of tus_model for python/model.py.
 `timescale 1ns / 1ps
 
-// Runs tus_model for python/model.py: a search from reset, one decision at a forced code, or a record.
 module tus_model_run #(
   parameter real C1_INT  = 137.0,
   parameter real C1_IN   = 24.0,

@@ -1,6 +1,6 @@
+// Self-checking bench of tus_cal inside the real-number model.
 `timescale 1ns / 1ps
 
-// Self-checking bench of tus_cal in the real-number model: offset sweeps, clipped codes, reset mid-search, rounding.
 module tus_cal_tb #(
   parameter real C1_INT  = 137.0,
   parameter real C1_IN   = 24.0,
