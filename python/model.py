@@ -69,7 +69,11 @@ def _check_counts(units):
     for name, branches in BRANCHES.items():
         for branch in branches:
             value = units.get(name, {}).get(branch)
-            if value is None or not math.isfinite(float(value)) or float(value) <= 0:
+            try:
+                good = math.isfinite(float(value)) and float(value) > 0
+            except (TypeError, ValueError):
+                good = False
+            if not good:
                 raise ModelError(f"capacitor count {name}.{branch} = {value!r}: not a positive number")
 
 

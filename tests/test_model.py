@@ -201,6 +201,11 @@ def test_refuses_bad_arguments(folder):
         model.record(folder, [(70e3, 0.1)], 16)
     with pytest.raises(model.ModelError):
         model.record(folder, [(1e3, 0.1)], 0)
+    for bad in (None, "abc", -3.0, float("inf")):
+        units = model.counts()
+        units["int2"]["v3"] = bad
+        with pytest.raises(model.ModelError):
+            model.record(folder, [(1e3, 0.1)], 16, counts=units)
     units = model.counts()
     del units["int2"]["v3"]
     with pytest.raises(model.ModelError):
