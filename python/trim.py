@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 
@@ -10,31 +11,54 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import ladder  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 
 # RUNS
 T = 1 / 128e3
 T_MIDPHI1 = 1.9e-6
-CODES = (60, 4)                                   # 28 above and below mid-scale
+MID = 32
+SPAN = 12                                         # step records at the code +- SPAN
 # The ladder's modes fall by only 0.89 and 0.94 a period, so a window's mean would need some 120
-# periods to settle to 0.1 %: the output over periods 4 to 19 is fitted with a constant and the
-# three modes, and the constant is the settled output.
-FIT = (4, 20)
-# Strobes mid-phi2, while INT3 holds. 28 mV lies well beyond the filter's and the comparator's
-# offsets and the tail left at period 20, so each decision is known.
-STROBES = [(20, 0), (22, 1)]                      # (period, cmp_swap)
-PERIODS = 24
+# periods to settle to 0.1 %: the output from period 4 to the first strobe is fitted with a
+# constant and the three modes, and the constant is the settled output. The record at mid-scale
+# starts from zero; the others start on the states it settled to plus the DAC's step, so their
+# modes start some ten times smaller and a shorter record holds.
+PERIODS_MID = 24
+PERIODS_TRIMMED = 16
+FIRST_FIT = 4
+STATES = [("xdut.v1p", "xdut.v1n"), ("xdut.i2p", "xdut.i2n"), ("outp", "outn")]       # v1, i2, v3
+NODES = [node for pair in STATES for node in pair]
+# The comparator is silent in a transient, so a decision is certain except where the output lies
+# within the thresholds' measuring error (bisection step, kick-back into the forced outputs).
+MARGIN = 0.25e-3
+
+# COMPARATOR OFFSET
+# Strobes on the filter's own comparator, its outputs forced through RF. One transient holds
+# them all: it stops after each strobe to set the next input of a bisection, STEPS halvings of
+# +-SEARCH with swap low, then STEPS with swap high. The clocks run on: with the outputs forced
+# they reach the comparator only through RF.
+SEARCH = 24e-3
+STEPS = 10
+RF = 1.0
+T_FIRST = 0.3e-6          # first strobe
+T_EVERY = 0.5e-6          # strobe spacing
+T_HIGH = 0.2e-6           # cmp_clk high
+T_STOP = 0.35e-6          # read after the rise, cmp_clk low again
+# devices whose mismatch draws must be equal in every deck of one sample
+PROBES = ["xm1", "xm2", "xm3", "xm4"]
 
 
 class TrimError(Exception):
     pass
 
 
-# DECK
+# DECKS
 
-def deck(header, netlist, code):
-    # start on the offset the code sets, so only the sample's own offset settles
-    v1, i2, v3 = ladder.offset_state((code - 32) * 1e-3)
-    lines = [f"trim: whole filter, one mismatch sample, code {code}", f".include {header}", f".include {netlist}",
+def bench(title, header, netlist, code, start):
+    """The whole filter as the bench drives it during calibration, up to its comparator strobes.
+    Every deck of one sample shares these lines, so the kit draws the same mismatch in each."""
+    v1, i2, v3 = start
+    lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/filter_bench.inc",
              f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}",
              "vdd avdd 0 {vdd}", "vsp sinp 0 1.5", "vsn sinn 0 1.5",
@@ -45,22 +69,7 @@ def deck(header, netlist, code):
     shifters = [(f"xls{k}", f"t{k}", (code >> k) & 1) for k in range(5, -1, -1)]
     shifters += [("xlsh", "hold", 1), ("xlsc", "cclk", 0), ("xlss", "swap", 0)]
     lines += [("+ " if n else ".nodeset ") + level_guess(*shifter) for n, shifter in enumerate(shifters)]
-    # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
-    # cmp_swap changes 1 us into phi1 of the strobe's period.
-    clk, swap, last = ["0 0"], ["0 0"], "0"
-    for period, swapped in [(2, 0)] + STROBES:
-        t0 = (period + 0.75) * T
-        clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
-                f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
-        level = "{vddl}" if swapped else "0"
-        ts = period * T + 1e-6
-        swap += [f"{ts:.9g} {last}", f"{ts + 15e-9:.9g} {level}"]
-        last = level
-    lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
-              ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(cmp_out) v(dvdd)",
-              f"tran 100n {PERIODS * T:.9g} 0 100n", f"wrdata trim{code}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def level_guess(instance, output, high):
@@ -76,42 +85,252 @@ def level_guess(instance, output, high):
     return " ".join(terms)
 
 
-# RECORDS
+def probe_lines():
+    lines = []
+    for name in PROBES:
+        lines += [f"let d = @n.xdut.xcmp.{name}.nsg13_hv_nmos[delvto]", f'echo "delvto {name} $&d"']
+    return lines
+
+
+def schedule(periods):
+    """Fitted window and strobes, (period, cmp_swap) mid-phi2 while INT3 holds, of a record."""
+    return (FIRST_FIT, periods - 4), [(periods - 4, 0), (periods - 2, 1)]
+
+
+def deck(header, netlist, code, start, periods):
+    """One record at `code`, started on the differential states `start` (v1, i2, v3 in V) that it
+    is expected to settle to."""
+    lines = bench(f"trim: whole filter, one mismatch sample, code {code}", header, netlist, code, start)
+    # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
+    # cmp_swap changes 1 us into phi1 of the strobe's period.
+    clk, swap, last = ["0 0"], ["0 0"], "0"
+    for period, swapped in [(2, 0)] + schedule(periods)[1]:
+        t0 = (period + 0.75) * T
+        clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
+                f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
+        level = "{vddl}" if swapped else "0"
+        ts = period * T + 1e-6
+        swap += [f"{ts:.9g} {last}", f"{ts + 15e-9:.9g} {level}"]
+        last = level
+    nodes = " ".join(f"v({node})" for node in NODES)
+    lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
+              ".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes} v(cmp_out) v(dvdd)",
+              f"tran 100n {periods * T:.9g} 0 100n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
+              *probe_lines(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comp_deck(header, netlist):
+    """The comparator of the sample's own tus_filter, the filter at mid-scale code with its
+    outputs forced to vcm +- vd/2: a bisection on vd in each swap state, one strobe a step."""
+    lines = bench("trim_comp: comparator offset inside the whole filter, one mismatch sample",
+                  header, netlist, MID, (0.0, 0.0, 0.0))
+    strobes = 2 * STEPS
+    clk, stops = ["0 0"], []
+    for k in range(strobes):
+        t0 = T_FIRST + k * T_EVERY
+        clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + T_HIGH:.9g} {{vddl}}",
+                f"{t0 + T_HIGH + 15e-9:.9g} 0"]
+        stops.append(f"stop when time = {t0 + T_STOP:.9g}")
+    lines += ["* outputs forced; the differential is read back at each stop",
+              "vfp fp 0 1.5", "vfn fn 0 1.5", f"rfp fp outp {RF}", f"rfn fn outn {RF}",
+              "vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 0",
+              ".control",
+              "save v(outp) v(outn) v(cmp_out) v(dvdd)",
+              *stops,
+              f"let lo = {-SEARCH:.6g}",
+              f"let hi = {SEARCH:.6g}",
+              "let s = 0",
+              "let n = 0",
+              f"tran 2n {T_FIRST + (strobes - 1) * T_EVERY + T_STOP + 10e-9:.9g} 0 50n",
+              "let k = 0",
+              f"while k < {strobes}",
+              "  let last = length(time) - 1",
+              "  let qv = v(cmp_out)[last]",
+              "  let vl = v(dvdd)[last]",
+              "  let va = v(outp)[last] - v(outn)[last]",
+              '  echo "strobe $&s $&va $&qv $&vl"',
+              "  * q high: the input reads above the threshold with swap low, below it with swap high",
+              "  let up = 0",
+              "  if qv > 0.5*vl",
+              "    let up = 1",
+              "  end",
+              "  if up = 1 - s",
+              "    let hi = (lo + hi)/2",
+              "  else",
+              "    let lo = (lo + hi)/2",
+              "  end",
+              "  let n = n + 1",
+              f"  if n = {STEPS}",
+              "    let s = 1",
+              "    let n = 0",
+              f"    let lo = {-SEARCH:.6g}",
+              f"    let hi = {SEARCH:.6g}",
+              "    alter vswap dc = $&vl",
+              "  end",
+              "  let vp = 1.5 + (lo + hi)/4",
+              "  let vn = 1.5 - (lo + hi)/4",
+              "  alter vfp dc = $&vp",
+              "  alter vfn dc = $&vn",
+              "  let k = k + 1",
+              f"  if k < {strobes}",
+              "    resume",
+              "  end",
+              "end",
+              *probe_lines(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_deck(path, header, netlist):
+    """A block bench run on this sample's models and cells: its title, then the two includes."""
+    if not os.path.isfile(path):
+        raise TrimError(f"{path}: no such deck")
+    lines = open(path).read().splitlines()
+    if not lines:
+        raise TrimError(f"{path}: empty deck")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+
+
+# RUNS
+
+def run(folder, name, text):
+    """One ngspice run of `text` as NAME.sp in the folder; its log."""
+    path = os.path.join(folder, f"{name}.sp")
+    open(path, "w").write(text)
+    proc = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    log = proc.stdout + proc.stderr
+    open(os.path.join(folder, f"{name}.log"), "w").write(log)
+    failed = re.search(r"^Error|interrupted due to error|simulation\(s\) aborted|timestep too small", log,
+                       re.M | re.I)
+    if proc.returncode != 0 or failed:
+        raise TrimError(f"ngspice failed on {path} (see {name}.log)")
+    return log
+
 
 def simulate(folder, code, text):
-    path = os.path.join(folder, f"trim{code}.sp")
-    open(path, "w").write(text)
     out = os.path.join(folder, f"trim{code}.txt")
     if os.path.exists(out):
         os.remove(out)
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    log = run.stdout + run.stderr
-    open(os.path.join(folder, f"trim{code}.log"), "w").write(log)
-    if run.returncode != 0 or "simulation(s) aborted" in log or "timestep too small" in log.lower():
-        raise TrimError(f"ngspice failed on {path} (see trim{code}.log)")
-    return measure.read_wrdata(out, ["outp", "outn", "cmp_out", "dvdd"])
+    log = run(folder, f"trim{code}", text)
+    return measure.read_wrdata(out, [*NODES, "cmp_out", "dvdd"]), draws(log, f"trim{code}.log")
 
+
+def figure(log, name, source):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise TrimError(f"{source}: {len(found)} values of {name}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TrimError(f"{source}: {name} = {found[0]} is no number") from None
+
+
+def draws(log, source):
+    """The probed devices' delvto draws printed in a log, by device."""
+    found = dict(re.findall(r"^delvto (\S+) (\S+)", log, re.M))
+    if sorted(found) != sorted(PROBES):
+        raise TrimError(f"{source}: delvto of {', '.join(sorted(found)) or 'no device'}, "
+                        f"not of {', '.join(PROBES)}")
+    try:
+        return {name: float(value) for name, value in found.items()}
+    except ValueError:
+        raise TrimError(f"{source}: a delvto that is no number") from None
+
+
+def same_draws(first, second, sources):
+    """Two decks of one sample must hold one mismatch draw."""
+    for name in PROBES:
+        a, b = first[name], second[name]
+        if abs(a - b) > 1e-5 * max(abs(a), abs(b)) + 1e-9:
+            raise TrimError(f"{sources[0]} and {sources[1]} draw different mismatch: delvto of "
+                            f"{name} {a:.6g} V against {b:.6g} V")
+
+
+def dac_transfer(log):
+    """The DAC's output-referred offset at each code, relative to mid-scale (mV), from the lines
+    'dac_code CODE MV' of benches/trimdac.sp."""
+    lines = re.findall(r"^dac_code\s+(\d+)\s+(\S+)\s*$", log, re.M)
+    codes = sorted(int(k) for k, _ in lines)
+    if codes != list(range(64)):
+        raise TrimError(f"trimdac printed codes {codes[:3]}..{codes[-2:]} ({len(codes)} lines), "
+                        f"not each of 0..63 once")
+    found = {}
+    for k, value in lines:
+        try:
+            found[int(k)] = float(value)
+        except ValueError:
+            raise TrimError(f"trimdac: code {k} at {value}, not a number") from None
+    return [found[k] - found[MID] for k in range(64)]
+
+
+# COMPARATOR
+
+def comp_thresholds(log):
+    """The output (V) at which the comparator's decision turns, with swap low and with swap high,
+    from the strobes of comp_deck. An offset vos of its own gives -vos and +vos; what the swap does
+    not reverse shifts both alike."""
+    strobes = [(int(s), float(vd), float(q), float(vl))
+               for s, vd, q, vl in re.findall(r"^strobe (\d) (\S+) (\S+) (\S+)", log, re.M)]
+    thresholds = []
+    for swap in (0, 1):
+        above, below = [], []
+        mine = [st for st in strobes if st[0] == swap]
+        if len(mine) != STEPS:
+            raise TrimError(f"comparator offset: {len(mine)} strobes with swap {swap}, not {STEPS}")
+        for _, vd, q, vl in mine:
+            if not 1.0 < vl < 1.5:
+                raise TrimError(f"comparator offset: dvdd at {vl:.3f} V, not the 1.2 V logic supply")
+            if 0.2 * vl < q < 0.8 * vl:
+                raise TrimError(f"comparator offset: cmp_out at {q:.3f} V at {vd * 1e3:+.3f} mV: "
+                                f"not a logic level")
+            # above the threshold: cmp_out high with swap low, low with swap high
+            (above if (q > 0.5 * vl) != swap else below).append(vd)
+        if not above or not below:
+            raise TrimError(f"comparator offset: no decision threshold within +-{SEARCH * 1e3:g} mV "
+                            f"with swap {swap}")
+        if max(below) >= min(above):
+            raise TrimError(f"comparator offset: decisions with swap {swap} are not monotonic in the input")
+        thresholds.append((max(below) + min(above)) / 2)
+    return tuple(thresholds)
+
+
+# RECORDS
 
 def diff_at(cols, instants):
     return measure.sample(cols["time"], cols["outp"] - cols["outn"], np.asarray(instants, float))
 
 
+def periods_of(cols):
+    periods = int(round(cols["time"][-1] / T))
+    if periods < 12:
+        raise TrimError(f"a record of {periods} periods")
+    return periods
+
+
 def decisions(cols, code):
-    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read, expected)."""
+    """Each strobe of one record as (period, cmp_swap, output V, cmp_out read)."""
     dvdd = float(np.mean(cols["dvdd"]))
     if not 1.0 < dvdd < 1.5:
         raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
     rows = []
-    for period, swapped in STROBES:
+    for period, swapped in schedule(periods_of(cols))[1]:
         vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
         # output at the end of phi1 of the strobe's period, cmp_out mid-phi1 of the next
         read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
         if 0.2 * dvdd < read < 0.8 * dvdd:
             raise TrimError(f"cmp_out at {read:.3f} V after the strobe of period {period} at "
                             f"code {code}: not a logic level")
-        # cmp_out = (V(outp) > V(outn)) xor cmp_swap
-        rows.append((period, swapped, vout, int(read > 0.5 * dvdd), int(vout > 0) ^ swapped))
+        rows.append((period, swapped, vout, int(read > 0.5 * dvdd)))
     return rows
+
+
+def expected(vout, swap, thresholds):
+    """cmp_out of the comparator with these thresholds; None within MARGIN of the threshold.
+    cmp_out = (V(outp) > V(outn)) xor cmp_swap about the threshold of each swap state."""
+    drive = thresholds[1] - vout if swap else vout - thresholds[0]
+    if abs(drive) < MARGIN:
+        return None
+    return int(drive > 0)
 
 
 def settled(samples):
@@ -122,38 +341,118 @@ def settled(samples):
     return float(coef[0])
 
 
-def figures(records):
-    """Offset (V), step (V) and the comparator's wrong decisions from the records of CODES."""
-    means, mismatches = [], 0
-    for code in CODES:
-        cols = records[code]
-        periods = np.arange(*FIT)
-        means.append(settled(diff_at(cols, periods * T + measure.T_SAMPLE)))
-        for period, swapped, vout, got, want in decisions(cols, code):
-            mismatches += int(got != want)
-            print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "
-                  f"cmp_out {got}, expected {want}", file=sys.stderr)
-    v_hi, v_lo = means
-    return (v_hi + v_lo) / 2, (v_hi - v_lo) / (CODES[0] - CODES[1]), mismatches
+def settled_record(cols, plus="outp", minus="outn"):
+    periods = np.arange(*schedule(periods_of(cols))[0])
+    instants = periods * T + measure.T_SAMPLE
+    return settled(measure.sample(cols["time"], cols[plus] - cols[minus], instants))
 
+
+def settled_states(cols):
+    """The differential states (v1, i2, v3) a record settles to (V)."""
+    return np.array([settled_record(cols, *pair) for pair in STATES])
+
+
+def mismatches(cols, code, thresholds, decide):
+    """Decisions of one record that disagree with the defined polarity (about the measured
+    thresholds) or with decide(code, swap), the model's comparator at that code."""
+    count = 0
+    for period, swapped, vout, got in decisions(cols, code):
+        want = expected(vout, swapped, thresholds)
+        wrong = want is not None and (got != want or got != decide(code, swapped))
+        count += int(wrong)
+        print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "
+              f"cmp_out {got}, expected {'either' if want is None else want}, model "
+              f"{decide(code, swapped)}{', WRONG' if wrong else ''}", file=sys.stderr)
+    return count
+
+
+def step_codes(code):
+    return min(code + SPAN, 63), max(code - SPAN, 0)
+
+
+def figures(records, code, thresholds, decide):
+    """Residual (V, signed), step (V) and wrong decisions from the records at the code and the step codes."""
+    hi, lo = step_codes(code)
+    for c in (code, hi, lo):
+        if c not in records:
+            raise TrimError(f"no record at code {c}")
+    levels = {c: settled_record(records[c]) for c in {code, hi, lo}}
+    wrong = sum(mismatches(records[c], c, thresholds, decide) for c in sorted({code, hi, lo}))
+    return levels[code], (levels[hi] - levels[lo]) / (hi - lo), wrong
+
+
+# SAMPLE
 
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     if not header or not netlist:
         print("trim.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
         return 1
     try:
-        records = {code: simulate(folder, code, deck(header, netlist, code)) for code in CODES}
-        offset, step, mismatches = figures(records)
+        # untrimmed
+        mid, mid_draws = simulate(folder, MID, deck(header, netlist, MID, (0.0, 0.0, 0.0), PERIODS_MID))
+        offset = settled_record(mid)
+        states = settled_states(mid)
+
+        # the sample's own comparator
+        comp_log = run(folder, "trim_comp", comp_deck(header, netlist))
+        same_draws(mid_draws, draws(comp_log, "trim_comp.log"), (f"trim{MID}.log", "trim_comp.log"))
+        thresholds = comp_thresholds(comp_log)
+        # The model's comparator has one offset that the swap reverses; what the swap does not
+        # reverse acts as an output offset that only the comparator sees, and the search trims
+        # it in.
+        vos = (thresholds[1] - thresholds[0]) / 2
+        shift = (thresholds[0] + thresholds[1]) / 2
+
+        # DAC and comparator noise at this corner, and the model's code
+        dac_mv = dac_transfer(run(folder, "trim_dac", block_deck(os.path.join(ROOT, "benches", "trimdac.sp"),
+                                                                 header, netlist)))
+        noise_log = run(folder, "trim_noise", block_deck(os.path.join(ROOT, "benches", "comp_noise.sp"),
+                                                         header, netlist))
+        noise_mv = figure(noise_log, "comp_noise_mv", "trim_noise.log")
+        found = model.search(folder, dac_mv, (offset - shift) * 1e3, vos * 1e3, noise_mv, seed)
+        code = int(found["code"])
+        if not 0 <= code <= 63:
+            raise TrimError(f"model.search gave code {code}")
+
+        # trimmed, and the step about it
+        records = {MID: mid}
+        for c in (code, *step_codes(code)):
+            if c not in records:
+                # the DAC acts at INT1's virtual ground
+                start = states + np.array(ladder.offset_state(dac_mv[c] * 1e-3))
+                cols, got = simulate(folder, c, deck(header, netlist, c, start, PERIODS_TRIMMED))
+                same_draws(mid_draws, got, (f"trim{MID}.log", f"trim{c}.log"))
+                records[c] = cols
+
+        known = {}
+
+        def decide(c, swap):
+            if (c, swap) not in known:
+                known[c, swap] = model.decide(folder, dac_mv, (offset - shift) * 1e3, vos * 1e3, c, swap)
+            return known[c, swap]
+
+        residual, step, wrong = figures(records, code, thresholds, decide)
+        wrong += mismatches(mid, MID, thresholds, decide) if MID not in (code, *step_codes(code)) else 0
         drawn = measure.drawn([netlist, os.path.join(ROOT, "spice", "tus_filter.sp")])
-    except (TrimError, measure.RecordError) as err:
+    except (TrimError, measure.RecordError, model.ModelError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1
+    print(f"comparator thresholds {thresholds[0] * 1e3:+.3f} mV (swap low), {thresholds[1] * 1e3:+.3f} mV "
+          f"(swap high); noise {noise_mv:.3f} mV rms; model code {code} (c1 {found['c1']}, c2 {found['c2']}), "
+          f"model residual {found['residual_mv']:+.3f} mV", file=sys.stderr)
+    print(f"output offset {offset * 1e3:+.3f} mV at code {MID} before trim, "
+          f"{residual * 1e3:+.3f} mV at code {code} after", file=sys.stderr)
     print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"code = {code}")
+    print(f"residual_mv = {abs(residual) * 1e3:.3f}")
     print(f"step_mv = {step * 1e3:.4f}")
-    print(f"cmp_mismatches = {mismatches}")
+    print(f"cmp_mismatches = {wrong}")
+    print(f"comp_offset_mv = {vos * 1e3:.3f}")
+    print(f"comp_shift_mv = {shift * 1e3:.3f}")
     print(f"int1_drawn = {drawn}")
     return 0
 

@@ -12,15 +12,22 @@ import trim  # noqa: E402
 
 T = trim.T
 DVDD = 1.2
-OFFSET = 3.1e-3
+OFFSET = 3.1e-3       # output at mid-scale
 STEP = 1.02e-3
+CODE = 29             # settles to OFFSET - 3 STEP = +0.04 mV
+VOS = 2.5e-3
+THRESHOLDS = (-VOS, VOS)
 # The output is right only from 0.3 us before the sampling instant to phi1's fall, wrong elsewhere;
 # cmp_out changes 60 ns after each strobe and holds until the next.
 VALID = (measure.T_SAMPLE - 0.3e-6, measure.T_SAMPLE + 0.015e-6)
 
 
+def level(code):
+    return OFFSET + (code - trim.MID) * STEP
+
+
 def right(vout, sw):
-    return int(vout > 0) ^ sw
+    return int((-vout if sw else vout) + VOS > 0)
 
 
 MODES = {
@@ -32,43 +39,90 @@ MODES = {
 }
 
 
-def write_record(path, code, mode, dvdd=DVDD, read_level=None, tail=None):
-    """One record of trim.PERIODS periods at `code`; cmp_out decides as MODES[mode]. tail(k) is
+def model_decide(code, swap):
+    return right(level(code), swap)
+
+
+RATIOS = (0.87, -0.61, 1.0)        # v1, i2 and v3 over the output in a test record
+
+
+def write_record(path, code, mode, dvdd=DVDD, read_level=None, tail=None, periods=trim.PERIODS_TRIMMED):
+    """One record of `periods` periods at `code`; cmp_out decides as MODES[mode]. tail(k) is
     added to the output in period k."""
-    settled = OFFSET + (code - 32) * STEP
-    strobes = [(2, 0)] + trim.STROBES
+    settled = level(code)
+    strobes = [(2, 0)] + trim.schedule(periods)[1]
     # cmp_out's level after each strobe: the value set at (period + 0.75) T + 60 ns
     edges = [((p + 0.75) * T + 60e-9, MODES[mode](settled, sw)) for p, sw in strobes]
     rows = []
-    for k in range(trim.PERIODS):
+    for k in range(periods):
         t0 = k * T
         vout = settled + (tail(k) if tail else 0.0)
         instants = [t0, t0 + VALID[0] - 1e-12, t0 + VALID[0], t0 + VALID[1], t0 + VALID[1] + 1e-12,
                     t0 + 0.75 * T + 60e-9 - 1e-12, t0 + 0.75 * T + 60e-9, t0 + T - 1e-12]
+        if k == periods - 1:
+            instants.append(t0 + T)
         for n, t in enumerate(instants):
             diff = vout if n in (2, 3) else -vout - 0.05
-            level = 0
+            state = 0
             for te, d in edges:
                 if t >= te:
-                    level = d
-            cmp = dvdd * level
-            if read_level is not None and t > (trim.STROBES[0][0] + 0.75) * T:
+                    state = d
+            cmp = dvdd * state
+            if read_level is not None and t > (strobes[1][0] + 0.75) * T:
                 cmp = read_level
-            rows.append((t, 1.5 + diff / 2, 1.5 - diff / 2, cmp, dvdd))
+            row = [t]
+            for ratio in RATIOS:
+                row += [1.5 + ratio * diff / 2, 1.5 - ratio * diff / 2]
+            rows.append(row + [cmp, dvdd])
     with open(path, "w") as f:
-        f.write(" time v(outp) v(outn) v(cmp_out) v(dvdd)\n")
+        f.write(" time " + " ".join(f"v({node})" for node in trim.NODES) + " v(cmp_out) v(dvdd)\n")
         for row in rows:
             f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
-    return measure.read_wrdata(str(path), ["outp", "outn", "cmp_out", "dvdd"])
+    return measure.read_wrdata(str(path), [*trim.NODES, "cmp_out", "dvdd"])
 
 
-def records(tmp_path, mode, **kw):
-    return {code: write_record(tmp_path / f"trim{code}.txt", code, mode, **kw) for code in trim.CODES}
+def records(tmp_path, mode, code=CODE, **kw):
+    return {c: write_record(tmp_path / f"trim{c}.txt", c, mode, **kw) for c in {code, *trim.step_codes(code)}}
 
 
-def test_right_polarity_offset_and_step(tmp_path):
-    offset, step, wrong = trim.figures(records(tmp_path, "right"))
-    assert offset == pytest.approx(OFFSET, abs=1e-6)
+# RECORDS
+
+def test_residual_step_and_right_decisions(tmp_path):
+    residual, step, wrong = trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, model_decide)
+    assert residual == pytest.approx(level(CODE), abs=1e-6)
+    assert step == pytest.approx(STEP, rel=1e-4)
+    assert wrong == 0
+
+
+def test_mid_record_states(tmp_path):
+    cols = write_record(tmp_path / "trim32.txt", trim.MID, "right", periods=trim.PERIODS_MID)
+    assert trim.settled_record(cols) == pytest.approx(OFFSET, abs=1e-7)
+    assert trim.settled_states(cols) == pytest.approx([r * OFFSET for r in RATIOS], abs=1e-7)
+    assert trim.mismatches(cols, trim.MID, THRESHOLDS, model_decide) == 0
+    assert trim.mismatches(cols, trim.MID, THRESHOLDS, lambda c, s: 1 - model_decide(c, s)) == 2
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="a record of 8 periods"):
+        trim.figures(records(tmp_path, "right", periods=8), CODE, THRESHOLDS, model_decide)
+
+
+def test_residual_keeps_its_sign(tmp_path):
+    residual = trim.figures(records(tmp_path, "right", code=40), 40, THRESHOLDS, model_decide)[0]
+    assert residual == pytest.approx(OFFSET + 8 * STEP, abs=1e-6)
+    residual = trim.figures(records(tmp_path, "right", code=20), 20, THRESHOLDS, model_decide)[0]
+    assert residual == pytest.approx(OFFSET - 12 * STEP, abs=1e-6)
+
+
+def test_step_codes_clamped():
+    assert trim.step_codes(32) == (44, 20)
+    assert trim.step_codes(58) == (63, 46)
+    assert trim.step_codes(3) == (15, 0)
+
+
+def test_step_at_the_ends(tmp_path):
+    # the step codes 63 and 46: a difference over 17 codes, not 24
+    residual, step, wrong = trim.figures(records(tmp_path, "right", code=58), 58, THRESHOLDS, model_decide)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
 
@@ -77,33 +131,72 @@ def test_settling_tail_fitted_out(tmp_path):
     # each code's own tail in the ladder's three modes, 4 mV at period 0: the window's mean keeps
     # about a third of it, the fit none
     poles = ladder.modes()
+
     def tail(sign):
         return lambda k: sign * 4e-3 * float(np.real(sum(p ** k for p in poles)) / 3)
-    recs = {code: write_record(tmp_path / f"trim{code}.txt", code, "right", tail=tail(s))
-            for code, s in zip(trim.CODES, (1, -0.5))}
-    offset, step, wrong = trim.figures(recs)
-    assert offset == pytest.approx(OFFSET, abs=1e-6)
+    hi, lo = trim.step_codes(CODE)
+    recs = {c: write_record(tmp_path / f"trim{c}.txt", c, "right", tail=tail(s))
+            for c, s in ((CODE, 0.7), (hi, 1), (lo, -0.5))}
+    residual, step, wrong = trim.figures(recs, CODE, THRESHOLDS, model_decide)
+    assert residual == pytest.approx(level(CODE), abs=1e-6)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
-    window = np.arange(*trim.FIT)
-    mean_error = np.mean([tail(1)(k) for k in window])
-    assert abs(mean_error) > 2e-4
+    window = np.arange(*trim.schedule(trim.PERIODS_TRIMMED)[0])
+    assert abs(np.mean([tail(1)(k) for k in window])) > 2e-4
 
 
-@pytest.mark.parametrize("mode, count", [("stuck_0", 2), ("stuck_1", 2), ("reversed", 4),
-                                         ("follows_swap", 2)])
+# DECISIONS
+# At CODE the output is +0.04 mV, so both swap states read the offset's sign (1); at the step codes
+# the output wins: 1, 0 at +12 and 0, 1 at -12.
+
+@pytest.mark.parametrize("mode, count", [("stuck_0", 4), ("stuck_1", 2), ("reversed", 6),
+                                         ("follows_swap", 3)])
 def test_wrong_comparator_paths_counted(tmp_path, mode, count):
-    assert trim.figures(records(tmp_path, mode))[2] == count
+    assert trim.figures(records(tmp_path, mode), CODE, THRESHOLDS, model_decide)[2] == count
+
+
+def test_offset_of_other_sign(tmp_path):
+    # with -VOS the comparator at CODE reads 0 in both states, and the right one is wrong by it
+    def decide(code, swap):
+        return int((-level(code) if swap else level(code)) - VOS > 0)
+    assert trim.figures(records(tmp_path, "right"), CODE, (VOS, -VOS), decide)[2] == 2
+    assert trim.figures(records(tmp_path, "stuck_0"), CODE, (VOS, -VOS), decide)[2] == 2
+
+
+def test_disagreeing_model_counted(tmp_path):
+    def reversed_model(code, swap):
+        return 1 - model_decide(code, swap)
+    assert trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, reversed_model)[2] == 6
+
+
+def test_decision_within_margin_not_judged(tmp_path, monkeypatch):
+    # at code 30 (+1.06 mV) an offset of -0.935 mV leaves the swap-low input within the margin:
+    # a stuck comparator is wrong only at the step codes
+    vos = -level(30) + 0.5 * trim.MARGIN
+
+    def decide(code, swap):
+        return int((-level(code) if swap else level(code)) + vos > 0)
+    recs = records(tmp_path, "stuck_0", code=30)
+    assert trim.figures(recs, 30, (-vos, vos), decide)[2] == 2
+    monkeypatch.setattr(trim, "MARGIN", 0.0)
+    assert trim.figures(recs, 30, (-vos, vos), decide)[2] == 3
 
 
 def test_cmp_out_between_levels_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="not a logic level"):
-        trim.figures(records(tmp_path, "right", read_level=0.6))
+        trim.figures(records(tmp_path, "right", read_level=0.6), CODE, THRESHOLDS, model_decide)
 
 
 def test_dead_logic_supply_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="logic supply"):
-        trim.figures(records(tmp_path, "right", dvdd=0.0))
+        trim.figures(records(tmp_path, "right", dvdd=0.0), CODE, THRESHOLDS, model_decide)
+
+
+def test_missing_record_fails(tmp_path):
+    recs = records(tmp_path, "right")
+    del recs[trim.step_codes(CODE)[1]]
+    with pytest.raises(trim.TrimError, match="no record at code 17"):
+        trim.figures(recs, CODE, THRESHOLDS, model_decide)
 
 
 def test_missing_cmp_out_fails(tmp_path):
@@ -111,3 +204,157 @@ def test_missing_cmp_out_fails(tmp_path):
     path.write_text(" time v(outp) v(outn) v(dvdd)\n0 1.5 1.5 1.2\n1e-3 1.5 1.5 1.2\n")
     with pytest.raises(measure.RecordError, match="no column cmp_out"):
         measure.read_wrdata(str(path), ["outp", "outn", "cmp_out", "dvdd"])
+
+
+# COMPARATOR OFFSET
+
+def comp_log(vos, common=0.0, misread=0.0, q=None, dvdd=1.08, steps=trim.STEPS):
+    """The strobe lines of trim_comp for a comparator that decides on vd + vos (swap low) and
+    -vd + vos (swap high), with a swap-independent shift `common` of both thresholds; the
+    differential read at each strobe is off the forced one by `misread`."""
+    lines = ["Circuit: trim_comp"]
+    for s in (0, 1):
+        lo, hi = -trim.SEARCH, trim.SEARCH
+        for _ in range(steps):
+            mid = (lo + hi) / 2
+            vd = mid - common
+            up = int((-vd if s else vd) + vos > 0)
+            level = dvdd * up if q is None else q
+            lines.append(f"strobe {s} {mid + misread:.6e} {level:.6e} {dvdd:.6e}")
+            if (up ^ s) == 1:
+                hi = mid
+            else:
+                lo = mid
+    return "\n".join(lines) + "\n"
+
+
+RESOLUTION = 2 * trim.SEARCH / 2 ** trim.STEPS
+
+
+@pytest.mark.parametrize("vos, common", [(2.5e-3, 0.3e-3), (-3.1e-3, -0.2e-3), (7.2e-3, 0.0),
+                                         (0.02e-3, 0.85e-3)])
+def test_comp_thresholds_known(vos, common):
+    low, high = trim.comp_thresholds(comp_log(vos, common, misread=0.04e-3))
+    assert low == pytest.approx(-vos + common + 0.04e-3, abs=RESOLUTION)
+    assert high == pytest.approx(vos + common + 0.04e-3, abs=RESOLUTION)
+
+
+def test_expected_about_each_threshold():
+    # thresholds 0.9 mV (swap low) and 0.8 mV (swap high): an offset of -0.05 mV and a shift of 0.85 mV
+    thresholds = (0.9e-3, 0.8e-3)
+    assert [trim.expected(2.08e-3, sw, thresholds) for sw in (0, 1)] == [1, 0]
+    assert [trim.expected(0.2e-3, sw, thresholds) for sw in (0, 1)] == [0, 1]
+    assert trim.expected(0.85e-3, 0, thresholds) is None
+    assert trim.expected(0.85e-3, 1, thresholds) is None
+
+
+def test_comp_thresholds_stuck_fails():
+    with pytest.raises(trim.TrimError, match="no decision threshold"):
+        trim.comp_thresholds(comp_log(2e-3, q=0.0))
+
+
+def test_comp_thresholds_beyond_search_fails():
+    with pytest.raises(trim.TrimError, match="no decision threshold"):
+        trim.comp_thresholds(comp_log(30e-3))
+
+
+def test_comp_thresholds_between_levels_fails():
+    with pytest.raises(trim.TrimError, match="not a logic level"):
+        trim.comp_thresholds(comp_log(2e-3, q=0.55))
+
+
+def test_comp_thresholds_short_log_fails():
+    with pytest.raises(trim.TrimError, match="strobes with swap"):
+        trim.comp_thresholds(comp_log(2e-3, steps=trim.STEPS - 1))
+
+
+def test_comp_thresholds_not_monotonic_fails():
+    text = comp_log(2e-3).replace("strobe 0 -1.200000e-02 0.000000e+00", "strobe 0 -1.200000e-02 1.080000e+00")
+    assert text != comp_log(2e-3)
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.comp_thresholds(text)
+
+
+# DRAWS AND BLOCK DECKS
+
+def probes(values):
+    return "\n".join(f"delvto {name} {v:.6e}" for name, v in zip(trim.PROBES, values)) + "\n"
+
+
+def test_same_draws_pass_and_differ():
+    a = trim.draws(probes([1.1e-3, -2.0e-3, 0.4e-3, 3.0e-4]), "a")
+    b = trim.draws(probes([1.1e-3, -2.0e-3, 0.4e-3, 3.0e-4]), "b")
+    trim.same_draws(a, b, ("a", "b"))
+    c = trim.draws(probes([1.1e-3, -2.0e-3, 0.4e-3, -1.7e-3]), "c")
+    with pytest.raises(trim.TrimError, match="different mismatch"):
+        trim.same_draws(a, c, ("a", "c"))
+
+
+def test_missing_or_garbled_draw_fails():
+    with pytest.raises(trim.TrimError, match="delvto of"):
+        trim.draws(probes([1e-3, 2e-3, 3e-3]), "log")
+    with pytest.raises(trim.TrimError, match="no number"):
+        trim.draws(probes([1e-3, 2e-3, 3e-3, 4e-3]).replace("4.000000e-03", "4.0e-0x3"), "log")
+
+
+def test_dac_transfer_relative_to_mid():
+    log = "".join(f"dac_code {k} {0.98 * (k - 31.5) + 0.3:.6e}\n" for k in range(64))
+    dac = trim.dac_transfer(log)
+    assert dac[trim.MID] == 0
+    assert dac[63] == pytest.approx(0.98 * 31, rel=1e-6)
+    assert dac[0] == pytest.approx(-0.98 * 32, rel=1e-6)
+
+
+def test_dac_transfer_missing_code_fails():
+    log = "".join(f"dac_code {k} {k - 32.0}\n" for k in range(64) if k != 17)
+    with pytest.raises(trim.TrimError, match="each of 0..63 once"):
+        trim.dac_transfer(log)
+
+
+def test_dac_transfer_repeated_or_garbled_fails():
+    log = "".join(f"dac_code {k} {k - 32.0}\n" for k in range(64))
+    with pytest.raises(trim.TrimError, match="each of 0..63 once"):
+        trim.dac_transfer(log + "dac_code 5 -27.0\n")
+    with pytest.raises(trim.TrimError, match="not a number"):
+        trim.dac_transfer(log.replace("dac_code 9 -23.0", "dac_code 9 -2x3"))
+
+
+def test_trimdac_prints_each_code(tmp_path):
+    text = trim.block_deck(os.path.join(ROOT, "benches", "trimdac.sp"), "header.spice", "cells.spice")
+    assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert 'echo "dac_code $&k' in text
+
+
+def test_record_deck_starts_and_strobes():
+    text = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 16)
+    assert ".param v1ic=0.004000 i2ic=-0.002000 v3ic=0.005000" in text
+    assert f"tran 100n {16 * T:.9g} " in text
+    # latch set in period 2, strobes in periods 12 (swap low) and 14 (swap high), mid-phi2
+    for period in (2, 12, 14):
+        assert f" {(period + 0.75) * T:.9g} 0 " in text
+    assert f" {14 * T + 1e-6 + 15e-9:.9g} {{vddl}}" in text
+    assert trim.schedule(24) == ((4, 20), [(20, 0), (22, 1)])
+
+
+def test_decks_share_the_filter():
+    # the kit draws mismatch as it expands subcircuits, so every deck of a sample must hold the
+    # same includes and instances in the same order
+    def structure(text):
+        return [line for line in text.splitlines() if line.startswith((".include", "x"))]
+    record = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 16)
+    assert structure(record) == structure(trim.deck("h.spice", "n.spice", 32, (0, 0, 0), 24))
+    assert structure(record) == structure(trim.comp_deck("h.spice", "n.spice"))
+    assert len(structure(record)) == 3
+
+
+def test_missing_block_deck_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no such deck"):
+        trim.block_deck(str(tmp_path / "none.sp"), "h", "n")
+
+
+def test_figure_missing_or_garbled_fails():
+    assert trim.figure("comp_noise_mv = 0.137\n", "comp_noise_mv", "log") == pytest.approx(0.137)
+    with pytest.raises(trim.TrimError, match="0 values"):
+        trim.figure("comp_tint_ns = 3\n", "comp_noise_mv", "log")
+    with pytest.raises(trim.TrimError, match="no number"):
+        trim.figure("comp_noise_mv = nan-ish\n", "comp_noise_mv", "log")
