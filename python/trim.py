@@ -21,10 +21,10 @@ SPAN = 12                                         # step records at the code +- 
 # The ladder's modes fall by only 0.89 and 0.94 a period, so a window's mean would need some 120
 # periods to settle to 0.1 %: the output from period 4 to the first strobe is fitted with a
 # constant and the three modes, and the constant is the settled output. The record at mid-scale
-# starts from zero; the others start on the states it settled to plus the DAC's step, so their
-# modes start some ten times smaller and a shorter record holds.
-PERIODS_MID = 24
-PERIODS_TRIMMED = 16
+# starts from zero, the others on the states it settled to plus the DAC's step. That does not
+# let them be shorter: the virtual grounds start at vcm whatever the OTAs' offsets, and the jump
+# in the first phi1 (0.6 to 0.7 mV at the output) rings on in every record.
+PERIODS = 24
 FIRST_FIT = 4
 STATES = [("xdut.v1p", "xdut.v1n"), ("xdut.i2p", "xdut.i2n"), ("outp", "outn")]       # v1, i2, v3
 NODES = [node for pair in STATES for node in pair]
@@ -352,17 +352,21 @@ def settled_states(cols):
     return np.array([settled_record(cols, *pair) for pair in STATES])
 
 
-def mismatches(cols, code, thresholds, decide):
+def mismatches(cols, code, thresholds, decide, predict):
     """Decisions of one record that disagree with the defined polarity (about the measured
-    thresholds) or with decide(code, swap), the model's comparator at that code."""
+    thresholds) or with decide(code, swap), the model's comparator at that code. The model is
+    held to the transistors only where its own output at the code, predict(code), lies clearly
+    on the same side of the threshold as the output at the strobe."""
     count = 0
     for period, swapped, vout, got in decisions(cols, code):
         want = expected(vout, swapped, thresholds)
-        wrong = want is not None and (got != want or got != decide(code, swapped))
+        same_side = want is not None and expected(predict(code), swapped, thresholds) == want
+        wrong = want is not None and (got != want or (same_side and got != decide(code, swapped)))
         count += int(wrong)
         print(f"code {code}, strobe in period {period}: cmp_swap {swapped}, output {vout * 1e3:+.2f} mV, "
-              f"cmp_out {got}, expected {'either' if want is None else want}, model "
-              f"{decide(code, swapped)}{', WRONG' if wrong else ''}", file=sys.stderr)
+              f"cmp_out {got}, expected {'either' if want is None else want}, model {decide(code, swapped)} "
+              f"at {predict(code) * 1e3:+.2f} mV{'' if same_side else ' (not compared)'}"
+              f"{', WRONG' if wrong else ''}", file=sys.stderr)
     return count
 
 
@@ -370,14 +374,14 @@ def step_codes(code):
     return min(code + SPAN, 63), max(code - SPAN, 0)
 
 
-def figures(records, code, thresholds, decide):
+def figures(records, code, thresholds, decide, predict):
     """Residual (V, signed), step (V) and wrong decisions from the records at the code and the step codes."""
     hi, lo = step_codes(code)
     for c in (code, hi, lo):
         if c not in records:
             raise TrimError(f"no record at code {c}")
     levels = {c: settled_record(records[c]) for c in {code, hi, lo}}
-    wrong = sum(mismatches(records[c], c, thresholds, decide) for c in sorted({code, hi, lo}))
+    wrong = sum(mismatches(records[c], c, thresholds, decide, predict) for c in sorted({code, hi, lo}))
     return levels[code], (levels[hi] - levels[lo]) / (hi - lo), wrong
 
 
@@ -393,7 +397,7 @@ def main():
         return 1
     try:
         # untrimmed
-        mid, mid_draws = simulate(folder, MID, deck(header, netlist, MID, (0.0, 0.0, 0.0), PERIODS_MID))
+        mid, mid_draws = simulate(folder, MID, deck(header, netlist, MID, (0.0, 0.0, 0.0), PERIODS))
         offset = settled_record(mid)
         states = settled_states(mid)
 
@@ -424,7 +428,7 @@ def main():
             if c not in records:
                 # the DAC acts at INT1's virtual ground
                 start = states + np.array(ladder.offset_state(dac_mv[c] * 1e-3))
-                cols, got = simulate(folder, c, deck(header, netlist, c, start, PERIODS_TRIMMED))
+                cols, got = simulate(folder, c, deck(header, netlist, c, start, PERIODS))
                 same_draws(mid_draws, got, (f"trim{MID}.log", f"trim{c}.log"))
                 records[c] = cols
 
@@ -435,8 +439,12 @@ def main():
                 known[c, swap] = model.decide(folder, dac_mv, (offset - shift) * 1e3, vos * 1e3, c, swap)
             return known[c, swap]
 
-        residual, step, wrong = figures(records, code, thresholds, decide)
-        wrong += mismatches(mid, MID, thresholds, decide) if MID not in (code, *step_codes(code)) else 0
+        def predict(c):
+            return offset + dac_mv[c] * 1e-3
+
+        residual, step, wrong = figures(records, code, thresholds, decide, predict)
+        if MID not in (code, *step_codes(code)):
+            wrong += mismatches(mid, MID, thresholds, decide, predict)
         drawn = measure.drawn([netlist, os.path.join(ROOT, "spice", "tus_filter.sp")])
     except (TrimError, measure.RecordError, model.ModelError) as err:
         print(f"trim.py: {err}", file=sys.stderr)

@@ -46,7 +46,7 @@ def model_decide(code, swap):
 RATIOS = (0.87, -0.61, 1.0)        # v1, i2 and v3 over the output in a test record
 
 
-def write_record(path, code, mode, dvdd=DVDD, read_level=None, tail=None, periods=trim.PERIODS_TRIMMED):
+def write_record(path, code, mode, dvdd=DVDD, read_level=None, tail=None, periods=trim.PERIODS):
     """One record of `periods` periods at `code`; cmp_out decides as MODES[mode]. tail(k) is
     added to the output in period k."""
     settled = level(code)
@@ -88,29 +88,29 @@ def records(tmp_path, mode, code=CODE, **kw):
 # RECORDS
 
 def test_residual_step_and_right_decisions(tmp_path):
-    residual, step, wrong = trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, model_decide)
+    residual, step, wrong = trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, model_decide, level)
     assert residual == pytest.approx(level(CODE), abs=1e-6)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
 
 
 def test_mid_record_states(tmp_path):
-    cols = write_record(tmp_path / "trim32.txt", trim.MID, "right", periods=trim.PERIODS_MID)
+    cols = write_record(tmp_path / "trim32.txt", trim.MID, "right", periods=trim.PERIODS)
     assert trim.settled_record(cols) == pytest.approx(OFFSET, abs=1e-7)
     assert trim.settled_states(cols) == pytest.approx([r * OFFSET for r in RATIOS], abs=1e-7)
-    assert trim.mismatches(cols, trim.MID, THRESHOLDS, model_decide) == 0
-    assert trim.mismatches(cols, trim.MID, THRESHOLDS, lambda c, s: 1 - model_decide(c, s)) == 2
+    assert trim.mismatches(cols, trim.MID, THRESHOLDS, model_decide, level) == 0
+    assert trim.mismatches(cols, trim.MID, THRESHOLDS, lambda c, s: 1 - model_decide(c, s), level) == 2
 
 
 def test_short_record_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="a record of 8 periods"):
-        trim.figures(records(tmp_path, "right", periods=8), CODE, THRESHOLDS, model_decide)
+        trim.figures(records(tmp_path, "right", periods=8), CODE, THRESHOLDS, model_decide, level)
 
 
 def test_residual_keeps_its_sign(tmp_path):
-    residual = trim.figures(records(tmp_path, "right", code=40), 40, THRESHOLDS, model_decide)[0]
+    residual = trim.figures(records(tmp_path, "right", code=40), 40, THRESHOLDS, model_decide, level)[0]
     assert residual == pytest.approx(OFFSET + 8 * STEP, abs=1e-6)
-    residual = trim.figures(records(tmp_path, "right", code=20), 20, THRESHOLDS, model_decide)[0]
+    residual = trim.figures(records(tmp_path, "right", code=20), 20, THRESHOLDS, model_decide, level)[0]
     assert residual == pytest.approx(OFFSET - 12 * STEP, abs=1e-6)
 
 
@@ -122,7 +122,7 @@ def test_step_codes_clamped():
 
 def test_step_at_the_ends(tmp_path):
     # the step codes 63 and 46: a difference over 17 codes, not 24
-    residual, step, wrong = trim.figures(records(tmp_path, "right", code=58), 58, THRESHOLDS, model_decide)
+    residual, step, wrong = trim.figures(records(tmp_path, "right", code=58), 58, THRESHOLDS, model_decide, level)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
 
@@ -137,11 +137,11 @@ def test_settling_tail_fitted_out(tmp_path):
     hi, lo = trim.step_codes(CODE)
     recs = {c: write_record(tmp_path / f"trim{c}.txt", c, "right", tail=tail(s))
             for c, s in ((CODE, 0.7), (hi, 1), (lo, -0.5))}
-    residual, step, wrong = trim.figures(recs, CODE, THRESHOLDS, model_decide)
+    residual, step, wrong = trim.figures(recs, CODE, THRESHOLDS, model_decide, level)
     assert residual == pytest.approx(level(CODE), abs=1e-6)
     assert step == pytest.approx(STEP, rel=1e-4)
     assert wrong == 0
-    window = np.arange(*trim.schedule(trim.PERIODS_TRIMMED)[0])
+    window = np.arange(*trim.schedule(trim.PERIODS)[0])
     assert abs(np.mean([tail(1)(k) for k in window])) > 2e-4
 
 
@@ -152,21 +152,36 @@ def test_settling_tail_fitted_out(tmp_path):
 @pytest.mark.parametrize("mode, count", [("stuck_0", 4), ("stuck_1", 2), ("reversed", 6),
                                          ("follows_swap", 3)])
 def test_wrong_comparator_paths_counted(tmp_path, mode, count):
-    assert trim.figures(records(tmp_path, mode), CODE, THRESHOLDS, model_decide)[2] == count
+    assert trim.figures(records(tmp_path, mode), CODE, THRESHOLDS, model_decide, level)[2] == count
 
 
 def test_offset_of_other_sign(tmp_path):
     # with -VOS the comparator at CODE reads 0 in both states, and the right one is wrong by it
     def decide(code, swap):
         return int((-level(code) if swap else level(code)) - VOS > 0)
-    assert trim.figures(records(tmp_path, "right"), CODE, (VOS, -VOS), decide)[2] == 2
-    assert trim.figures(records(tmp_path, "stuck_0"), CODE, (VOS, -VOS), decide)[2] == 2
+    assert trim.figures(records(tmp_path, "right"), CODE, (VOS, -VOS), decide, level)[2] == 2
+    assert trim.figures(records(tmp_path, "stuck_0"), CODE, (VOS, -VOS), decide, level)[2] == 2
 
 
 def test_disagreeing_model_counted(tmp_path):
     def reversed_model(code, swap):
         return 1 - model_decide(code, swap)
-    assert trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, reversed_model)[2] == 6
+    assert trim.figures(records(tmp_path, "right"), CODE, THRESHOLDS, reversed_model, level)[2] == 6
+
+
+def test_model_on_the_other_side_not_compared(tmp_path):
+    # a model whose output at CODE sits 3.04 mV low reads 0 with swap low where the transistors
+    # read 1: that is its DAC table, not its polarity, and it is not counted
+    def predict(code):
+        return level(code) - 3.04e-3
+
+    def decide(code, swap):
+        return right(predict(code), swap)
+    recs = records(tmp_path, "right")
+    assert trim.figures(recs, CODE, THRESHOLDS, decide, predict)[2] == 0
+    assert trim.figures(recs, CODE, THRESHOLDS, decide, level)[2] == 1
+    # reversed, it is wrong wherever both lie on one side: all but that one strobe
+    assert trim.figures(recs, CODE, THRESHOLDS, lambda c, s: 1 - decide(c, s), predict)[2] == 5
 
 
 def test_decision_within_margin_not_judged(tmp_path, monkeypatch):
@@ -177,26 +192,26 @@ def test_decision_within_margin_not_judged(tmp_path, monkeypatch):
     def decide(code, swap):
         return int((-level(code) if swap else level(code)) + vos > 0)
     recs = records(tmp_path, "stuck_0", code=30)
-    assert trim.figures(recs, 30, (-vos, vos), decide)[2] == 2
+    assert trim.figures(recs, 30, (-vos, vos), decide, level)[2] == 2
     monkeypatch.setattr(trim, "MARGIN", 0.0)
-    assert trim.figures(recs, 30, (-vos, vos), decide)[2] == 3
+    assert trim.figures(recs, 30, (-vos, vos), decide, level)[2] == 3
 
 
 def test_cmp_out_between_levels_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="not a logic level"):
-        trim.figures(records(tmp_path, "right", read_level=0.6), CODE, THRESHOLDS, model_decide)
+        trim.figures(records(tmp_path, "right", read_level=0.6), CODE, THRESHOLDS, model_decide, level)
 
 
 def test_dead_logic_supply_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="logic supply"):
-        trim.figures(records(tmp_path, "right", dvdd=0.0), CODE, THRESHOLDS, model_decide)
+        trim.figures(records(tmp_path, "right", dvdd=0.0), CODE, THRESHOLDS, model_decide, level)
 
 
 def test_missing_record_fails(tmp_path):
     recs = records(tmp_path, "right")
     del recs[trim.step_codes(CODE)[1]]
     with pytest.raises(trim.TrimError, match="no record at code 17"):
-        trim.figures(recs, CODE, THRESHOLDS, model_decide)
+        trim.figures(recs, CODE, THRESHOLDS, model_decide, level)
 
 
 def test_missing_cmp_out_fails(tmp_path):
