@@ -142,7 +142,7 @@ doc/crossings.md) and `make psrr-floor` (the PSRR measurement's no-ripple floor,
 | tus_int1 | SPICE, drawn | integrator 1: OTA, CMFB, switches, cap_cmim in whole units (python/ladder.py); layout/tus_int1.tcl |
 | tus_int2, tus_int3 | SPICE | integrators 2 and 3 |
 | tus_filter | SPICE | the whole analog IP |
-| tus_cal | not built | calibration search: clk a quarter period after phi1, cmp_clk launched on clk's falling edge in mid-phi2 |
+| tus_cal | SystemVerilog | calibration search (rtl/tus_cal.sv), sg13g2_stdcell at 1.2 V through the stock OpenROAD flow (flow/) |
 
 ![tus_int1 layout](doc/tus_int1_layout.png)
 
@@ -155,6 +155,39 @@ each right plate carries as little wire as it can: every fF there adds to the of
 (doc/design-notes.md). `signoff run signoff/tus_int1.toml` holds it to zero DRC errors, an LVS
 match and the overshoot of its output after an input step on the extracted netlist. The whole
 filter simulates that extraction with its parallel MIM units merged (`make extracted`).
+
+## Calibration logic
+
+tus_cal runs once after reset. It holds the filter's input at vcm, waits 256 clock cycles for the
+integrators to leave wherever they powered up, and then runs two 6-bit successive-approximation
+searches of 6 decisions each. Every decision follows 128 cycles of settling at its trial code. The
+second search swaps the comparator's inputs and inverts the decision, so the comparator's offset
+enters the two codes with opposite signs, and the final code (c1 + c2 + 1) >> 1 cancels it. The
+final code is applied on cycle 1792, cal_hold falls and done rises; the output has settled on the
+code well before cycle 2048.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 128 kHz at 1.2 V levels, rising a quarter period after phi1 rises |
+| rst_n | in | asynchronous reset, active low; its release starts the calibration |
+| cmp_out | in | the comparator's decision through tus_lsdn: (V(outp) > V(outn)) xor cmp_swap |
+| trim[5:0] | out | trim code to tus_filter's trim5..trim0: 32 from reset, the trial codes, then the final code |
+| cal_hold | out | high from reset until the final code: the input is held at vcm |
+| cmp_clk | out | comparator strobe, one clk period high, launched on clk's falling edge (mid-phi2, while INT3 holds) |
+| cmp_swap | out | high through the second search |
+| done | out | high from the final code on |
+
+| clk rising edge after reset release | event |
+|---|---|
+| 0 | trim 32, cal_hold high, cmp_swap low |
+| 256 | power-up wait ends, first search at trial code 32 |
+| 256 + 128 k, k = 1 to 6 | decision k of the first search; the strobe rose at the falling edge half a cycle before |
+| 1024 | c1 is known; trim 32 and cmp_swap high for the second search |
+| 1024 + 128 k, k = 1 to 6 | decision k of the second search |
+| 1792 | trim (c1 + c2 + 1) >> 1, cal_hold low, done high |
+
+cmp_out is read on the rising edge after each strobe, half a clock period after the comparator
+decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
