@@ -1,0 +1,40 @@
+# ORFS design configuration of tus_cal: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+# (flow/run.sh sets WORK_HOME to build/flow).
+TUS_FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME     = tus_cal
+export DESIGN_NICKNAME = tus_cal
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(abspath $(TUS_FLOW_DIR)/../rtl/tus_cal.sv)
+export SDC_FILE      = $(TUS_FLOW_DIR)/tus_cal.sdc
+export SYNTH_HDL_FRONTEND = slang
+# synth without its early abc, as ORFS runs on the kit
+export SYNTH_ARGS    = -noabc
+
+# FLOORPLAN
+# The power ring wants a core of 100 um or more, 20 um inside the die.
+export DIE_AREA  = 0 0 150 150
+export CORE_AREA = 20 20 130 130
+export PLACE_DENSITY = 0.35
+# The platform's tracks miss the cells' grid.
+export MAKE_TRACKS    = $(TUS_FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL  = $(TUS_FLOW_DIR)/fastroute.tcl
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 binds the leaves too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# TIMING
+# Both Liberty corners repaired; hold repaired 100 ps clear, for the 5 % derate of the timing after the flow.
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.0
+
+# FILL
+# Decap cells break M1.b.
+export USE_FILL   = 1
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export OR_SEED = 7
