@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells schematic_int1 gds extracted png sim test unit signoff crossings psrr-floor clean
+.PHONY: all netlist benchcells schematic_int1 gds extracted png sim test unit signoff crossings psrr-floor flow reset-gates clean
 all: netlist benchcells schematic_int1 gds extracted
 
 # NETLISTS
@@ -95,7 +95,26 @@ signoff: netlist benchcells gds schematic_int1 extracted
 
 test: netlist benchcells gds unit signoff
 
+# CALIBRATION LOGIC
+# tus_cal through the stock OpenROAD flow into build/flow, timed at the slow and fast Liberty corners.
+flow:
+	flow/run.sh
+
 # OUTSIDE CI
+# The reset test on the flow's routed netlist with the kit's cell models, without delays: Icarus
+# reads none of their specify blocks.
+GATES := build/flow/results/ihp-sg13g2/tus_cal/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+$(GATES): rtl/tus_cal.sv $(wildcard flow/*)
+	flow/run.sh
+
+reset-gates: $(GATES)
+	@mkdir -p build/logic
+	iverilog -g2012 -gno-specify -o build/logic/tus_cal_reset_gates.vvp tb/tus_cal_reset.sv $(GATES) \
+	  $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v > build/logic/reset_gates_build.log 2>&1
+	set -o pipefail; vvp -n build/logic/tus_cal_reset_gates.vvp | tee build/logic/reset_gates.log
+	@grep -q '^reset_unknowns = 0$$' build/logic/reset_gates.log
+
 # Block benches once at each crossing that the corners leave out, no mismatch; INT1 extracted.
 CROSSINGS := ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs
 CROSSING_BENCHES := clkbuf comp comp_noise comp_offset startup trimdac dacloop stability offset noise

@@ -4,7 +4,8 @@ current_design tus_cal
 # 128 kHz, a quarter period after phi1.
 set clk_period 7812.5
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 2.0 [get_clocks clk]
 
 # INPUTS

@@ -167,13 +167,8 @@ def ota_noise(folder, header, netlist):
     return data[:, 0], data[:, 1] ** 2, data[:, 3] ** 2, float(total[1])
 
 
-def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        fail("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it as a signoff command bench)")
-    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+def estimate(folder, header, netlist, temp_k):
+    """Output noise of the whole filter, rms differential over 0..F_BAND, and its parts."""
     carea_um2, section = cap_area_density(header)
     caps, cint = integrator_caps(carea_um2)
     coeff = ratios(caps, cint)
@@ -205,14 +200,26 @@ def main():
         folded = on_white_var / beta / f_nyquist + flicker
         shape = np.abs(sum(branches.values()) * gains[k]) + (1.0 if k == 3 else 0.0)
         ota_var += np.sum(folded * shape ** 2) * df
-    total_uv = math.sqrt(ktc_var + ota_var) * 1e6
-    print(f"ktc_uv = {math.sqrt(ktc_var) * 1e6:.2f}")
-    print(f"ota_uv = {math.sqrt(ota_var) * 1e6:.2f}")
-    print(f"ota_white_nv_rthz = {math.sqrt(white) * 1e9:.2f}")
-    print(f"cmfb_switched_pf = {c_cmfb * 1e12:.3f}")
-    print(f"noise_uv = {total_uv:.2f}")
-    print(f"noise: caps at {section} ({carea_um2 * 1e15:.3f} fF/um^2), {temp_k:.1f} K; CMFB capacitors "
-          "inject common-mode charge only and are not added", file=sys.stderr)
+    return {"ktc_uv": math.sqrt(ktc_var) * 1e6, "ota_uv": math.sqrt(ota_var) * 1e6,
+            "ota_white_nv_rthz": math.sqrt(white) * 1e9, "cmfb_switched_pf": c_cmfb * 1e12,
+            "noise_uv": math.sqrt(ktc_var + ota_var) * 1e6, "section": section, "carea_um2": carea_um2}
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not header or not netlist:
+        fail("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it as a signoff command bench)")
+    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    est = estimate(folder, header, netlist, temp_k)
+    print(f"ktc_uv = {est['ktc_uv']:.2f}")
+    print(f"ota_uv = {est['ota_uv']:.2f}")
+    print(f"ota_white_nv_rthz = {est['ota_white_nv_rthz']:.2f}")
+    print(f"cmfb_switched_pf = {est['cmfb_switched_pf']:.3f}")
+    print(f"noise_uv = {est['noise_uv']:.2f}")
+    print(f"noise: caps at {est['section']} ({est['carea_um2'] * 1e15:.3f} fF/um^2), {temp_k:.1f} K; CMFB "
+          "capacitors inject common-mode charge only and are not added", file=sys.stderr)
     return 0
 
 
