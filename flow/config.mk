@@ -1,5 +1,3 @@
-# ORFS design configuration of tus_cal: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
-# (flow/run.sh sets WORK_HOME to build/flow).
 TUS_FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = tus_cal

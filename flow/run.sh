@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# tus_cal through the stock OpenROAD flow into build/flow, then timed at the slow and fast
-# Liberty corners with a 5 % derate; prints route_violations, setup_slack_ns, hold_slack_ns.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 WORK=$ROOT/build/flow
@@ -30,11 +28,14 @@ for f in "$RESULTS/6_final.odb" "$RESULTS/6_final.v" "$RESULTS/6_final.spef" "$L
 done
 
 # ROUTING
+# The detailed router's own count after its last pass, and nets that break the antenna rule.
 violations=$(python3 -c '
 import json, sys
 m = json.load(open(sys.argv[1]))
-print(int(m["detailedroute__route__drc_errors"]))' "$LOGS/5_2_route.json") || {
-  echo "run.sh: no DRC count in 5_2_route.json" >&2; exit 1; }
+drc, antenna = int(m["detailedroute__route__drc_errors"]), int(m["detailedroute__antenna__violating__nets"])
+print(f"routing: {drc} DRC errors, {antenna} nets over the antenna ratio", file=sys.stderr)
+print(drc + antenna)' "$LOGS/5_2_route.json") || {
+  echo "run.sh: no DRC or antenna count in 5_2_route.json" >&2; exit 1; }
 
 # TIMING
 # One Liberty corner loaded at a time, on the routed netlist with its extracted parasitics.

@@ -1,9 +1,10 @@
-# Routed tus_cal at one Liberty corner, 5 % derate both ways.
+# LOAD
 read_db $::env(TUS_ODB)
 read_liberty $::env(TUS_LIB)
 read_sdc $::env(TUS_SDC)
 read_spef $::env(TUS_SPEF)
 set_propagated_clock [all_clocks]
+# 5 % derate both ways
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -17,9 +17,8 @@ import model  # noqa: E402
 import noise  # noqa: E402
 
 # TRANSISTOR RECORD
-# 12 kHz makes 3 whole cycles in 32 periods. The deck starts on the sine's steady state of the
-# ideal equations, so a few periods lead the record; what settles in them and after is fitted out
-# with the ladder's modes.
+# Started on the ideal equations' steady state, so 4 periods lead; what still settles (the
+# filter's own offset among it) is fitted out with the ladder's modes. 3 cycles of 12 kHz.
 T = 1 / ladder.FS
 F12 = 12e3
 LEAD = 4
@@ -27,7 +26,7 @@ RECORD = 32
 PERIODS = LEAD + RECORD
 
 # MODEL RECORDS
-# The model settles on its own before it records: whole cycles of each tone in the record.
+# steady (the model settles first), whole cycles of each tone
 N_TONES = 128                      # 1 kHz and 12 kHz, as benches/tones.sp
 N_BAND = 2560                      # 50 Hz bins
 BAND_HZ = [50.0] + [100.0 * k for k in range(1, 31)]     # 50 Hz to 3 kHz

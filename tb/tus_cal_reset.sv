@@ -1,7 +1,4 @@
 `timescale 1ns / 1ps
-// Reset of tus_cal with its inputs unknown, then a whole calibration: every output must be 0 or 1
-// after reset and at every clock edge up to done and beyond. Prints reset_unknowns = N.
-// Runs on the RTL or on the flow's netlist (the same ports).
 module tus_cal_reset;
 
   // TIMING
