@@ -7,14 +7,14 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(abspath $(TUS_FLOW_DIR)/../rtl/tus_cal.sv)
 export SDC_FILE      = $(TUS_FLOW_DIR)/tus_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
-# synth without its early abc, as ORFS runs on the kit
+# no generic abc before mapping
 export SYNTH_ARGS    = -noabc
 
 # FLOORPLAN
 # The power ring wants a core of 100 um or more, 20 um inside the die.
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.35
+export PLACE_DENSITY = 0.35     # some 3,100 um^2 of cells
 # The platform's tracks miss the cells' grid.
 export MAKE_TRACKS    = $(TUS_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL  = $(TUS_FLOW_DIR)/fastroute.tcl
@@ -25,7 +25,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # TIMING
-# Both Liberty corners repaired; hold repaired 100 ps clear, for the 5 % derate of the timing after the flow.
+# both corners repaired; hold 100 ps clear for the 5 % derate
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.0
