@@ -2,7 +2,11 @@
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 WORK=$ROOT/build/flow
-: "${FLOW_HOME:?FLOW_HOME is not set}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[[ -f $FLOW_HOME/Makefile ]] || { echo "run.sh: no OpenROAD-flow-scripts in $FLOW_HOME" >&2; exit 1; }
+for tool in openroad yosys; do
+  command -v $tool > /dev/null || { echo "run.sh: no $tool on this machine" >&2; exit 1; }
+done
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 # Yosys's abc hangs with a long TMPDIR.
 export TMPDIR=/tmp
