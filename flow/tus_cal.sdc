@@ -13,7 +13,7 @@ set_clock_transition 2.0 [get_clocks clk]
 # half a period before the rising edge that reads it, and changes no earlier than that edge.
 set_input_delay -max [expr {$clk_period / 2}] -clock clk [get_ports cmp_out]
 set_input_delay -min [expr {$clk_period / 2}] -clock clk [get_ports cmp_out]
-# rst_n released within a tenth of a period after the edge: tus_cal has no reset synchroniser.
+# rst_n reaches only the reset synchroniser, released within a tenth of a period after the edge.
 set_input_delay -max [expr {$clk_period * 0.1}] -clock clk [get_ports rst_n]
 set_input_delay -min 0 -clock clk [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp_out rst_n}]

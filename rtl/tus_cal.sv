@@ -11,7 +11,8 @@ module tus_cal (
 );
 
   // TIMING
-  localparam logic [7:0] LAST_POWER_UP = 8'd255;   // 256 cycles: the integrators start anywhere
+  // 256 cycles from rst_n's release, two of them in the reset synchroniser: the integrators start anywhere
+  localparam logic [7:0] LAST_POWER_UP = 8'd253;
   localparam logic [7:0] LAST_SETTLE   = 8'd127;   // 128 cycles a trial code
   localparam logic [5:0] MID_SCALE = 6'b100000;
 
@@ -27,6 +28,20 @@ module tus_cal (
   logic [2:0] bit_index;
   logic [5:0] first_code;
 
+  // RESET SYNCHRONISER
+  // Asserted at once, released on clk so that no register sees rst_n rise near its edge.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
   // DECISION
   // The swapped search reads the inverted comparator, so high always means the output is above zero.
   logic output_high;
@@ -40,8 +55,8 @@ module tus_cal (
   assign mean_code   = 6'((7'(first_code) + 7'(kept) + 7'd1) >> 1);
 
   // SEARCH
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state      <= WAIT_POWER_UP;
       count      <= '0;
       bit_index  <= 3'd5;
@@ -94,8 +109,8 @@ module tus_cal (
   // STROBE
   // Launched on clk's falling edge, mid-phi2 while INT3 holds, in the last cycle of each settle;
   // the decision is taken on the next rising edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n)
       cmp_clk <= 1'b0;
     else
       cmp_clk <= (state == SEARCH_DIRECT || state == SEARCH_SWAPPED) && count == LAST_SETTLE;
