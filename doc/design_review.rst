@@ -41,17 +41,22 @@ Review of the architecture
        truncation.
      - serious
      - Final code (c1 + c2 + 1) >> 1.
-     - The logic bench's fine offset sweep. Pending (review_dr3): tus_cal is not built.
+     - logic bench (tb/tus_cal_tb.sv, row logic_bench): expected codes computed from the DAC
+       transfer, 407 cases with c1 + c2 odd; a truncating mean gave 935 failures.
    * - DR4
      - Search row at corners without mismatch never meets a large offset.
      - serious
      - The search bench sweeps the four sign pairs of the 3-sigma offsets.
-     - Pending (review_dr4): the model is not built.
+     - search bench, rows offset_search and search_cycles at every corner: the four sign pairs of
+       +-15 mV filter and +-8 mV comparator offset and a 0.1 mV sweep of the filter offset, with the
+       corner's DAC table and comparator noise from its own block runs.
    * - DR5
      - Integrators powering up anywhere in their swing are 2.3 mV off at cycle 128.
      - serious
      - 256 cycles before the first decision; the model starts saturated.
-     - Pending (review_dr5): tus_cal and the model are not built.
+     - tus_cal waits 256 cycles from reset release; the model starts from the worst of its eight
+       saturated states (1.77 mV off at cycle 128, under 1 uV at 256); search bench and
+       ``tests/test_model.py``.
    * - DR6
      - About 10,800 whole-filter periods in one CI run, past 120 minutes on 2 cores.
      - serious
@@ -127,7 +132,8 @@ Second review of the plan
      - tus_cal strobes on a switching edge.
      - serious
      - clk a quarter period after phi1; cmp_clk launched on clk's falling edge, mid-phi2.
-     - Pending (review2_case2): tus_cal is not built.
+     - tus_cal's cmp_clk register runs on clk's falling edge; the logic bench checks the strobe and
+       decision cycles, and the model strobes INT3's output mid-phi2 as the filter does.
    * - Case 3
      - Monotonicity simulated without mismatch.
      - serious
@@ -137,7 +143,8 @@ Second review of the plan
      - The search sweeps budgeted, not simulated, offsets.
      - serious
      - 3-sigma rows of 30 samples bound the offsets that the search sweeps.
-     - comp_offset_3sigma and filter_offset_3sigma rows; the search bench pending (review2_case4).
+     - comp_offset_3sigma and filter_offset_3sigma rows hold the 3-sigma offsets inside +-8 mV and
+       +-15 mV at every corner, and the search bench sweeps those bounds at the same corner.
 
 Review of the first landing
 ---------------------------

@@ -169,7 +169,7 @@ code well before cycle 2048.
 | port | direction | function |
 |---|---|---|
 | clk | in | 128 kHz at 1.2 V levels, rising a quarter period after phi1 rises |
-| rst_n | in | asynchronous reset, active low; its release starts the calibration |
+| rst_n | in | reset, active low: asserted at once, released through a two-stage synchroniser; its release starts the calibration |
 | cmp_out | in | the comparator's decision through tus_lsdn: (V(outp) > V(outn)) xor cmp_swap |
 | trim[5:0] | out | trim code to tus_filter's trim5..trim0: 32 from reset, the trial codes, then the final code |
 | cal_hold | out | high from reset until the final code: the input is held at vcm |

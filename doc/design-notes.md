@@ -224,3 +224,27 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   62.53 / 63.19 dB; trim at slow_cold and fast_hot steps within 0.1 uV and offsets within
   0.03 mV. It agreed, but it stopped in one run of eleven with the ringing above, so the decks stay
   on gear (pending ci_budget).
+
+## tus_cal, the model and the flow
+
+- **The search bench read 24.5 mV at fast_hot once.** One of its cases had compiled a copy of
+  rtl/tus_cal.sv in which a fault patch was being prepared. Fix: fault patches are made in a copy
+  of the project; the rerun read 0.79 mV.
+- **Icarus 13 stopped at run time on a `case` over strings** (`%load/v error`). Fix: if and else on
+  string compares in model/tus_model_run.sv. `$value$plusargs` can't write an array element either;
+  it reads into plain variables first.
+- **tus_cal stayed unknown in the model when reset was released before clk's first edge.** Reset
+  had been held only by the declaration. Fix: the driver holds rst_n low for two periods.
+- **rst_n reached every register of tus_cal directly.** A release near clk's rising edge would
+  leave some registers in reset for one more cycle than others, and the SDC had to assume a release
+  within a tenth of a period. Fix: a two-stage reset synchroniser, asserted at once and released on
+  clk. The power-up wait counts 254 cycles after it, so the decisions and the final code keep their
+  cycles from rst_n's release (logic bench, 0 failures).
+- **The flow's timing script read 3e12 ns of slack.** `sta::time_sta_ui` scaled a figure that
+  `worst_slack` already gives in ns; the check for a timed path caught it. Fix: worst_slack as it is.
+- **The flow put delay cells on every output.** A 0.5 ns clock uncertainty applied to hold as well.
+  Fix: 0.5 ns for setup, 0.1 ns for hold.
+- **Icarus can't read the kit's stdcell specify blocks** ("ifnone with an edge-sensitive path").
+  Fix: the gate-level reset test (make reset-gates) runs with -gno-specify, without delays.
+- **The model's ripple over a 100 Hz tone grid read 0.0022 dB low.** The passband's maximum is at
+  DC. Fix: a 50 Hz grid, two coherent records of 2560 periods with 16 and 15 tones.
