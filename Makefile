@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells schematic_int1 gds extracted png sim test unit signoff crossings psrr-floor flow reset-gates clean
+.PHONY: all netlist benchcells schematic_int1 gds extracted png plots sim test unit signoff crossings psrr-floor flow reset-gates clean
 all: netlist benchcells schematic_int1 gds extracted
 
 # NETLISTS
@@ -78,6 +78,12 @@ build/extracted/tus_int1_merged.spice: build/gds/tus_int1.gds python/merge_mim.p
 # The layout plot in doc/ (committed).
 png: build/gds/tus_int1.gds
 	klayout -zz -r python/layout_png.py -rd gds=$< -rd png=doc/tus_int1_layout.png
+
+# Datasheet plots in doc/ (committed): the model's response with the transistor points of a signoff
+# run, and one search of the model.
+VALUES ?= build/signoff/tusladder/spec/values.csv
+plots:
+	python3 python/plots.py $(VALUES) doc
 
 # The main job: the whole filter at typical, with its figures (gain, attenuation, THD, power).
 sim: netlist benchcells gds extracted
