@@ -451,7 +451,7 @@ def main():
         return 1
     print(f"comparator thresholds {thresholds[0] * 1e3:+.3f} mV (swap low), {thresholds[1] * 1e3:+.3f} mV "
           f"(swap high); noise {noise_mv:.3f} mV rms; model code {code} (c1 {found['c1']}, c2 {found['c2']}), "
-          f"model residual {found['residual_mv']:+.3f} mV", file=sys.stderr)
+          f"model residual {found['residual_mv']:+.3f} mV as the comparator sees it", file=sys.stderr)
     print(f"output offset {offset * 1e3:+.3f} mV at code {MID} before trim, "
           f"{residual * 1e3:+.3f} mV at code {code} after", file=sys.stderr)
     print(f"offset_mv = {offset * 1e3:.3f}")
