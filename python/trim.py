@@ -33,17 +33,22 @@ NODES = [node for pair in STATES for node in pair]
 MARGIN = 0.25e-3
 
 # COMPARATOR OFFSET
-# Strobes on the filter's own comparator, its outputs forced through RF. One transient holds
-# them all: it stops after each strobe to set the next input of a bisection, STEPS halvings of
-# +-SEARCH with swap low, then STEPS with swap high. The clocks run on: with the outputs forced
-# they reach the comparator only through RF.
-SEARCH = 24e-3
-STEPS = 10
+# Strobes on the filter's own comparator, its outputs forced through RF from vcm +- vd/2, the
+# clocks running on (they reach the comparator only through RF). Each pass is one transient
+# with the levels set in advance, swap low then swap high: the first a grid over +-SEARCH, each
+# next one POINTS levels inside the bracket that the last one found. Setting each level with
+# 'alter' at a stop of one transient stopped the fast_hot run with 'timestep too small'. A
+# strobe costs some 4 s of the whole filter, so the brackets end 0.25 mV wide.
+SEARCH = 16e-3
+GRID = 9                  # 4 mV apart
+POINTS = 3                # 1 mV, then 0.25 mV apart
+PASSES = 3
 RF = 1.0
 T_FIRST = 0.3e-6          # first strobe
 T_EVERY = 0.5e-6          # strobe spacing
 T_HIGH = 0.2e-6           # cmp_clk high
-T_STOP = 0.35e-6          # read after the rise, cmp_clk low again
+T_READ = 0.35e-6          # after the rise, cmp_clk low again
+T_MOVE = 0.37e-6          # next level, 20 ns ramp
 # devices whose mismatch draws must be equal in every deck of one sample
 PROBES = ["xm1", "xm2", "xm3", "xm4"]
 
@@ -120,65 +125,57 @@ def deck(header, netlist, code, start, periods):
     return "\n".join(lines) + "\n"
 
 
-def comp_deck(header, netlist):
+def comp_deck(header, netlist, levels, name):
     """The comparator of the sample's own tus_filter, the filter at mid-scale code with its
-    outputs forced to vcm +- vd/2: a bisection on vd in each swap state, one strobe a step."""
-    lines = bench("trim_comp: comparator offset inside the whole filter, one mismatch sample",
+    outputs forced: one strobe at each (cmp_swap, vd) of levels."""
+    lines = bench(f"{name}: comparator offset inside the whole filter, one mismatch sample",
                   header, netlist, MID, (0.0, 0.0, 0.0))
-    strobes = 2 * STEPS
-    clk, stops = ["0 0"], []
-    for k in range(strobes):
+    clk, force, swap = ["0 0"], [f"0 {levels[0][1]:.6g}"], ["0 0"]
+    for k, (swapped, vd) in enumerate(levels):
         t0 = T_FIRST + k * T_EVERY
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + T_HIGH:.9g} {{vddl}}",
                 f"{t0 + T_HIGH + 15e-9:.9g} 0"]
-        stops.append(f"stop when time = {t0 + T_STOP:.9g}")
-    lines += ["* outputs forced; the differential is read back at each stop",
-              "vfp fp 0 1.5", "vfn fn 0 1.5", f"rfp fp outp {RF}", f"rfn fn outn {RF}",
-              "vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 0",
-              ".control",
-              "save v(outp) v(outn) v(cmp_out) v(dvdd)",
-              *stops,
-              f"let lo = {-SEARCH:.6g}",
-              f"let hi = {SEARCH:.6g}",
-              "let s = 0",
-              "let n = 0",
-              f"tran 2n {T_FIRST + (strobes - 1) * T_EVERY + T_STOP + 10e-9:.9g} 0 50n",
-              "let k = 0",
-              f"while k < {strobes}",
-              "  let last = length(time) - 1",
-              "  let qv = v(cmp_out)[last]",
-              "  let vl = v(dvdd)[last]",
-              "  let va = v(outp)[last] - v(outn)[last]",
-              '  echo "strobe $&s $&va $&qv $&vl"',
-              "  * q high: the input reads above the threshold with swap low, below it with swap high",
-              "  let up = 0",
-              "  if qv > 0.5*vl",
-              "    let up = 1",
-              "  end",
-              "  if up = 1 - s",
-              "    let hi = (lo + hi)/2",
-              "  else",
-              "    let lo = (lo + hi)/2",
-              "  end",
-              "  let n = n + 1",
-              f"  if n = {STEPS}",
-              "    let s = 1",
-              "    let n = 0",
-              f"    let lo = {-SEARCH:.6g}",
-              f"    let hi = {SEARCH:.6g}",
-              "    alter vswap dc = $&vl",
-              "  end",
-              "  let vp = 1.5 + (lo + hi)/4",
-              "  let vn = 1.5 - (lo + hi)/4",
-              "  alter vfp dc = $&vp",
-              "  alter vfn dc = $&vn",
-              "  let k = k + 1",
-              f"  if k < {strobes}",
-              "    resume",
-              "  end",
-              "end",
+        if k + 1 < len(levels):
+            move = t0 + T_MOVE
+            force += [f"{move:.9g} {vd:.6g}", f"{move + 20e-9:.9g} {levels[k + 1][1]:.6g}"]
+            if levels[k + 1][0] != swapped:
+                swap += [f"{move:.9g} {{vddl*{swapped}}}", f"{move + 20e-9:.9g} {{vddl*{levels[k + 1][0]}}}"]
+    if levels[0][0]:
+        raise TrimError("comparator levels must start with swap low")
+    stop = T_FIRST + (len(levels) - 1) * T_EVERY + T_READ + 10e-9
+    lines += ["* outputs forced from vcm +- vd/2",
+              "vforce force 0 pwl(" + " ".join(force) + ")",
+              "efp fp vcm force 0 0.5", "efn fn vcm force 0 -0.5", f"rfp fp outp {RF}", f"rfn fn outn {RF}",
+              "vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
+              ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(cmp_out) v(dvdd)",
+              f"tran 2n {stop:.9g} 0 50n", f"wrdata {name}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def comp_levels(strobes):
+    """The (cmp_swap, vd) levels of the next pass: a grid for the first, then POINTS levels
+    evenly inside each swap state's bracket."""
+    if not strobes:
+        grid = np.linspace(-SEARCH, SEARCH, GRID)
+        return [(swap, float(vd)) for swap in (0, 1) for vd in grid]
+    levels = []
+    for swap in (0, 1):
+        below, above = bracket(strobes, swap)
+        inside = np.linspace(below, above, POINTS + 2)[1:-1]
+        levels += [(swap, float(vd)) for vd in inside]
+    return levels
+
+
+def comp_strobes(cols, levels):
+    """Each strobe of a comparator pass as (cmp_swap, vd read back, cmp_out, dvdd)."""
+    found = []
+    for k, (swapped, _) in enumerate(levels):
+        t = np.array([T_FIRST + k * T_EVERY + T_READ])
+        vd = float(measure.sample(cols["time"], cols["outp"] - cols["outn"], t)[0])
+        q = float(measure.sample(cols["time"], cols["cmp_out"], t)[0])
+        found.append((swapped, vd, q, float(measure.sample(cols["time"], cols["dvdd"], t)[0])))
+    return found
 
 
 def block_deck(path, header, netlist):
@@ -265,33 +262,31 @@ def dac_transfer(log):
 
 # COMPARATOR
 
-def comp_thresholds(log):
+def bracket(strobes, swap):
+    """The highest vd read below the threshold and the lowest above it, in one swap state."""
+    above, below = [], []
+    mine = [st for st in strobes if st[0] == swap]
+    for _, vd, q, vl in mine:
+        if not 1.0 < vl < 1.5:
+            raise TrimError(f"comparator offset: dvdd at {vl:.3f} V, not the 1.2 V logic supply")
+        if 0.2 * vl < q < 0.8 * vl:
+            raise TrimError(f"comparator offset: cmp_out at {q:.3f} V at {vd * 1e3:+.3f} mV: "
+                            f"not a logic level")
+        # above the threshold: cmp_out high with swap low, low with swap high
+        (above if (q > 0.5 * vl) != swap else below).append(vd)
+    if not above or not below:
+        raise TrimError(f"comparator offset: no decision threshold within +-{SEARCH * 1e3:g} mV "
+                        f"with swap {swap}")
+    if max(below) >= min(above):
+        raise TrimError(f"comparator offset: decisions with swap {swap} are not monotonic in the input")
+    return max(below), min(above)
+
+
+def comp_thresholds(strobes):
     """The output (V) at which the comparator's decision turns, with swap low and with swap high,
-    from the strobes of comp_deck. An offset vos of its own gives -vos and +vos; what the swap does
-    not reverse shifts both alike."""
-    strobes = [(int(s), float(vd), float(q), float(vl))
-               for s, vd, q, vl in re.findall(r"^strobe (\d) (\S+) (\S+) (\S+)", log, re.M)]
-    thresholds = []
-    for swap in (0, 1):
-        above, below = [], []
-        mine = [st for st in strobes if st[0] == swap]
-        if len(mine) != STEPS:
-            raise TrimError(f"comparator offset: {len(mine)} strobes with swap {swap}, not {STEPS}")
-        for _, vd, q, vl in mine:
-            if not 1.0 < vl < 1.5:
-                raise TrimError(f"comparator offset: dvdd at {vl:.3f} V, not the 1.2 V logic supply")
-            if 0.2 * vl < q < 0.8 * vl:
-                raise TrimError(f"comparator offset: cmp_out at {q:.3f} V at {vd * 1e3:+.3f} mV: "
-                                f"not a logic level")
-            # above the threshold: cmp_out high with swap low, low with swap high
-            (above if (q > 0.5 * vl) != swap else below).append(vd)
-        if not above or not below:
-            raise TrimError(f"comparator offset: no decision threshold within +-{SEARCH * 1e3:g} mV "
-                            f"with swap {swap}")
-        if max(below) >= min(above):
-            raise TrimError(f"comparator offset: decisions with swap {swap} are not monotonic in the input")
-        thresholds.append((max(below) + min(above)) / 2)
-    return tuple(thresholds)
+    from the strobes of all passes. An offset vos of its own gives -vos and +vos; what the swap
+    does not reverse shifts both alike."""
+    return tuple(sum(bracket(strobes, swap)) / 2 for swap in (0, 1))
 
 
 # RECORDS
@@ -402,9 +397,15 @@ def main():
         states = settled_states(mid)
 
         # the sample's own comparator
-        comp_log = run(folder, "trim_comp", comp_deck(header, netlist))
-        same_draws(mid_draws, draws(comp_log, "trim_comp.log"), (f"trim{MID}.log", "trim_comp.log"))
-        thresholds = comp_thresholds(comp_log)
+        strobes = []
+        for n in range(PASSES):
+            levels = comp_levels(strobes)
+            name = f"trim_comp{n + 1}"
+            log = run(folder, name, comp_deck(header, netlist, levels, name))
+            same_draws(mid_draws, draws(log, f"{name}.log"), (f"trim{MID}.log", f"{name}.log"))
+            strobes += comp_strobes(measure.read_wrdata(os.path.join(folder, f"{name}.txt"),
+                                                        ["outp", "outn", "cmp_out", "dvdd"]), levels)
+        thresholds = comp_thresholds(strobes)
         # The model's comparator has one offset that the swap reverses; what the swap does not
         # reverse acts as an output offset that only the comparator sees, and the search trims
         # it in.

@@ -223,33 +223,26 @@ def test_missing_cmp_out_fails(tmp_path):
 
 # COMPARATOR OFFSET
 
-def comp_log(vos, common=0.0, misread=0.0, q=None, dvdd=1.08, steps=trim.STEPS):
-    """The strobe lines of trim_comp for a comparator that decides on vd + vos (swap low) and
+def comparator(vos, common=0.0, misread=0.0, q=None, dvdd=1.08, passes=trim.PASSES):
+    """The strobes of all passes for a comparator that decides on vd + vos (swap low) and
     -vd + vos (swap high), with a swap-independent shift `common` of both thresholds; the
-    differential read at each strobe is off the forced one by `misread`."""
-    lines = ["Circuit: trim_comp"]
-    for s in (0, 1):
-        lo, hi = -trim.SEARCH, trim.SEARCH
-        for _ in range(steps):
-            mid = (lo + hi) / 2
-            vd = mid - common
-            up = int((-vd if s else vd) + vos > 0)
-            level = dvdd * up if q is None else q
-            lines.append(f"strobe {s} {mid + misread:.6e} {level:.6e} {dvdd:.6e}")
-            if (up ^ s) == 1:
-                hi = mid
-            else:
-                lo = mid
-    return "\n".join(lines) + "\n"
+    differential read back is off the forced one by `misread`."""
+    strobes = []
+    for _ in range(passes):
+        for s, vd in trim.comp_levels(strobes):
+            up = int((-(vd - common) if s else vd - common) + vos > 0)
+            strobes.append((s, vd + misread, dvdd * up if q is None else q, dvdd))
+    return strobes
 
 
-RESOLUTION = 2 * trim.SEARCH / 2 ** trim.STEPS
+RESOLUTION = 2 * trim.SEARCH / (trim.GRID - 1) / (trim.POINTS + 1) ** (trim.PASSES - 1)
 
 
 @pytest.mark.parametrize("vos, common", [(2.5e-3, 0.3e-3), (-3.1e-3, -0.2e-3), (7.2e-3, 0.0),
-                                         (0.02e-3, 0.85e-3)])
+                                         (0.02e-3, 0.85e-3), (-12.5e-3, 1.5e-3)])
 def test_comp_thresholds_known(vos, common):
-    low, high = trim.comp_thresholds(comp_log(vos, common, misread=0.04e-3))
+    low, high = trim.comp_thresholds(comparator(vos, common, misread=0.04e-3))
+    assert RESOLUTION == pytest.approx(0.25e-3)
     assert low == pytest.approx(-vos + common + 0.04e-3, abs=RESOLUTION)
     assert high == pytest.approx(vos + common + 0.04e-3, abs=RESOLUTION)
 
@@ -265,29 +258,55 @@ def test_expected_about_each_threshold():
 
 def test_comp_thresholds_stuck_fails():
     with pytest.raises(trim.TrimError, match="no decision threshold"):
-        trim.comp_thresholds(comp_log(2e-3, q=0.0))
+        comparator(2e-3, q=0.0)
 
 
 def test_comp_thresholds_beyond_search_fails():
     with pytest.raises(trim.TrimError, match="no decision threshold"):
-        trim.comp_thresholds(comp_log(30e-3))
+        comparator(20e-3)
 
 
 def test_comp_thresholds_between_levels_fails():
     with pytest.raises(trim.TrimError, match="not a logic level"):
-        trim.comp_thresholds(comp_log(2e-3, q=0.55))
+        comparator(2e-3, q=0.55)
 
 
-def test_comp_thresholds_short_log_fails():
-    with pytest.raises(trim.TrimError, match="strobes with swap"):
-        trim.comp_thresholds(comp_log(2e-3, steps=trim.STEPS - 1))
+def test_comp_thresholds_missing_swap_state_fails():
+    strobes = [st for st in comparator(2e-3) if st[0] == 0]
+    with pytest.raises(trim.TrimError, match="with swap 1"):
+        trim.comp_thresholds(strobes)
 
 
 def test_comp_thresholds_not_monotonic_fails():
-    text = comp_log(2e-3).replace("strobe 0 -1.200000e-02 0.000000e+00", "strobe 0 -1.200000e-02 1.080000e+00")
-    assert text != comp_log(2e-3)
+    strobes = comparator(2e-3)
+    # a high decision with swap low far below the threshold
+    strobes.append((0, -12e-3, 1.08, 1.08))
     with pytest.raises(trim.TrimError, match="not monotonic"):
-        trim.comp_thresholds(text)
+        trim.comp_thresholds(strobes)
+
+
+def test_comp_deck_levels_and_read_back(tmp_path):
+    levels = trim.comp_levels([])
+    assert len(levels) == 2 * trim.GRID and levels[0] == (0, -trim.SEARCH) and levels[-1] == (1, trim.SEARCH)
+    text = trim.comp_deck("h.spice", "n.spice", levels, "trim_comp1")
+    # swap rises once, between the last swap-low strobe and the first swap-high one
+    move = trim.T_FIRST + (trim.GRID - 1) * trim.T_EVERY + trim.T_MOVE
+    assert f"vswap cmp_swap 0 pwl(0 0 {move:.9g} {{vddl*0}} {move + 20e-9:.9g} {{vddl*1}})" in text
+    assert f"{move + 20e-9:.9g} {-trim.SEARCH:.6g}" in text
+    # a record with cmp_out high only at strobe 3, the forced level read back
+    times = np.arange(0, trim.T_FIRST + 2 * trim.GRID * trim.T_EVERY, 10e-9)
+    strobe = np.clip(np.floor((times - trim.T_FIRST) / trim.T_EVERY), 0, None)
+    diff = -trim.SEARCH + strobe * 4e-3
+    cmp = np.where(strobe == 3, 1.08, 0.0)
+    path = tmp_path / "trim_comp1.txt"
+    with open(path, "w") as f:
+        f.write(" time v(outp) v(outn) v(cmp_out) v(dvdd)\n")
+        for row in zip(times, 1.5 + diff / 2, 1.5 - diff / 2, cmp, np.full(len(times), 1.08)):
+            f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    cols = measure.read_wrdata(str(path), ["outp", "outn", "cmp_out", "dvdd"])
+    got = trim.comp_strobes(cols, levels)
+    assert [round(g[1] * 1e3, 6) for g in got[:4]] == [-16.0, -12.0, -8.0, -4.0]
+    assert [g[2] for g in got[:5]] == [0.0, 0.0, 0.0, 1.08, 0.0]
 
 
 # DRAWS AND BLOCK DECKS
@@ -358,7 +377,7 @@ def test_decks_share_the_filter():
         return [line for line in text.splitlines() if line.startswith((".include", "x"))]
     record = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 16)
     assert structure(record) == structure(trim.deck("h.spice", "n.spice", 32, (0, 0, 0), 24))
-    assert structure(record) == structure(trim.comp_deck("h.spice", "n.spice"))
+    assert structure(record) == structure(trim.comp_deck("h.spice", "n.spice", trim.comp_levels([]), "c"))
     assert len(structure(record)) == 3
 
 
