@@ -91,6 +91,8 @@ def _build(folder, units):
             raise ModelError(f"{path}: no such source")
         digest.update(open(path, "rb").read())
     digest.update(" ".join(params).encode())
+    # iverilog and vvp run in folder, so every path handed to them is absolute
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     vvp = os.path.join(folder, f"tus_model_{digest.hexdigest()[:12]}.vvp")
     if os.path.isfile(vvp):

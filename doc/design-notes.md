@@ -248,3 +248,35 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   Fix: the gate-level reset test (make reset-gates) runs with -gno-specify, without delays.
 - **The model's ripple over a 100 Hz tone grid read 0.0022 dB low.** The passband's maximum is at
   DC. Fix: a 50 Hz grid, two coherent records of 2560 periods with 16 and 15 tones.
+
+## Trim bench with the model's code
+
+- **The comparator's offset measured on a separate tus_comp was not the sample's own.** The kit's
+  mismatch is drawn by agauss as the netlist expands, so a deck of another structure draws other
+  values. Fix: the trim bench measures the comparator inside the sample's own filter, in a deck
+  with exactly the record decks' lines, the outputs forced from vcm +- vd/2 through 1 Ohm. Every
+  deck prints delvto of the comparator's input devices and the bench fails if one differs from the
+  code-32 record's; all decks agreed at slow_cold and fast_hot.
+- **Twenty separate strobe transients took 272 s a sample.** Each solved the whole filter's operating
+  point (about 12 s). A single transient that stopped after each strobe, changed the input and went
+  on ran in 91 s but failed at fast_hot ('Too many iterations', then 'timestep too small' on inp),
+  also with the changes smoothed through an RC. Fix: three passes of levels fixed in advance (4 mV,
+  1 mV, 0.25 mV grids), one transient each, about 150 s.
+- **Records started on the expected states, 16 periods in place of 24,** rang as much as before: the
+  first phi1 jumps 0.6-0.7 mV at the output because the virtual grounds start at vcm whatever the
+  OTAs' offsets. The fitted value moved by up to 0.1 mV, so the records stay at 24 periods.
+- **The swap does not cancel the whole comparator offset.** Part of the comparator's threshold is
+  the same in both swap states (+0.75 mV in slow_cold sample 1), and the calibration trims it into
+  the output: that sample's 0.885 mV residual is almost all of it. The records agree (at code 37,
+  +0.41 mV read 0 with swap low and +0.60 mV read 1 with swap high). The likely cause is mismatch of
+  the swap switches in tus_comp under kick-back; not mended, the residual meets 3 mV and the 1 mV
+  stretch in the runs so far. The model takes this part with the filter offset and only the part
+  that changes sign as its comparator offset (trim.comp_shift_mv, trim.comp_offset_mv).
+- **The model's comparator disagreed with the transistors at the chosen code.** In slow_cold sample
+  1 the model put the output at +0.41 mV and the transistors' output read +1.12 / +1.23 mV at the
+  strobes: the DAC table of the trimdac deck (own draws, the ladder's ideal offset gain) steps
+  0.93 mV a code where the whole filter steps 1.00-1.03 mV. The bench compares the model's decision
+  with the transistors' only where both outputs lie on the same side of the threshold by 0.25 mV
+  or more; the others are printed as not compared.
+- **python/model.py failed when given a relative folder**, because iverilog's output path was read
+  from inside the folder. Fix: the folder is made absolute.
