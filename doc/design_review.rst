@@ -126,8 +126,9 @@ Second review of the plan
      - serious
      - One polarity throughout: cmp_out = (outp > outn) xor cmp_swap, and a higher code moves the
        output up.
-     - trim row comparator_path (five mismatch samples at slow_cold and fast_hot, codes 4 and 60,
-       28 either side of mid-scale and beyond the 3-sigma offsets, both swap states).
+     - trim row comparator_path (five mismatch samples at slow_cold and fast_hot, codes 12 above
+       and below the model's code, both swap states, against the defined polarity and the model's
+       comparator).
    * - Case 2
      - tus_cal strobes on a switching edge.
      - serious
