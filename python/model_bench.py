@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+import blockrun  # noqa: E402
 import ladder  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -36,7 +36,7 @@ MC_SEED = 1
 FULL_SCALE_RMS = 0.5657            # 1.6 Vpp differential
 
 
-class BenchError(Exception):
+class BenchError(blockrun.RunError):
     """A figure that can't be had: a failed run, a missing or broken record."""
 
 
@@ -66,34 +66,18 @@ def deck(header, netlist, a12):
               "* one strobe mid-phi2 of period 2 sets the comparator's SR latch",
               "vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)",
               "* the level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN"]
-    lines += [("+ " if n else ".nodeset ") + level_guess(*s) for n, s in enumerate(shifters)]
+    lines += [("+ " if n else ".nodeset ") + blockrun.shifter_nodeset(*s) for n, s in enumerate(shifters)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(sinp) v(sinn)",
               f"tran 100n {PERIODS * T:.9g} 0 100n", "wrdata model12k.txt v(outp) v(outn) v(sinp) v(sinn)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def level_guess(instance, output, high):
-    """.nodeset terms for one tus_lsup whose input is high (1) or low (0)."""
-    if high:
-        values, out, outb = [("ab", "0"), ("n1", "0"), ("n2", "{vdd}")], "{vdd}", "0"
-    else:
-        values, out, outb = [("ab", "{vddl}"), ("n1", "{vdd}"), ("n2", "0")], "0", "{vdd}"
-    terms = [f"v(xdut.{instance}.{node})={value}" for node, value in values]
-    return " ".join(terms + [f"v(xdut.{output})={out}", f"v(xdut.{output}b)={outb}"])
-
-
 def simulate(folder, text):
-    path = os.path.join(folder, "model12k.sp")
     out = os.path.join(folder, "model12k.txt")
-    open(path, "w").write(text)
     if os.path.exists(out):
         os.remove(out)
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    log = run.stdout + run.stderr
-    open(os.path.join(folder, "model12k.log"), "w").write(log)
-    if run.returncode != 0 or "simulation(s) aborted" in log or "timestep too small" in log.lower():
-        raise BenchError(f"ngspice failed on {path} (see model12k.log)")
+    blockrun.ngspice(folder, "model12k", text)
     return out
 
 
@@ -196,11 +180,10 @@ def atten_delta_db(gain12_transistor_db, gain12_model_db):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        print("model_bench.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
+    try:
+        header, netlist, folder = blockrun.signoff_files()
+    except blockrun.RunError as err:
+        print(f"model_bench.py: {err}", file=sys.stderr)
         return 1
     temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     try:
@@ -215,7 +198,7 @@ def main():
         g12_tr = transistor_record_gain_db(path)
         est = noise.estimate(folder, header, netlist, temp_k)
         dr = dynamic_range_db(est["noise_uv"])
-    except (BenchError, measure.RecordError, model.ModelError) as err:
+    except (blockrun.RunError, measure.RecordError, model.ModelError) as err:
         print(f"model_bench.py: {err}", file=sys.stderr)
         return 1
     print(f"gain_1k_db = {g1:.4f}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+import blockrun  # noqa: E402
 import ladder  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -53,7 +53,7 @@ T_MOVE = 0.37e-6          # next level, 20 ns ramp
 PROBES = ["xm1", "xm2", "xm3", "xm4"]
 
 
-class TrimError(Exception):
+class TrimError(blockrun.RunError):
     pass
 
 
@@ -73,21 +73,9 @@ def bench(title, header, netlist, code, start):
     # the level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN
     shifters = [(f"xls{k}", f"t{k}", (code >> k) & 1) for k in range(5, -1, -1)]
     shifters += [("xlsh", "hold", 1), ("xlsc", "cclk", 0), ("xlss", "swap", 0)]
-    lines += [("+ " if n else ".nodeset ") + level_guess(*shifter) for n, shifter in enumerate(shifters)]
+    lines += [("+ " if n else ".nodeset ") + blockrun.shifter_nodeset(*shifter)
+              for n, shifter in enumerate(shifters)]
     return lines
-
-
-def level_guess(instance, output, high):
-    """.nodeset terms for one tus_lsup whose input is high (1) or low (0)."""
-    if high:
-        values = [("ab", "0"), ("n1", "0"), ("n2", "{vdd}")]
-        out, outb = "{vdd}", "0"
-    else:
-        values = [("ab", "{vddl}"), ("n1", "{vdd}"), ("n2", "0")]
-        out, outb = "0", "{vdd}"
-    terms = [f"v(xdut.{instance}.{node})={value}" for node, value in values]
-    terms += [f"v(xdut.{output})={out}", f"v(xdut.{output}b)={outb}"]
-    return " ".join(terms)
 
 
 def probe_lines():
@@ -178,48 +166,14 @@ def comp_strobes(cols, levels):
     return found
 
 
-def block_deck(path, header, netlist):
-    """A block bench run on this sample's models and cells: its title, then the two includes."""
-    if not os.path.isfile(path):
-        raise TrimError(f"{path}: no such deck")
-    lines = open(path).read().splitlines()
-    if not lines:
-        raise TrimError(f"{path}: empty deck")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
-
-
-# RUNS
-
-def run(folder, name, text):
-    """One ngspice run of `text` as NAME.sp in the folder; its log."""
-    path = os.path.join(folder, f"{name}.sp")
-    open(path, "w").write(text)
-    proc = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    log = proc.stdout + proc.stderr
-    open(os.path.join(folder, f"{name}.log"), "w").write(log)
-    failed = re.search(r"^Error|interrupted due to error|simulation\(s\) aborted|timestep too small", log,
-                       re.M | re.I)
-    if proc.returncode != 0 or failed:
-        raise TrimError(f"ngspice failed on {path} (see {name}.log)")
-    return log
-
+# SIMULATIONS
 
 def simulate(folder, code, text):
     out = os.path.join(folder, f"trim{code}.txt")
     if os.path.exists(out):
         os.remove(out)
-    log = run(folder, f"trim{code}", text)
+    log = blockrun.ngspice(folder, f"trim{code}", text)
     return measure.read_wrdata(out, [*NODES, "cmp_out", "dvdd"]), draws(log, f"trim{code}.log")
-
-
-def figure(log, name, source):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise TrimError(f"{source}: {len(found)} values of {name}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise TrimError(f"{source}: {name} = {found[0]} is no number") from None
 
 
 def draws(log, source):
@@ -241,23 +195,6 @@ def same_draws(first, second, sources):
         if abs(a - b) > 1e-5 * max(abs(a), abs(b)) + 1e-9:
             raise TrimError(f"{sources[0]} and {sources[1]} draw different mismatch: delvto of "
                             f"{name} {a:.6g} V against {b:.6g} V")
-
-
-def dac_transfer(log):
-    """The DAC's output-referred offset at each code, relative to mid-scale (mV), from the lines
-    'dac_code CODE MV' of benches/trimdac.sp."""
-    lines = re.findall(r"^dac_code\s+(\d+)\s+(\S+)\s*$", log, re.M)
-    codes = sorted(int(k) for k, _ in lines)
-    if codes != list(range(64)):
-        raise TrimError(f"trimdac printed codes {codes[:3]}..{codes[-2:]} ({len(codes)} lines), "
-                        f"not each of 0..63 once")
-    found = {}
-    for k, value in lines:
-        try:
-            found[int(k)] = float(value)
-        except ValueError:
-            raise TrimError(f"trimdac: code {k} at {value}, not a number") from None
-    return [found[k] - found[MID] for k in range(64)]
 
 
 # COMPARATOR
@@ -383,13 +320,12 @@ def figures(records, code, thresholds, decide, predict):
 # SAMPLE
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
-    if not header or not netlist:
-        print("trim.py: needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST", file=sys.stderr)
+    try:
+        header, netlist, folder = blockrun.signoff_files()
+    except blockrun.RunError as err:
+        print(f"trim.py: {err}", file=sys.stderr)
         return 1
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     try:
         # untrimmed
         mid, mid_draws = simulate(folder, MID, deck(header, netlist, MID, (0.0, 0.0, 0.0), PERIODS))
@@ -401,7 +337,7 @@ def main():
         for n in range(PASSES):
             levels = comp_levels(strobes)
             name = f"trim_comp{n + 1}"
-            log = run(folder, name, comp_deck(header, netlist, levels, name))
+            log = blockrun.ngspice(folder, name, comp_deck(header, netlist, levels, name))
             same_draws(mid_draws, draws(log, f"{name}.log"), (f"trim{MID}.log", f"{name}.log"))
             strobes += comp_strobes(measure.read_wrdata(os.path.join(folder, f"{name}.txt"),
                                                         ["outp", "outn", "cmp_out", "dvdd"]), levels)
@@ -413,11 +349,11 @@ def main():
         shift = (thresholds[0] + thresholds[1]) / 2
 
         # DAC and comparator noise at this corner, and the model's code
-        dac_mv = dac_transfer(run(folder, "trim_dac", block_deck(os.path.join(ROOT, "benches", "trimdac.sp"),
-                                                                 header, netlist)))
-        noise_log = run(folder, "trim_noise", block_deck(os.path.join(ROOT, "benches", "comp_noise.sp"),
-                                                         header, netlist))
-        noise_mv = figure(noise_log, "comp_noise_mv", "trim_noise.log")
+        benches = os.path.join(ROOT, "benches")
+        dac_mv = blockrun.dac_table(blockrun.deck_log(folder, "trim_dac", os.path.join(benches, "trimdac.sp"),
+                                                      header, netlist))
+        noise_log = blockrun.deck_log(folder, "trim_noise", os.path.join(benches, "comp_noise.sp"), header, netlist)
+        noise_mv = blockrun.figure(noise_log, "comp_noise_mv", "trim_noise.log")
         found = model.search(folder, dac_mv, (offset - shift) * 1e3, vos * 1e3, noise_mv, seed)
         code = int(found["code"])
         if not 0 <= code <= 63:
@@ -447,7 +383,7 @@ def main():
         if MID not in (code, *step_codes(code)):
             wrong += mismatches(mid, MID, thresholds, decide, predict)
         drawn = measure.drawn([netlist, os.path.join(ROOT, "spice", "tus_filter.sp")])
-    except (TrimError, measure.RecordError, model.ModelError) as err:
+    except (blockrun.RunError, measure.RecordError, model.ModelError) as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1
     print(f"comparator thresholds {thresholds[0] * 1e3:+.3f} mV (swap low), {thresholds[1] * 1e3:+.3f} mV "

@@ -234,42 +234,6 @@ def test_missing_model_source_fails(tmp_path, monkeypatch):
 
 # SEARCH BENCH
 
-def trimdac_log(values):
-    lines = ["step_mv = 0.94"] + [f"dac_code {k} {v:.6g}" for k, v in enumerate(values)]
-    return "\n".join(lines) + "\n"
-
-
-def test_dac_table_is_relative_to_code_32():
-    values = 0.94 * (np.arange(64) - 31.5) + 0.02 * np.sin(np.arange(64))
-    got = search.dac_table(trimdac_log(values))
-    assert got[32] == 0.0
-    assert got == pytest.approx(values - values[32], abs=1e-4)
-    # a factor of 2 or a reversed order shows
-    assert got[63] == pytest.approx(values[63] - values[32], abs=1e-4)
-    assert got[0] < 0 < got[63]
-
-
-@pytest.mark.parametrize("edit", [
-    lambda lines: lines[:-1],                                        # a code missing
-    lambda lines: lines + [lines[5]],                                # a code twice
-    lambda lines: lines[:10] + ["dac_code 10 nan"] + lines[11:],     # not a number
-    lambda lines: lines[:10] + ["dac_code 10 1.2 mV"] + lines[11:],  # garbled
-    lambda lines: lines + ["dac_code 64 1.0"],                       # out of range
-    lambda lines: [],                                                # empty log
-])
-def test_dac_table_refuses_a_broken_log(edit):
-    lines = trimdac_log(np.arange(64) - 32.0).splitlines()
-    with pytest.raises(search.SearchError):
-        search.dac_table("\n".join(edit(lines)))
-
-
-def test_figure_reads_one_value():
-    assert search.figure("x = 1\ncomp_noise_mv = 0.1303\n", "comp_noise_mv") == pytest.approx(0.1303)
-    for log in ("", "comp_noise_mv = nan\n", "comp_noise_mv = 0.1\ncomp_noise_mv = 0.2\n", "comp_noise_mv = abc\n"):
-        with pytest.raises(search.SearchError):
-            search.figure(log, "comp_noise_mv")
-
-
 def test_worst_in_both_orders():
     a = {"residual_mv": -1.7, "cycles": 1792}
     b = {"residual_mv": 0.9, "cycles": 1800}

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
+import blockrun  # noqa: E402
 import ladder  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
@@ -331,30 +332,8 @@ def test_missing_or_garbled_draw_fails():
         trim.draws(probes([1e-3, 2e-3, 3e-3, 4e-3]).replace("4.000000e-03", "4.0e-0x3"), "log")
 
 
-def test_dac_transfer_relative_to_mid():
-    log = "".join(f"dac_code {k} {0.98 * (k - 31.5) + 0.3:.6e}\n" for k in range(64))
-    dac = trim.dac_transfer(log)
-    assert dac[trim.MID] == 0
-    assert dac[63] == pytest.approx(0.98 * 31, rel=1e-6)
-    assert dac[0] == pytest.approx(-0.98 * 32, rel=1e-6)
-
-
-def test_dac_transfer_missing_code_fails():
-    log = "".join(f"dac_code {k} {k - 32.0}\n" for k in range(64) if k != 17)
-    with pytest.raises(trim.TrimError, match="each of 0..63 once"):
-        trim.dac_transfer(log)
-
-
-def test_dac_transfer_repeated_or_garbled_fails():
-    log = "".join(f"dac_code {k} {k - 32.0}\n" for k in range(64))
-    with pytest.raises(trim.TrimError, match="each of 0..63 once"):
-        trim.dac_transfer(log + "dac_code 5 -27.0\n")
-    with pytest.raises(trim.TrimError, match="not a number"):
-        trim.dac_transfer(log.replace("dac_code 9 -23.0", "dac_code 9 -2x3"))
-
-
 def test_trimdac_prints_each_code(tmp_path):
-    text = trim.block_deck(os.path.join(ROOT, "benches", "trimdac.sp"), "header.spice", "cells.spice")
+    text = blockrun.with_models(os.path.join(ROOT, "benches", "trimdac.sp"), "header.spice", "cells.spice")
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
     assert 'echo "dac_code $&k' in text
 
@@ -381,14 +360,3 @@ def test_decks_share_the_filter():
     assert len(structure(record)) == 3
 
 
-def test_missing_block_deck_fails(tmp_path):
-    with pytest.raises(trim.TrimError, match="no such deck"):
-        trim.block_deck(str(tmp_path / "none.sp"), "h", "n")
-
-
-def test_figure_missing_or_garbled_fails():
-    assert trim.figure("comp_noise_mv = 0.137\n", "comp_noise_mv", "log") == pytest.approx(0.137)
-    with pytest.raises(trim.TrimError, match="0 values"):
-        trim.figure("comp_tint_ns = 3\n", "comp_noise_mv", "log")
-    with pytest.raises(trim.TrimError, match="no number"):
-        trim.figure("comp_noise_mv = nan-ish\n", "comp_noise_mv", "log")
