@@ -11,9 +11,12 @@ integrators, every branch stray-insensitive.
 The whole circuit runs at transistor level, with a bench for every row. The first integrator,
 tus_int1, is drawn (layout/tus_int1.tcl, Magic), signed off on its own (DRC clean, LVS match, its
 step response on the extracted netlist), and every whole-filter bench runs its extracted netlist;
-the other levels run their schematics with wire-load estimates. The calibration logic, its
-real-number model and its flow are not built yet. signoff/pending lists every open item with its
-reason.
+the other levels run their schematics with wire-load estimates. The start-up calibration,
+tus_cal, is SystemVerilog (rtl/tus_cal.sv) and goes through the kit's stock OpenROAD flow on
+sg13g2_stdcell (flow/). A real-number SystemVerilog model of the filter (model/tus_model.sv) runs
+tus_cal's search at each corner with the trim step and comparator noise of that corner's block
+simulations, and the code it picks is applied to the transistors of mismatch samples. The
+datasheet is doc/datasheet.md. signoff/pending lists every open item with its reason.
 
 ## Block diagram
 
@@ -106,7 +109,8 @@ faults are caught, and the planted circuit fault (the DAC's bit 5 at half weight
 ## Commands
 
 Set-up, on a Debian machine with the kit under PDK_ROOT=/opt/pdk and ngspice, xschem, Magic,
-KLayout and signoff on PATH:
+KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME, /opt/orfs/flow by
+default) and signoff on PATH:
 
     python3 -m pip install -r requirements.txt
     make
@@ -125,7 +129,9 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN 
 failure stands on signoff/pending.
 
 Runs outside CI: `make crossings` (the block benches at the four crossings of the corner ranges,
-doc/crossings.md) and `make psrr-floor` (the PSRR measurement's no-ripple floor, doc/psrr-floor.md).
+doc/crossings.md), `make psrr-floor` (the PSRR measurement's no-ripple floor, doc/psrr-floor.md),
+`make flow` (tus_cal through the OpenROAD flow into build/flow), `make reset-gates` (the reset test
+on the routed netlist) and `make plots` (the datasheet's plots from a signoff run's values).
 
 ## Cells
 
@@ -224,8 +230,12 @@ runs 2 x 24 periods in place of 2 x 48.
 ```
 README.md  Makefile  .ci/run  requirements.txt
 xschem/    leaf cells (.sch, .sym)            spice/   hand-written levels (integrators, top)
-benches/   ngspice decks                      python/  ladder derivation, measurement, noise, trim
+benches/   ngspice decks                      python/  ladder derivation, measurement, noise, trim,
+                                                       search, model bench, model driver, plots
+rtl/       tus_cal.sv                         model/   tus_model.sv (real-number) and its driver top
+tb/        logic bench, reset test            flow/    OpenROAD flow of tus_cal (config, SDC, script)
 layout/    tus_int1 in Magic Tcl              crossings/  corner crossings (outside CI)
 signoff/   configurations, locked limits, pending
-tests/     pytest, planted faults             doc/     review table, design notes, crossings, plots
+tests/     pytest, planted faults             doc/     datasheet, review table, design notes,
+                                                       crossings, plots
 ```
