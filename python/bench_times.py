@@ -7,7 +7,8 @@ PERIODS = {
     "tones": 160,
     "tones_schematic": 160,
     "psrr": 144,
-    "trim": 48,                 # two codes of python/trim.py, 24 periods each
+    "trim": 96,                 # four codes of python/trim.py, 24 periods each; the comparator's passes come on top
+    "model": 36,                # python/model_bench.py's 12 kHz record; the model's own runs come on top
     "powerup": 64,
 }
 

@@ -26,10 +26,10 @@ datasheet is doc/datasheet.md. signoff/pending lists every open item with its re
  vcm -----------+  (cal_hold)   ^  ^          |  ^          |  ^     |    5 pF/side
                                 |  +----------+  +----------+  |     +--> COMP (StrongARM + SR,
                                 |   -i2 into INT1, v1-v3 into INT2,    |          input swap)
-                                |   i2 into INT3; INT1 damped now,     |     cmp_out --> LS down --> 1.2 V
+                                |   i2 into INT3; INT1 damped now,     |     cmp_out --> LS down --> tus_cal
                           TRIM DAC (6 b)  INT3 damped a period late    |
                           into OTA1's folding nodes                    |
- trim5..0, cal_hold, cmp_clk, cmp_swap --> LS up (1.2 V -> avdd) ------+
+ tus_cal (1.2 V): trim5..0, cal_hold, cmp_clk, cmp_swap --> LS up -----+
  BIAS (constant gm + start-up) --> OTA1..3, DAC;   CLKBUF: phi1/phi2 --> phases and complements
 ```
 
@@ -39,17 +39,19 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 
 ## Results
 
-Figures from the CI run of commit 6cabca4 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 59
-minutes), the same to the last digit in the CI run of 31b3620 (documents changed only; 49
-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot. Every whole-filter
-row (tones, psrr, trim, powerup) runs the drawn INT1's extracted netlist (rows int1_drawn and
-int1_drawn_trim hold it) with INT2, INT3 and the top level on their schematics with wire-load
-estimates; the block rows run the blocks' schematics. signoff's report says "met on the
-schematic" for every row, because the other cells have no layout; the table below says "met". The
-gain with INT1's schematic and its wire-load estimate stays as its own row at tt. psrr, trim and the mismatch rows run under fixed-seed samples. Verdict
-SIGNOFF OPEN: the rows that are not measured wait for the model and the calibration logic
-(signoff/pending). Later commits changed documents only. The rows after the specification's are
-the project's own.
+Figures from the CI run of commit 7690679 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 65
+minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot, verdict SIGNOFF
+PASS. Every whole-filter row (tones, psrr, trim, powerup and the model bench's 12 kHz record)
+runs the drawn INT1's extracted netlist (rows int1_drawn and int1_drawn_trim hold it) with INT2,
+INT3 and the top level on their schematics with wire-load estimates; the block rows run the
+blocks' schematics. signoff's report says "met on the schematic" for every analog row, because
+the other cells have no layout; the table below says "met". The search, ripple and dynamic-range
+rows come from the real-number model with that corner's block figures, the logic rows from the
+RTL in Icarus, and the flow rows from the routed netlist. psrr, trim and the mismatch rows run
+under fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays as its
+own row at tt. The rows after the specification's are the project's own. The stretch row on
+dynamic range is missed at tt and fast_hot (74.38 and 73.35 dB, from the noise estimate of 108
+and 122 uV) and is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,26 +61,26 @@ the project's own.
 | Power from both supplies at typical | at most 0.9 | 0.43184 | mW | tt | 0.43184 | 0.43184 | met |
 | Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 121.59 | uV | fast_hot | 92.49 | 121.59 | met |
 | Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 62.98 | dB | fast_hot sample 2 | 62.98 | 67.79 | met |
-| Residual output offset after the model's search (absolute, worst case) | at most 3 |  | mV |  |  |  | not measured |
-| Clock cycles from reset to the trimmed code | at most 2048 |  | cycles |  |  |  | not measured |
-| Residual output offset on transistors at the model's code (absolute) | at most 3 |  | mV |  |  |  | not measured |
-| Residual output offset after trim, stretch | at most 1 |  | mV |  |  |  | not measured (stretch) |
+| Residual output offset after the model's search (absolute, worst case) | at most 3 | 0.7861 | mV | fast_hot | 0.7585 | 0.7861 | met |
+| Clock cycles from reset to the trimmed code | at most 2048 | 1792 | cycles | tt | 1792 | 1792 | met |
+| Residual output offset on transistors at the model's code (absolute) | at most 3 | 0.885 | mV | slow_cold sample 1 | 0.057 | 0.885 | met |
+| Residual output offset after trim, stretch | at most 1 | 0.885 | mV | slow_cold sample 1 | 0.057 | 0.885 | met (stretch) |
 | Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.93691 | mV | tt | 0.93691 | 0.94534 | met |
 | Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.611 | deg | fast_hot | 90.611 | 102.61 | met |
 | Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.847 | deg | fast_hot | 89.847 | 93.79 | met |
 | Bias current after a supply ramp from all nodes at 0 V, over its intended value | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met |
-| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 |  | dB |  |  |  | not measured |
-| Dynamic range at 1.6 Vpp, from the model | at least 75 |  | dB |  |  |  | not measured (stretch) |
-| Failures of the self-checking calibration bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 | 0.0214 | dB | fast_hot | 0.0135 | 0.0214 | met |
+| Dynamic range at 1.6 Vpp, from the model | at least 75 | 73.35 | dB | fast_hot | 73.35 | 75.73 | missed (stretch) |
+| Failures of the self-checking calibration bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow and fast corners | at least 0 | 3123.7 | ns | tt | 3123.7 | 3123.7 | met |
+| Hold slack at the slow and fast corners | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
 | Output-referred trim step, mean over all 64 codes (design review DR2) | at least 0.9, at most 1.1 | 0.93994 | mV | slow_cold | 0.93994 | 0.94828 | met |
 | Output-referred trim range from mid-scale to the nearer end (design review DR2) | at least 28 | 29.596 | mV | slow_cold | 29.596 | 29.863 | met |
 | Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.81904 | mV | tt sample 3 | 0.81904 | 0.90839 | met |
-| Comparator decisions through the filter that disagree with the defined polarity | at most 0 | 0 |  | slow_cold sample 1 | 0 | 0 | met |
-| Whole-filter trim step per code, (code 60 - code 4)/56, on transistors under mismatch | at least 0.9, at most 1.1 | 0.9619 | mV | slow_cold sample 4 | 0.9619 | 1.0254 | met |
+| Comparator decisions through the filter that disagree with the defined polarity (the sample's own offset) or with the model's comparator | at most 0 | 0 |  | slow_cold sample 1 | 0 | 0 | met |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | at least 0.9, at most 1.1 | 0.96 | mV | slow_cold sample 3 | 0.96 | 1.0261 | met |
 | The tones run's INT1 is the extracted layout | at least 1 | 1 |  | tt | 1 | 1 | met |
 | The trim runs' INT1 is the extracted layout | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met |
 | Gain at 1 kHz with INT1's schematic and its wire-load estimate | at least -0.48, at most 0.12 | -0.1595 | dB | tt | -0.1595 | -0.1595 | met |
@@ -100,11 +102,19 @@ the project's own.
 | Differential output 64 periods after a supply ramp from 0 V, input held at vcm | at most 50 | 0.65657 | mV | fast_hot | 0.57961 | 0.65657 | met |
 | Comparator input offset, 3 sigma about the mean of 30 mismatch samples | at least -8, at most 8 | 6.9305 | mV | fast_hot, 3sigma of 30 samples | -5.5492 | 6.9305 | met |
 | Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | at least -15, at most 15 | 12.893 | mV | fast_hot, 3sigma of 30 samples | -12.751 | 12.893 | met |
+| Passband ripple 0 to 3 kHz of the model under capacitor mismatch, mean + 3 sigma | at most 0.25 | 0.2244 | dB | tt | 0.2244 | 0.2244 | met |
 
 `signoff run signoff/tus_int1.toml` (same CI run): SIGNOFF PASS. DRC 0 errors, LVS match,
 area 102,500 um^2, and the overshoot of the drawn INT1's output after an input step on its
 extracted netlist, 0 to 0.00006 % at the three corners against at most 8 %. Both planted layout
-faults are caught, and the planted circuit fault (the DAC's bit 5 at half weight) fails trim_step.
+faults are caught. The four planted faults of signoff/tusladder.toml are caught: the DAC's bit 5 at
+half weight fails trim_step, its bit 3 at double weight fails offset_search (the model's search on
+that DAC's own block simulation), the second search's decision left uninverted fails logic_bench,
+and cmp_swap left out of tus_cal's reset fails logic_reset.
+
+With the trim code that the model's search picks, the ten mismatch samples on transistors go from
+-5.3 to +5.4 mV of output offset at mid-scale to at most 0.885 mV (slow_cold sample 1); the
+datasheet (doc/datasheet.md) lists each sample.
 
 ## Commands
 
@@ -197,33 +207,39 @@ decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
-From the CI run of 31b3620, alone on the machine (python/bench_times.py
-build/signoff/tusladder/spec): runs of each bench, simulated clock periods of one whole-filter
-run, the longest run and the sum of all runs in minutes of one core, and seconds of one core a
-period in the longest run. Eight runs shared the 8 cores. CI took 2932 s and 359 minutes of CPU
-time (`time .ci/run`: user), over the 200 core-minute budget: a machine with 2 cores would need
-about 180 minutes (pending ci_budget). The whole filter on the drawn INT1 runs at about 1.4 times
-the time a period of INT1's schematic (tones_schematic against tones below); the trim bench now
-runs 2 x 24 periods in place of 2 x 48.
+From the CI run of 7690679 (python/bench_times.py build/signoff/tusladder/spec): runs of each
+bench, simulated clock periods of one whole-filter run, the longest run and the sum of all runs in
+minutes of one core, and seconds of one core a period in the longest run. Eight runs shared the 8
+cores. CI took 3885 s and 470 minutes of CPU time (`time .ci/run`: user), over the 200 core-minute
+budget: a machine with 2 cores would need about 235 minutes (pending ci_budget). The trim bench
+runs four records of 24 periods a sample (mid-scale, the model's code, and 12 codes either side)
+and three transients of comparator strobes, so its seconds a period include those strobes; the
+model bench runs a 36-period transistor record beside the model's own runs. The whole filter on
+the drawn INT1 runs at about 1.3 times the time a period of INT1's schematic (tones_schematic
+against tones below).
 
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
-| comp | 3 | - | 0.1 | 0.2 |  |
+| comp | 3 | - | 0.1 | 0.3 |  |
 | comp_noise | 3 | - | 0.0 | 0.1 |  |
-| comp_offset | 90 | - | 0.3 | 17.4 |  |
-| dacloop | 3 | - | 0.0 | 0.1 |  |
+| comp_offset | 90 | - | 0.3 | 16.1 |  |
+| dacloop | 3 | - | 0.1 | 0.2 |  |
+| flow | 1 | - | 1.5 | 1.5 |  |
+| logic | 1 | - | 0.2 | 0.2 |  |
+| model | 3 | 36 | 5.6 | 16.2 | 9.3 |
 | noise | 3 | - | 0.0 | 0.1 |  |
-| offset | 90 | - | 0.3 | 17.4 |  |
-| powerup | 3 | 64 | 10.2 | 30.4 | 9.5 |
-| psrr | 10 | 144 | 17.5 | 157.7 | 7.3 |
-| stability | 3 | - | 0.3 | 0.8 |  |
+| offset | 90 | - | 0.3 | 16.8 |  |
+| powerup | 3 | 64 | 10.8 | 31.9 | 10.1 |
+| psrr | 10 | 144 | 17.1 | 159.0 | 7.1 |
+| search | 3 | - | 0.7 | 1.9 |  |
+| stability | 3 | - | 0.4 | 1.0 |  |
 | startup | 3 | - | 0.1 | 0.3 |  |
-| tones | 3 | 160 | 20.4 | 57.5 | 7.6 |
-| tones_schematic | 1 | 160 | 14.5 | 14.5 | 5.4 |
-| trim | 10 | 48 | 6.2 | 56.3 | 7.7 |
+| tones | 3 | 160 | 19.5 | 53.0 | 7.3 |
+| tones_schematic | 1 | 160 | 15.1 | 15.1 | 5.7 |
+| trim | 10 | 96 | 17.1 | 150.1 | 10.7 |
 | trimdac | 8 | - | 0.4 | 2.7 |  |
-| all | 236 | | | 355.6 | |
+| all | 244 | | | 466.4 | |
 
 ## Repository
 
