@@ -61,13 +61,13 @@ about +-29 mV, against filter offsets within +-15 mV and comparator offsets with
 ## Results
 
 Every figure below is from the CI run of commit 7690679 (`signoff run signoff/tusladder.toml`,
-verdict SIGNOFF PASS). The last column says where each comes from: the whole filter on
-transistors with the drawn and extracted INT1 (INT2, INT3 and the top level on their schematics
-with wire-load estimates), a block's schematic, the real-number model, the RTL or the routed
-netlist. Rows under mismatch give the worst of their fixed-seed samples; the two 3-sigma rows give
-mean + 3 sigma of 30 samples. Noise is an estimate from the kT/C of each switched capacitor and
-the OTAs' .noise, because ngspice has no periodic noise analysis. Rows after the specification's
-are the project's own.
+verdict SIGNOFF PASS). The last column says where each comes from: the whole filter on transistors
+with the drawn and extracted INT1 (INT2, INT3 and the top level on their schematics with wire-load
+estimates), a block's schematic, the real-number model, the RTL or the routed netlist. Rows under
+mismatch give the worst of their fixed-seed samples; the two 3-sigma rows give mean - 3 sigma to
+mean + 3 sigma of 30 samples. Noise is an estimate from the kT/C of each switched capacitor and the
+OTAs' .noise, because ngspice has no periodic noise analysis. Rows after the specification's are the
+project's own.
 
 | quantity | limit | unit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|---|
@@ -116,8 +116,8 @@ are the project's own.
 | INT2 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 9.679 | 8.815 | 11.27 | transistors, INT1 extracted |
 | INT3 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 10.33 | 9.671 | 11.08 | transistors, INT1 extracted |
 | Differential output 64 periods after a supply ramp from 0 V, input held at vcm | ≤ 50 | mV | 0.6024 | 0.5796 | 0.6566 | transistors, INT1 extracted |
-| Comparator input offset, 3 sigma about the mean of 30 mismatch samples | ≥ -8, ≤ 8 | mV | -4.898 | -4.325 | -5.549 | block schematic |
-| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | ≥ -15, ≤ 15 | mV | -12.34 | -11.77 | -12.75 | block schematic |
+| Comparator input offset, 3 sigma about the mean of 30 mismatch samples | ≥ -8, ≤ 8 | mV | -4.898 to +6.153 | -4.325 to +5.454 | -5.549 to +6.93 | block schematic |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | ≥ -15, ≤ 15 | mV | -12.34 to +12.39 | -11.77 to +11.79 | -12.75 to +12.89 | block schematic |
 | Passband ripple 0 to 3 kHz of the model under capacitor mismatch, mean + 3 sigma | ≤ 0.25 | dB | 0.2244 | 0.2244 | 0.2244 | model |
 
 The logic and flow rows stand in the tt column: the logic benches set their own conditions, and
