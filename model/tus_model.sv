@@ -21,7 +21,8 @@ module tus_model #(
   input  real        ota1_offset,   // input-referred, V
   input  real        ota2_offset,
   input  real        ota3_offset,
-  input  real        comp_offset,   // comparator, input-referred, V
+  input  real        comp_offset,   // comparator, input-referred, V: the part that cmp_swap reverses
+  input  real        comp_fixed,    // comparator, input-referred, V: the part that keeps its sign
   input  real        comp_noise,    // comparator, V rms
   input  int         seed,          // noise restarts from it at each reset release
   output logic       phi1,
@@ -105,6 +106,9 @@ module tus_model #(
 
   // COMPARATOR
   // Decides at the strobe's rising edge and holds the decision (SR latch, set at power-up).
+  // comp_fixed adds to the input ahead of the swap, so the swap carries it with v3 and the search
+  // trims the output to -comp_fixed; comp_offset and the noise sit behind the swap, so cmp_swap
+  // reverses them against v3 and the two searches cancel them.
   int  noise_seed = 1;
   real noise;
 
@@ -114,7 +118,7 @@ module tus_model #(
 
   always @(posedge cmp_clk) begin
     noise = comp_noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
-    cmp_out <= ((cmp_swap ? -v3 : v3) + comp_offset + noise) > 0.0;
+    cmp_out <= ((cmp_swap ? -(v3 + comp_fixed) : v3 + comp_fixed) + comp_offset + noise) > 0.0;
   end
 
   // CALIBRATION

@@ -23,7 +23,8 @@ module tus_model_run #(
   real        vin = 0.0;
   real        ota1_offset = 0.0;     // input-referred, added to the filter offset's share
   real        filter_offset = 0.0;   // output-referred at code 32, carried by OTA1
-  real        comp_offset = 0.0;
+  real        comp_offset = 0.0;     // the part that cmp_swap reverses
+  real        comp_fixed = 0.0;      // the part that keeps its sign
   real        comp_noise = 0.0;
   int         seed = 1;
   logic       phi1, phi2, clk, cal_hold, cmp_clk, cmp_swap, cmp_out, done;
@@ -36,7 +37,7 @@ module tus_model_run #(
     .C3_INT(C3_INT), .C3_I2(C3_I2), .C3_DAMP(C3_DAMP)
   ) model (
     .rst_n(rst_n), .vin(vin), .ota1_offset(ota1_offset), .ota2_offset(0.0), .ota3_offset(0.0),
-    .comp_offset(comp_offset), .comp_noise(comp_noise), .seed(seed),
+    .comp_offset(comp_offset), .comp_fixed(comp_fixed), .comp_noise(comp_noise), .seed(seed),
     .phi1(phi1), .phi2(phi2), .clk(clk), .trim(trim), .cal_hold(cal_hold), .cmp_clk(cmp_clk),
     .cmp_swap(cmp_swap), .cmp_out(cmp_out), .done(done), .v1(v1), .i2(i2), .v3(v3)
   );
@@ -53,6 +54,7 @@ module tus_model_run #(
     void'($value$plusargs("ota1_offset=%f", ota1_offset));
     void'($value$plusargs("filter_offset=%f", filter_offset));
     void'($value$plusargs("comp_offset=%f", comp_offset));
+    void'($value$plusargs("comp_fixed=%f", comp_fixed));
     void'($value$plusargs("comp_noise=%f", comp_noise));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("code=%d", code));

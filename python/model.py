@@ -186,11 +186,14 @@ def _real(text):
 
 # CONTRACT
 
-def search(folder, dac_mv, filter_offset_mv, comp_offset_mv, comp_noise_mv, seed):
-    """One calibration from reset: code, c1, c2, cycles, residual_mv at cycle 2048, decisions."""
+def search(folder, dac_mv, filter_offset_mv, comp_offset_mv, comp_noise_mv, seed, comp_fixed_mv=0.0):
+    """One calibration from reset: code, c1, c2, cycles, residual_mv at cycle 2048, decisions.
+    The comparator's offset is input-referred in two parts: comp_offset_mv, which cmp_swap reverses
+    against the output, and comp_fixed_mv, which keeps its sign (the search trims the output to
+    about -comp_fixed_mv). residual_mv is the filter's output."""
     args = ["+mode=search", _number("filter_offset", filter_offset_mv * 1e-3),
-            _number("comp_offset", comp_offset_mv * 1e-3), _number("comp_noise", comp_noise_mv * 1e-3),
-            f"+seed={int(seed)}"]
+            _number("comp_offset", comp_offset_mv * 1e-3), _number("comp_fixed", comp_fixed_mv * 1e-3),
+            _number("comp_noise", comp_noise_mv * 1e-3), f"+seed={int(seed)}"]
     if comp_noise_mv < 0:
         raise ModelError(f"comp_noise_mv = {comp_noise_mv}: negative")
     dac = _dac_file(folder, dac_mv)
@@ -213,12 +216,13 @@ def search(folder, dac_mv, filter_offset_mv, comp_offset_mv, comp_noise_mv, seed
             "residual_mv": _real(out["residual"][0][0]) * 1e3, "decisions": decisions}
 
 
-def decide(folder, dac_mv, filter_offset_mv, comp_offset_mv, code, swap):
+def decide(folder, dac_mv, filter_offset_mv, comp_offset_mv, code, swap, comp_fixed_mv=0.0):
     """cmp_out of the model's comparator at a fixed code and cmp_swap, after settling, no noise."""
     if not (0 <= int(code) <= 63 and int(code) == code) or swap not in (0, 1, False, True):
         raise ModelError(f"code {code}, swap {swap}: out of range")
     args = ["+mode=decide", _number("filter_offset", filter_offset_mv * 1e-3),
-            _number("comp_offset", comp_offset_mv * 1e-3), f"+code={int(code)}", f"+swap={int(swap)}"]
+            _number("comp_offset", comp_offset_mv * 1e-3), _number("comp_fixed", comp_fixed_mv * 1e-3),
+            f"+code={int(code)}", f"+swap={int(swap)}"]
     dac = _dac_file(folder, dac_mv)
     if dac:
         args.append(f"+dac={dac}")

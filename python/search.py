@@ -9,9 +9,12 @@ import blockrun  # noqa: E402
 import model  # noqa: E402
 
 # CASES
-# The bounds that the 3-sigma offset rows hold: the filter at its output, the comparator at its input.
+# The bounds that the 3-sigma offset rows hold: the filter at its output, the comparator at its input
+# in two parts, the one that cmp_swap reverses and the one that keeps its sign (the fixed part;
+# architecture.md, Budgets: residual offset; review R15 and P9).
 FILTER_BOUND_MV = 15.0
 COMP_BOUND_MV = 8.0
+FIXED_BOUND_MV = 1.2
 SWEEP_STEP_MV = 0.1    # fine sweep of the filter offset inside its bound, both comparator signs
 SEED = 1               # case k uses SEED + k
 
@@ -32,11 +35,17 @@ def block_log(folder, name, header, netlist):
 # SEARCHES
 
 def cases():
-    """(filter offset mV, comparator offset mV): the four sign pairs of the bounds, then the sweep."""
-    corners = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV) for f in (1, -1) for c in (1, -1)]
+    """(filter offset mV, comparator offset mV, comparator fixed part mV): the four sign pairs of the
+    first two bounds with no fixed part, the sweep of the filter offset with both comparator signs
+    and no fixed part, then the eight sign triples of the three bounds (last, so that the cases
+    before them keep their seeds)."""
+    triples = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV, x * FIXED_BOUND_MV)
+               for f in (1, -1) for c in (1, -1) for x in (1, -1)]
+    pairs = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV, 0.0) for f in (1, -1) for c in (1, -1)]
     steps = int(round(2 * FILTER_BOUND_MV / SWEEP_STEP_MV))
-    sweep = [(-FILTER_BOUND_MV + k * SWEEP_STEP_MV, c * COMP_BOUND_MV) for c in (1, -1) for k in range(steps + 1)]
-    return corners + sweep
+    sweep = [(-FILTER_BOUND_MV + k * SWEEP_STEP_MV, c * COMP_BOUND_MV, 0.0)
+             for c in (1, -1) for k in range(steps + 1)]
+    return pairs + sweep + triples
 
 
 def worst(results):
@@ -56,11 +65,12 @@ def main():
         dac_mv = blockrun.dac_table(block_log(folder, "trimdac", header, netlist))
         noise_mv = blockrun.figure(block_log(folder, "comp_noise", header, netlist), "comp_noise_mv", "comp_noise.log")
         results = []
-        for k, (filter_mv, comp_mv) in enumerate(cases()):
-            r = model.search(folder, dac_mv, filter_mv, comp_mv, noise_mv, SEED + k)
+        for k, (filter_mv, comp_mv, fixed_mv) in enumerate(cases()):
+            r = model.search(folder, dac_mv, filter_mv, comp_mv, noise_mv, SEED + k, comp_fixed_mv=fixed_mv)
             results.append(r)
-            print(f"filter {filter_mv:+.2f} mV, comparator {comp_mv:+.2f} mV: c1 {r['c1']}, c2 {r['c2']}, "
-                  f"code {r['code']}, cycles {r['cycles']}, residual {r['residual_mv']:+.3f} mV", file=sys.stderr)
+            print(f"filter {filter_mv:+.2f} mV, comparator {comp_mv:+.2f} mV, fixed part {fixed_mv:+.2f} mV: "
+                  f"c1 {r['c1']}, c2 {r['c2']}, code {r['code']}, cycles {r['cycles']}, "
+                  f"residual {r['residual_mv']:+.3f} mV", file=sys.stderr)
         residual, cycles = worst(results)
     except (blockrun.RunError, model.ModelError) as err:
         print(f"search.py: {err}", file=sys.stderr)

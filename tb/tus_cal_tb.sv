@@ -33,7 +33,7 @@ module tus_cal_tb #(
     .C3_INT(C3_INT), .C3_I2(C3_I2), .C3_DAMP(C3_DAMP)
   ) model (
     .rst_n(rst_n), .vin(0.0), .ota1_offset(ota1_offset), .ota2_offset(0.0), .ota3_offset(0.0),
-    .comp_offset(comp_offset), .comp_noise(0.0), .seed(1),
+    .comp_offset(comp_offset), .comp_fixed(0.0), .comp_noise(0.0), .seed(1),
     .phi1(phi1), .phi2(phi2), .clk(clk), .trim(trim), .cal_hold(cal_hold), .cmp_clk(cmp_clk),
     .cmp_swap(cmp_swap), .cmp_out(cmp_out), .done(done), .v1(v1), .i2(i2), .v3(v3)
   );

@@ -153,6 +153,30 @@ def test_search_known_case(folder):
     assert r["residual_mv"] == pytest.approx(-0.7, abs=0.005)
 
 
+@pytest.mark.parametrize("fixed_mv", [1.2, -1.2])
+def test_search_reaches_a_sign_triple(folder, fixed_mv):
+    # filter +15 mV, comparator -8 mV, fixed part +-1.2 mV, 1 mV a code: the fixed part moves both
+    # thresholds the same way, so the code moves by it and the output settles near -fixed_mv
+    c1, c2, code = expected_codes(15.0 + fixed_mv, -8.0, IDEAL)
+    r = model.search(folder, None, 15.0, -8.0, 0.0, 1, comp_fixed_mv=fixed_mv)
+    assert (r["c1"], r["c2"], r["code"]) == (c1, c2, code)
+    assert r["residual_mv"] == pytest.approx(15.0 + IDEAL[code], abs=0.005)
+    assert abs(r["residual_mv"] + fixed_mv) <= 1.0 + 1e-9
+
+
+def test_search_known_case_with_a_fixed_part(folder):
+    # filter +12.3 mV, comparator +5 mV, fixed part +1.0 mV, 1 mV a code: the direct search ends on
+    # 13 (12.3 + 1 + 5 + 13 - 32 = -0.7), the swapped on 23 (12.3 + 1 - 5 + 23 - 32 = -0.7): code 18
+    # at -1.7 mV. With the fixed part of the wrong sign the code is 20 at +0.3 mV, and with the fixed
+    # part behind the swap (cancelled) 19 at -0.7 mV, as in test_search_known_case.
+    r = model.search(folder, None, 12.3, 5.0, 0.0, 1, comp_fixed_mv=1.0)
+    assert (r["c1"], r["c2"], r["code"]) == (13, 23, 18)
+    assert r["residual_mv"] == pytest.approx(-1.7, abs=0.005)
+    r = model.search(folder, None, 12.3, 5.0, 0.0, 1, comp_fixed_mv=-1.0)
+    assert (r["c1"], r["c2"], r["code"]) == (15, 25, 20)
+    assert r["residual_mv"] == pytest.approx(0.3, abs=0.005)
+
+
 def test_search_clips_at_the_ends(folder):
     assert model.search(folder, None, 45.0, 2.0, 0.0, 1)["code"] == 0
     assert model.search(folder, None, -45.0, 2.0, 0.0, 1)["code"] == 63
@@ -174,6 +198,15 @@ def test_decide_reads_the_output_sign(folder):
     # the comparator's own offset: +1 mV turns code 19's -0.7 mV high in both swap states
     assert model.decide(folder, None, 12.3, 1.0, 19, 0) == 1
     assert model.decide(folder, None, 12.3, 1.0, 19, 1) == 1
+
+
+def test_decide_fixed_part_keeps_its_sign(folder):
+    # the fixed part reads as the output does: code 19's -0.7 mV with +1 mV reads as +0.3 mV (high
+    # with swap low, low with swap high), code 20's +0.3 mV with -1 mV as -0.7 mV
+    assert model.decide(folder, None, 12.3, 0.0, 19, 0, comp_fixed_mv=1.0) == 1
+    assert model.decide(folder, None, 12.3, 0.0, 19, 1, comp_fixed_mv=1.0) == 0
+    assert model.decide(folder, None, 12.3, 0.0, 20, 0, comp_fixed_mv=-1.0) == 0
+    assert model.decide(folder, None, 12.3, 0.0, 20, 1, comp_fixed_mv=-1.0) == 1
 
 
 def test_decide_uses_the_dac_table(folder):
@@ -245,10 +278,22 @@ def test_worst_in_both_orders():
 
 def test_cases_hold_the_bounds_and_both_signs():
     cases = search.cases()
-    assert set(cases[:4]) == {(15.0, 8.0), (15.0, -8.0), (-15.0, 8.0), (-15.0, -8.0)}
-    sweep = cases[4:]
-    assert {c for _, c in sweep} == {8.0, -8.0}
-    assert min(f for f, _ in sweep) == pytest.approx(-15.0) and max(f for f, _ in sweep) == pytest.approx(15.0)
+    pairs = {(f, c, 0.0) for f in (15.0, -15.0) for c in (8.0, -8.0)}
+    assert set(cases[:4]) == pairs
+    triples = {(f, c, x) for f in (15.0, -15.0) for c in (8.0, -8.0) for x in (1.2, -1.2)}
+    assert len(cases[-8:]) == 8 and set(cases[-8:]) == triples
+    sweep = cases[4:-8]
+    assert {c for _, c, _ in sweep} == {8.0, -8.0}
+    assert {x for _, _, x in sweep} == {0.0}
+    assert min(f for f, _, _ in sweep) == pytest.approx(-15.0) and max(f for f, _, _ in sweep) == pytest.approx(15.0)
+
+
+def test_cases_keep_the_seeds_of_the_pairs_and_the_sweep():
+    # the triples come last, so a case that was there before keeps its seed (SEED + k)
+    cases = search.cases()
+    steps = int(round(2 * search.FILTER_BOUND_MV / search.SWEEP_STEP_MV)) + 1
+    assert len(cases) == 4 + 2 * steps + 8
+    assert cases[4] == (pytest.approx(-15.0), 8.0, 0.0)
 
 
 # LOGIC BENCH RUNNER
