@@ -1,4 +1,4 @@
-comp_offset: comparator input offset by bisection on single strobes of tus_comp, both swap states
+comp_offset: comparator thresholds by bisection on single strobes of tus_comp, both swap states
 .param vcm=1.5 rsrc=1k cload=5p tr=15n
 .param vd=0 sw=0
 
@@ -13,8 +13,12 @@ rn sn inn {rsrc}
 cp inp 0 {cload}
 cn inn 0 {cload}
 
-* one strobe at avdd levels, as tus_lsup drives it: clk high from 0.5 to 1 us; q read at 1.2 us
-vclk clk 0 pulse(0 {vdd} 0.5u {tr} {tr} 0.5u 10u)
+* one strobe at avdd levels, as tus_lsup drives it: clk rises at 20 ns and stays high; q is read at
+* 140 ns. The input is DC, so the operating point at 0 has it settled. A decision within 1 uV of the
+* threshold set q 16 ns after the edge began (tt, sample 1); the SR latch then holds it, so q read
+* 120 ns after the edge with clk still high is what it holds after clk falls (the 1.3 us strobe
+* that this one replaces read q 0.75 us after the edge, with clk low).
+vclk clk 0 pulse(0 {vdd} 20n {tr} {tr} 10u 20u)
 vsw swap 0 {sw*vdd}
 vswb swapb 0 {(1-sw)*vdd}
 xc inp inn swap swapb clk q avdd 0 tus_comp
@@ -26,54 +30,101 @@ vddl dvdd 0 {vddl}
 
 .control
 save v(q) v(ql) v(dvdd)
-* q = 1 when V(inp) > V(inn) with swap low, and when V(inp) < V(inn) with swap high. The offset is
-* the input at which the decision turns: each step halves an interval of +-32 mV, 12 steps to 16 uV.
+* q = 1 when V(inp) > V(inn) with swap low, and when V(inp) < V(inn) with swap high. A threshold is
+* the input at which the decision turns, in each swap state. Bisection to 62.5 uV: swap low over
+* +-8 mV in 8 steps; swap high over +-4 mV about the opposite of the swap-low threshold in 7 steps
+* (the two differ by twice the fixed part). A bisection that ends at an end of its interval is
+* run again over +-32 mV in 10 steps; one that ends there too has no threshold and fails.
+* Every vector is made before the first tran, in the constant plot, so that each tran's plot sees it.
+let t0 = 0
+let t1 = 0
+let centre = 0
+let half = 0
+let steps = 0
+let found = 0
+let lo0 = 0
+let hi0 = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let n = 0
+let up = 0
+let vl = 0
 let s = 0
 while s < 2
   alterparam sw = $&s
-  let lo = -32e-3
-  let hi = 32e-3
-  let n = 0
-  while n < 12
-    let mid = (lo + hi)/2
-    alterparam vd = $&mid
-    reset
-    tran 2n 1.3u 0 10n
-    meas tran qv find v(ql) at=1.25u
-    let vl = v(dvdd)[0]
-    if qv > 0.8*vl
-      let up = 1
-    else
-      if qv < 0.2*vl
-        let up = 0
+  if s = 0
+    let centre = 0
+    let half = 8e-3
+    let steps = 8
+  else
+    let centre = -t0
+    let half = 4e-3
+    let steps = 7
+  end
+  let found = 0
+  while found = 0
+    let lo0 = centre - half
+    let hi0 = centre + half
+    let lo = lo0
+    let hi = hi0
+    let n = 0
+    while n < steps
+      let mid = (lo + hi)/2
+      alterparam vd = $&mid
+      reset
+      tran 2n 140n 0 10n
+      meas tran qv find v(ql) at=140n
+      let vl = v(dvdd)[0]
+      if qv > 0.8*vl
+        let up = 1
       else
-        echo "comp_offset: q at $&qv V after the strobe is no logic level"
+        if qv < 0.2*vl
+          let up = 0
+        else
+          echo "comp_offset: q at $&qv V after the strobe is no logic level"
+          quit 1
+        end
+      end
+      * up = 1: the input reads above the threshold (swap low); swap high reads it the other way
+      if up = 1 - s
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let n = n + 1
+    end
+    if lo > lo0 & hi < hi0
+      let found = 1
+    else
+      if half > 31e-3
+        echo "comp_offset: no decision threshold inside +-32 mV with swap $&s"
         quit 1
       end
+      let centre = 0
+      let half = 32e-3
+      let steps = 10
     end
-    * up = 1: the input reads above the threshold (swap low); swap high reads it the other way
-    if up = 1 - s
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let n = n + 1
-  end
-  * a bisection that never turned ends at an end of the interval: no threshold inside +-32 mV
-  let off_mv = 1e3*(lo + hi)/2
-  let off_abs = abs(off_mv)
-  if off_abs > 32 - 64/4096
-    echo "comp_offset: no decision threshold inside +-32 mV with swap $&s"
-    quit 1
   end
   if s = 0
-    echo "comp_offset_mv = $&off_mv"
-    echo "comp_offset_abs_mv = $&off_abs"
+    let t0 = (lo + hi)/2
   else
-    echo "comp_offset_swap_mv = $&off_mv"
-    echo "comp_offset_swap_abs_mv = $&off_abs"
+    let t1 = (lo + hi)/2
   end
   let s = s + 1
 end
+
+* FIGURES
+* the thresholds, and their two parts: the one that cmp_swap reverses (the swap cancels it between
+* the two searches) and the one that keeps its sign (the calibration trims it into the output). The
+* model's comp_offset and comp_fixed are offsets added to the input, of the opposite sign.
+let thr_mv = 1e3*t0
+let thr_swap_mv = 1e3*t1
+let off_mv = 1e3*(t0 - t1)/2
+let fixed_mv = 1e3*(t0 + t1)/2
+echo "comp_threshold_mv = $&thr_mv"
+echo "comp_threshold_swap_mv = $&thr_swap_mv"
+echo "comp_offset_mv = $&off_mv"
+echo "comp_fixed_mv = $&fixed_mv"
 .endc
 .end

@@ -1,22 +1,21 @@
 offset: the filter's output offset at mid-scale code from each OTA's offset in its own loop
-.param fclk=128k tper={1/fclk} tr=15n gap=100n
+* One operating point. The switched-capacitor CMFB has no DC path to its cmfb node; in its steady
+* state no charge moves between Cs and Cc, so cmfb - outcm = vbref - vcm, and a source on each cmfb
+* node stands for that (below). The differential offset moves by about 0.4 uV at OTA1 per 100 mV of
+* output common mode (the 8-period transient that this deck replaces, tt), so the switches' charge
+* injection on the common mode does not reach the figure. The kit's devices are those of that
+* transient deck in the same order, so a seed draws the same mismatch (doc/design-notes.md compares
+* the two decks sample by sample).
 
 * SUPPLIES AND PHASES
 vdd avdd 0 {vdd}
 vref vcm 0 1.5
-* the phases and their complements as tus_clkbuf drives them, 85 ns apart, edges through 1 kOhm into 2 pF
-vp1 p1s 0 pulse({vdd} 0 {tper/2-gap-tr} {tr} {tr} {tper/2+gap-tr} {tper})
-vp1b p1bs 0 pulse(0 {vdd} {tper/2-gap-tr} {tr} {tr} {tper/2+gap-tr} {tper})
-vp2 p2s 0 pulse(0 {vdd} {tper/2-tr} {tr} {tr} {tper/2-gap-tr} {tper})
-vp2b p2bs 0 pulse({vdd} 0 {tper/2-tr} {tr} {tr} {tper/2-gap-tr} {tper})
-rp1 p1s p1 1k
-cp1 p1 0 2p
-rp1b p1bs p1b 1k
-cp1b p1b 0 2p
-rp2 p2s p2 1k
-cp2 p2 0 2p
-rp2b p2bs p2b 1k
-cp2b p2b 0 2p
+* the phases held as at the start of phi1 (each CMFB then has one set of its switches closed, so
+* every node has a DC path)
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
 
 * BIAS, AS IN THE FILTER
 xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
@@ -57,30 +56,21 @@ xcm3 o3p o3n vcm vbr3 cm3 p1 p1b p2 p2b avdd 0 tus_cmfb
 xl3p o3p 0 cap_cmim w=5.6u l=5.6u m=104
 xl3n o3n 0 cap_cmim w=5.6u l=5.6u m=104
 
-* the CMFB gates have no DC path
-.ic v(cm1)=0.85 v(cm2)=0.85 v(cm3)=0.85
-.options method=gear reltol=1e-4
+* the CMFB's steady state: each OTA's common-mode loop closes through it at DC
+ecm1 cm1 0 vol='v(vbr1) + (v(o1p) + v(o1n))/2 - v(vcm)'
+ecm2 cm2 0 vol='v(vbr2) + (v(o2p) + v(o2n))/2 - v(vcm)'
+ecm3 cm3 0 vol='v(vbr3) + (v(o3p) + v(o3n))/2 - v(vcm)'
 
 .control
-save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
-tran 20n 62.5u 0 50n
+op
 * gains from an offset at each virtual ground to the filter's output (difference equations)
 let g1 = 2.4167
 let g2 = 1.1667
 let g3 = 1.2500
-* each output read 20 ns before the end of its integrator's charge-transfer phase, periods 6 and 7
-let v1 = v(o1p) - v(o1n)
-let v2 = v(o2p) - v(o2n)
-let v3 = v(o3p) - v(o3n)
-meas tran a1 find v1 at=50.645u
-meas tran b1 find v1 at=58.457u
-meas tran a2 find v2 at=54.551u
-meas tran b2 find v2 at=62.364u
-meas tran a3 find v3 at=50.645u
-meas tran b3 find v3 at=58.457u
-let vos1 = (a1 + b1)/2
-let vos2 = (a2 + b2)/2
-let vos3 = (a3 + b3)/2
+* each OTA's output in unity feedback is its input-referred offset
+let vos1 = v(o1p) - v(o1n)
+let vos2 = v(o2p) - v(o2n)
+let vos3 = v(o3p) - v(o3n)
 
 * FIGURES
 let out_mv = 1e3*(g1*vos1 + g2*vos2 + g3*vos3)
