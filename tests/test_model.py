@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -320,3 +321,23 @@ def test_logic_runner_fails_without_a_figure(tmp_path, body):
 def test_logic_runner_fails_on_a_missing_bench(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run(str(tmp_path), str(tmp_path / "none.sv"), "bench_failures")
+
+
+# PLANTED MODEL FAULTS
+
+@pytest.mark.parametrize("patch, wrong", [("model_fixed_behind_swap.patch", (13, 25, 19)),
+                                          ("model_fixed_sign.patch", (15, 25, 20))])
+def test_known_case_with_a_fixed_part_catches_a_planted_fault(tmp_path, monkeypatch, patch, wrong):
+    # the patch applied to a copy of the model: the known case of test_search_known_case_with_a_fixed_part
+    # (13, 23, 18) lands elsewhere
+    copy = tmp_path / "copy"
+    for source in model.SOURCES:
+        os.makedirs(copy / os.path.dirname(source), exist_ok=True)
+        shutil.copy(os.path.join(ROOT, source), copy / source)
+    run = subprocess.run(["patch", "-p1", "-i", os.path.join(ROOT, "tests", "faults", patch)], cwd=copy,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    monkeypatch.setattr(model, "SOURCES", [str(copy / s) for s in model.SOURCES])
+    r = model.search(str(tmp_path / "run"), None, 12.3, 5.0, 0.0, 1, comp_fixed_mv=1.0)
+    assert (r["c1"], r["c2"], r["code"]) == wrong
+    assert (r["c1"], r["c2"], r["code"]) != (13, 23, 18)
