@@ -15,7 +15,8 @@ import model  # noqa: E402
 FILTER_BOUND_MV = 15.0
 COMP_BOUND_MV = 8.0
 FIXED_BOUND_MV = 1.2
-SWEEP_STEP_MV = 0.1    # fine sweep of the filter offset inside its bound, both comparator signs
+SWEEP_STEP_MV = 0.1    # fine sweep of the filter offset inside its bound, both comparator signs,
+                       # without and with the fixed part at both its bounds
 SEED = 1               # case k uses SEED + k
 
 BLOCK_DECKS = {"trimdac": "benches/trimdac.sp", "comp_noise": "benches/comp_noise.sp"}
@@ -37,15 +38,19 @@ def block_log(folder, name, header, netlist):
 def cases():
     """(filter offset mV, comparator offset mV, comparator fixed part mV): the four sign pairs of the
     first two bounds with no fixed part, the sweep of the filter offset with both comparator signs
-    and no fixed part, then the eight sign triples of the three bounds (last, so that the cases
-    before them keep their seeds)."""
-    triples = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV, x * FIXED_BOUND_MV)
-               for f in (1, -1) for c in (1, -1) for x in (1, -1)]
+    and no fixed part, the eight sign triples of the three bounds, then the sweep again with the
+    fixed part at both its bounds (the triples alone miss the worst: at tt they reach 1.80 mV and
+    the sweep with the fixed part 1.90 mV). New cases come last, so that the cases before them keep
+    their seeds."""
     pairs = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV, 0.0) for f in (1, -1) for c in (1, -1)]
     steps = int(round(2 * FILTER_BOUND_MV / SWEEP_STEP_MV))
     sweep = [(-FILTER_BOUND_MV + k * SWEEP_STEP_MV, c * COMP_BOUND_MV, 0.0)
              for c in (1, -1) for k in range(steps + 1)]
-    return pairs + sweep + triples
+    triples = [(f * FILTER_BOUND_MV, c * COMP_BOUND_MV, x * FIXED_BOUND_MV)
+               for f in (1, -1) for c in (1, -1) for x in (1, -1)]
+    fixed_sweep = [(-FILTER_BOUND_MV + k * SWEEP_STEP_MV, c * COMP_BOUND_MV, x * FIXED_BOUND_MV)
+                   for x in (1, -1) for c in (1, -1) for k in range(steps + 1)]
+    return pairs + sweep + triples + fixed_sweep
 
 
 def worst(results):

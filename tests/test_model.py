@@ -279,22 +279,28 @@ def test_worst_in_both_orders():
 
 def test_cases_hold_the_bounds_and_both_signs():
     cases = search.cases()
+    steps = int(round(2 * search.FILTER_BOUND_MV / search.SWEEP_STEP_MV)) + 1
+    assert len(cases) == 4 + 2 * steps + 8 + 4 * steps
     pairs = {(f, c, 0.0) for f in (15.0, -15.0) for c in (8.0, -8.0)}
     assert set(cases[:4]) == pairs
-    triples = {(f, c, x) for f in (15.0, -15.0) for c in (8.0, -8.0) for x in (1.2, -1.2)}
-    assert len(cases[-8:]) == 8 and set(cases[-8:]) == triples
-    sweep = cases[4:-8]
+    sweep = cases[4:4 + 2 * steps]
     assert {c for _, c, _ in sweep} == {8.0, -8.0}
     assert {x for _, _, x in sweep} == {0.0}
     assert min(f for f, _, _ in sweep) == pytest.approx(-15.0) and max(f for f, _, _ in sweep) == pytest.approx(15.0)
+    triples = {(f, c, x) for f in (15.0, -15.0) for c in (8.0, -8.0) for x in (1.2, -1.2)}
+    assert set(cases[4 + 2 * steps:12 + 2 * steps]) == triples
+    fixed_sweep = cases[12 + 2 * steps:]
+    assert {(c, x) for _, c, x in fixed_sweep} == {(c, x) for c in (8.0, -8.0) for x in (1.2, -1.2)}
+    assert min(f for f, _, _ in fixed_sweep) == pytest.approx(-15.0)
+    assert max(f for f, _, _ in fixed_sweep) == pytest.approx(15.0)
 
 
 def test_cases_keep_the_seeds_of_the_pairs_and_the_sweep():
-    # the triples come last, so a case that was there before keeps its seed (SEED + k)
+    # new cases come last, so a case that was there before keeps its seed (SEED + k)
     cases = search.cases()
-    steps = int(round(2 * search.FILTER_BOUND_MV / search.SWEEP_STEP_MV)) + 1
-    assert len(cases) == 4 + 2 * steps + 8
     assert cases[4] == (pytest.approx(-15.0), 8.0, 0.0)
+    steps = int(round(2 * search.FILTER_BOUND_MV / search.SWEEP_STEP_MV)) + 1
+    assert cases[3 + 2 * steps] == (pytest.approx(15.0), -8.0, 0.0)
 
 
 # LOGIC BENCH RUNNER
