@@ -280,3 +280,143 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   or more; the others are printed as not compared.
 - **python/model.py failed when given a relative folder**, because iverilog's output path was read
   from inside the folder. Fix: the folder is made absolute.
+
+## The comparator's fixed offset and the cheaper offset benches (R15, P9, R17)
+
+The comparator's threshold has two parts. The part that changes sign with cmp_swap is cancelled
+between the two searches; the part that keeps its sign (the fixed part) moves both thresholds the
+same way, and the calibration trims it into the output. benches/comp_offset.sp prints the two
+thresholds (comp_threshold_mv with swap low, comp_threshold_swap_mv with swap high, each the input
+at which the decision turns) and their parts: comp_offset_mv = (low - high)/2, which
+comp_offset_3sigma holds to +-8 mV, and comp_fixed_mv = (low + high)/2, which comp_fixed_3sigma
+holds to +-1.2 mV, the bound of the residual budget below. The model takes the fixed part as
+comp_fixed, ahead of the swap (model/tus_model.sv).
+
+- **The eight sign triples missed the worst residual.** With the fixed part at +-1.2 mV only at the
+  ends of the filter offset's range, the search bench read 1.80 / 1.86 / 1.72 mV (tt / slow_cold /
+  fast_hot, tree of 7b67615); a fine sweep of the filter offset with the fixed part at +-1.2 mV read 1.90 / 1.91 /
+  1.97 mV. Fix: the search bench runs the triples and that sweep as well (1818 cases a corner,
+  3.9 core-minutes for the three corners on this machine, against 1.9 in the CI run of 7690679).
+- **The offset deck's operating point failed at slow_cold sample 13** (the bias went to nan through
+  gmin and source stepping). Fix: .nodeset of the CMFB gates at 0.85 V, where the transient deck's
+  .ic held them. The other 89 runs moved by at most 0.02 uV with it.
+- **The comparator deck's thresholds were lost after the first strobe.** A vector made by `let` after
+  a tran lives in that tran's plot and the next tran hides it. Fix: every vector is made before the
+  first tran, in the constant plot.
+- **The fixed part on the comparator bench is smaller than in the filter.** The 30-sample rows read
+  3 sigma about the mean of -0.28 / +0.26 mV at tt, -0.52 / +0.50 mV at slow_cold and
+  -0.21 / +0.20 mV at fast_hot; the ten trim samples, measured inside their own filters, gave sigma
+  0.39 mV (review R15). The bench drives the comparator through 1 kOhm and 5 pF; in the filter it
+  hangs on INT3's output, and the likely cause of the difference is the kick-back of the mismatched
+  swap switches into that source. Not investigated further: the budget and the search keep 1.2 mV,
+  the in-filter figure, and the trim bench judges each of its samples on transistors.
+
+### Residual budget
+
+The residual after the search, at the largest-step corner, adds the parts that can line up and
+sums the random ones in quadrature (architecture.md, Budgets: residual offset; review P9):
+
+| part | bound | how it adds |
+|---|---|---|
+| one code of the trim DAC (both searches round down) | 1.1 mV | linearly |
+| settling and drift | 0.3 mV | linearly |
+| comparator and filter noise in the decisions | 0.5 mV | in quadrature |
+| the DAC's non-linearity between the two codes | 0.5 mV | in quadrature |
+| the comparator's fixed part, 3 sigma (comp_fixed_3sigma) | 1.2 mV | in quadrature |
+| sum | 1.1 + 0.3 + (0.5^2 + 0.5^2 + 1.2^2)^0.5 = 2.79 mV | against 3 mV |
+
+The linear sum, 3.6 mV, would pass 3 mV, but the three random parts are independent draws of
+mismatch and noise. The search bench runs the model at the corner's DAC table and comparator noise
+with the fixed part at its bound, both signs, and reads 1.90 / 1.91 / 1.97 mV at worst
+(`signoff sim signoff/tusladder.toml search --corner tt,slow_cold,fast_hot -j 2`, tree of 5d84ce0,
+25 Dec 2026).
+
+### Cheaper offset decks, compared sample by sample
+
+The two 30-sample offset rows took 180 runs of about 10 s. benches/offset.sp now takes each OTA's
+offset from one operating point, the OTA in unity feedback with its own CMFB, bias and (OTA1) the
+DAC at code 32; the switched-capacitor CMFB has no DC path, so a source on each cmfb node stands for
+its steady state, cmfb - outcm = vbref - vcm (in the old 8-period transient OTA1's output common
+mode was still at 1.44 V at period 7 against 1.52 V at the operating point, tt sample 1, and its
+offset moved 0.4 uV per 100 mV of common mode).
+benches/comp_offset.sp strobes once 20 ns into each transient and reads q 120 ns later with clk
+still high (140 ns in place of 1.3 us), and bisects to 62.5 uV: 8 strobes over +-8 mV with swap
+low, 7 over +-4 mV about the opposite threshold with swap high, and 10 more over +-32 mV only when
+a bisection ends at an end of its interval (15 strobes in place of 24). The kit's devices are the
+same instances in the same order, so a seed draws the same mismatch.
+
+Cost on this machine (python/bench_times.py over the runs below): the old decks 12.4 s (comparator)
+and 10.4 s (filter) a run at tt, the new ones 4.9 s and 1.5 s a run over the three corners; the
+two rows' 180 runs take 9.6 core-minutes, against 32.9 in the CI run of 7690679.
+
+Runs, 25 Dec 2026. Before: the decks of 9b6a45b, copied to build/comp/old/ under a build-only
+configuration that includes signoff/tusladder.toml and adds them as benches comp_offset_old and
+offset_old with rows of 30 samples:
+`signoff sim build/comp/old/cmp.toml comp_offset_old offset_old --corner tt --samples 30 -j 2`,
+the same at slow_cold and fast_hot with `--samples 5`, and offset_old at slow_cold with
+`--samples 13`. After: `signoff sim signoff/tusladder.toml comp_offset offset --corner
+tt,slow_cold,fast_hot --samples 30 -j 2` on the tree of 9377d71 with the comp_fixed_3sigma row
+(committed in 7b67615) for the comparator, and the same for offset on 6abf0bb (with .nodeset).
+The old deck's comp_offset_mv and comp_offset_swap_mv are the two thresholds. Figures in mV:
+
+| corner | sample | threshold, swap low: before / after | swap high: before / after | fixed part: before / after | filter offset: before / after |
+|---|---|---|---|---|---|
+| tt | 1 | -2.4766 / -2.4688 | +2.6172 / +2.6250 | +0.0703 / +0.0781 | +5.7938 / +5.7962 |
+| tt | 2 | -2.1953 / -2.2188 | +2.3359 / +2.3125 | +0.0703 / +0.0469 | +9.3541 / +9.3542 |
+| tt | 3 | -1.3516 / -1.3438 | +1.4922 / +1.5000 | +0.0703 / +0.0781 | -1.1303 / -1.1299 |
+| tt | 4 | +3.0078 / +2.9688 | -2.9766 / -3.0000 | +0.0156 / -0.0156 | +4.8808 / +4.8798 |
+| tt | 5 | +2.4609 / +2.4688 | -2.3828 / -2.3750 | +0.0391 / +0.0469 | +1.5017 / +1.5019 |
+| tt | 6 | -0.5234 / -0.5312 | +0.2266 / +0.2500 | -0.1484 / -0.1406 | +0.2293 / +0.2295 |
+| tt | 7 | -1.7891 / -1.7812 | +1.8984 / +1.8750 | +0.0547 / +0.0469 | +1.2124 / +1.2110 |
+| tt | 8 | -1.0859 / -1.0938 | +1.0234 / +1.0000 | -0.0312 / -0.0469 | +1.6216 / +1.6203 |
+| tt | 9 | -0.3828 / -0.4062 | +0.3672 / +0.3750 | -0.0078 / -0.0156 | -8.0722 / -8.0720 |
+| tt | 10 | +1.7734 / +1.7812 | -1.8359 / -1.8125 | -0.0312 / -0.0156 | +0.3132 / +0.3133 |
+| tt | 11 | +0.5078 / +0.5312 | -0.4297 / -0.4375 | +0.0391 / +0.0469 | -5.4313 / -5.4310 |
+| tt | 12 | -1.1641 / -1.1562 | +0.8359 / +0.8125 | -0.1641 / -0.1719 | +0.0300 / +0.0312 |
+| tt | 13 | +2.8672 / +2.8438 | -2.9297 / -2.9375 | -0.0312 / -0.0469 | +2.9215 / +2.9226 |
+| tt | 14 | +2.9609 / +2.9688 | -2.9453 / -2.9375 | +0.0078 / +0.0156 | +0.8672 / +0.8674 |
+| tt | 15 | +0.8359 / +0.8438 | -0.8359 / -0.8125 | +0.0000 / +0.0156 | +2.1981 / +2.1994 |
+| tt | 16 | +2.6484 / +2.6562 | -2.7891 / -2.8125 | -0.0703 / -0.0781 | +4.8840 / +4.8845 |
+| tt | 17 | +2.3359 / +2.3438 | -2.3047 / -2.3125 | +0.0156 / +0.0156 | -0.0554 / -0.0566 |
+| tt | 18 | +1.7266 / +1.7188 | -1.6016 / -1.6250 | +0.0625 / +0.0469 | -1.0387 / -1.0382 |
+| tt | 19 | +4.7891 / +4.7812 | -5.3047 / -5.3125 | -0.2578 / -0.2656 | -3.0789 / -3.0778 |
+| tt | 20 | +0.9922 / +0.9688 | -0.8984 / -0.8750 | +0.0469 / +0.0469 | -3.0233 / -3.0224 |
+| tt | 21 | +2.0703 / +2.0938 | -2.0859 / -2.0625 | -0.0078 / +0.0156 | +0.7643 / +0.7655 |
+| tt | 22 | -0.3516 / -0.3438 | +0.2109 / +0.1875 | -0.0703 / -0.0781 | -0.2926 / -0.2914 |
+| tt | 23 | +1.9297 / +1.9062 | -1.8828 / -1.8750 | +0.0234 / +0.0156 | -8.0673 / -8.0673 |
+| tt | 24 | -0.3672 / -0.3438 | +0.2109 / +0.1875 | -0.0781 / -0.0781 | +4.4554 / +4.4540 |
+| tt | 25 | -0.2578 / -0.2812 | +0.6172 / +0.6250 | +0.1797 / +0.1719 | -7.0573 / -7.0571 |
+| tt | 26 | +0.4141 / +0.4062 | -0.2422 / -0.2500 | +0.0859 / +0.0781 | -1.1261 / -1.1256 |
+| tt | 27 | -0.7734 / -0.7812 | +0.6953 / +0.6875 | -0.0391 / -0.0469 | +3.0731 / +3.0727 |
+| tt | 28 | -0.6953 / -0.7188 | +0.4297 / +0.4375 | -0.1328 / -0.1406 | +0.4992 / +0.5014 |
+| tt | 29 | +2.1484 / +2.1562 | -1.9922 / -2.0000 | +0.0781 / +0.0781 | +0.8987 / +0.8979 |
+| tt | 30 | -1.2266 / -1.2188 | +1.1328 / +1.1250 | -0.0469 / -0.0469 | -6.3880 / -6.3883 |
+| slow_cold | 1 | -2.1016 / -2.0938 | +2.2734 / +2.2500 | +0.0859 / +0.0781 | +5.6002 / +5.5993 |
+| slow_cold | 2 | -1.7578 / -1.7812 | +2.1484 / +2.1250 | +0.1953 / +0.1719 | +8.9342 / +8.9343 |
+| slow_cold | 3 | -1.2266 / -1.2188 | +1.5078 / +1.5000 | +0.1406 / +0.1406 | -0.9912 / -0.9907 |
+| slow_cold | 4 | +2.4766 / +2.4688 | -2.2266 / -2.2500 | +0.1250 / +0.1094 | +4.3496 / +4.3503 |
+| slow_cold | 5 | +2.2734 / +2.2812 | -2.3359 / -2.3125 | -0.0312 / -0.0156 | +1.4252 / +1.4226 |
+| fast_hot | 1 | -2.7734 / -2.7812 | +2.9141 / +2.9375 | +0.0703 / +0.0781 | +5.9508 / +5.9526 |
+| fast_hot | 2 | -2.5234 / -2.5312 | +2.6016 / +2.6250 | +0.0391 / +0.0469 | +9.6805 / +9.6803 |
+| fast_hot | 3 | -1.4141 / -1.4062 | +1.5078 / +1.5000 | +0.0469 / +0.0469 | -1.1787 / -1.1784 |
+| fast_hot | 4 | +3.5391 / +3.5312 | -3.5703 / -3.5625 | -0.0156 / -0.0156 | +5.3049 / +5.3039 |
+| fast_hot | 5 | +2.6641 / +2.6562 | -2.5391 / -2.5625 | +0.0625 / +0.0469 | +1.6194 / +1.6196 |
+| slow_cold | 6 | | | | -0.0364 / -0.0349 |
+| slow_cold | 7 | | | | +1.0720 / +1.0713 |
+| slow_cold | 8 | | | | +1.6566 / +1.6551 |
+| slow_cold | 9 | | | | -7.7669 / -7.7677 |
+| slow_cold | 10 | | | | +0.3473 / +0.3450 |
+| slow_cold | 11 | | | | -5.1201 / -5.1207 |
+| slow_cold | 12 | | | | -0.0565 / -0.0558 |
+| slow_cold | 13 | | | | +2.6468 / +2.6483 |
+
+Largest differences: at tt (30 samples) 39.1 uV on the swap-low threshold, 23.4 uV on the
+swap-high one, 23.4 uV on the part that cmp_swap reverses, 31.2 uV on the fixed part and 2.3 uV on
+the filter offset; at slow_cold 23.4 / 23.4 / 15.6 / 23.4 uV and 2.6 uV on the filter (13
+samples); at fast_hot 7.8 / 23.4 / 15.6 / 15.6 uV and 1.8 uV. Every figure agrees
+within 0.1 mV: the bisection's last interval (62.5 uV against 15.6 uV) is most of it. Not run:
+the old decks on slow_cold and fast_hot samples past 5 (past 13 for the filter).
+
+The rows on the new decks (same runs): comp_offset_3sigma -4.94 / +6.21 mV at tt, -4.39 / +5.53
+at slow_cold, -5.60 / +6.99 at fast_hot (+-8 mV); comp_fixed_3sigma as above (+-1.2 mV);
+filter_offset_3sigma -12.34 / +12.39, -11.77 / +11.79, -12.75 / +12.89 mV (+-15 mV).
