@@ -306,10 +306,12 @@ comp_fixed, ahead of the swap (model/tus_model.sv).
 - **The fixed part on the comparator bench is smaller than in the filter.** The 30-sample rows read
   3 sigma about the mean of -0.28 / +0.26 mV at tt, -0.52 / +0.50 mV at slow_cold and
   -0.21 / +0.20 mV at fast_hot; the ten trim samples, measured inside their own filters, gave sigma
-  0.39 mV (review R15). The bench drives the comparator through 1 kOhm and 5 pF; in the filter it
-  hangs on INT3's output, and the likely cause of the difference is the kick-back of the mismatched
-  swap switches into that source. Not investigated further: the budget and the search keep 1.2 mV,
-  the in-filter figure, and the trim bench judges each of its samples on transistors.
+  0.39 mV (review R15). The source is not the cause: driven through 1 Ohm in place of 1 kOhm
+  (`--at rsrc=1`, slow_cold, samples 1-6) the fixed part moved by at most 0.03 mV. The trim bench
+  strobes the comparator inside the filter, its clock through tus_lsup, in one transient in which
+  the input and cmp_swap move between strobes; which of these makes the difference is not known.
+  The budget and the search keep 1.2 mV, the in-filter figure, and the trim bench judges each of
+  its samples on transistors.
 
 ### Residual budget
 
