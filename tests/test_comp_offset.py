@@ -9,13 +9,17 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # The stand-in decides at once on clk: with swap low q = 1 above t0, with swap high q = 1 below t1,
-# as tus_comp's thresholds are defined in the deck. The level shifter passes q at dvdd levels.
+# as tus_comp's thresholds are defined in the deck. The level shifters pass their inputs on.
 STAND_IN = """
 .subckt tus_comp inp inn swap swapb clk q avdd vss
 bq q vss v = v(clk) > 1.65 ? (v(swap) > 1.65 ? (v(inp) - v(inn) < {t1} ? 3.3 : 0) : (v(inp) - v(inn) > {t0} ? 3.3 : 0)) : 0
 .ends
 .subckt tus_lsdn a y dvdd avdd vss
 by y vss v = v(a) > 1.65 ? v(dvdd) : 0
+.ends
+.subckt tus_lsup a y yb dvdd avdd vss
+by y vss v = v(a) > 0.6 ? 3.3 : 0
+byb yb vss v = v(a) > 0.6 ? 0 : 3.3
 .ends
 """
 
