@@ -303,15 +303,19 @@ comp_fixed, ahead of the swap (model/tus_model.sv).
 - **The comparator deck's thresholds were lost after the first strobe.** A vector made by `let` after
   a tran lives in that tran's plot and the next tran hides it. Fix: every vector is made before the
   first tran, in the constant plot.
-- **The fixed part on the comparator bench is smaller than in the filter.** The 30-sample rows read
-  3 sigma about the mean of -0.28 / +0.26 mV at tt, -0.52 / +0.50 mV at slow_cold and
-  -0.21 / +0.20 mV at fast_hot; the ten trim samples, measured inside their own filters, gave sigma
-  0.39 mV (review R15). The source is not the cause: driven through 1 Ohm in place of 1 kOhm
-  (`--at rsrc=1`, slow_cold, samples 1-6) the fixed part moved by at most 0.03 mV. The trim bench
-  strobes the comparator inside the filter, its clock through tus_lsup, in one transient in which
-  the input and cmp_swap move between strobes; which of these makes the difference is not known.
-  The budget and the search keep 1.2 mV, the in-filter figure, and the trim bench judges each of
-  its samples on transistors.
+- **The comparator bench strobed with a ramp that tus_lsup does not make.** Its clock was a 15 ns
+  ramp at avdd levels, said to be "as tus_lsup drives it"; tus_lsup's output rises in 0.46 ns (10
+  to 90 %, slow_cold). The edge moves the comparator's thresholds: on the same 30 seeds a sample's
+  part that cmp_swap reverses moved by up to 3.1 / 1.8 / 4.2 mV (tt / slow_cold / fast_hot), and the
+  fixed part's sigma grew from 0.09 / 0.17 / 0.07 mV to 0.29 / 0.47 / 0.26 mV, which matches the ten
+  trim samples measured inside their own filters (sigma 0.39 mV, review R15). The source is not the
+  cause: through 1 Ohm in place of 1 kOhm (`--at rsrc=1`, slow_cold, samples 1-6, ramp clock) the
+  fixed part moved by at most 0.03 mV; with only the clock through tus_lsup it moved as with both
+  (same six samples). Fix: clk and cmp_swap through tus_lsup from 1.2 V levels, as in the filter and
+  in benches/comp.sp. comp_fixed_3sigma then misses its 1.2 mV at slow_cold (below); not mended
+  here. A slower comparator clock edge or lower-resistance swap switches would be the places to
+  look: the likely mechanism (not simulated apart) is the input pair's kick-back through swap
+  switches whose resistances differ.
 
 ### Residual budget
 
@@ -345,7 +349,9 @@ benches/comp_offset.sp strobes once 20 ns into each transient and reads q 120 ns
 still high (140 ns in place of 1.3 us), and bisects to 62.5 uV: 8 strobes over +-8 mV with swap
 low, 7 over +-4 mV about the opposite threshold with swap high, and 10 more over +-32 mV only when
 a bisection ends at an end of its interval (15 strobes in place of 24). The kit's devices are the
-same instances in the same order, so a seed draws the same mismatch.
+same instances in the same order, so a seed draws the same mismatch. The comparison below is of
+that deck (9377d71), still on the old deck's 15 ns ramp clock; the clock through tus_lsup (fc16b4d,
+above) then changed what the deck measures, by design, and its figures are given after the table.
 
 Cost on this machine (python/bench_times.py over the runs below): the old decks 12.4 s (comparator)
 and 10.4 s (filter) a run at tt, the new ones 4.9 s and 1.5 s a run over the three corners; the
@@ -420,5 +426,6 @@ within 0.1 mV: the bisection's last interval (62.5 uV against 15.6 uV) is most o
 the old decks on slow_cold and fast_hot samples past 5 (past 13 for the filter).
 
 The rows on the new decks (same runs): comp_offset_3sigma -4.94 / +6.21 mV at tt, -4.39 / +5.53
-at slow_cold, -5.60 / +6.99 at fast_hot (+-8 mV); comp_fixed_3sigma as above (+-1.2 mV);
+at slow_cold, -5.60 / +6.99 at fast_hot (+-8 mV); comp_fixed_3sigma -0.28 / +0.26 mV at tt,
+-0.52 / +0.50 at slow_cold, -0.21 / +0.20 at fast_hot (+-1.2 mV), all on the 15 ns ramp clock;
 filter_offset_3sigma -12.34 / +12.39, -11.77 / +11.79, -12.75 / +12.89 mV (+-15 mV).
