@@ -38,19 +38,44 @@ bhold cal_hold 0 v=v(dvdd)
 vswap cmp_swap 0 0
 * one strobe in the middle of phi2 of period 8, after the ramp, sets the SR latch (DR7)
 vclk cmp_clk 0 pwl(0 0 {8.75*tper} 0 {8.75*tper+tr} {vddl} {9.0*tper} {vddl} {9.0*tper+tr} 0)
+* Not part of the circuit: a source into a resistor of its own whose corners put breakpoints 3, 3.5
+* and 4 ns after each cmp_clk edge starts, where the comparator's level shifter and latch switch;
+* under trtol 50 the trim bench's runs stopped 4 to 5 ns into a cmp_clk edge without them (R17).
+vbk3 bk3 0 pwl(0 0 {8.75*tper+3e-9} 0 {8.75*tper+3.5e-9} 1 {8.75*tper+4e-9} 0 {9.0*tper+3e-9} 0 {9.0*tper+3.5e-9} 1 {9.0*tper+4e-9} 0)
+rbk3 bk3 0 1k
 
 xdut inp inn outp outn vcm phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 cal_hold cmp_clk cmp_swap
 + cmp_out avdd dvdd 0 tus_filter
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 
-.options method=gear reltol=1e-4
+* STEP PACING AND BREAKPOINTS
+* Not part of the circuit. Through the supply ramp and 10 us past it the nine level shifters flip
+* and the bias starts away from any phase edge, and the step must stay at 10 ns or less: a sine of
+* 12 MHz into a 1 kOhm, 1 pF network of its own, switched off at 30 us, holds it there by its
+* truncation error (5058 points in the first 30 us at fast_hot, 5.9 ns on average). A 10 ns
+* breakpoint grid does not: with it and a 400 ns cap fast_hot stopped with 'timestep too small' on
+* inp at 11.2 us, under the default trtol too. bk1 and bk2 put two
+* breakpoints 12 and 13 ns after each phase ramp starts (phi1 falls at T/2 - gap - tr and rises at
+* T - tr, phi2 rises at T/2 - tr and falls at T - gap - tr), as in filter_bench.inc; bk3 3, 3.5 and
+* 4 ns after each cmp_clk edge starts. Between them trtol 50 and the 400 ns step cap of the tran
+* line serve (R17, P7; doc/design-notes.md has the runs).
+bpace pace 0 v={time < 30u ? sin(2*3.14159265*12meg*time) : 0}
+rpace pace pc 1k
+cpace pc 0 1p
+vbk1 bk1 0 pulse(0 1 {tper/2-gap-tr+12n} 1n 1n {tper/2+gap-1n} {tper})
+rbk1 bk1 0 1k
+vbk2 bk2 0 pulse(0 1 {tper/2-tr+12n} 1n 1n {tper/2-gap-1n} {tper})
+rbk2 bk2 0 1k
+
+.options method=gear reltol=1e-4 trtol=50
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(vcm)
-* Step cap 10 ns: the nine level shifters flip together while the supplies ramp (ss, -40 C: avdd 1.9 V,
-* dvdd 0.68 V), and the hold mux switches in about 10 ns; a 20 ns cap stopped there at slow_cold with
-* 'timestep too small' on inp, a 100 ns cap at tt when the bias started.
-tran 10n 0.5m 0 10n uic
+* Steps near 10 ns through the ramp (the pacer): the nine level shifters flip together while the
+* supplies ramp (ss, -40 C: avdd 1.9 V, dvdd 0.68 V), and the hold mux switches in about 10 ns; a
+* 20 ns cap there stopped at slow_cold with 'timestep too small' on inp, a 100 ns cap at tt when the
+* bias started. After the pacer stops (30 us) the step cap is 400 ns.
+tran 10n 0.5m 0 400n uic
 
 * OUTPUT COMMON MODE AFTER 64 PERIODS
 * each integrator's (p + n)/2 - vcm, mean over the last period

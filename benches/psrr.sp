@@ -2,7 +2,8 @@ psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vc
 .include filter_bench.inc
 .param ripple=0.1 fripple=1k
 * Start on the offset that code 63 sets: `python3 python/ladder.py --offset-ic 0.0315`. The
-* settling that remains is fitted out with the ladder's modes in python/psrr.py.
+* settling that remains is fitted out with the ladder's modes in python/psrr.py. 72 periods: 8 from
+* the initial state, then a record of 64, half a cycle of the ripple, fitted at its known frequency.
 .param v1ic=0.023625 i2ic=0.021000 v3ic=0.031500
 vdd avdd 0 sin({vdd} {ripple} {fripple})
 vsp sinp 0 1.5
@@ -18,6 +19,11 @@ vhold cal_hold 0 0
 vswap cmp_swap 0 0
 * one strobe of the comparator in the middle of phi2 of the third period (DR7)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
+* Not part of the circuit: a source into a resistor of its own whose corners put breakpoints 3, 3.5
+* and 4 ns after each cmp_clk edge starts, where the comparator's level shifter and latch switch;
+* under trtol 50 the trim bench's runs stopped 4 to 5 ns into a cmp_clk edge without them (R17).
+vbk3 bk3 0 pwl(0 0 {2.75*tper+3e-9} 0 {2.75*tper+3.5e-9} 1 {2.75*tper+4e-9} 0 {3.0*tper+3e-9} 0 {3.0*tper+3.5e-9} 1 {3.0*tper+4e-9} 0)
+rbk3 bk3 0 1k
 * level shifters at code 63 as guesses: from all-zero guesses the operating point went NaN at tt
 .nodeset v(xdut.xls5.ab)=0 v(xdut.xls5.n1)=0 v(xdut.xls5.n2)={vdd} v(xdut.t5)={vdd} v(xdut.t5b)=0
 + v(xdut.xls4.ab)=0 v(xdut.xls4.n1)=0 v(xdut.xls4.n2)={vdd} v(xdut.t4)={vdd} v(xdut.t4b)=0
@@ -32,7 +38,7 @@ vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(avdd)
-tran 100n 1.125m 0 100n
+tran 100n 0.5625m 0 400n
 wrdata psrr.txt v(outp) v(outn) v(avdd)
 .endc
 .end

@@ -25,6 +25,11 @@ vswap cmp_swap 0 0
 * one strobe of the comparator in the middle of phi2 of the third period, so that the SR latch is
 * set long before any record (DR7); INT3's output is held then (DR13)
 vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)
+* Not part of the circuit: a source into a resistor of its own whose corners put breakpoints 3, 3.5
+* and 4 ns after each cmp_clk edge starts, where the comparator's level shifter and latch switch;
+* under trtol 50 the trim bench's runs stopped 4 to 5 ns into a cmp_clk edge without them (R17).
+vbk3 bk3 0 pwl(0 0 {2.75*tper+3e-9} 0 {2.75*tper+3.5e-9} 1 {2.75*tper+4e-9} 0 {3.0*tper+3e-9} 0 {3.0*tper+3.5e-9} 1 {3.0*tper+4e-9} 0)
+rbk3 bk3 0 1k
 * The level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN.
 .nodeset v(xdut.xls5.ab)=0 v(xdut.xls5.n1)=0 v(xdut.xls5.n2)={vdd} v(xdut.t5)={vdd} v(xdut.t5b)=0
 + v(xdut.xls4.ab)={vddl} v(xdut.xls4.n1)={vdd} v(xdut.xls4.n2)=0 v(xdut.t4)=0 v(xdut.t4b)={vdd}
@@ -40,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sinp) v(sinn) v(avdd) v(dvdd) i(vdd) i(vddl) v(xdut.q)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(vcm)
-tran 100n 1.25m 0 100n
+tran 100n 1.25m 0 400n
 
 * POWER
 * both supplies, averaged over the 1 ms record

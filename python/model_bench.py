@@ -65,10 +65,12 @@ def deck(header, netlist, a12):
     lines += ["vhold cal_hold 0 0", "vswap cmp_swap 0 0",
               "* one strobe mid-phi2 of period 2 sets the comparator's SR latch",
               "vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.0*tper+tr} 0)",
+              "* breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts (as in benches/tones.sp)",
+              "vbk3 bk3 0 pwl(0 0 {2.75*tper+3e-9} 0 {2.75*tper+3.5e-9} 1 {2.75*tper+4e-9} 0 {3.0*tper+3e-9} 0 {3.0*tper+3.5e-9} 1 {3.0*tper+4e-9} 0)", "rbk3 bk3 0 1k",
               "* the level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN"]
     lines += [("+ " if n else ".nodeset ") + blockrun.shifter_nodeset(*s) for n, s in enumerate(shifters)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(sinp) v(sinn)",
-              f"tran 100n {PERIODS * T:.9g} 0 100n", "wrdata model12k.txt v(outp) v(outn) v(sinp) v(sinn)",
+              f"tran 100n {PERIODS * T:.9g} 0 400n", "wrdata model12k.txt v(outp) v(outn) v(sinp) v(sinn)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -11,15 +11,19 @@ import measure  # noqa: E402
 
 F_CLOCK = 128e3
 F_RIPPLE = 1e3
-N_RECORD = 128
-T_RECORD = 16 / F_CLOCK        # after 16 periods of settling (benches/psrr.sp)
+# Half a cycle of the ripple, after 8 periods from the deck's initial state (benches/psrr.sp). The
+# record is free of noise, so the tone at its known frequency, a constant and the ladder's three
+# modes are well apart in 64 samples; tests/test_psrr.py holds the fit to known answers over it.
+N_RECORD = 64
+T_RECORD = 8 / F_CLOCK
 
 
-def ripple_fit(samples, cycles, poles):
-    """Complex amplitude of the tone of `cycles` periods, fitted with a constant and the ladder's modes."""
+def ripple_fit(samples, f_tone, f_sample, poles=()):
+    """Complex amplitude of the tone at f_tone in samples taken at f_sample, fitted with a constant
+    and the ladder's modes (poles); a record need not hold whole cycles of the tone."""
     # the modes take the settling tail, the constant the sample's offset
     n = np.arange(len(samples))
-    w = 2 * np.pi * cycles / len(samples)
+    w = 2 * np.pi * f_tone / f_sample
     columns = [np.cos(w * n), np.sin(w * n), np.ones_like(n, dtype=float)] + ladder.mode_columns(n, poles)
     basis = np.column_stack(columns)
     coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
@@ -36,9 +40,8 @@ def amplitudes(folder, nominal=None):
     instants = T_RECORD + measure.T_SAMPLE + np.arange(N_RECORD) / F_CLOCK
     vo = measure.sample(cols["time"], cols["outp"] - cols["outn"], instants)
     vs = measure.sample(cols["time"], cols["avdd"], instants)
-    cycles = measure.coherent_cycles(F_RIPPLE, F_CLOCK, N_RECORD)
-    a_out = abs(ripple_fit(vo, cycles, ladder.modes()))
-    a_sup = abs(measure.tone(vs, cycles)[0])
+    a_out = abs(ripple_fit(vo, F_RIPPLE, F_CLOCK, ladder.modes()))
+    a_sup = abs(ripple_fit(vs, F_RIPPLE, F_CLOCK))
     if a_sup < 1e-6:
         if not nominal:
             raise measure.RecordError(f"{folder}: no ripple on avdd")

@@ -78,6 +78,18 @@ def bench(title, header, netlist, code, start):
     return lines
 
 
+def strobe_breakpoints(edges):
+    """Not part of the circuit: a source into a resistor of its own, connected to nothing else,
+    whose corners put breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts (the times in
+    `edges`), where the comparator's level shifter and latch switch. Under trtol 50 (the decks'
+    filter_bench.inc) the records and the comparator passes stopped 4 to 5 ns into a cmp_clk edge
+    without them (tt, four samples of five; doc/design-notes.md)."""
+    corners = ["0 0"]
+    for t in sorted(edges):
+        corners += [f"{t + 3e-9:.9g} 0", f"{t + 3.5e-9:.9g} 1", f"{t + 4e-9:.9g} 0"]
+    return ["vbk3 bk3 0 pwl(" + " ".join(corners) + ")", "rbk3 bk3 0 1k"]
+
+
 def probe_lines():
     lines = []
     for name in PROBES:
@@ -96,9 +108,10 @@ def deck(header, netlist, code, start, periods):
     lines = bench(f"trim: whole filter, one mismatch sample, code {code}", header, netlist, code, start)
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
-    clk, swap, last = ["0 0"], ["0 0"], "0"
+    clk, swap, last, edges = ["0 0"], ["0 0"], "0", []
     for period, swapped in [(2, 0)] + schedule(periods)[1]:
         t0 = (period + 0.75) * T
+        edges += [t0, t0 + 0.2 * T]
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
                 f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
         level = "{vddl}" if swapped else "0"
@@ -107,8 +120,9 @@ def deck(header, netlist, code, start, periods):
         last = level
     nodes = " ".join(f"v({node})" for node in NODES)
     lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
+              *strobe_breakpoints(edges),
               ".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes} v(cmp_out) v(dvdd)",
-              f"tran 100n {periods * T:.9g} 0 100n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
+              f"tran 100n {periods * T:.9g} 0 400n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -118,9 +132,10 @@ def comp_deck(header, netlist, levels, name):
     outputs forced: one strobe at each (cmp_swap, vd) of levels."""
     lines = bench(f"{name}: comparator offset inside the whole filter, one mismatch sample",
                   header, netlist, MID, (0.0, 0.0, 0.0))
-    clk, force, swap = ["0 0"], [f"0 {levels[0][1]:.6g}"], ["0 0"]
+    clk, force, swap, edges = ["0 0"], [f"0 {levels[0][1]:.6g}"], ["0 0"], []
     for k, (swapped, vd) in enumerate(levels):
         t0 = T_FIRST + k * T_EVERY
+        edges += [t0, t0 + T_HIGH]
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + T_HIGH:.9g} {{vddl}}",
                 f"{t0 + T_HIGH + 15e-9:.9g} 0"]
         if k + 1 < len(levels):
@@ -135,6 +150,7 @@ def comp_deck(header, netlist, levels, name):
               "vforce force 0 pwl(" + " ".join(force) + ")",
               "efp fp vcm force 0 0.5", "efn fn vcm force 0 -0.5", f"rfp fp outp {RF}", f"rfn fn outn {RF}",
               "vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
+              *strobe_breakpoints(edges),
               ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(cmp_out) v(dvdd)",
               f"tran 2n {stop:.9g} 0 50n", f"wrdata {name}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]
