@@ -107,6 +107,104 @@ set topmap [dict create]
 foreach port $ports {dict set topmap $port $port}
 set devices [flatten $subckts $top "" $topmap]
 
+# ROLES OF THE NETS
+
+# Differential partners come from the circuit, not from the names: the input pair (two equal
+# devices on one common source that is also their body) gives the first partners, and two equal
+# devices whose nets differ only by partners, or by nets not yet placed, make those nets partners.
+# Of all such pairs the one that adds the fewest new partners is taken first, and a device pairs
+# only once.
+proc device_key {device} {
+    lassign $device name model nets params
+    set key $model
+    foreach k [lsort [dict keys $params]] {lappend key $k=[dict get $params $k]}
+    return $key
+}
+proc role_partners {devices} {
+    set partner [dict create]
+    set n [llength $devices]
+    set keys {}
+    foreach device $devices {lappend keys [device_key $device]}
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            if {[lindex $keys $i] ne [lindex $keys $j]} continue
+            if {[lindex [lindex $devices $i] 1] ni {sg13_hv_nmos sg13_hv_pmos}} continue
+            lassign [lindex [lindex $devices $i] 2] da ga sa ba
+            lassign [lindex [lindex $devices $j] 2] db gb sb bb
+            if {$sa eq $sb && $ba eq $sa && $bb eq $sb && $ga ne $gb && $da ne $db} {
+                dict set partner $ga $gb; dict set partner $gb $ga
+                dict set partner $da $db; dict set partner $db $da
+            }
+        }
+    }
+    if {![dict size $partner]} {error "no input pair: no differential partners"}
+    set mated {}
+    while 1 {
+        set best {}
+        set bestpair {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i in $mated} continue
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                if {$j in $mated || [lindex $keys $i] ne [lindex $keys $j]} continue
+                set anchor 0
+                set fresh [dict create]
+                set ok 1
+                foreach a [lindex [lindex $devices $i] 2] b [lindex [lindex $devices $j] 2] {
+                    if {$a eq $b} continue
+                    if {[dict exists $partner $a] || [dict exists $partner $b]} {
+                        if {[dict exists $partner $a] && [dict get $partner $a] eq $b} {set anchor 1} else {set ok 0; break}
+                    } elseif {([dict exists $fresh $a] && [dict get $fresh $a] ne $b)
+                              || ([dict exists $fresh $b] && [dict get $fresh $b] ne $a)} {
+                        set ok 0; break
+                    } else {
+                        dict set fresh $a $b; dict set fresh $b $a
+                    }
+                }
+                if {!$ok || !$anchor} continue
+                if {![dict size $fresh]} {
+                    lappend mated $i $j
+                    break
+                }
+                if {$bestpair eq "" || [dict size $fresh] < [dict size $best]} {
+                    set best $fresh
+                    set bestpair [list $i $j]
+                }
+            }
+        }
+        if {$bestpair eq ""} break
+        lappend mated {*}$bestpair
+        set partner [dict merge $partner $best]
+    }
+    return $partner
+}
+set partner [role_partners $devices]
+proc mate {net} {
+    global partner
+    return [expr {[dict exists $partner $net] ? [dict get $partner $net] : $net}]
+}
+dict for {a b} $partner {if {[string compare $a $b] < 0} {puts "partners $a $b"}}
+
+# Bias nets: the gate and drain of a diode, on the rail of its source, and any other gate net that
+# is no port and has no partner (the CMFB gate), on the rail of the sources it drives. Each is a
+# quiet net between tracks of its rail. The diodes' nets carry decoupling capacitors to their rails
+# (tus_ota); the CMFB gate does not: it is the common-mode loop's summing node, where a capacitor
+# would divide the 0.19 pF a side of Cc and slow that loop.
+set rails [dict create]
+foreach device $devices {
+    lassign $device name model nets params
+    if {$model ni {sg13_hv_nmos sg13_hv_pmos}} continue
+    lassign $nets d g s b
+    if {$d eq $g && $s in {avdd vss}} {dict set rails $g $s}
+}
+foreach device $devices {
+    lassign $device name model nets params
+    if {$model ni {sg13_hv_nmos sg13_hv_pmos}} continue
+    lassign $nets d g s b
+    if {[dict exists $rails $g] || $g in $ports || [dict exists $partner $g]} continue
+    if {$s in {avdd vss}} {dict set rails $g $s}
+}
+dict for {net rail} $rails {puts "bias $net on $rail"}
+
 # GEOMETRY HELPERS
 
 proc snap {value} {return [format %.3f [expr {round($value / 0.005) * 0.005}]]}
@@ -207,13 +305,19 @@ proc place {cell x y} {
 set nmos {}
 set pmos [dict create]
 set units {}
+set decaps {}
 foreach device $devices {
     lassign $device name model nets params
     set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
     switch -- $model {
         cap_cmim {
-            # top plate first: it faces the virtual ground
-            for {set i 0} {$i < $m} {incr i} {lappend units [lrange $nets 0 1]}
+            # top plate first: it faces the virtual ground, or is the bias net of a decoupling cap
+            lassign $nets tp bp
+            if {[dict exists $rails $tp] && [dict get $rails $tp] eq $bp} {
+                for {set i 0} {$i < $m} {incr i} {lappend decaps [list $tp $bp]}
+            } else {
+                for {set i 0} {$i < $m} {incr i} {lappend units [list $tp $bp]}
+            }
         }
         sg13_hv_nmos {
             if {[lindex $nets 3] ne "vss"} {error "$name: nmos body must be vss"}
@@ -232,10 +336,11 @@ set quiet {}
 foreach unit $units {
     if {[lindex $unit 0] ne "vss" && [lsearch -exact $quiet [lindex $unit 0]] < 0} {lappend quiet [lindex $unit 0]}
 }
-# and the bias nodes: vbref is a gate node sampled onto the CMFB caps, ib the OTA's bias input,
-# vcm the reference. A clock track beside vbref (50 fF from phi2b, no phi2 beside it to cancel)
-# moved INT1's output common mode by 0.2 V at each phi2 edge and its step overshot 11 % at slow_cold.
-foreach net {vbref ib vcm} {
+# and the bias nets and vcm, the reference. A clock track beside vbref (50 fF from phi2b, no phi2
+# beside it to cancel) moved INT1's output common mode by 0.2 V at each phi2 edge and its step
+# overshot 11 % at slow_cold; the cascode gates routed among the clocks (29 fF from phi1, 23 fF
+# from phi2b) swung 0.8-0.9 V at every edge at slow_cold.
+foreach net [concat [dict keys $rails] vcm] {
     if {[lsearch -exact $quiet $net] < 0} {lappend quiet $net}
 }
 set shielded {}
@@ -252,13 +357,10 @@ set done {}
 dict for {plates count} $groups {
     if {[lsearch -exact $done $plates] >= 0} continue
     lassign $plates tp bp
-    set mate ""
-    dict for {other n} $groups {
-        if {$other eq $plates || [lsearch -exact $done $other] >= 0 || $n != $count} continue
-        lassign $other to bo
-        if {[regsub {p$} $tp n] eq $to && [regsub {p$} $bp n] eq $bo} {set mate $other}
+    set mate [list [mate $tp] [mate $bp]]
+    if {$mate eq $plates || ![dict exists $groups $mate] || [dict get $groups $mate] != $count} {
+        error "capacitor $plates has no differential partner"
     }
-    if {$mate eq ""} {error "capacitor $plates has no n half"}
     lappend pairs [list $count $plates $mate]
     lappend done $plates $mate
 }
@@ -325,6 +427,17 @@ dict for {plates places} $sums {
     puts [format "centroid %-22s %3d units  dx %+.3f  dy %+.3f" $plates $n [expr {$sx / $n}] [expr {$sy / $n}]]
 }
 
+# DECOUPLING CAPACITORS
+
+# on the dummy ring's row next to the transistor rows, one net's units side by side from the
+# left, where the bias devices are; the ring keeps a MIM at each of its places
+set c 0
+foreach plates $decaps {
+    if {$c >= $columns} {error "more decoupling units than the ring's row holds"}
+    dict set slot "-1 $c" $plates
+    incr c
+}
+
 # ROWS
 
 # Each row has a channel of horizontal Metal3 tracks below it, one a net. Pins drop to their
@@ -334,44 +447,72 @@ set channels [dict create]
 set y 0.0
 set xright 0.0
 
-# p nets, then unpaired ones, then the n nets in reverse, so that each half sees the same
-# neighbours as its mate
+# one half of each pair of partners, then the nets without one, then the other halves in reverse,
+# so that each half sees the same neighbours as its partner
 proc mirrored {nets} {
     set first {}
     set last {}
     set lone {}
     foreach net [lsort $nets] {
-        if {[regexp {^(.*)p$} $net -> stem] && [lsearch -exact $nets ${stem}n] >= 0} {
-            lappend first $net
-            set last [linsert $last 0 ${stem}n]
-        } elseif {!([regexp {^(.*)n$} $net -> stem] && [lsearch -exact $nets ${stem}p] >= 0)} {
+        set other [mate $net]
+        if {$other ne $net && [lsearch -exact $nets $other] >= 0} {
+            if {[string compare $net $other] < 0} {
+                lappend first $net
+                set last [linsert $last 0 $other]
+            }
+        } else {
             lappend lone $net
         }
     }
     return [concat $first $lone $last]
+}
+# the same with vss tracks between the halves and the nets without a partner, and after the last
+# half: each half then has the same two neighbours as its partner, even at the ends. Without them
+# the end of each channel put outp beside vss and outn beside nothing (outp 256 fF to vss, outn
+# 418 fF), a common-mode kick came out as a differential one, and v1 jumped 6 mV at phi1's fall.
+proc mirrored_shielded {nets} {
+    set order [mirrored $nets]
+    set halves 0
+    foreach net $nets {if {[mate $net] ne $net && [mate $net] in $nets} {incr halves}}
+    set halves [expr {$halves / 2}]
+    if {!$halves} {return $order}
+    set lone [lrange $order $halves end-$halves]
+    set out [concat [lrange $order 0 [expr {$halves - 1}]]]
+    if {[llength $lone]} {lappend out vss.m1 {*}$lone vss.m2}
+    lappend out {*}[lrange $order end-[expr {$halves - 1}] end] vss.m3
+    return $out
 }
 
 # Quiet nets take the upper tracks in three groups, each between vss tracks: the virtual grounds,
 # the right plates that switch onto them, and the rest. With avdd beside gp and vss beside gn the
 # whole filter's PSRR fell to 35-37 dB, and with the right plates beside the virtual grounds each
 # gained a parasitic branch (234-244 fF) that raised the trim step by a fifth. vss.NAME tracks and
-# trunks are vss: each such track runs to the vss trunk with a via at every vss trunk it crosses.
+# trunks are vss, avdd.NAME avdd: each such track runs to the last trunk of its rail with a via at
+# every trunk of that rail it crosses.
 set virtual {gp gn}
 set plates {rp rn}
 foreach net [concat $virtual $plates] {
     if {[lsearch -exact $quiet $net] < 0} {error "$net is not a quiet net"}
 }
+# The bias nets come first, those on avdd next to the avdd track, each between tracks of its own
+# rail: a rail beside a bias net only adds to its decoupling capacitor.
 proc quiet_order {nets} {
-    global virtual plates
-    set groups [dict create vg {} rp {} other {}]
+    global virtual plates rails
+    set groups [dict create avdd {} vss {} vg {} rp {} other {}]
     foreach net $nets {
-        if {$net in $virtual} {set g vg} elseif {$net in $plates} {set g rp} else {set g other}
+        if {[dict exists $rails $net]} {
+            set g [dict get $rails $net]
+        } elseif {$net in $virtual} {set g vg} elseif {$net in $plates} {set g rp} else {set g other}
         dict lappend groups $g $net
     }
     set order {}
     dict for {g members} $groups {
         if {![llength $members]} continue
-        if {$g eq "rp"} {
+        if {$g in {avdd vss}} {
+            set k 0
+            foreach net [lsort $members] {lappend order $g.b[incr k] $net}
+            lappend order $g.b[incr k]
+        } elseif {$g eq "rp"} {
             # every fF on a right plate adds to the offset gain, and one between rp and rn counts
             # twice: each right plate has two empty tracks on either side and a vss track between them
             set k 0
@@ -384,7 +525,25 @@ proc quiet_order {nets} {
     }
     return $order
 }
-proc is_vss {net} {return [expr {$net eq "vss" || [string match vss.* $net]}]}
+# avdd.NAME tracks and trunks are avdd, as vss.NAME are vss
+proc rail_of {net} {
+    foreach rail {avdd vss} {
+        if {$net eq $rail || [string match $rail.* $net]} {return $rail}
+    }
+    return ""
+}
+# a rail's track next to one of the same rail is dropped
+proc merged {order} {
+    set out {}
+    set last ""
+    foreach net $order {
+        set rail [rail_of $net]
+        if {$rail ne "" && $rail eq $last && $net ne $rail} continue
+        lappend out $net
+        set last $rail
+    }
+    return $out
+}
 # gap.N: a track left empty
 
 proc channel {row nets ybase} {
@@ -400,14 +559,15 @@ proc channel {row nets ybase} {
     }
     set supplies {}
     if {[llength $upper]} {
-        set order [concat [quiet_order $upper] vss [mirrored $lower]]
+        set order [concat [quiet_order $upper] vss [mirrored_shielded $lower]]
         lappend shielded $row
     } else {
         if {"vss" in $nets} {lappend supplies vss}
-        set order [concat $supplies [mirrored $lower]]
+        set order [concat $supplies [mirrored_shielded $lower]]
     }
     # avdd, where the row needs it, on the top track beside a vss shield or the row's own vss
     if {"avdd" in $nets} {set order [linsert $order 0 avdd]}
+    set order [merged $order]
     set tracks [dict create]
     set ty [expr {$ybase + [llength $order] * $track_pitch}]
     foreach net $order {
@@ -605,7 +765,7 @@ set other_trunks {}
 foreach net $trunks {
     if {$net in $quiet} {lappend quiet_trunks $net} elseif {$net ni {avdd vss}} {lappend other_trunks $net}
 }
-set trunks [concat avdd [quiet_order $quiet_trunks] vss [mirrored $other_trunks]]
+set trunks [merged [concat avdd [quiet_order $quiet_trunks] vss [mirrored_shielded $other_trunks]]]
 set trunk_x0 [expr {$xright + 2.0}]
 set trunk_x [dict create]
 set k 0
@@ -613,8 +773,10 @@ foreach net $trunks {
     dict set trunk_x $net [expr {$trunk_x0 + $k * $trunk_pitch}]
     incr k
 }
-set vss_trunks {}
-foreach net $trunks {if {[is_vss $net]} {lappend vss_trunks $net}}
+set rail_trunks [dict create avdd {} vss {}]
+foreach net $trunks {
+    if {[rail_of $net] ne ""} {dict lappend rail_trunks [rail_of $net] $net}
+}
 set ytop [expr {$y + 2.0}]
 
 # a shield runs from the channel's first pin
@@ -625,23 +787,27 @@ dict for {key span} $spans {
 }
 dict for {row tracks} $channels {
     dict for {net ty} $tracks {
-        if {[is_vss $net] && ![dict exists $spans "$row $net"]} {
+        if {[rail_of $net] ne "" && ![dict exists $spans "$row $net"]} {
             dict set spans "$row $net" [list [dict get $first $row] [dict get $first $row]]
         }
     }
 }
 
-set vss_lo 1e9
+set rail_lo [dict create avdd 1e9 vss 1e9]
 dict for {key span} $spans {
     lassign $key row net
     lassign $span lo hi
     set ty [dict get [dict get $channels $row] $net]
-    if {[is_vss $net]} {
-        # every vss track reaches the vss trunk and meets each vss trunk on its way
+    set rail [rail_of $net]
+    if {$rail ne ""} {
+        # every rail track reaches the last trunk of its rail and meets each one on its way
         if {[lsearch -exact $shielded $row] >= 0} {set lo [dict get $first $row]}
-        set hi [dict get $trunk_x vss]
-        foreach t $vss_trunks {cut via3 [dict get $trunk_x $t] $ty}
-        set vss_lo [expr {min($vss_lo, $ty)}]
+        set hi -1e9
+        foreach t [dict get $rail_trunks $rail] {
+            cut via3 [dict get $trunk_x $t] $ty
+            set hi [expr {max($hi, [dict get $trunk_x $t])}]
+        }
+        dict set rail_lo $rail [expr {min([dict get $rail_lo $rail], $ty)}]
     } elseif {[dict exists $trunk_x $net]} {
         set hi [dict get $trunk_x $net]
         cut via3 $hi $ty
@@ -651,8 +817,8 @@ dict for {key span} $spans {
 foreach net $trunks {
     if {[string match gap.* $net]} continue
     set tx [dict get $trunk_x $net]
-    if {[is_vss $net]} {
-        set lo $vss_lo
+    if {[rail_of $net] ne ""} {
+        set lo [dict get $rail_lo [rail_of $net]]
         set hi $ytop
     } else {
         set lo 1e9
@@ -677,6 +843,16 @@ foreach net $ports {
     label $net c metal4
     port make $index
     incr index
+}
+
+# the bias nets that are no ports, labelled on their trunks for the benches' probes
+foreach net [dict keys $rails] {
+    if {$net in $ports} continue
+    if {![dict exists $trunk_x $net]} {error "bias net $net has no trunk"}
+    set tx [dict get $trunk_x $net]
+    set ty [lindex [lsort -real [lmap row [dict get $reach $net] {dict get [dict get $channels $row] $net}]] 0]
+    box [snap [expr {$tx - 0.15}]]um [snap [expr {$ty - 0.15}]]um [snap [expr {$tx + 0.15}]]um [snap [expr {$ty + 0.15}]]um
+    label $net c metal4
 }
 
 # OUTPUT

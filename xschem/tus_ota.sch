@@ -69,6 +69,24 @@ C {lab_pin.sym} -120 700 0 0 {name=p137 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} -80 730 0 1 {name=p138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 700 0 1 {name=p139 sig_type=std_logic lab=vss}
 T {MNM3: 2.5 uA out of MPBC} 10 670 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=CDB model=cap_cmim w=5.6e-6 l=5.6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 400 -530 0 1 {name=p192 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 400 -470 0 1 {name=p193 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=CDR model=cap_cmim w=5.6e-6 l=5.6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=p194 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 400 -70 0 1 {name=p195 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CDN model=cap_cmim w=5.6e-6 l=5.6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 400 270 0 1 {name=p196 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 400 330 0 1 {name=p197 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CDP model=cap_cmim w=5.6e-6 l=5.6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 400 470 0 1 {name=p198 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 400 530 0 1 {name=p199 sig_type=std_logic lab=avdd}
+T {CDB, CDR, CDN, CDP: decoupling, 4 Cu = 0.19 pF from each bias net (top plate) to the rail of its diode (bottom plate);
+the drawn INT1 has them in its capacitor array's ring row, so they are here for LVS too. dV = Cc / (Cc + Cd + Cnet) x vdd:
+with the net's own 0.22-0.29 pF (extracted) the 2 fF that phi1 keeps on vbref through MN4P/MN4N's overlap moves it
+2f / 0.48p x 3.6 V = 15 mV, and the cascode gates' 0.2 fF a phase (shielded tracks) under 2 mV; the kicks the cascodes take
+from the outputs through Cgd fall from 45 to 20 mV on vcp and from 39 to 6 mV on vcn (slow_cold, int1 bench).
+They do not make up for a clock track beside a bias net: 29 fF would still move it 29f / 0.44p x 3.0 V = 0.2 V.} 300 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MPT l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -470 0 1 {name=p140 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 -500 0 0 {name=p141 sig_type=std_logic lab=ib}
