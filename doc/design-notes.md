@@ -280,3 +280,70 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   or more; the others are printed as not compared.
 - **python/model.py failed when given a relative folder**, because iverilog's output path was read
   from inside the folder. Fix: the folder is made absolute.
+
+## Third review repairs: INT1's bias nets (R13, P10)
+
+- **Clock tracks kicked OTA1's cascode gates in the drawn INT1.** The layout script shielded the
+  capacitor plates, vbref, ib and vcm, but left xota_vcp and xota_vcn among the routed nets beside
+  the phases, and paired nets by the p/n ending of their names: vcp and vcn became a "pair" on either
+  side of the phases (extracted: vcp 28.9 fF to phi1 and 8.9 fF to phi1b, vcn 23.0 fF to phi2b, and
+  56 fF each to the CMFB's op and on). Cause: the quiet nets were a list of names, and the pairing a
+  rule on names. Fix (layout/tus_int1.tcl, xschem/tus_ota.sch):
+  - bias nets found by role in the netlist: the gate and drain of every diode on the rail of its
+    source (ib and vcp on avdd, vbref and vcn on vss), and every other gate net that is no port and
+    has no partner (cmfb, on vss). Each runs as a quiet net between tracks of its own rail, in every
+    channel and on its trunk, ahead of the virtual grounds;
+  - decoupling MIMs of 4 Cu (0.19 pF) from ib, vcp, vcn and vbref to their rails, in tus_ota (so
+    LVS matches and INT2 and INT3 carry them too), drawn on the dummy ring's row next to the
+    transistors. cmfb has none: a capacitor on the common-mode loop's summing node would divide
+    Cc and slow that loop;
+  - differential partners from the circuit: the input pair (equal devices on one common source that
+    is also their body) seeds them, and equal devices whose nets differ by known partners give the
+    rest. The script finds the twelve true pairs and no other;
+  - the nets without a partner (the phases among them) lie between vss tracks, and a vss track
+    closes every channel. With the partner ordering alone, one half of each pair still ended beside
+    vss and the other beside nothing: outp 256 fF to vss against outn 418 fF, the common-mode kick
+    came out as a differential one and v1 jumped 6.2 mV at phi1's fall (slow_cold). With the closing
+    tracks outp and outn read 482 and 457 fF, and op and on see the phases alike.
+  - the bias nets are labelled in the top cell, so the bench's probes reach them under a layout fault.
+  Cost: the cell grows from 305.9 x 335.1 um (102,504 um2) to 312.3 x 361.1 um (112,781 um2), the
+  decaps' 16 units sitting in places the ring already had. DRC and LVS pass
+  (`signoff run signoff/tus_int1.toml --only drc,lvs`, commit 33506c2).
+
+  Figures of the int1 bench, each from `signoff sim signoff/tus_int1.toml int1 --corner C`
+  (with `--schematic` for the schematic); "before" is the layout of 9b6a45b with the bench of
+  9b3411c, "after" commit 33506c2. Glitch: largest excursion of v1 from its held value between
+  phi1's fall and phi2's rise; recovery: from each hold-phase edge to the last time v1 lies 0.1 mV
+  or more off the held value; swings peak to peak over the period before the step.
+
+  | run, corner | glitch mV | recovery us | vcp mV | vcn mV | vbref mV | cmfb mV | ib mV |
+  |---|---|---|---|---|---|---|---|
+  | schematic without decaps, slow_cold (9b3411c) | 1.27 | 0.141 | 44.9 | 39.0 | 27.5 | 53.1 | 0.91 |
+  | schematic without decaps, tt (9b3411c) | 1.32 | 0.116 | 73.0 | 56.8 | 34.4 | 73.6 | 1.45 |
+  | schematic, slow_cold | 1.27 | 0.140 | 20.1 | 5.7 | 19.8 | 52.9 | 0.65 |
+  | schematic, tt | 1.32 | 0.116 | 34.0 | 9.4 | 26.1 | 73.4 | 1.04 |
+  | schematic, fast_hot | 1.39 | 0.097 | 49.1 | 14.1 | 35.0 | 97.9 | 1.49 |
+  | extracted before, slow_cold | 2.94 | 0.327 | 802.7 | 891.0 | 56.3 | 61.3 | 7.83 |
+  | extracted before, tt | 3.21 | 0.290 | 879.7 | 968.3 | 61.9 | 62.2 | 8.23 |
+  | extracted after, slow_cold | 0.65 | 0.327 | 18.7 | 6.8 | 21.8 | 32.8 | 2.89 |
+  | extracted after, tt | 0.71 | 0.292 | 27.9 | 8.0 | 25.9 | 31.0 | 3.13 |
+  | extracted after, fast_hot | 0.77 | 0.260 | 37.2 | 9.4 | 31.0 | 30.2 | 3.36 |
+
+  The review's figures came from its own deck (glitch 8.3 mV against 0.17 mV, about 365 ns against
+  130 ns); this bench reproduces the swings of vcp and vcn and the recoveries, and reads a smaller
+  glitch on both netlists. The extracted glitch is now under the schematic's: the wiring's load on
+  the outputs and virtual grounds smooths the switches' spike at phi1's fall.
+- **The recovery after phi2 rises did not move with the fix: 0.327 us at slow_cold before and
+  after.** vcp and vcn are shared by both halves, so their kicks are common mode, and v1 recovers
+  from INT2's branch taking charge at the OTA's own speed. The extracted INT1 settles slower than the
+  schematic because of its wiring loads: a copy of the slow_cold schematic deck with the extracted
+  loads added by hand (outp, outn 480 / 460 fF; gp, gn 495 / 490 fF; trp, trn 105 / 102 fF to vss)
+  read 0.196 us against 0.140 us. The limit of 1.0 us holds with 3 times margin; the v1 of the hold
+  phase also sits about 0.1 mV from its final value until phi2, so the recovery after phi1's fall
+  reads the whole 98 ns gap on the extracted netlist.
+- **The glitch and recovery rows do not catch an unshielded cascode gate; the swing row does.**
+  tests/faults/unshielded_vcp.patch routes xota_vcp beside phi1 with no shield and keeps its decap
+  (35 fF from phi1, 28 fF from phi2, extracted; DRC and LVS pass). At slow_cold: vcp swings 337.6 mV,
+  glitch 0.59 mV, recovery 0.326 us. `signoff run signoff/tus_int1.toml --only faults -j 2`
+  (uncommitted tree at 2026-12-25, equal to dc3b699): caught by int1_swing_vcp at all three corners,
+  337.6 to 453.4 mV against 100 mV.
