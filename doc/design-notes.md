@@ -337,7 +337,7 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   after.** vcp and vcn are shared by both halves, so their kicks are common mode, and v1 recovers
   from INT2's branch taking charge at the OTA's own speed. The extracted INT1 settles slower than the
   schematic because of its wiring loads: a copy of the slow_cold schematic deck with the extracted
-  loads added by hand (outp, outn 480 / 460 fF; gp, gn 495 / 490 fF; trp, trn 105 / 102 fF to vss)
+  loads added as capacitors (outp, outn 480 / 460 fF; gp, gn 495 / 490 fF; trp, trn 105 / 102 fF to vss)
   read 0.196 us against 0.140 us. The limit of 1.0 us holds with 3 times margin; the v1 of the hold
   phase also sits about 0.1 mV from its final value until phi2, so the recovery after phi1's fall
   reads the whole 98 ns gap on the extracted netlist.
@@ -345,5 +345,5 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   tests/faults/unshielded_vcp.patch routes xota_vcp beside phi1 with no shield and keeps its decap
   (35 fF from phi1, 28 fF from phi2, extracted; DRC and LVS pass). At slow_cold: vcp swings 337.6 mV,
   glitch 0.59 mV, recovery 0.326 us. `signoff run signoff/tus_int1.toml --only faults -j 2`
-  (uncommitted tree at 2026-12-25, equal to dc3b699): caught by int1_swing_vcp at all three corners,
+  (commit dc3b699): caught by int1_swing_vcp at all three corners,
   337.6 to 453.4 mV against 100 mV.
