@@ -483,8 +483,9 @@ proc mirrored_shielded {nets} {
     return $out
 }
 
-# Quiet nets take the upper tracks in three groups, each between vss tracks: the virtual grounds,
-# the right plates that switch onto them, and the rest. With avdd beside gp and vss beside gn the
+# Quiet nets take the upper tracks in groups: the bias nets, each between tracks of its rail, then,
+# each group between vss tracks, the virtual grounds, the right plates that switch onto them, and
+# the rest. With avdd beside gp and vss beside gn the
 # whole filter's PSRR fell to 35-37 dB, and with the right plates beside the virtual grounds each
 # gained a parasitic branch (234-244 fF) that raised the trim step by a fifth. vss.NAME tracks and
 # trunks are vss, avdd.NAME avdd: each such track runs to the last trunk of its rail with a via at
@@ -759,7 +760,7 @@ set trunks {}
 dict for {net rowlist} $reach {
     if {[llength $rowlist] > 1 || [lsearch -exact $ports $net] >= 0} {lappend trunks $net}
 }
-# trunks as the tracks: avdd, the quiet groups between vss trunks, the vss trunk, the rest
+# trunks as the tracks: avdd, the quiet groups between their rails' trunks, the vss trunk, the rest
 set quiet_trunks {}
 set other_trunks {}
 foreach net $trunks {
