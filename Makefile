@@ -55,7 +55,8 @@ build/bench/filter_bench_schematic.inc: benches/filter_bench.inc
 
 build/bench/tones_schematic.sp: benches/tones.sp
 	@mkdir -p build/bench
-	sed -e '1s/^tones:/tones_schematic: INT1 on its schematic,/' -e 's/^\.include filter_bench.inc/.include filter_bench_schematic.inc/' $< > $@
+	sed -e '1s/^tones:/tones_schematic: INT1 on its schematic,/' -e 's/^\.include filter_bench.inc/.include filter_bench_schematic.inc/' \
+	    -e 's#^\.include filter_steps.inc#.include ../../benches/filter_steps.inc#' $< > $@
 
 # LAYOUT
 # The Magic script reads INT1's device sizes and capacitor counts from the netlists.

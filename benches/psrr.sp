@@ -1,5 +1,6 @@
 psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vcm
 .include filter_bench.inc
+.include filter_steps.inc
 .param ripple=0.1 fripple=1k
 * Start on the offset that code 63 sets: `python3 python/ladder.py --offset-ic 0.0315`. The
 * settling that remains is fitted out with the ladder's modes in python/psrr.py. 72 periods: 8 from

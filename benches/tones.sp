@@ -1,5 +1,6 @@
 tones: whole filter on transistors, coherent 1 kHz and 12 kHz sines through 600 ohm per side
 .include filter_bench.inc
+.include filter_steps.inc
 
 * SOURCES
 * 1 kHz and 12 kHz each make whole cycles in 128 periods (1 ms), so each has its own DFT bin.

@@ -57,6 +57,7 @@ def deck(header, netlist, a12):
     shifters += [("xlsh", "hold", 0), ("xlsc", "cclk", 0), ("xlss", "swap", 0)]
     lines = [f"model_bench: whole filter, 12 kHz at {a12} V differential peak through 600 ohm per side",
              f".include {header}", f".include {netlist}", f".include {ROOT}/benches/filter_bench.inc",
+             f".include {ROOT}/benches/filter_steps.inc",
              f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f} a12={a12}",
              "vdd avdd 0 {vdd}",
              "vsp sinp 0 sin(1.5 {a12/2} 12k)", "vsn sinn 0 sin(1.5 {-a12/2} 12k)",

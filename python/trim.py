@@ -39,6 +39,8 @@ MARGIN = 0.25e-3
 # next one POINTS levels inside the bracket that the last one found. Setting each level with
 # 'alter' at a stop of one transient stopped the fast_hot run with 'timestep too small'. A
 # strobe costs some 4 s of the whole filter, so the brackets end 0.25 mV wide.
+# The passes keep filter_bench.inc's step control without filter_steps.inc: under trtol 50 three of
+# five slow_cold samples moved a threshold by one bisection step (0.125 mV), and one code with it (R17).
 SEARCH = 16e-3
 GRID = 9                  # 4 mV apart
 POINTS = 3                # 1 mV, then 0.25 mV apart
@@ -81,9 +83,9 @@ def bench(title, header, netlist, code, start):
 def strobe_breakpoints(edges):
     """Not part of the circuit: a source into a resistor of its own, connected to nothing else,
     whose corners put breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts (the times in
-    `edges`), where the comparator's level shifter and latch switch. Under trtol 50 (the decks'
-    filter_bench.inc) the records and the comparator passes stopped 4 to 5 ns into a cmp_clk edge
-    without them (tt, four samples of five; doc/design-notes.md)."""
+    `edges`), where the comparator's level shifter and latch switch. Under trtol 50
+    (filter_steps.inc) the records stopped 4 to 5 ns into a cmp_clk edge without them (tt, samples
+    2 and 4), and so did the comparator passes, which now keep filter_bench.inc's settings."""
     corners = ["0 0"]
     for t in sorted(edges):
         corners += [f"{t + 3e-9:.9g} 0", f"{t + 3.5e-9:.9g} 1", f"{t + 4e-9:.9g} 0"]
@@ -106,6 +108,7 @@ def deck(header, netlist, code, start, periods):
     """One record at `code`, started on the differential states `start` (v1, i2, v3 in V) that it
     is expected to settle to."""
     lines = bench(f"trim: whole filter, one mismatch sample, code {code}", header, netlist, code, start)
+    lines.append(f".include {ROOT}/benches/filter_steps.inc")
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
     clk, swap, last, edges = ["0 0"], ["0 0"], "0", []
@@ -132,10 +135,9 @@ def comp_deck(header, netlist, levels, name):
     outputs forced: one strobe at each (cmp_swap, vd) of levels."""
     lines = bench(f"{name}: comparator offset inside the whole filter, one mismatch sample",
                   header, netlist, MID, (0.0, 0.0, 0.0))
-    clk, force, swap, edges = ["0 0"], [f"0 {levels[0][1]:.6g}"], ["0 0"], []
+    clk, force, swap = ["0 0"], [f"0 {levels[0][1]:.6g}"], ["0 0"]
     for k, (swapped, vd) in enumerate(levels):
         t0 = T_FIRST + k * T_EVERY
-        edges += [t0, t0 + T_HIGH]
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + T_HIGH:.9g} {{vddl}}",
                 f"{t0 + T_HIGH + 15e-9:.9g} 0"]
         if k + 1 < len(levels):
@@ -150,7 +152,6 @@ def comp_deck(header, netlist, levels, name):
               "vforce force 0 pwl(" + " ".join(force) + ")",
               "efp fp vcm force 0 0.5", "efn fn vcm force 0 -0.5", f"rfp fp outp {RF}", f"rfn fn outn {RF}",
               "vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
-              *strobe_breakpoints(edges),
               ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) v(cmp_out) v(dvdd)",
               f"tran 2n {stop:.9g} 0 50n", f"wrdata {name}.txt v(outp) v(outn) v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]

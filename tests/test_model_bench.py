@@ -179,7 +179,8 @@ def test_deck_starts_on_steady_state_and_runs_the_record():
     text = mb.deck("/h.lib", "/n.spice", 0.20365)
     v1, i2, v3 = ladder.steady_state_ic(12e3, 0.20365, measure.T_SAMPLE)
     assert f".param v1ic={v1:.6f} i2ic={i2:.6f} v3ic={v3:.6f}" in text
-    assert f"tran 100n {mb.PERIODS * T:.9g} 0 100n" in text
+    assert f"tran 100n {mb.PERIODS * T:.9g} 0 400n" in text
+    assert "/benches/filter_steps.inc" in text
     assert "vt5 trim5 0 {vddl}" in text and "vt0 trim0 0 0" in text
     assert "vhold cal_hold 0 0" in text
 

@@ -38,7 +38,17 @@ def test_run_is_64_periods_from_zero():
     tran = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+) uic$", text())
     assert seconds(tran[2]) == pytest.approx(64 * TPER, rel=1e-9)
     assert seconds(tran[3]) == 0
-    assert 0 < seconds(tran[4]) <= 10e-9
+    assert 0 < seconds(tran[4]) <= 400e-9 * (1 + 1e-9)
+
+
+def test_steps_paced_through_the_ramp():
+    # the pacer's sine holds the step near 10 ns until 10 us after the supplies have ramped
+    tramp = seconds(re.search(r"(?m)^\.param .*\btramp=(\S+)", text())[1])
+    pace = re.search(r"(?m)^bpace pace 0 v=\{time < (\S+) \? sin\(2\*3\.14159265\*(\S+)meg\*time\) : 0\}$", text())
+    assert pace, "no pacer"
+    assert seconds(pace[1]) >= tramp + 10e-6
+    assert float(pace[2]) >= 10
+    assert re.search(r"(?m)^rpace pace pc 1k$", text()) and re.search(r"(?m)^cpace pc 0 1p$", text())
 
 
 def test_common_mode_read_over_the_last_period():

@@ -352,11 +352,18 @@ def test_record_deck_starts_and_strobes():
 def test_decks_share_the_filter():
     # the kit draws mismatch as it expands subcircuits, so every deck of a sample must hold the
     # same includes and instances in the same order
+    # (the records' step control, filter_steps.inc, holds sources and resistors of its own and no
+    # subcircuit, and the comparator passes leave it out)
     def structure(text):
-        return [line for line in text.splitlines() if line.startswith((".include", "x"))]
+        return [line for line in text.splitlines() if line.startswith((".include", "x"))
+                and not line.endswith("filter_steps.inc")]
     record = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 16)
+    comp = trim.comp_deck("h.spice", "n.spice", trim.comp_levels([]), "c")
     assert structure(record) == structure(trim.deck("h.spice", "n.spice", 32, (0, 0, 0), 24))
-    assert structure(record) == structure(trim.comp_deck("h.spice", "n.spice", trim.comp_levels([]), "c"))
+    assert structure(record) == structure(comp)
     assert len(structure(record)) == 3
+    assert record.count("/benches/filter_steps.inc\n") == 1 and "filter_steps.inc" not in comp
+    steps = open(os.path.join(ROOT, "benches", "filter_steps.inc")).read()
+    assert not [line for line in steps.splitlines() if line.lower().startswith((".include", ".lib", "x"))]
 
 
