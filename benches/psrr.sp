@@ -3,8 +3,11 @@ psrr: whole filter on transistors, 100 mV 1 kHz ripple on avdd, input held at vc
 .include filter_steps.inc
 .param ripple=0.1 fripple=1k
 * Start on the offset that code 63 sets: `python3 python/ladder.py --offset-ic 0.0315`. The
-* settling that remains is fitted out with the ladder's modes in python/psrr.py. 72 periods: 8 from
+* settling that remains is fitted out with the ladder's modes in python/psrr.py. 84 periods: 20 from
 * the initial state, then a record of 64, half a cycle of the ripple, fitted at its known frequency.
+* After 8 periods the bias and common-mode loops still settle in ways the ladder's modes leave out
+* (fit residual about 5 uV; the 1 kHz figure of tt sample 1 read 74.7 uV, against 51.9 uV from
+* period 20, where the residual is under 0.4 uV; R17, doc/design-notes.md).
 .param v1ic=0.023625 i2ic=0.021000 v3ic=0.031500
 vdd avdd 0 sin({vdd} {ripple} {fripple})
 vsp sinp 0 1.5
@@ -39,7 +42,7 @@ rbk3 bk3 0 1k
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(avdd)
-tran 100n 0.5625m 0 400n
+tran 100n 0.65625m 0 400n
 wrdata psrr.txt v(outp) v(outn) v(avdd)
 .endc
 .end

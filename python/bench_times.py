@@ -6,7 +6,7 @@ import sys
 PERIODS = {
     "tones": 160,
     "tones_schematic": 160,
-    "psrr": 72,                 # 8 from the initial state, a record of 64 (python/psrr.py)
+    "psrr": 84,                 # 20 from the initial state, a record of 64 (python/psrr.py)
     "trim": 96,                 # four codes of python/trim.py, 24 periods each; the comparator's passes come on top
     "model": 36,                # python/model_bench.py's 12 kHz record; the model's own runs come on top
     "powerup": 64,

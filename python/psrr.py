@@ -11,11 +11,11 @@ import measure  # noqa: E402
 
 F_CLOCK = 128e3
 F_RIPPLE = 1e3
-# Half a cycle of the ripple, after 8 periods from the deck's initial state (benches/psrr.sp). The
+# Half a cycle of the ripple, after 20 periods from the deck's initial state (benches/psrr.sp). The
 # record is free of noise, so the tone at its known frequency, a constant and the ladder's three
 # modes are well apart in 64 samples; tests/test_psrr.py holds the fit to known answers over it.
 N_RECORD = 64
-T_RECORD = 8 / F_CLOCK
+T_RECORD = 20 / F_CLOCK
 
 
 def ripple_fit(samples, f_tone, f_sample, poles=()):

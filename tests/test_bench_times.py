@@ -19,7 +19,7 @@ def test_run_minutes_and_periods(tmp_path):
         touch(run / "run.sp", 1000)
         touch(run / "run.log", 1000 + length)
     rows = bench_times.table(tmp_path)
-    assert rows == [("psrr", 2, 72, 20.0, 30.0, f"{1200 / 72:.1f}")]
+    assert rows == [("psrr", 2, 84, 20.0, 30.0, f"{1200 / 84:.1f}")]
 
 
 def test_empty_run_fails(tmp_path):

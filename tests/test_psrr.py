@@ -12,7 +12,7 @@ import ladder  # noqa: E402
 import psrr  # noqa: E402
 
 FS = 128e3
-PERIODS = 72                 # the bench's record: 8 periods, then 64 fitted (python/psrr.py)
+PERIODS = 84                 # the bench's record: 20 periods, then 64 fitted (python/psrr.py)
 
 
 def write_record(path, out_amp, ripple=0.1, tail=0.0, offset=15e-3, phase=0.7):
