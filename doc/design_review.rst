@@ -270,3 +270,110 @@ Review of the revised plan
      - lesser
      - ss at -40 C with avdd 3.6 V and vddl 1.08 V.
      - ``make crossings`` (doc/crossings.md): every block row met at the four crossings.
+
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R13
+     - The drawn INT1 left OTA1's cascode gates among the routed nets beside the clocks (28.9 fF
+       to phi1, 23.0 fF to phi2b); at slow_cold they swung 0.4-0.8 V at every edge and v1 took
+       about 365 ns to settle within 0.1 mV.
+     - serious
+     - Every bias gate of the drawn block a quiet net, shielded, found by its role; a 0.19 pF
+       MIM decoupling capacitor on each of ib, vcp (to avdd), vcn and vbref (to vss) in tus_ota,
+       so every OTA carries them.
+     - ``signoff/tus_int1.toml`` rows int1_hold_glitch (2.8 mV), int1_hold_recovery (1.0 us) and
+       int1_swing_vcp, _vcn, _vbref, _cmfb, _ib at every corner, on the extraction; DRC and LVS
+       clean. Extracted after the fix: glitch 0.71 / 0.65 / 0.77 mV, recovery 0.292 / 0.327 /
+       0.260 us, vcp 27.9 / 18.7 / 37.2 mV (tt / slow_cold / fast_hot; doc/design-notes.md).
+   * - R14
+     - trim_monotonic_mismatch ran at tt only.
+     - serious
+     - The row at tt, slow_cold and fast_hot, five samples each.
+     - trimdac row trim_monotonic_mismatch at every corner.
+   * - R15
+     - The part of the comparator's threshold that keeps its sign with cmp_swap is trimmed into
+       the output and bounded by nothing (ten trim samples: sigma 0.39 mV).
+     - serious
+     - The comparator offset bench prints both parts; the model carries the fixed part ahead of
+       the swap; the search sweeps the eight sign triples of the three bounds; the residual
+       budget sums the random parts in quadrature (2.79 mV).
+     - comp_offset row comp_fixed_3sigma (1.2 mV, 30 samples, every corner); search rows;
+       ``tests/test_comp_offset.py``, ``tests/test_model.py`` and two planted model faults
+       (tests/faults/model_fixed_*.patch). STATUS_R15
+   * - R16
+     - noise.py took the unity-feedback output variance over beta as a virtual-ground offset
+       (1/beta^2 over in the transfer phase) and left out the hold phase's output noise.
+     - serious
+     - Each phase's variance from a .noise run of the OTA in its own integrator's capacitors:
+       the transfer-phase sample through the branches that carry it, the hold-phase output
+       through the branches that read it, the 1/f part through both.
+     - ``tests/test_noise.py`` (a synthetic spectrum; each white term against a time-domain run
+       of the charge equations; a factor of 2 fails); ``make noise-tran`` outside CI
+       (doc/noise-tran.md). STATUS_R16
+   * - R17
+     - CI took 352-470 core-minutes; a 2-core machine would need about 3 hours.
+     - serious
+     - Gear, reltol 1e-4, trtol 50, a 400 ns step cap and breakpoints after each phase and
+       strobe edge in the long records (benches/filter_steps.inc); powerup paced by a 12 MHz
+       source through its supply ramp; psrr on 84 periods (a 64-period record from period 20,
+       fitted at its known frequency); the offset decks from an operating point and 15 short
+       strobes. The trim bench's comparator passes keep the old settings.
+     - The final CI run against that of 7690679, corner by corner and sample by sample
+       (doc/design-notes.md); README time table. STATUS_R17
+
+Review of the third plan revision
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - P6
+     - A bias raised for 300 kHz moves OTA1's gm but not the DAC's vcm/R unit: the step falls
+       from 0.94 to 0.58 mV and DR2's case ends 3.1 mV off.
+     - serious
+     - Today's bias in both clock ranges, no range pin. The trim step is set by the DAC's
+       current and OTA1's transconductance, neither of which depends on the clock.
+     - Not run yet: the wideband range's trim record at 300 kHz at tt comes with that range
+       (architecture.md, Beyond the specification).
+   * - P7
+     - 160 core-minutes did not close: powerup needs a fine step through its supply ramp.
+     - serious
+     - powerup's own settings: a 12 MHz pacing source into a network of its own up to 30 us,
+       then the long records' settings; each bench's speed-up measured on its own bench.
+     - powerup rows at every corner; README time table from the final CI run.
+   * - P8
+     - The CI reserve could not hold the drawn INT2 and INT3.
+     - serious
+     - tones runs the extracted core; the other whole-filter benches may keep INT2 and INT3 on
+       their schematics with wire-load estimates, each row saying so.
+     - Not run yet: applies when INT2 and INT3 are drawn (architecture.md, Beyond the
+       specification).
+   * - P9
+     - The residual budget's linear sum, 3.6 mV, passed 3 mV; the search swept four sign pairs.
+     - serious
+     - The random parts in quadrature (2.79 mV) with the fixed part's own row; the search over
+       the eight sign triples.
+     - search rows at every corner; doc/design-notes.md, Residual budget.
+   * - P10
+     - No row would catch R13 again: the kick lands in the hold phase.
+     - serious
+     - Rows on the drawn INT1's hold-phase glitch, recovery and bias-net swing.
+     - Planted fault unshielded_vcp (tests/faults/unshielded_vcp.patch): caught by
+       int1_swing_vcp (337.6-453.4 mV against 100 mV); the glitch and recovery rows do not
+       catch it.

@@ -347,3 +347,46 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   glitch 0.59 mV, recovery 0.326 us. `signoff run signoff/tus_int1.toml --only faults -j 2`
   (commit dc3b699): caught by int1_swing_vcp at all three corners,
   337.6 to 453.4 mV against 100 mV.
+
+## Simulation cost (R17, P7)
+
+The settings that review R17 measured on the tones deck (gear, reltol 1e-4, trtol 50, a 400 ns step
+cap and breakpoints 12 and 13 ns after each phase ramp starts) went into benches/filter_steps.inc,
+which the long whole-filter records include after filter_bench.inc: tones, tones_schematic, psrr,
+the model bench's transistor record and the trim bench's four records. Each trial below ran one
+bench at one corner on this machine, on the design before INT1's decoupling capacitors (same design
+before and after in each comparison), 25 Dec 2026.
+
+- **tones at tt.** gain -0.1466 dB, attenuation 34.2791 dB, THD -86.6 dB, power 0.4319 mW, common
+  mode 33.44 / 7.73 / 6.26 mV, peaks 82.86 / 38.73 / 20.34 mV: within the issue's tolerances of the
+  CI run of 7690679; 582 s of CPU against about 1060 s.
+- **The trim bench stopped 4-5 ns into a cmp_clk edge** ('timestep too small', tt samples 2 to 5,
+  under trtol 50 and under trtol 20). Cause: the comparator's level shifter and latch switch there,
+  away from any phase breakpoint. Fix: breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts
+  (bk3, a source into a resistor of its own) in every deck that strobes the comparator: tones, psrr,
+  powerup, the model bench's record and the trim records. With them the four failing decks ran.
+- **The trim bench's comparator passes moved a threshold by one bisection step.** With trtol 50 at
+  slow_cold, samples 3, 4 and 5 moved a threshold by 0.125 mV, and sample 4's code went from 26 to
+  25 (residual -0.476 to -1.412 mV, outside the 1 mV stretch). The records agreed (offsets within
+  0.009 mV, steps within 0.0001 mV). Fix: the passes keep filter_bench.inc's settings alone (no
+  filter_steps.inc, no bk3); the records take the new ones.
+- **Trim records not shortened.** Fitting each 24-period record over periods 4 to P-4 moved the
+  settled value by -0.08 mV at P = 20 and -0.28 mV at P = 16 (slow_cold sample 1), against 0.05 mV
+  allowed; each of the four records serves a row, so they stay at 24 periods.
+- **powerup stopped at fast_hot** ('timestep too small' on inp at 11.2 us) with a 10 ns breakpoint
+  grid through the supply ramp and a 400 ns cap, under trtol 7, 20 and 50. Cause: the nine level
+  shifters flip and the bias starts away from any breakpoint; a breakpoint restarts the step small
+  but does not hold it small. A 10 ns cap over the whole run passes and saves nothing. Fix (P7): a
+  12 MHz sine into a 1 kOhm, 1 pF network of its own, switched off at 30 us, holds the step near
+  6 ns by its truncation error (5058 points in the first 30 us at fast_hot); then trtol 50, the
+  breakpoints and the 400 ns cap. Figures (v1, i2 and v3 common mode in mV, settle time in ms)
+  against the CI run of 7690679: tt 33.428 / 10.080 / 10.154 / 0.5984 (33.3 / 9.679 / 10.33 /
+  0.6024), slow_cold 40.816 / 8.976 / 9.511 / 0.5794 (40.73 / 8.815 / 9.671 / 0.5796), fast_hot
+  26.170 / 11.558 / 11.307 / 0.6566 (25.93 / 11.27 / 11.08 / 0.6566); 287 s of CPU against about
+  640 s at each corner. Some common-mode figures move by up to 0.4 mV, within the 1 mV allowed.
+- **psrr's 64-period record from period 8 read high.** The 1 kHz figure of tt sample 1 was 74.7 uV
+  from period 8 and 51.9 uV from period 20 (50.97 uV on 144 periods in doc/psrr-floor.md's earlier
+  run), and `make psrr-floor` gave margins of only 10.28 and 17.81 dB. Cause: until about period
+  16 the bias and common-mode loops still settle in ways the ladder's three modes leave out (fit
+  residual about 5 uV from period 8, under 0.4 uV from period 20); adding the modes' derivatives as
+  columns made it worse. Fix: the deck runs 84 periods and the record of 64 starts at period 20.
