@@ -212,7 +212,8 @@ Review of the first landing
      - lesser
      - Fit the ladder's three modes with the sine.
      - ``tests/test_psrr.py``, ``tests/test_psrr_floor.py``; the no-ripple record of
-       ``make psrr-floor`` (doc/psrr-floor.md): 40.6 and 41.4 dB of margin at tt.
+       ``make psrr-floor`` (doc/psrr-floor.md): 15.3 and 14.0 dB of margin at tt on the 84-period
+       record of R17 (commit f13cf4f), 40.6 and 41.4 dB on the 144-period record before it.
    * - R10
      - CI at 296 core-minutes before extraction.
      - serious

@@ -10,8 +10,8 @@ at least 10 dB above the same sample's PSRR figure.
 
     make psrr-floor
 
-runs, outside CI (four whole-filter runs of 144 periods, about 13 minutes of one core each on INT1's
-schematic and more on the drawn INT1, 26 minutes or more on 2 cores),
+runs, outside CI (four whole-filter runs of 84 periods, the fitted record of 64 from period 20; about
+5 minutes of one core each on the drawn INT1 with benches/filter_steps.inc, 10 minutes on 2 cores),
 
     TUS_NOMINAL_RIPPLE=0.1 signoff sim signoff/tusladder.toml psrr --corner tt --samples 2 \
       --at ripple=0.1,0 -j 2 --out build/psrr-floor/runs
@@ -22,6 +22,27 @@ the floor and the margin. It fails if a run fails or a margin is under 10 dB. Th
 (`--floor`) has its known-answer tests in tests/test_psrr_floor.py.
 
 ## Result at tt
+
+The drawn INT1 (its extraction with the bias decoupling capacitors of review R13, parallel MIM units
+merged) and the rest of the filter on their schematics with the wire-load estimate, fixed-seed
+mismatch samples 1 and 2, trim code 63, the 84-period deck under benches/filter_steps.inc, commit
+f13cf4f (build/psrr-floor/floor.txt, 25 Dec 2026 12:32 UTC), run beside other simulations on the
+same machine.
+
+| sample | PSRR, dB | output at 1 kHz, uV | floor, dB | output at 1 kHz, no ripple, uV | output offset, mV | floor - PSRR, dB |
+|---|---|---|---|---|---|---|
+| 1 | 66.02 | 49.98 | 81.29 | 8.616 | 23.65 | 15.27 |
+| 2 | 64.98 | 56.34 | 78.94 | 11.304 | 29.64 | 13.95 |
+
+The floor stands 14.0-15.3 dB above the figure (at least 10 dB is required). It is 12-24 dB lower
+than on the 144-period record below: the shorter record and trtol 50 leave 8.6-11.3 uV of 1 kHz
+with no ripple at all, so the PSRR figure can move by up to about 1.8 dB (11.3 uV on 56 uV, in
+phase) from numerical noise and offset leakage. The samples' mismatch draws are not those of the run below: the
+netlist gained the decoupling capacitors since, and the same seeds now give other draws (the trim
+bench's slow_cold sample 1 reads -7.83 mV untrimmed against -4.20 mV in the CI run of 7690679).
+
+### Earlier result, 144-period record
+
 
 The drawn INT1 (its extraction, parallel MIM units merged) and the rest of the filter on their
 schematics with the wire-load estimate, fixed-seed mismatch samples 1 and 2, trim code 63, commit
