@@ -26,6 +26,14 @@ SPAN = 12                                         # step records at the code +- 
 # in the first phi1 (0.6 to 0.7 mV at the output) rings on in every record.
 PERIODS = 24
 FIRST_FIT = 4
+# The records 12 codes either side of the trimmed code follow the trimmed code's record in its own
+# transient: the code moves mid-phi1, as tus_cal moves it, from a settled state, so the filter
+# answers with the ladder's modes alone and no common-mode loop starts over. Each such step runs
+# STEP_PERIODS and is fitted from its period STEP_FIRST_FIT. On slow_cold sample 1 (codes 41, 53,
+# 29) the steps' settled outputs read within 0.001 mV of 24-period records of their own (R17;
+# doc/design-notes.md).
+STEP_PERIODS = 16
+STEP_FIRST_FIT = 2
 STATES = [("xdut.v1p", "xdut.v1n"), ("xdut.i2p", "xdut.i2n"), ("outp", "outn")]       # v1, i2, v3
 NODES = [node for pair in STATES for node in pair]
 # The comparator is silent in a transient, so a decision is certain except where the output lies
@@ -99,20 +107,38 @@ def probe_lines():
     return lines
 
 
-def schedule(periods):
+def schedule(periods, first=FIRST_FIT):
     """Fitted window and strobes, (period, cmp_swap) mid-phi2 while INT3 holds, of a record."""
-    return (FIRST_FIT, periods - 4), [(periods - 4, 0), (periods - 2, 1)]
+    return (first, periods - 4), [(periods - 4, 0), (periods - 2, 1)]
 
 
-def deck(header, netlist, code, start, periods):
+def deck(header, netlist, code, start, periods, steps=()):
     """One record at `code`, started on the differential states `start` (v1, i2, v3 in V) that it
-    is expected to settle to."""
-    lines = bench(f"trim: whole filter, one mismatch sample, code {code}", header, netlist, code, start)
+    is expected to settle to, then a record at each (code, periods) of `steps` in the same
+    transient, the code moved mid-phi1 of the step's first period."""
+    codes = [code] + [c for c, _ in steps]
+    bounds = np.cumsum([0, periods] + [n for _, n in steps])
+    lines = bench(f"trim: whole filter, one mismatch sample, code{'s' if steps else ''} "
+                  f"{', '.join(str(c) for c in codes)}", header, netlist, code, start)
+    if steps:
+        # the trim bits as tus_cal drives them, 15 ns edges at the 1.2 V logic's levels
+        moves = [bounds[j] * T + T_MIDPHI1 for j in range(1, len(codes))]
+        for k in range(5, -1, -1):
+            corners = [f"0 {{vddl*{(code >> k) & 1}}}"]
+            for j, t in enumerate(moves, 1):
+                corners += [f"{t:.9g} {{vddl*{(codes[j - 1] >> k) & 1}}}",
+                            f"{t + 15e-9:.9g} {{vddl*{(codes[j] >> k) & 1}}}"]
+            at = lines.index(f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}")
+            lines[at] = f"vt{k} trim{k} 0 pwl(" + " ".join(corners) + ")"
     lines.append(f".include {ROOT}/benches/filter_steps.inc")
-    # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
+    # cmp_clk: a strobe in period 2 sets the latch (DR7), then each record's strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
+    strobes = [(2, 0)] + [(bounds[j] + p, sw) for j in range(len(codes))
+                          for p, sw in schedule(bounds[j + 1] - bounds[j])[1]]
     clk, swap, last, edges = ["0 0"], ["0 0"], "0", []
-    for period, swapped in [(2, 0)] + schedule(periods)[1]:
+    # the level shifters of the trim bits flip where the code moves, as the comparator's do
+    edges += [bounds[j] * T + T_MIDPHI1 for j in range(1, len(codes))]
+    for period, swapped in strobes:
         t0 = (period + 0.75) * T
         edges += [t0, t0 + 0.2 * T]
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
@@ -125,7 +151,7 @@ def deck(header, netlist, code, start, periods):
     lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
               *strobe_breakpoints(edges),
               ".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes} v(cmp_out) v(dvdd)",
-              f"tran 100n {periods * T:.9g} 0 400n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
+              f"tran 100n {bounds[-1] * T:.9g} 0 400n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -249,6 +275,24 @@ def diff_at(cols, instants):
     return measure.sample(cols["time"], cols["outp"] - cols["outn"], np.asarray(instants, float))
 
 
+def split(cols, code, periods, steps):
+    """The records of one transient (deck with `steps`) by code, each timed from its own start;
+    a step's record carries the period its fit starts at."""
+    found, start = {}, 0
+    for c, n in [(code, periods)] + list(steps):
+        if cols["time"][-1] < (start + n) * T * (1 - 1e-9):
+            raise TrimError(f"the record at code {c} ends before its period {n}")
+        t0 = start * T
+        keep = (cols["time"] >= t0 - 1e-12) & (cols["time"] <= (start + n) * T + 1e-12)
+        part = {name: wave[keep] for name, wave in cols.items()}
+        part["time"] = part["time"] - t0
+        if start:
+            part["first_fit"] = STEP_FIRST_FIT
+        found[c] = part
+        start += n
+    return found
+
+
 def periods_of(cols):
     periods = int(round(cols["time"][-1] / T))
     if periods < 12:
@@ -262,7 +306,7 @@ def decisions(cols, code):
     if not 1.0 < dvdd < 1.5:
         raise TrimError(f"dvdd at {dvdd:.3f} V at code {code}: not the 1.2 V logic supply")
     rows = []
-    for period, swapped in schedule(periods_of(cols))[1]:
+    for period, swapped in schedule(periods_of(cols), first_fit(cols))[1]:
         vout = float(diff_at(cols, [period * T + measure.T_SAMPLE])[0])
         # output at the end of phi1 of the strobe's period, cmp_out mid-phi1 of the next
         read = float(measure.sample(cols["time"], cols["cmp_out"], np.array([(period + 1) * T + T_MIDPHI1]))[0])
@@ -290,8 +334,13 @@ def settled(samples):
     return float(coef[0])
 
 
+def first_fit(cols):
+    """The period a record's fit starts at: FIRST_FIT, or what split() set on a step's record."""
+    return int(cols.get("first_fit", FIRST_FIT))
+
+
 def settled_record(cols, plus="outp", minus="outn"):
-    periods = np.arange(*schedule(periods_of(cols))[0])
+    periods = np.arange(*schedule(periods_of(cols), first_fit(cols))[0])
     instants = periods * T + measure.T_SAMPLE
     return settled(measure.sample(cols["time"], cols[plus] - cols[minus], instants))
 
@@ -378,13 +427,18 @@ def main():
 
         # trimmed, and the step about it
         records = {MID: mid}
+        todo = []
         for c in (code, *step_codes(code)):
-            if c not in records:
-                # the DAC acts at INT1's virtual ground
-                start = states + np.array(ladder.offset_state(dac_mv[c] * 1e-3))
-                cols, got = simulate(folder, c, deck(header, netlist, c, start, PERIODS))
-                same_draws(mid_draws, got, (f"trim{MID}.log", f"trim{c}.log"))
-                records[c] = cols
+            if c not in records and c not in todo:
+                todo.append(c)
+        if todo:
+            # the first on the mid-scale states plus the DAC's step (it acts at INT1's virtual
+            # ground), the others as steps of the same transient
+            lead, steps = todo[0], [(c, STEP_PERIODS) for c in todo[1:]]
+            start = states + np.array(ladder.offset_state(dac_mv[lead] * 1e-3))
+            cols, got = simulate(folder, lead, deck(header, netlist, lead, start, PERIODS, steps))
+            same_draws(mid_draws, got, (f"trim{MID}.log", f"trim{lead}.log"))
+            records.update(split(cols, lead, PERIODS, steps))
 
         known = {}
 

@@ -367,3 +367,54 @@ def test_decks_share_the_filter():
     assert not [line for line in steps.splitlines() if line.lower().startswith((".include", ".lib", "x"))]
 
 
+
+
+def test_step_records_follow_in_one_transient():
+    steps = [(57, trim.STEP_PERIODS), (33, trim.STEP_PERIODS)]
+    text = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 24, steps)
+    end = 24 + 2 * trim.STEP_PERIODS
+    assert f"tran 100n {end * T:.9g} " in text
+    # 45 = 101101, 57 = 111001, 33 = 100001: trim2 falls at the first move, trim3 rises and falls
+    first, second = 24 * T + trim.T_MIDPHI1, (24 + trim.STEP_PERIODS) * T + trim.T_MIDPHI1
+    bit2 = next(line for line in text.splitlines() if line.startswith("vt2 "))
+    assert bit2 == (f"vt2 trim2 0 pwl(0 {{vddl*1}} {first:.9g} {{vddl*1}} {first + 15e-9:.9g} {{vddl*0}} "
+                    f"{second:.9g} {{vddl*0}} {second + 15e-9:.9g} {{vddl*0}})")
+    bit3 = next(line for line in text.splitlines() if line.startswith("vt3 "))
+    assert f"{first + 15e-9:.9g} {{vddl*1}} {second:.9g} {{vddl*1}} {second + 15e-9:.9g} {{vddl*0}})" in bit3
+    # each record strobes 4 and 2 periods before its end
+    for period in (2, 20, 22, 36, 38, 52, 54):
+        assert f" {(period + 0.75) * T:.9g} 0 " in text
+    # breakpoints 3 to 4 ns after each move, where the bits' level shifters flip
+    assert f" {first + 3.5e-9:.9g} 1 " in text and f" {second + 3.5e-9:.9g} 1 " in text
+    # a record alone keeps its bits as levels
+    alone = trim.deck("h.spice", "n.spice", 45, (4e-3, -2e-3, 5e-3), 24)
+    assert "vt2 trim2 0 {vddl*1}" in alone and "pwl" not in next(
+        line for line in alone.splitlines() if line.startswith("vt2 "))
+
+
+def test_split_records_of_one_transient(tmp_path):
+    hi, lo = trim.step_codes(CODE)
+    parts = [(CODE, trim.PERIODS), (hi, trim.STEP_PERIODS), (lo, trim.STEP_PERIODS)]
+    whole, start = None, 0
+    for c, n in parts:
+        # a step's first periods still move, which its fit leaves out
+        tail = (lambda k: 5e-3 if k < trim.STEP_FIRST_FIT else 0.0) if start else None
+        cols = write_record(tmp_path / f"part{c}.txt", c, "right", periods=n, tail=tail)
+        keep = cols["time"] > 0 if start else cols["time"] >= 0
+        cols = {name: wave[keep] for name, wave in cols.items()}
+        cols["time"] = cols["time"] + start * T
+        whole = cols if whole is None else {name: np.concatenate([whole[name], cols[name]]) for name in whole}
+        start += n
+    recs = trim.split(whole, CODE, trim.PERIODS, parts[1:])
+    assert sorted(recs) == sorted([CODE, hi, lo])
+    assert trim.first_fit(recs[CODE]) == trim.FIRST_FIT and trim.first_fit(recs[hi]) == trim.STEP_FIRST_FIT
+    residual, step, wrong = trim.figures(recs, CODE, THRESHOLDS, model_decide, level)
+    assert residual == pytest.approx(level(CODE), abs=1e-6)
+    assert step == pytest.approx(STEP, rel=1e-4)
+    assert wrong == 0
+    # fitted from period 0, the step's tail moves its figure
+    bad = dict(recs[hi], first_fit=0)
+    assert abs(trim.settled_record(bad) - level(hi)) > 1e-4
+    short = {name: wave[whole["time"] < (trim.PERIODS + 10) * T] for name, wave in whole.items()}
+    with pytest.raises(trim.TrimError, match="ends before"):
+        trim.split(short, CODE, trim.PERIODS, parts[1:])

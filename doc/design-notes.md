@@ -390,3 +390,26 @@ before and after in each comparison), 25 Dec 2026.
   16 the bias and common-mode loops still settle in ways the ladder's three modes leave out (fit
   residual about 5 uV from period 8, under 0.4 uV from period 20); adding the modes' derivatives as
   columns made it worse. Fix: the deck runs 84 periods and the record of 64 starts at period 20.
+- **The trim bench still took 10.4 minutes of one core a sample** (`signoff sim
+  signoff/tusladder.toml trim --corner slow_cold --samples 2 -j 2`, commit f13cf4f, beside other
+  runs): four records of about 2 minutes each (24 periods, an operating point of about 9 s, three
+  strobes), three comparator passes of about 1.2 minutes (30 strobes in all, some 258 accepted
+  points a strobe, 40 % of them at the comparator's reset edge) and the DAC and noise decks. Cause:
+  each record starts over from an operating point in which the common-mode feedback's capacitors
+  hold the wrong charge (output common mode about -120 mV at the first phi1, falling by 2/3 a
+  period: tt, no ripple, 24 periods), so each record needs its 24 periods. Fix: the two records 12
+  codes either side of the trimmed code follow its record in the same transient, the code moved
+  mid-phi1 as tus_cal moves it; a step from a settled state answers with the ladder's modes alone.
+  On slow_cold sample 1 (codes 41, 53, 29; one 56-period transient against three of 24) the
+  settled outputs read +1.4602, +13.6745 and -11.0914 mV fitted from period 2 of 16-period steps,
+  against +1.4602, +13.6739 and -11.0913 mV from their own records; from period 1 or 3 of the
+  step they moved by up to 0.006 mV, over periods 2 to 10 by up to 0.015 mV. The bench with the
+  steps (build/r17/trim2 against build/r17/trim1, slow_cold samples 1 and 2, same commit
+  otherwise): offsets, codes and residuals equal to the digit printed (-7.829 / -1.458 mV, codes 41
+  / 33, 1.460 / 0.467 mV), steps 1.0319 / 1.0046 mV against 1.0319 / 1.0031 (0.15 %, 1 % allowed);
+  16.4 against 20.8 minutes of one core for the two samples.
+- **Operating point options tried, not kept.** The whole filter's operating point takes about
+  1,800 Newton iterations (direct Newton fails, dynamic gmin stepping converges), 7-9 s of one core.
+  gminfactor 100 took 8.9 s against 12.2 s (one run, beside others); gminsteps 1 or 3 and source
+  stepping alone took as long or failed. Not worth a setting that every whole-filter deck would
+  carry.
