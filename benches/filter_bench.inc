@@ -44,5 +44,5 @@ cl2 outn 0 {cload}
 + v(xdut.xclk.b2)={vdd}
 
 * reltol 3e-4 stopped with 'timestep too small' about once in 150 periods, at the clock buffers'
-* first inverter on a falling phase, and is not used.
+* first inverter on a falling phase, and is not used. The long records add filter_steps.inc.
 .options method=gear reltol=1e-4

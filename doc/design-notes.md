@@ -429,3 +429,136 @@ The rows on the new decks (same runs): comp_offset_3sigma -4.94 / +6.21 mV at tt
 at slow_cold, -5.60 / +6.99 at fast_hot (+-8 mV); comp_fixed_3sigma -0.28 / +0.26 mV at tt,
 -0.52 / +0.50 at slow_cold, -0.21 / +0.20 at fast_hot (+-1.2 mV), all on the 15 ns ramp clock;
 filter_offset_3sigma -12.34 / +12.39, -11.77 / +11.79, -12.75 / +12.89 mV (+-15 mV).
+
+## Third review repairs: INT1's bias nets (R13, P10)
+
+- **Clock tracks kicked OTA1's cascode gates in the drawn INT1.** The layout script shielded the
+  capacitor plates, vbref, ib and vcm, but left xota_vcp and xota_vcn among the routed nets beside
+  the phases, and paired nets by the p/n ending of their names: vcp and vcn became a "pair" on either
+  side of the phases (extracted: vcp 28.9 fF to phi1 and 8.9 fF to phi1b, vcn 23.0 fF to phi2b, and
+  56 fF each to the CMFB's op and on). Cause: the quiet nets were a list of names, and the pairing a
+  rule on names. Fix (layout/tus_int1.tcl, xschem/tus_ota.sch):
+  - bias nets found by role in the netlist: the gate and drain of every diode on the rail of its
+    source (ib and vcp on avdd, vbref and vcn on vss), and every other gate net that is no port and
+    has no partner (cmfb, on vss). Each runs as a quiet net between tracks of its own rail, in every
+    channel and on its trunk, ahead of the virtual grounds;
+  - decoupling MIMs of 4 Cu (0.19 pF) from ib, vcp, vcn and vbref to their rails, in tus_ota (so
+    LVS matches and INT2 and INT3 carry them too), drawn on the dummy ring's row next to the
+    transistors. cmfb has none: a capacitor on the common-mode loop's summing node would divide
+    Cc and slow that loop;
+  - differential partners from the circuit: the input pair (equal devices on one common source that
+    is also their body) seeds them, and equal devices whose nets differ by known partners give the
+    rest. The script finds the twelve true pairs and no other;
+  - the nets without a partner (the phases among them) lie between vss tracks, and a vss track
+    closes every channel. With the partner ordering alone, one half of each pair still ended beside
+    vss and the other beside nothing: outp 256 fF to vss against outn 418 fF, the common-mode kick
+    came out as a differential one and v1 jumped 6.2 mV at phi1's fall (slow_cold). With the closing
+    tracks outp and outn read 482 and 457 fF, and op and on see the phases alike.
+  - the bias nets are labelled in the top cell, so the bench's probes reach them under a layout fault.
+  Cost: the cell grows from 305.9 x 335.1 um (102,504 um2) to 312.3 x 361.1 um (112,781 um2), the
+  decaps' 16 units sitting in places the ring already had. DRC and LVS pass
+  (`signoff run signoff/tus_int1.toml --only drc,lvs`, commit 33506c2).
+
+  Figures of the int1 bench, each from `signoff sim signoff/tus_int1.toml int1 --corner C`
+  (with `--schematic` for the schematic); "before" is the layout of 9b6a45b with the bench of
+  9b3411c, "after" commit 33506c2. Glitch: largest excursion of v1 from its held value between
+  phi1's fall and phi2's rise; recovery: from each hold-phase edge to the last time v1 lies 0.1 mV
+  or more off the held value; swings peak to peak over the period before the step.
+
+  | run, corner | glitch mV | recovery us | vcp mV | vcn mV | vbref mV | cmfb mV | ib mV |
+  |---|---|---|---|---|---|---|---|
+  | schematic without decaps, slow_cold (9b3411c) | 1.27 | 0.141 | 44.9 | 39.0 | 27.5 | 53.1 | 0.91 |
+  | schematic without decaps, tt (9b3411c) | 1.32 | 0.116 | 73.0 | 56.8 | 34.4 | 73.6 | 1.45 |
+  | schematic, slow_cold | 1.27 | 0.140 | 20.1 | 5.7 | 19.8 | 52.9 | 0.65 |
+  | schematic, tt | 1.32 | 0.116 | 34.0 | 9.4 | 26.1 | 73.4 | 1.04 |
+  | schematic, fast_hot | 1.39 | 0.097 | 49.1 | 14.1 | 35.0 | 97.9 | 1.49 |
+  | extracted before, slow_cold | 2.94 | 0.327 | 802.7 | 891.0 | 56.3 | 61.3 | 7.83 |
+  | extracted before, tt | 3.21 | 0.290 | 879.7 | 968.3 | 61.9 | 62.2 | 8.23 |
+  | extracted after, slow_cold | 0.65 | 0.327 | 18.7 | 6.8 | 21.8 | 32.8 | 2.89 |
+  | extracted after, tt | 0.71 | 0.292 | 27.9 | 8.0 | 25.9 | 31.0 | 3.13 |
+  | extracted after, fast_hot | 0.77 | 0.260 | 37.2 | 9.4 | 31.0 | 30.2 | 3.36 |
+
+  The review's figures came from its own deck (glitch 8.3 mV against 0.17 mV, about 365 ns against
+  130 ns); this bench reproduces the swings of vcp and vcn and the recoveries, and reads a smaller
+  glitch on both netlists. The extracted glitch is now under the schematic's: the wiring's load on
+  the outputs and virtual grounds smooths the switches' spike at phi1's fall.
+- **The recovery after phi2 rises did not move with the fix: 0.327 us at slow_cold before and
+  after.** vcp and vcn are shared by both halves, so their kicks are common mode, and v1 recovers
+  from INT2's branch taking charge at the OTA's own speed. The extracted INT1 settles slower than the
+  schematic because of its wiring loads: a copy of the slow_cold schematic deck with the extracted
+  loads added as capacitors (outp, outn 480 / 460 fF; gp, gn 495 / 490 fF; trp, trn 105 / 102 fF to vss)
+  read 0.196 us against 0.140 us. The limit of 1.0 us holds with 3 times margin; the v1 of the hold
+  phase also sits about 0.1 mV from its final value until phi2, so the recovery after phi1's fall
+  reads the whole 98 ns gap on the extracted netlist.
+- **The glitch and recovery rows do not catch an unshielded cascode gate; the swing row does.**
+  tests/faults/unshielded_vcp.patch routes xota_vcp beside phi1 with no shield and keeps its decap
+  (35 fF from phi1, 28 fF from phi2, extracted; DRC and LVS pass). At slow_cold: vcp swings 337.6 mV,
+  glitch 0.59 mV, recovery 0.326 us. `signoff run signoff/tus_int1.toml --only faults -j 2`
+  (commit dc3b699): caught by int1_swing_vcp at all three corners,
+  337.6 to 453.4 mV against 100 mV.
+
+## Simulation cost (R17, P7)
+
+The settings that review R17 measured on the tones deck (gear, reltol 1e-4, trtol 50, a 400 ns step
+cap and breakpoints 12 and 13 ns after each phase ramp starts) went into benches/filter_steps.inc,
+which the long whole-filter records include after filter_bench.inc: tones, tones_schematic, psrr,
+the model bench's transistor record and the trim bench's four records. Each trial below ran one
+bench at one corner on this machine, on the design before INT1's decoupling capacitors (same design
+before and after in each comparison), 25 Dec 2026.
+
+- **tones at tt.** gain -0.1466 dB, attenuation 34.2791 dB, THD -86.6 dB, power 0.4319 mW, common
+  mode 33.44 / 7.73 / 6.26 mV, peaks 82.86 / 38.73 / 20.34 mV: within the issue's tolerances of the
+  CI run of 7690679; 582 s of CPU against about 1060 s.
+- **The trim bench stopped 4-5 ns into a cmp_clk edge** ('timestep too small', tt samples 2 to 5,
+  under trtol 50 and under trtol 20). Cause: the comparator's level shifter and latch switch there,
+  away from any phase breakpoint. Fix: breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts
+  (bk3, a source into a resistor of its own) in every deck that strobes the comparator: tones, psrr,
+  powerup, the model bench's record and the trim records. With them the four failing decks ran.
+- **The trim bench's comparator passes moved a threshold by one bisection step.** With trtol 50 at
+  slow_cold, samples 3, 4 and 5 moved a threshold by 0.125 mV, and sample 4's code went from 26 to
+  25 (residual -0.476 to -1.412 mV, outside the 1 mV stretch). The records agreed (offsets within
+  0.009 mV, steps within 0.0001 mV). Fix: the passes keep filter_bench.inc's settings alone (no
+  filter_steps.inc, no bk3); the records take the new ones.
+- **Trim records not shortened.** Fitting each 24-period record over periods 4 to P-4 moved the
+  settled value by -0.08 mV at P = 20 and -0.28 mV at P = 16 (slow_cold sample 1), against 0.05 mV
+  allowed; each of the four records serves a row, so they stay at 24 periods.
+- **powerup stopped at fast_hot** ('timestep too small' on inp at 11.2 us) with a 10 ns breakpoint
+  grid through the supply ramp and a 400 ns cap, under trtol 7, 20 and 50. Cause: the nine level
+  shifters flip and the bias starts away from any breakpoint; a breakpoint restarts the step small
+  but does not hold it small. A 10 ns cap over the whole run passes and saves nothing. Fix (P7): a
+  12 MHz sine into a 1 kOhm, 1 pF network of its own, switched off at 30 us, holds the step near
+  6 ns by its truncation error (5058 points in the first 30 us at fast_hot); then trtol 50, the
+  breakpoints and the 400 ns cap. Figures (v1, i2 and v3 common mode in mV, settle time in ms)
+  against the CI run of 7690679: tt 33.428 / 10.080 / 10.154 / 0.5984 (33.3 / 9.679 / 10.33 /
+  0.6024), slow_cold 40.816 / 8.976 / 9.511 / 0.5794 (40.73 / 8.815 / 9.671 / 0.5796), fast_hot
+  26.170 / 11.558 / 11.307 / 0.6566 (25.93 / 11.27 / 11.08 / 0.6566); 287 s of CPU against about
+  640 s at each corner. Some common-mode figures move by up to 0.4 mV, within the 1 mV allowed.
+- **psrr's 64-period record from period 8 read high.** The 1 kHz figure of tt sample 1 was 74.7 uV
+  from period 8 and 51.9 uV from period 20 (50.97 uV on 144 periods in doc/psrr-floor.md's earlier
+  run), and `make psrr-floor` gave margins of only 10.28 and 17.81 dB. Cause: until about period
+  16 the bias and common-mode loops still settle in ways the ladder's three modes leave out (fit
+  residual about 5 uV from period 8, under 0.4 uV from period 20); adding the modes' derivatives as
+  columns made it worse. Fix: the deck runs 84 periods and the record of 64 starts at period 20.
+- **The trim bench still took 10.4 minutes of one core a sample** (`signoff sim
+  signoff/tusladder.toml trim --corner slow_cold --samples 2 -j 2`, commit f13cf4f, beside other
+  runs): four records of about 2 minutes each (24 periods, an operating point of about 9 s, three
+  strobes), three comparator passes of about 1.2 minutes (30 strobes in all, some 258 accepted
+  points a strobe, 40 % of them at the comparator's reset edge) and the DAC and noise decks. Cause:
+  each record starts over from an operating point in which the common-mode feedback's capacitors
+  hold the wrong charge (output common mode about -120 mV at the first phi1, falling by 2/3 a
+  period: tt, no ripple, 24 periods), so each record needs its 24 periods. Fix: the two records 12
+  codes either side of the trimmed code follow its record in the same transient, the code moved
+  mid-phi1 as tus_cal moves it; a step from a settled state answers with the ladder's modes alone.
+  On slow_cold sample 1 (codes 41, 53, 29; one 56-period transient against three of 24) the
+  settled outputs read +1.4602, +13.6745 and -11.0914 mV fitted from period 2 of 16-period steps,
+  against +1.4602, +13.6739 and -11.0913 mV from their own records; from period 1 or 3 of the
+  step they moved by up to 0.006 mV, over periods 2 to 10 by up to 0.015 mV. The bench with the
+  steps (build/r17/trim2 against build/r17/trim1, slow_cold samples 1 and 2, same commit
+  otherwise): offsets, codes and residuals equal to the digit printed (-7.829 / -1.458 mV, codes 41
+  / 33, 1.460 / 0.467 mV), steps 1.0319 / 1.0046 mV against 1.0319 / 1.0031 (0.15 %, 1 % allowed);
+  16.4 against 20.8 minutes of one core for the two samples.
+- **Operating point options tried, not kept.** The whole filter's operating point takes about
+  1,800 Newton iterations (direct Newton fails, dynamic gmin stepping converges), 7-9 s of one core.
+  gminfactor 100 took 8.9 s against 12.2 s (one run, beside others); gminsteps 1 or 3 and source
+  stepping alone took as long or failed. Not worth a setting that every whole-filter deck would
+  carry.
