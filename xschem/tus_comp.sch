@@ -235,14 +235,14 @@ C {lab_pin.sym} 820 1380 0 0 {name=p142 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 860 1410 0 1 {name=p143 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 860 1380 0 1 {name=p144 sig_type=std_logic lab=avdd}
 T {Inverter pull-up.} 910 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1380 0 0 {name=MC3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1380 0 0 {name=MC3 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1350 0 1 {name=p145 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1240 1380 0 0 {name=p146 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1280 1410 0 1 {name=p147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1380 0 1 {name=p148 sig_type=std_logic lab=vss}
-T {ct pull-down, W = 2u: the tail turns off as clk falls and the precharge turns on.
-W = 1u and W = 4u each stopped one whole-filter comparator deck with 'timestep too
-small' at a clk fall (trim bench, tt samples 1 and 2); 2u ran both.} 1330 1340 0 0 0.2 0.2 {}
+T {ct pull-down, W = 1.5u: the tail turns off as clk falls and the precharge turns on.
+W = 1u, 2u and 4u each stopped one deck with 'timestep too small' (trim bench tt
+samples 1 and 2 at a clk fall, comp_offset tt sample 15); 1.5u ran all three.} 1330 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MC4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=p149 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 1540 0 0 {name=p150 sig_type=std_logic lab=ckn}
