@@ -33,10 +33,7 @@ lsb xc.sb avdd {lbig}
 .options method=gear reltol=1e-4
 
 .control
-* NOISE at the start of integration, input-referred; the input device's gm there (tail fully on)
-op
-let gm_full = @n.xc.xm1.nsg13_hv_nmos[gm]
-set gm_full_s = "$&gm_full"
+* NOISE at the start of integration, input-referred
 noise v(xc.xp,xc.xn) vin dec 20 10 10g
 * INTEGRATION TIME: clk at mid-rail to the first of sa, sb 0.6 V (about one hv PMOS threshold) below
 * avdd, where the cross-coupled pair takes over; 1 mV input
@@ -46,7 +43,7 @@ alter lxn = 1n
 alter lsa = 1n
 alter lsb = 1n
 alter vin dc = 1m
-save v(avdd) v(clkt) v(xt.sa) v(xt.sb) @n.xt.xm1.nsg13_hv_nmos[gm]
+save v(avdd) v(clkt) v(xt.sa) v(xt.sb)
 tran 0.5n 1.5u 0 2n
 let va = v(avdd)[0]
 let ah = 0.5*va
@@ -59,16 +56,6 @@ let tint = tend - tcl
 let tint_ns = 1e9*tint
 echo "comp_tint_ns = $&tint_ns"
 set tint_s = "$&tint"
-* The tail's gate ramps inside the cell (~45 ns), so the input pair integrates at less than the
-* full-tail gm of the .noise point. Its white noise in one decision is sigma^2 = 2kT gamma / (integral
-* of gm dt), where the window below takes gm_full * tint: the variance is scaled by
-* gm_full * tint / (integral of gm dt) of xt's input device over the same window (>= 1; it scales the
-* switches' and source's part as well, which errs high).
-let gmt = @n.xt.xm1.nsg13_hv_nmos[gm]
-meas tran gmint integ gmt from=$&tcl to=$&tend
-let gscale = $gm_full_s*tint/gmint
-echo "comp_gm_scale = $&gscale"
-set gscale_s = "$&gscale"
 
 * one decision sees it through the window of one integration:
 * sigma^2 = integral of Svin(f) sinc^2(pi f tint) df, 10 Hz to 10 GHz
@@ -84,7 +71,7 @@ while i lt n
   let acc = acc + 0.5*(s[i] + s[i-1])*(f[i] - f[i-1])
   let i = i + 1
 end
-let vn_mv = 1e3*sqrt(acc*$gscale_s)
+let vn_mv = 1e3*sqrt(acc)
 echo "comp_noise_mv = $&vn_mv"
 * input-referred density at 10 MHz (point 140 of 20 a decade from 10 Hz)
 let en_nv = 1e9*inoise_spectrum[140]

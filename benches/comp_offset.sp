@@ -14,14 +14,13 @@ cp inp 0 {cload}
 cn inn 0 {cload}
 
 * one strobe through tus_lsup, as in the filter: clk rises at 20 ns and stays high; q is read at
-* 140 ns. The shifter's edge (0.46 ns from 10 to 90 % at slow_cold) is what the cell sees in the
-* filter; tus_comp ramps its own tail (ct, 44-48 ns) from it, since with the tail on that edge the
-* fixed part's 3 sigma read 1.43 mV at slow_cold. cmp_swap comes through tus_lsup as well. The
-* input is DC, so the operating point at 0 has it settled. A decision within 1 uV of the threshold
-* set q 16 ns after the edge began (tt, sample 1, tail on the edge; the ramp adds 20-25 ns at
-* 1 mV); the SR latch then holds it, so q read 120 ns after the edge with clk still high is what
-* it holds after clk falls (the 1.3 us strobe that this one replaces read q 0.75 us after the edge,
-* with clk low).
+* 140 ns. The shifter's edge (0.46 ns from 10 to 90 % at slow_cold) kicks back into the swap
+* switches far harder than a 15 ns ramp at avdd levels: with such a ramp the fixed part's 3 sigma
+* read 0.52 mV at slow_cold, through tus_lsup 1.43 mV. cmp_swap comes through tus_lsup as well.
+* The input is DC, so the operating point at 0 has it settled. A decision within 1 uV of the
+* threshold set q 16 ns after the edge began (tt, sample 1); the SR latch then holds it, so q read
+* 120 ns after the edge with clk still high is what it holds after clk falls (the 1.3 us strobe
+* that this one replaces read q 0.75 us after the edge, with clk low).
 vclkl clkl 0 pulse(0 {vddl} 20n {tr} {tr} 10u 20u)
 vswl swl 0 {sw*vddl}
 xc inp inn swap swapb clk q avdd 0 tus_comp

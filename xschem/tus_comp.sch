@@ -69,10 +69,10 @@ C {lab_pin.sym} 1280 260 0 1 {name=p40 sig_type=std_logic lab=avdd}
 T {PMOS half.} 1330 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=M0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=p41 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 420 0 0 {name=p42 sig_type=std_logic lab=ct}
+C {lab_pin.sym} -20 420 0 0 {name=p42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 450 0 1 {name=p43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 420 0 1 {name=p44 sig_type=std_logic lab=vss}
-T {Tail switch, on while clk is high (evaluate); its gate ct ramps in ~45 ns (MC1-MC4, C3). W/L = 1u/1u limits
+T {Tail switch, on while clk is high (evaluate). W/L = 1u/1u limits
 the current so that the pair integrates for ns, not ps (noise, DR2). L = 0.6u: gate sees avdd, VGS rating at 3.6 V (DR8)} 70 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 420 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=p45 sig_type=std_logic lab=xp}
@@ -221,37 +221,3 @@ C {lab_pin.sym} -20 1380 0 0 {name=p134 sig_type=std_logic lab=q}
 C {lab_pin.sym} 20 1410 0 1 {name=p135 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 20 1380 0 1 {name=p136 sig_type=std_logic lab=avdd}
 T {NOR series pull-up.} 70 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=MC1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1350 0 1 {name=p137 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 400 1380 0 0 {name=p138 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 440 1410 0 1 {name=p139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1380 0 1 {name=p140 sig_type=std_logic lab=vss}
-T {Tail edge, inverter ckn = not clk. The fixed offset (the part that keeps its sign
-with swap) is the input pair's kick-back through swap switches of unequal resistance;
-tus_lsup's 0.5 ns edge made it 3 sigma 1.43 mV at slow_cold (30 samples). L = 0.6u: gate sees avdd (DR8)} 490 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1380 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1350 0 1 {name=p141 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 820 1380 0 0 {name=p142 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 860 1410 0 1 {name=p143 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 860 1380 0 1 {name=p144 sig_type=std_logic lab=avdd}
-T {Inverter pull-up.} 910 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1380 0 0 {name=MC3 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1350 0 1 {name=p145 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1240 1380 0 0 {name=p146 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 1280 1410 0 1 {name=p147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 1380 0 1 {name=p148 sig_type=std_logic lab=vss}
-T {ct pull-down, W = 1.5u: the tail turns off as clk falls and the precharge turns on.
-W = 1u, 2u and 4u each stopped one deck with 'timestep too small' (trim bench tt
-samples 1 and 2 at a clk fall, comp_offset tt sample 15); 1.5u ran all three.} 1330 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MC4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=p149 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 1540 0 0 {name=p150 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 20 1570 0 1 {name=p151 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 20 1540 0 1 {name=p152 sig_type=std_logic lab=avdd}
-T {ct pull-up, W/L = 0.5/10: a few uA into C3 ramp ct 10-90 % in 44-48 ns
-over the corners, so the tail and the input pair's sources fall slowly and kick
-the gates less (gp's dip ~45 mV against ~110 mV); decision 25-30 ns after clk.} 70 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1540 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1510 0 1 {name=p153 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 420 1570 0 1 {name=p154 sig_type=std_logic lab=vss}
-T {cap_cmim on ct: sets the edge with MC4.} 490 1500 0 0 0.2 0.2 {}

@@ -312,10 +312,76 @@ comp_fixed, ahead of the swap (model/tus_model.sv).
   cause: through 1 Ohm in place of 1 kOhm (`--at rsrc=1`, slow_cold, samples 1-6, ramp clock) the
   fixed part moved by at most 0.03 mV; with only the clock through tus_lsup it moved as with both
   (same six samples). Fix: clk and cmp_swap through tus_lsup from 1.2 V levels, as in the filter and
-  in benches/comp.sp. comp_fixed_3sigma then misses its 1.2 mV at slow_cold (below); not mended
-  here. A slower comparator clock edge or lower-resistance swap switches would be the places to
-  look: the likely mechanism (not simulated apart) is the input pair's kick-back through swap
-  switches whose resistances differ.
+  in benches/comp.sp. comp_fixed_3sigma then missed its 1.2 mV at slow_cold (-1.43 / +1.39 mV, 30
+  samples); the attempt below met it but was not kept, and the row stays in signoff/pending.
+
+### A slower tail edge inside the comparator, tried and not kept (R15)
+
+The fixed part is the input pair's kick-back through the swap switches: when the tail turns on,
+the pair's sources fall and pull its gates down (gp dipped 107 / 126 / 102 mV at tt / slow_cold /
+fast_hot, nominal, 1 mV input), and the dip recovers through switches whose resistances differ by
+their own mismatch. With swap low gp hangs on one switch, with swap high on another, so that part
+of the threshold keeps its sign. Three fixes were screened on slow_cold samples 19 and 25, the two
+largest fixed parts of the 30 (-1.23 / +0.89 mV), on copies of the comp_offset runs with only
+tus_comp's subcircuit replaced (devices added after the existing ones, so those keep their draws):
+
+| fix | sample 19 | sample 25 |
+|---|---|---|
+| none (tree of 515ba8f) | -1.23 mV | +0.89 mV |
+| tail gate ramped inside the cell, PMOS 0.5/4 into 54 fF (ct 10-90 % in 17-19 ns) | -0.42 | +0.30 |
+| the same, PMOS 0.5/10 (ct 10-90 % in 44-48 ns) | -0.23 | +0.17 |
+| 100 um2 cap_cmim on gp and on gn | -1.11 | +0.83 |
+| swap switches four times as wide (8u NMOS, 16u PMOS) | -0.27 | +0.23 |
+
+The caps only share the kick; the wider switches help as expected (a resistance mismatch falls
+faster than the resistance), but load the filter's output and leave the kick as it is. Tried in
+full: the tail's gate ct driven inside tus_comp by an inverter and a 0.5/10 PMOS into a 6x6 um
+cap_cmim, with an NMOS pull-down (1.5u in the end, below), so the filter's cmp_clk and tus_lsup
+keep their edges (clk still releases the precharge at once). The decision came 25-30 ns after
+clk (against 4 ns), inside the trim bench's 200 ns strobe; gp dipped 44-48 mV.
+
+- **The ramp's cell stopped decks with 'timestep too small'.** With a 1u pull-down on ct the trim
+  bench's third comparator pass of tt sample 1 stopped at the fourth strobe's clk fall (on inp; the
+  old cell ran the same deck); with 4u, tt sample 2 stopped the same way (on xdut.xlsc.n1); with 2u
+  both ran, but comp_offset tt sample 15 stopped 35 ns into a strobe (on inp), where the 1u cell
+  had run all 90 runs. The pull-down only adds junction capacitance to ct while clk is high, so
+  these look like the solver's limits rather than the circuit's; 1.5u ran all three decks. Not mended at the root: the
+  whole-filter and comparator decks stay near ngspice's limits at a strobe's edges with this cell,
+  and another sample or corner may stop one (it fails; it is never read as a pass).
+- **The noise deck credited the slow ramp with gm it does not have.** benches/comp_noise.sp takes
+  the input-referred density at the full-tail operating point and a window of the integration time;
+  with the ramp that time grew from about 3 ns to 22-28 ns and the figure fell to 0.047-0.064 mV,
+  but the pair integrates at a fraction of the full gm. A decision's white noise is
+  2kT gamma / (integral of gm dt); the tried deck scaled the variance by gm_full * tint / (integral
+  of gm dt) of the strobed cell's input device over the window (comp_gm_scale, about 7 with the
+  ramp; it scales the switches' and source's part too, which errs high), and read 0.127-0.165 mV.
+  With the old cell the factor is about 1.17 (0.90 against 1.05 pS s, tt, nominal), so its figures
+  read some 8 % low; the deck went back with the cell (fcbe9ff has the scaled deck).
+
+- **In the filter the ramped comparator disagreed with its own thresholds.** The trim bench at tt
+  (merged with main's a6a0532, 1.5u cell) measured the comparator of sample 2 inside its filter with
+  the outputs forced through 1 Ohm (swap-low threshold between -2.50 and -2.25 mV by the third
+  pass's strobes), yet in the records it read 1 at -4.19 mV (code 21, period 12) and 0 at -0.93 mV
+  (code 33, period 20), both with swap low: comparator_path 2 (at most 0). No single threshold fits
+  both, so the input it decided on was not the held output. Not attributed; the likely place is the
+  kick-back into INT3's held outputs, which a 4 ns decision outran and a 30 ns integration does not
+  (the forced decks cannot show it). Sample 1 read no mismatch, residual 1.022 mV (offset_trimmed_1mv
+  missed, stretch), sample 2 0.662 mV; the old cell's tt figures for these two samples were not run.
+  The cell was not kept: the brief for this work holds a comparator change to the trim bench passing
+  at tt. tus_comp and the noise deck are as before.
+
+Runs, 25 Dec 2026, on this branch: `signoff sim signoff/tusladder.toml comp_offset --corner
+slow_cold --samples 30 -j 2` on the tree of 515ba8f (-1.43 / +1.39 mV); the same with the 1u cell
+(-0.27 / +0.26 mV, sigma 0.088 mV), then `--corner tt,fast_hot` (-0.16 / +0.15, -0.16 / +0.15 mV);
+`signoff sim signoff/tusladder.toml comp comp_noise --corner tt,slow_cold,fast_hot -j 2` (comp_ok 1
+at every corner; comp_noise 0.127-0.165 mV with the gm correction, 2u cell); `signoff sim
+signoff/tusladder.toml trim --corner tt --samples 2 -j 2` (1u: stopped in sample 1; 4u: stopped in
+sample 2; 1.5u after merging main: ran, above). The 1.5u cell, `signoff sim
+signoff/tusladder.toml comp_offset --corner tt,slow_cold,fast_hot --samples 30 -j 2`: all 90 runs
+ran, comp_fixed_3sigma -0.16 / +0.15, -0.26 / +0.25, -0.16 / +0.15 mV (tt / slow_cold / fast_hot),
+comp_offset_3sigma at most 4.70 mV. Not run on the ramped cell: trim at slow_cold and fast_hot
+(where comparator_path gates), the search bench and the whole-filter benches.
+
 
 ### Residual budget
 
