@@ -317,7 +317,7 @@ comp_fixed, ahead of the swap (model/tus_model.sv).
 
 ### A slower tail edge inside the comparator, tried and not kept (R15)
 
-The fixed part is the input pair's kick-back through the swap switches: when the tail turns on,
+The screening below points to the input pair's kick-back through the swap switches: when the tail turns on,
 the pair's sources fall and pull its gates down (gp dipped 107 / 126 / 102 mV at tt / slow_cold /
 fast_hot, nominal, 1 mV input), and the dip recovers through switches whose resistances differ by
 their own mismatch. With swap low gp hangs on one switch, with swap high on another, so that part
