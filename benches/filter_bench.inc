@@ -42,6 +42,11 @@ cl2 outn 0 {cload}
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
 + v(xdut.xclk.x1)=0 v(xdut.xclk.c1)={vdd} v(xdut.xclk.b1)=0 v(xdut.xclk.x2)={vdd} v(xdut.xclk.c2)=0
 + v(xdut.xclk.b2)={vdd}
+* With the OTAs' bias decoupling capacitors (tus_ota) the operating point at slow_cold without
+* mismatch failed in every whole-filter deck (gmin stepping, source stepping and the transient op,
+* 'trouble with node inp'); a guess for each OTA's CMFB reference (0.78 V at tt, 0.84 V at
+* slow_cold) lets dynamic gmin stepping converge.
+.nodeset v(xdut.xint1.vbref)=0.8 v(xdut.xint2.vbref)=0.8 v(xdut.xint3.vbref)=0.8
 
 * reltol 3e-4 stopped with 'timestep too small' about once in 150 periods, at the clock buffers'
 * first inverter on a falling phase, and is not used. The long records add filter_steps.inc.

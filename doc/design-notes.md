@@ -413,3 +413,16 @@ before and after in each comparison), 25 Dec 2026.
   gminfactor 100 took 8.9 s against 12.2 s (one run, beside others); gminsteps 1 or 3 and source
   stepping alone took as long or failed. Not worth a setting that every whole-filter deck would
   carry.
+- **No operating point at slow_cold without mismatch.** After the OTAs' bias decoupling capacitors
+  (xschem/tus_ota.sch, 0.19 pF on ib, vbref, vcn and vcp) every whole-filter deck at slow_cold with
+  no mismatch (tones, the model bench, a trim record with the nominal header) stopped before its
+  first step: dynamic and true gmin stepping, source stepping and the transient op failed, 'trouble
+  with node inp'. The mismatch samples still converged. Cause: the capacitors change nothing at DC
+  but the kit's cap_cmim adds a 55 mOhm series resistor and its node to each, and Newton's path from
+  the default guesses no longer reached the solution; with the four capacitors taken out of a copy of
+  the cells the same deck converged. Runs by hand, 20 ns decks: itl1 500, gminsteps 20, srcsteps
+  20, itl6 200 and gmin 1e-11 failed; rshunt 1e12 converged (a leak on every node, not taken);
+  guesses for the bias generator's nets failed; a guess of 0.8 V on each OTA's vbref (0.78 V at tt,
+  0.84 V at slow_cold) converged. Fix: that .nodeset in benches/filter_bench.inc. The model bench at
+  slow_cold then ran (`signoff sim signoff/tusladder.toml model --corner slow_cold --samples 0`):
+  attenuation 34.283 dB, transistor gain at 12 kHz -34.425 dB.
