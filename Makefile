@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist benchcells schematic_int1 gds extracted png plots sim test unit signoff crossings psrr-floor flow reset-gates clean
+.PHONY: all netlist benchcells schematic_int1 gds extracted png plots sim test unit signoff crossings psrr-floor noise-tran flow reset-gates clean
 all: netlist benchcells schematic_int1 gds extracted
 
 # NETLISTS
@@ -149,6 +149,42 @@ psrr-floor: netlist benchcells gds extracted
 	    python3 python/psrr.py --floor $$runs/tt_ripple_0.1_sample_$$s $$runs/tt_ripple_0.0_sample_$$s 0.1 2>&1 || rc=1; \
 	  done; } > $$out; \
 	cat $$out; exit $$rc
+
+# NOISE TRANSIENT (outside CI)
+# One seeded transient of the whole filter at tt, INT1 on its schematic and wire-load estimate, with
+# a trrandom source in series with each OTA's + input standing for its input-referred white noise
+# (benches/noise_tran.sp), and its output spectrum against the estimate's OTA term
+# (python/noise_tran.py). The noisy copies below are generated from spice/ and filter_bench.inc.
+NOISY := build/bench/tus_int1_noisy.sp build/bench/tus_int2_noisy.sp build/bench/tus_int3_noisy.sp \
+	build/bench/tus_filter_noisy.sp build/bench/filter_bench_noisy.inc
+noisy: $(NOISY)
+
+build/bench/tus_int%_noisy.sp: spice/tus_int%.sp
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt tus_int$* /.subckt tus_int$*_noisy /' -e 's/^\.ends tus_int$*$$/.ends tus_int$*_noisy/' \
+	    -e 's/^xota gn gp /xota gnz gp /' \
+	    -e '/^xota gnz gp /a vnz gnz gn dc 0 trrandom(2 {nts} 0 {nsig$*})' $< > $@
+	@test "$$(grep -c '^vnz gnz gn ' $@)" = 1 || { echo "no OTA input in $<"; rm -f $@; exit 1; }
+
+build/bench/tus_filter_noisy.sp: spice/tus_filter.sp
+	@mkdir -p build/bench
+	sed -e 's#^\.include tus_int\([23]\)\.sp#.include tus_int\1_noisy.sp#' \
+	    -e 's#^\.include \(.*_wires\.inc\)#.include ../../spice/\1#' \
+	    -e 's/^\.subckt tus_filter /.subckt tus_filter_noisy /' -e 's/^\.ends tus_filter$$/.ends tus_filter_noisy/' \
+	    -e 's/ tus_int\([123]\)$$/ tus_int\1_noisy/' -e '1i .include tus_int1_noisy.sp' \
+	    -e '/tus_filter_wires.inc/a .include ../../spice/tus_int1_wires.inc' $< > $@
+	@test "$$(grep -c ' tus_int[123]_noisy$$' $@)" = 3 || { echo "not three integrators in $<"; rm -f $@; exit 1; }
+
+build/bench/filter_bench_noisy.inc: benches/filter_bench.inc
+	@mkdir -p build/bench
+	sed -e 's#^\.include ../spice/tus_filter.sp#.include tus_filter_noisy.sp#' -e 's/ tus_filter$$/ tus_filter_noisy/' $< > $@
+	@grep -q ' tus_filter_noisy$$' $@ || { echo "no filter instance in $<"; rm -f $@; exit 1; }
+
+NOISE_TRAN_OUT := build/noise-tran
+noise-tran: netlist benchcells $(NOISY)
+	@mkdir -p $(NOISE_TRAN_OUT)
+	set -o pipefail; nice -n 5 signoff sim benches/noise_tran.toml noise_tran --corner tt \
+	  --out $(NOISE_TRAN_OUT)/runs 2>&1 | tee $(NOISE_TRAN_OUT)/runs.log
 
 clean:
 	rm -rf build
