@@ -109,7 +109,7 @@ def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
     return var
 
 
-# OTA NOISE
+# OTA .NOISE
 
 OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
 .include {header}
@@ -167,6 +167,106 @@ def ota_noise(folder, header, netlist):
     return data[:, 0], data[:, 1] ** 2, data[:, 3] ** 2, float(total[1])
 
 
+# OTA NOISE PER PHASE
+# Each OTA is single-stage with its pole at the output. With v_n its input-referred noise (white
+# density S_w) and feedback factor b, its loop gain is T = b A and
+#     virtual ground  v_x = -v_n T/(1+T),  a lowpass at b GBW, noise bandwidth b GBW pi/2
+#     output          v_o = -(v_n/b) T/(1+T)
+# so over the closed-loop bandwidth
+#     transfer phase (switched caps on the virtual ground):  var(v_x) = S_w b GBW pi/2 = b var_1
+#     hold phase (C_int alone in the loop, b = 1):           var(v_o - s) = S_w GBW pi/2 = var_1
+# where var_1 is the unity-feedback output variance of the OTA deck (5 pF a side), and s the charge
+# state C_int holds. Each sample is white from one period to the next (the loops settle in a small
+# part of a phase), so it folds evenly into 0..f_s/2: PSD = var / (f_s/2).
+#
+# Charge at a virtual ground from the end of the other phase to the end of the transfer phase, for
+# C_int and the branches b whose right plates switch between vcm and the virtual ground:
+#     C_int (s[n] - s[n-1]) = sum_b C_b (v_x[n] - left_b[n]) + (charges the branches bring in)
+# so v_x enters the state s through every branch that carries it, sum_b C_b / C_int. INT1's damping
+# is delay-free: in phi1 it lies between the output and the virtual ground, across C_int, so it holds
+# s alone and carries no v_x (it sets INT1's feedback factor instead). INT3's damping is delayed and
+# carries v_x like its other branch. The output is the INT3 sample at the end of phi1, its transfer
+# phase, where v3 = s3 + v_x3: INT3's v_x also reaches the output straight.
+# An integrator's hold-phase noise e = v_o - s is what the next integrators sample: INT1's by INT2's
+# v1 branch (end of phi2), INT2's by INT1's and INT3's i2 branches at the same instant (end of phi1),
+# INT3's by INT2's v3 branch and, one period later, by its own delayed damping (end of phi2). A sample
+# read by two branches enters both rows of the difference equations at once and adds coherently.
+
+# branches whose right plate carries the virtual ground in the transfer phase; feedback capacitors
+# across C_int in that phase
+TRANSFER_BRANCHES = {1: ("in", "i2"), 2: ("v1", "v3"), 3: ("i2", "damp")}
+ACROSS_CINT = {1: ("damp",), 2: (), 3: ()}
+
+
+def feedback_factor(k, caps, cint):
+    """Integrator k's feedback factor in its transfer phase: capacitance across the OTA over all the
+    capacitance on its virtual ground (the OTA's gate and wiring left out)."""
+    across = cint[k] + sum(caps[(k, b)] for b in ACROSS_CINT[k])
+    return across / (across + sum(caps[(k, b)] for b in TRANSFER_BRANCHES[k]))
+
+
+def phase_gains(f, coeff, fs=ladder.FS):
+    """{k: (transfer, hold)}: output sample (v3 at the end of phi1) per unit sample of integrator k's
+    virtual-ground noise in its transfer phase, and per unit sample of its hold-phase output noise,
+    from the difference equations of python/ladder.py (rows: INT1, INT2, INT3)."""
+    z = np.exp(-2j * np.pi * np.asarray(f, float) / fs)
+    g = {r: ladder.response(f, coeff, inject=r)[..., 2] for r in (1, 2, 3)}
+    c1, c2, c3 = coeff["int1"], coeff["int2"], coeff["int3"]
+    transfer = {k: sum(coeff[f"int{k}"][b] for b in TRANSFER_BRANCHES[k]) * g[k] for k in (1, 2, 3)}
+    transfer[3] = transfer[3] + 1.0
+    # row INT1 reads c_i2 z^-1 i2, row INT2 reads -c_v1 v1 + c_v3 v3, row INT3 reads -c_i2 z^-1 i2 and
+    # damp z^-1 v3: a noise e on a read state moves each reader's right-hand side by minus its term
+    hold = {1: c2["v1"] * g[2],
+            2: -c1["i2"] * g[1] + c3["i2"] * g[3],
+            3: -c2["v3"] * g[2] - c3["damp"] * z * g[3]}
+    return {k: (transfer[k], hold[k]) for k in (1, 2, 3)}
+
+
+def slow_gains(f, coeff, fs=ladder.FS):
+    """{k: gain}: output per unit of a slow input-referred noise of OTA k (1/f), present in both
+    phases: v_x = -v_n in the transfer phase and v_o - s = -v_n in the hold phase, the hold sample half
+    a period after the transfer sample for INT1 and INT3, half a period before it for INT2."""
+    half = np.exp(1j * np.pi * np.asarray(f, float) / fs)
+    gains = phase_gains(f, coeff, fs)
+    return {k: t + h * (half if k in (1, 3) else 1 / half) for k, (t, h) in gains.items()}
+
+
+def white_floor(f_ota, in_psd, on_psd, on_total):
+    """Input-referred white density S_w (V^2/Hz) and var_1 (V^2), the unity-feedback output
+    variance of the white part: output noise to 1 GHz less the 1/f part, which lies below 10 kHz."""
+    white = float(np.median(in_psd[(f_ota > 2e5) & (f_ota < 2e6)]))
+    low = f_ota < 1e4
+    var_1 = on_total ** 2 - float(np.trapezoid(on_psd[low], f_ota[low]))
+    if not white > 0 or not var_1 > 0:
+        fail(f"OTA white density {white} V^2/Hz or unity-feedback variance {var_1} V^2: not positive")
+    return white, var_1
+
+
+def transfer_variance(beta, var_1):
+    """Variance of an OTA's virtual ground sampled at the end of its transfer phase (V^2)."""
+    return beta * var_1
+
+
+def hold_variance(var_1):
+    """Variance of an OTA's output noise sampled in its hold phase, C_int alone in the loop (V^2)."""
+    return var_1
+
+
+def ota_terms(f, coeff, betas, var_1, flicker, f_nyquist):
+    """Output variance (V^2) over f (evenly spaced) of each OTA's transfer-phase, hold-phase and 1/f
+    noise: {k: {"transfer": v, "hold": v, "flicker": v}}."""
+    df = f[1] - f[0]
+    gains = phase_gains(f, coeff)
+    slow = slow_gains(f, coeff)
+    terms = {}
+    for k in (1, 2, 3):
+        transfer, hold = gains[k]
+        terms[k] = {"transfer": transfer_variance(betas[k], var_1) / f_nyquist * np.sum(np.abs(transfer) ** 2) * df,
+                    "hold": hold_variance(var_1) / f_nyquist * np.sum(np.abs(hold) ** 2) * df,
+                    "flicker": np.sum(flicker * np.abs(slow[k]) ** 2) * df}
+    return terms
+
+
 def estimate(folder, header, netlist, temp_k):
     """Output noise of the whole filter, rms differential over 0..F_BAND, and its parts."""
     carea_um2, section = cap_area_density(header)
@@ -183,25 +283,20 @@ def estimate(folder, header, netlist, temp_k):
     # ngspice has no periodic noise analysis: kT/C and the OTAs' .noise are shaped to the output
     # by the ladder's difference equations instead.
     ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist)
-    # OTA noise, input-referred: a white floor and the 1/f excess. The white part is sampled at the end
-    # of each transfer phase, its variance over the feedback factor folded evenly into 0..f_s/2; the
-    # 1/f excess lies in band, unfolded. It enters like an offset at the virtual ground: through every
-    # branch of its integrator, and for INT3 also straight to the output sample.
+    # OTA noise, input-referred: a white floor sampled in each phase, and the 1/f excess over it,
+    # which lies in band, unfolded. The same .noise figure stands for all three OTAs (OTA1's, with
+    # the DAC at full scale on it).
     f_ota, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
-    white = float(np.median(in_psd[(f_ota > 2e5) & (f_ota < 2e6)]))
+    white, var_1 = white_floor(f_ota, in_psd, on_psd, on_total)
     flicker = np.maximum(np.interp(f, f_ota, in_psd) - white, 0.0)
-    # Sampled white variance at unity feedback: output noise integrated to 1 GHz, less the 1/f
-    # part, which lies below 10 kHz.
-    on_white_var = max(on_total ** 2 - float(np.trapezoid(on_psd[f_ota < 1e4], f_ota[f_ota < 1e4])), 0.0)
-    ota_var = 0.0
-    for k in (1, 2, 3):
-        branches = coeff[f"int{k}"]
-        beta = cint[k] / (cint[k] + sum(caps[(k, b)] for b in branches))
-        folded = on_white_var / beta / f_nyquist + flicker
-        shape = np.abs(sum(branches.values()) * gains[k]) + (1.0 if k == 3 else 0.0)
-        ota_var += np.sum(folded * shape ** 2) * df
+    betas = {k: feedback_factor(k, caps, cint) for k in (1, 2, 3)}
+    terms = ota_terms(f, coeff, betas, var_1, flicker, f_nyquist)
+    ota_var = sum(sum(t.values()) for t in terms.values())
+    part = {name: math.sqrt(sum(t[name] for t in terms.values())) * 1e6 for name in ("transfer", "hold", "flicker")}
     return {"ktc_uv": math.sqrt(ktc_var) * 1e6, "ota_uv": math.sqrt(ota_var) * 1e6,
-            "ota_white_nv_rthz": math.sqrt(white) * 1e9, "cmfb_switched_pf": c_cmfb * 1e12,
+            "ota_transfer_uv": part["transfer"], "ota_hold_uv": part["hold"], "ota_flicker_uv": part["flicker"],
+            "ota_white_nv_rthz": math.sqrt(white) * 1e9, "ota_unity_uv": math.sqrt(var_1) * 1e6,
+            "betas": betas, "terms": terms, "cmfb_switched_pf": c_cmfb * 1e12,
             "noise_uv": math.sqrt(ktc_var + ota_var) * 1e6, "section": section, "carea_um2": carea_um2}
 
 
@@ -215,6 +310,10 @@ def main():
     est = estimate(folder, header, netlist, temp_k)
     print(f"ktc_uv = {est['ktc_uv']:.2f}")
     print(f"ota_uv = {est['ota_uv']:.2f}")
+    print(f"ota_transfer_uv = {est['ota_transfer_uv']:.2f}")
+    print(f"ota_hold_uv = {est['ota_hold_uv']:.2f}")
+    print(f"ota_flicker_uv = {est['ota_flicker_uv']:.2f}")
+    print(f"ota_unity_uv = {est['ota_unity_uv']:.2f}")
     print(f"ota_white_nv_rthz = {est['ota_white_nv_rthz']:.2f}")
     print(f"cmfb_switched_pf = {est['cmfb_switched_pf']:.3f}")
     print(f"noise_uv = {est['noise_uv']:.2f}")
