@@ -234,7 +234,10 @@ def slow_gains(f, coeff, fs=ladder.FS):
 def white_floor(f_ota, in_psd, on_psd, on_total):
     """Input-referred white density S_w (V^2/Hz) and var_1 (V^2), the unity-feedback output
     variance of the white part: output noise to 1 GHz less the 1/f part, which lies below 10 kHz."""
-    white = float(np.median(in_psd[(f_ota > 2e5) & (f_ota < 2e6)]))
+    window = (f_ota > 2e5) & (f_ota < 2e6)
+    if np.count_nonzero(window) < 5:
+        fail("the OTA noise spectrum has no points between 200 kHz and 2 MHz for its white floor")
+    white = float(np.median(in_psd[window]))
     low = f_ota < 1e4
     var_1 = on_total ** 2 - float(np.trapezoid(on_psd[low], f_ota[low]))
     if not white > 0 or not var_1 > 0:

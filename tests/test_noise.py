@@ -20,8 +20,10 @@ def test_one_branch_is_4kt_over_c_differential():
 
 
 def test_branch_psd_scales_with_c_and_t():
-    assert noise.branch_ktc_psd(0.5e-12, 300.0, NYQ) == pytest.approx(2 * noise.branch_ktc_psd(1e-12, 300.0, NYQ))
-    assert noise.branch_ktc_psd(1e-12, 400.0, NYQ) == pytest.approx(noise.branch_ktc_psd(1e-12, 300.0, NYQ) * 4 / 3)
+    # densities of 1e-13 V^2/Hz lie inside pytest.approx's default absolute tolerance (1e-12): ratios
+    one = noise.branch_ktc_psd(1e-12, 300.0, NYQ)
+    assert noise.branch_ktc_psd(0.5e-12, 300.0, NYQ) / one == pytest.approx(2.0, rel=1e-6)
+    assert noise.branch_ktc_psd(1e-12, 400.0, NYQ) / one == pytest.approx(4 / 3, rel=1e-6)
 
 
 def test_variance_through_coefficient_and_gain():
@@ -69,8 +71,10 @@ def one_pole_variance(fc, f_top=1e10, n=2000001):
 
 def test_white_floor_of_the_synthetic_ota():
     white, var_1 = noise.white_floor(*synthetic_ota())
-    assert white == pytest.approx(S_W, rel=1e-3)
-    assert var_1 == pytest.approx(S_W * F_U * np.pi / 2, rel=0.01)
+    # as ratios: S_W lies inside pytest.approx's default absolute tolerance (1e-12); the 1/f tail
+    # still adds 0.16 % at the window's median frequency (630 kHz)
+    assert white / S_W == pytest.approx(1.0, rel=3e-3)
+    assert var_1 / (S_W * F_U * np.pi / 2) == pytest.approx(1.0, rel=0.01)
 
 
 @pytest.mark.parametrize("beta", [0.5, 0.78, 1.0])
@@ -153,8 +157,8 @@ def phase_gain_variance(c, which, k, var):
 def test_each_term_against_the_time_domain(which, k):
     import ladder
     c = ladder.built_coefficients()
-    want = time_domain_variance(c, which, k, 1e-8)
-    got = phase_gain_variance(c, which, k, 1e-8)
+    want = time_domain_variance(c, which, k, 1.0)
+    got = phase_gain_variance(c, which, k, 1.0)
     # a factor of 2 in a term, a lost branch or a sign between two readers moves it well past 5 %
     assert got == pytest.approx(want, rel=0.05)
 
@@ -164,10 +168,10 @@ def test_ota_terms_through_the_phase_variances():
     import ladder
     c = ladder.built_coefficients()
     f = np.linspace(0.0, 64e3, 64001)
-    terms = noise.ota_terms(f, c, {1: 0.5, 2: 0.8, 3: 1.0}, 1e-8, np.zeros_like(f), 64e3)
+    terms = noise.ota_terms(f, c, {1: 0.5, 2: 0.8, 3: 1.0}, 1.0, np.zeros_like(f), 64e3)
     for k, beta in ((1, 0.5), (2, 0.8), (3, 1.0)):
-        assert terms[k]["transfer"] == pytest.approx(phase_gain_variance(c, "transfer", k, beta * 1e-8), rel=1e-3)
-        assert terms[k]["hold"] == pytest.approx(phase_gain_variance(c, "hold", k, 1e-8), rel=1e-3)
+        assert terms[k]["transfer"] == pytest.approx(phase_gain_variance(c, "transfer", k, beta), rel=1e-3)
+        assert terms[k]["hold"] == pytest.approx(phase_gain_variance(c, "hold", k, 1.0), rel=1e-3)
         assert terms[k]["flicker"] == 0.0
 
 
