@@ -36,16 +36,19 @@ T_SAMPLE = measure.T_SAMPLE   # output sampled 20 ns before phi1 falls, as the t
 
 # THE SOURCES' OWN SPECTRUM
 # A draw of rms sigma held for TS has the one-sided PSD 2 sigma^2 TS sinc^2(f TS): the density S_w
-# at low frequency for sigma = sqrt(S_w / (2 TS)), and less above. Through a one-pole loop of -3 dB
-# frequency fc its variance is S_w * integral of sinc^2(f TS) / (1 + (f/fc)^2) df, against
-# S_w fc pi/2 for a white source.
+# at low frequency for sigma = sqrt(S_w / (2 TS)), and less above. Its autocorrelation is the
+# triangle sigma^2 (1 - |tau|/TS); through a one-pole lowpass h = wc exp(-wc t), whose own
+# autocorrelation is wc/2 exp(-wc |tau|), the variance is
+#     sigma^2 wc integral_0^TS (1 - tau/TS) exp(-wc tau) dtau = sigma^2 (1 - (1 - exp(-a))/a),  a = wc TS
+# against S_w fc pi/2 = sigma^2 a/2 for a white source of the same low-frequency density.
 
-def held_source_ratio(fc, ts, n=200001):
+def held_source_ratio(fc, ts):
     """Variance of held white noise through a one-pole lowpass at fc, over that of white noise of the
     same low-frequency density."""
-    f = np.linspace(0.0, 50.0 / ts, n)
-    lowpass = 1.0 / (1.0 + (f / fc) ** 2)
-    return float(np.trapezoid(np.sinc(f * ts) ** 2 * lowpass, f) / (fc * math.pi / 2))
+    a = 2 * math.pi * fc * ts
+    if a < 1e-4:
+        return 1.0 - a / 3
+    return 2 * (1 - (1 - math.exp(-a)) / a) / a
 
 
 def sigma(white, ts, scale):
@@ -69,9 +72,10 @@ def prediction(coeff, betas, white, var_1, ts, f_band=noise.F_BAND, fs=ladder.FS
         var = {}
         for k in (1, 2, 3):
             transfer, hold = gains[k]
-            var[f"transfer{k}"] = (held_source_ratio(betas[k] * f_u, ts) * betas[k] * var_1 / f_nyquist
-                                   * np.sum(np.abs(transfer) ** 2) * df)
-            var[f"hold{k}"] = held_source_ratio(f_u, ts) * var_1 / f_nyquist * np.sum(np.abs(hold) ** 2) * df
+            var[f"transfer{k}"] = (held_source_ratio(betas[k] * f_u, ts) * noise.transfer_variance(betas[k], var_1)
+                                   / f_nyquist * np.sum(np.abs(transfer) ** 2) * df)
+            var[f"hold{k}"] = (held_source_ratio(f_u, ts) * noise.hold_variance(var_1) / f_nyquist
+                               * np.sum(np.abs(hold) ** 2) * df)
         out[name] = var
     return out
 
