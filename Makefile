@@ -180,7 +180,7 @@ build/bench/filter_bench_noisy.inc: benches/filter_bench.inc
 	sed -e 's#^\.include ../spice/tus_filter.sp#.include tus_filter_noisy.sp#' -e 's/ tus_filter$$/ tus_filter_noisy/' $< > $@
 	@grep -q ' tus_filter_noisy$$' $@ || { echo "no filter instance in $<"; rm -f $@; exit 1; }
 
-NOISE_TRAN_OUT := build/noise-tran
+NOISE_TRAN_OUT ?= build/noise-tran
 noise-tran: netlist benchcells $(NOISY)
 	@mkdir -p $(NOISE_TRAN_OUT)
 	set -o pipefail; nice -n 5 signoff sim benches/noise_tran.toml noise_tran --corner tt \

@@ -40,8 +40,12 @@ vclk cmp_clk 0 pwl(0 0 {2.75*tper} 0 {2.75*tper+tr} {vddl} {3.0*tper} {vddl} {3.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+* the outputs, and each integrator's virtual grounds: the voltage across C_int is v(out) - v(g), so
+* v(gp) - v(gn) at the end of a phase is the OTA's sampled noise of that phase
+save v(outp) v(outn) v(xdut.xint1.gp) v(xdut.xint1.gn) v(xdut.xint2.gp) v(xdut.xint2.gn)
++ v(xdut.xint3.gp) v(xdut.xint3.gn)
 tran 100n $&tstop 0 100n
-wrdata noise_tran.txt v(outp) v(outn)
+wrdata noise_tran.txt v(outp) v(outn) v(xdut.xint1.gp) v(xdut.xint1.gn) v(xdut.xint2.gp) v(xdut.xint2.gn)
++ v(xdut.xint3.gp) v(xdut.xint3.gn)
 .endc
 .end

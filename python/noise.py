@@ -167,30 +167,135 @@ def ota_noise(folder, header, netlist):
     return data[:, 0], data[:, 1] ** 2, data[:, 3] ** 2, float(total[1])
 
 
+
+PHASE_DECK = """* tus_ota noise in integrator {k}'s {phase} phase: C_int (and what lies across it) from each output
+* to its virtual ground, the branches on the virtual ground to vcm, the readers' capacitors on the
+* outputs; tus_bias, trim DAC at full scale
+.include {header}
+.include {netlist}
+vdd avdd 0 {{vdd}}
+vref vcm 0 1.5
+xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
+xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimdac
+* noise source in series with the + input
+vsrc inp gn dc 0 ac 1
+xota inp gp outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
+vph1 phi1 0 0
+vph1b phi1b 0 {{vdd}}
+vph2 phi2 0 {{vdd}}
+vph2b phi2b 0 0
+xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
+* DC only (1e15 H, open at every analysed frequency): the CMFB's steady state, as in the OTA deck,
+* and each output's DC path to its virtual ground, which only capacitors reach otherwise
+ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
+lcm es cmfb 1e15
+lfp outp gp 1e15
+lfn outn gn 1e15
+cfp outp gp {cfb:.6g}
+cfn outn gn {cfb:.6g}
+cip gp vcm {cin:.6g}
+cin gn vcm {cin:.6g}
+clp outp vcm {cl:.6g}
+cln outn vcm {cl:.6g}
+xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+.control
+noise v(gp,gn) vsrc dec 20 1 1e9
+setplot noise1
+wrdata {spectrum} inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+# The filter's output load (benches/filter_bench.inc: cload per side), which INT3 drives in both phases.
+C_LOAD = 5e-12
+TINY = 1e-18   # a capacitor that stands for none (the deck keeps its lines)
+
+
+def phase_loads(k, caps, cint, c_load=C_LOAD):
+    """(feedback, virtual ground to vcm, output to vcm) capacitance per side of integrator k in its
+    transfer and its hold phase: {"transfer": (...), "hold": (...)}.
+    Transfer: C_int with what lies across it (INT1's delay-free damping), the branches that carry
+    the virtual ground, and no reader on the output but the filter's load for INT3.
+    Hold: C_int alone, nothing on the virtual ground, and the branches of this and the next
+    integrators that read the output in this phase (INT1: INT2's v1; INT2: INT1's and INT3's i2;
+    INT3: INT2's v3, its own delayed damping and the filter's load)."""
+    readers = {1: [(2, "v1")], 2: [(1, "i2"), (3, "i2")], 3: [(2, "v3"), (3, "damp")]}
+    fb = cint[k] + sum(caps[(k, b)] for b in ACROSS_CINT[k])
+    cin = sum(caps[(k, b)] for b in TRANSFER_BRANCHES[k])
+    out = c_load if k == 3 else 0.0
+    hold = sum(caps[r] for r in readers[k]) + out
+    return {"transfer": (fb, cin, max(out, TINY)), "hold": (cint[k], TINY, hold)}
+
+
+def white_variance(f, psd, f_low=1e4):
+    """Variance of the white part of a one-sided noise spectrum: psd integrated from f_low up (the
+    1/f part lies below f_low)."""
+    keep = f >= f_low
+    if np.count_nonzero(keep) < 10:
+        fail(f"a noise spectrum has no points above {f_low:g} Hz")
+    var = float(np.trapezoid(psd[keep], f[keep]))
+    if not var > 0 or not np.isfinite(var):
+        fail(f"a noise spectrum integrates to {var} V^2")
+    return var
+
+
+def phase_noise(folder, header, netlist, caps, cint):
+    """{k: {"transfer": (f, psd), "hold": (f, psd)}}: each OTA's virtual-ground noise spectrum in its
+    own integrator in each phase (one-sided, V^2/Hz), from a .noise run of each phase."""
+    out = {}
+    for k in (1, 2, 3):
+        out[k] = {}
+        for phase, (cfb, cin, cl) in phase_loads(k, caps, cint).items():
+            name = f"ota_noise_int{k}_{phase}"
+            deck = os.path.join(folder, name + ".sp")
+            spectrum = os.path.join(folder, name + ".txt")
+            with open(deck, "w") as f:
+                f.write(PHASE_DECK.format(k=k, phase=phase, header=header, netlist=netlist, spectrum=spectrum,
+                                          cfb=cfb, cin=cin, cl=cl))
+            run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+            log = run.stdout + run.stderr
+            open(os.path.join(folder, name + ".log"), "w").write(log)
+            if run.returncode != 0 or re.search(r"(?im)^\s*error|singular|no convergence|aborted", log):
+                fail(f"the .noise run {deck} failed (see {name}.log)")
+            if not os.path.isfile(spectrum):
+                fail(f"the .noise run {deck} wrote no spectrum")
+            data = np.loadtxt(spectrum, ndmin=2)
+            if data.shape[1] < 4 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
+                fail(f"{spectrum}: broken spectrum (NaN, zero or missing columns)")
+            out[k][phase] = (data[:, 0], data[:, 3] ** 2)
+    return out
+
+
 # OTA NOISE PER PHASE
 # Each OTA is single-stage with its pole at the output. With v_n its input-referred noise (white
-# density S_w) and feedback factor b, its loop gain is T = b A and
-#     virtual ground  v_x = -v_n T/(1+T),  a lowpass at b GBW, noise bandwidth b GBW pi/2
-#     output          v_o = -(v_n/b) T/(1+T)
-# so over the closed-loop bandwidth
-#     transfer phase (switched caps on the virtual ground):  var(v_x) = S_w b GBW pi/2 = b var_1
-#     hold phase (C_int alone in the loop, b = 1):           var(v_o - s) = S_w GBW pi/2 = var_1
-# where var_1 is the unity-feedback output variance of the OTA deck (5 pF a side), and s the charge
-# state C_int holds. Each sample is white from one period to the next (the loops settle in a small
-# part of a phase), so it folds evenly into 0..f_s/2: PSD = var / (f_s/2).
+# density S_w) and feedback factor b, its loop gain is T = b A, and its virtual ground g is
+#     v_g = -v_n T/(1+T),  a lowpass at b GBW, noise bandwidth b GBW pi/2
+# where GBW = gm/C_L is set by the capacitance the output drives in that phase. The voltage across
+# C_int is s = v_o - v_g, the state that the charge equations carry, so v_g at the end of a phase is
+# what the OTA adds on top of the state there:
+#     transfer phase (switched caps on the virtual ground): var(v_g) = S_w b GBW pi/2, which with the
+#         OTA deck's 5 pF load would be b var_1 (var_1 its unity-feedback output variance);
+#     hold phase (C_int alone in the loop, b near 1): var(v_g) = S_w GBW pi/2, which with 5 pF
+#         would be var_1.
+# The integrators' outputs drive 0.8 to 6.2 pF, not 5 pF, in the different phases, so each phase's
+# variance is read from a .noise run of the OTA in its own integrator's capacitors in that phase
+# (PHASE_DECK, phase_loads), at v(gp,gn), white part. Each sample is white from one period to the
+# next (the loops settle in a small part of a phase), so it folds evenly into 0..f_s/2:
+# PSD = var / (f_s/2).
 #
 # Charge at a virtual ground from the end of the other phase to the end of the transfer phase, for
 # C_int and the branches b whose right plates switch between vcm and the virtual ground:
-#     C_int (s[n] - s[n-1]) = sum_b C_b (v_x[n] - left_b[n]) + (charges the branches bring in)
-# so v_x enters the state s through every branch that carries it, sum_b C_b / C_int. INT1's damping
+#     C_int (s[n] - s[n-1]) = sum_b C_b (v_g[n] - left_b[n]) + (charges the branches bring in)
+# so v_g enters the state s through every branch that carries it, sum_b C_b / C_int. INT1's damping
 # is delay-free: in phi1 it lies between the output and the virtual ground, across C_int, so it holds
-# s alone and carries no v_x (it sets INT1's feedback factor instead). INT3's damping is delayed and
-# carries v_x like its other branch. The output is the INT3 sample at the end of phi1, its transfer
-# phase, where v3 = s3 + v_x3: INT3's v_x also reaches the output straight.
-# An integrator's hold-phase noise e = v_o - s is what the next integrators sample: INT1's by INT2's
-# v1 branch (end of phi2), INT2's by INT1's and INT3's i2 branches at the same instant (end of phi1),
-# INT3's by INT2's v3 branch and, one period later, by its own delayed damping (end of phi2). A sample
-# read by two branches enters both rows of the difference equations at once and adds coherently.
+# s alone and carries no v_g (it raises INT1's feedback factor instead). INT3's damping is delayed
+# and carries v_g like its other branch. The output is the INT3 sample at the end of phi1, its
+# transfer phase, where v3 = s3 + v_g3: INT3's v_g also reaches the output straight.
+# An integrator's hold-phase noise v_g is what the next integrators sample on top of its state:
+# INT1's by INT2's v1 branch (end of phi2), INT2's by INT1's and INT3's i2 branches at the same
+# instant (end of phi1), INT3's by INT2's v3 branch and, one period later, by its own delayed damping
+# (end of phi2). A sample read by two branches enters both rows of the difference equations at once
+# and adds coherently.
 
 # branches whose right plate carries the virtual ground in the transfer phase; feedback capacitors
 # across C_int in that phase
@@ -245,27 +350,18 @@ def white_floor(f_ota, in_psd, on_psd, on_total):
     return white, var_1
 
 
-def transfer_variance(beta, var_1):
-    """Variance of an OTA's virtual ground sampled at the end of its transfer phase (V^2)."""
-    return beta * var_1
-
-
-def hold_variance(var_1):
-    """Variance of an OTA's output noise sampled in its hold phase, C_int alone in the loop (V^2)."""
-    return var_1
-
-
-def ota_terms(f, coeff, betas, var_1, flicker, f_nyquist):
-    """Output variance (V^2) over f (evenly spaced) of each OTA's transfer-phase, hold-phase and 1/f
-    noise: {k: {"transfer": v, "hold": v, "flicker": v}}."""
+def ota_terms(f, coeff, phase_var, flicker, f_nyquist):
+    """Output variance (V^2) over f (evenly spaced) of each OTA's transfer-phase and hold-phase white
+    noise (phase_var: {k: {"transfer": var, "hold": var}}, the sampled variances) and of its 1/f
+    noise (flicker: input-referred excess density over f): {k: {"transfer", "hold", "flicker"}}."""
     df = f[1] - f[0]
     gains = phase_gains(f, coeff)
     slow = slow_gains(f, coeff)
     terms = {}
     for k in (1, 2, 3):
         transfer, hold = gains[k]
-        terms[k] = {"transfer": transfer_variance(betas[k], var_1) / f_nyquist * np.sum(np.abs(transfer) ** 2) * df,
-                    "hold": hold_variance(var_1) / f_nyquist * np.sum(np.abs(hold) ** 2) * df,
+        terms[k] = {"transfer": phase_var[k]["transfer"] / f_nyquist * np.sum(np.abs(transfer) ** 2) * df,
+                    "hold": phase_var[k]["hold"] / f_nyquist * np.sum(np.abs(hold) ** 2) * df,
                     "flicker": np.sum(flicker * np.abs(slow[k]) ** 2) * df}
     return terms
 
@@ -287,18 +383,21 @@ def estimate(folder, header, netlist, temp_k):
     # by the ladder's difference equations instead.
     ktc_var = ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist)
     # OTA noise, input-referred: a white floor sampled in each phase, and the 1/f excess over it,
-    # which lies in band, unfolded. The same .noise figure stands for all three OTAs (OTA1's, with
-    # the DAC at full scale on it).
+    # which lies in band, unfolded. The same OTA with OTA1's bias and the DAC at full scale on it
+    # stands for all three.
     f_ota, in_psd, on_psd, on_total = ota_noise(folder, header, netlist)
     white, var_1 = white_floor(f_ota, in_psd, on_psd, on_total)
     flicker = np.maximum(np.interp(f, f_ota, in_psd) - white, 0.0)
-    betas = {k: feedback_factor(k, caps, cint) for k in (1, 2, 3)}
-    terms = ota_terms(f, coeff, betas, var_1, flicker, f_nyquist)
+    spectra = phase_noise(folder, header, netlist, caps, cint)
+    phase_var = {k: {ph: white_variance(*spectra[k][ph]) for ph in spectra[k]} for k in (1, 2, 3)}
+    terms = ota_terms(f, coeff, phase_var, flicker, f_nyquist)
     ota_var = sum(sum(t.values()) for t in terms.values())
     part = {name: math.sqrt(sum(t[name] for t in terms.values())) * 1e6 for name in ("transfer", "hold", "flicker")}
+    betas = {k: feedback_factor(k, caps, cint) for k in (1, 2, 3)}
     return {"ktc_uv": math.sqrt(ktc_var) * 1e6, "ota_uv": math.sqrt(ota_var) * 1e6,
             "ota_transfer_uv": part["transfer"], "ota_hold_uv": part["hold"], "ota_flicker_uv": part["flicker"],
             "ota_white_nv_rthz": math.sqrt(white) * 1e9, "ota_unity_uv": math.sqrt(var_1) * 1e6,
+            "phase_uv": {k: {ph: math.sqrt(v) * 1e6 for ph, v in pv.items()} for k, pv in phase_var.items()},
             "betas": betas, "terms": terms, "cmfb_switched_pf": c_cmfb * 1e12,
             "noise_uv": math.sqrt(ktc_var + ota_var) * 1e6, "section": section, "carea_um2": carea_um2}
 
@@ -317,6 +416,9 @@ def main():
     print(f"ota_hold_uv = {est['ota_hold_uv']:.2f}")
     print(f"ota_flicker_uv = {est['ota_flicker_uv']:.2f}")
     print(f"ota_unity_uv = {est['ota_unity_uv']:.2f}")
+    for k, pv in est["phase_uv"].items():
+        print(f"ota{k}_transfer_uv = {pv['transfer']:.2f}")
+        print(f"ota{k}_hold_uv = {pv['hold']:.2f}")
     print(f"ota_white_nv_rthz = {est['ota_white_nv_rthz']:.2f}")
     print(f"cmfb_switched_pf = {est['cmfb_switched_pf']:.3f}")
     print(f"noise_uv = {est['noise_uv']:.2f}")

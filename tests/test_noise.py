@@ -64,11 +64,6 @@ def synthetic_ota():
     return f, in_psd, on_psd, on_total
 
 
-def one_pole_variance(fc, f_top=1e10, n=2000001):
-    f = np.linspace(0.0, f_top, n)
-    return np.trapezoid(S_W / (1 + (f / fc) ** 2), f)
-
-
 def test_white_floor_of_the_synthetic_ota():
     white, var_1 = noise.white_floor(*synthetic_ota())
     # as ratios: S_W lies inside pytest.approx's default absolute tolerance (1e-12); the 1/f tail
@@ -77,20 +72,25 @@ def test_white_floor_of_the_synthetic_ota():
     assert var_1 / (S_W * F_U * np.pi / 2) == pytest.approx(1.0, rel=0.01)
 
 
-@pytest.mark.parametrize("beta", [0.5, 0.78, 1.0])
-def test_transfer_phase_is_beta_times_the_unity_figure(beta):
-    _, var_1 = noise.white_floor(*synthetic_ota())
-    want = one_pole_variance(beta * F_U)
-    got = noise.transfer_variance(beta, var_1)
-    assert got == pytest.approx(want, rel=0.02)
-    # the earlier estimate's var_1 / beta is 1/beta^2 over: 4 times at beta = 0.5
-    if beta == 0.5:
-        assert var_1 / beta > 3 * want
+@pytest.mark.parametrize("fc", [0.5 * F_U, 0.78 * F_U, F_U])
+def test_white_variance_of_a_one_pole_phase(fc):
+    # a virtual ground's spectrum in a phase of closed-loop bandwidth fc, with the OTA's 1/f below:
+    # its sampled white variance is S_W fc pi/2 (b S_W GBW pi/2 in a transfer phase of feedback b)
+    f = np.logspace(0, 9.5, 40001)
+    psd = S_W * (1 + F_CORNER / f) / (1 + (f / fc) ** 2)
+    got = noise.white_variance(f, psd)
+    assert got / (S_W * fc * np.pi / 2) == pytest.approx(1.0, rel=0.01)
 
 
-def test_hold_phase_is_the_unity_figure():
-    _, var_1 = noise.white_floor(*synthetic_ota())
-    assert noise.hold_variance(var_1) == pytest.approx(one_pole_variance(F_U), rel=0.02)
+def test_white_variance_fails_on_a_broken_spectrum():
+    f = np.logspace(0, 3, 101)
+    with pytest.raises(SystemExit):
+        noise.white_variance(f, np.ones_like(f))
+    f = np.logspace(0, 9, 101)
+    with pytest.raises(SystemExit):
+        noise.white_variance(f, np.zeros_like(f))
+    with pytest.raises(SystemExit):
+        noise.white_variance(f, np.full_like(f, np.nan))
 
 
 def test_white_floor_fails_on_a_broken_spectrum():
@@ -111,6 +111,21 @@ def test_feedback_factors():
     assert noise.feedback_factor(1, caps, cint) == pytest.approx(12.0 / 16.0)
     assert noise.feedback_factor(2, caps, cint) == pytest.approx(8.0 / 10.0)
     assert noise.feedback_factor(3, caps, cint) == pytest.approx(9.0 / 12.0)
+
+
+def test_phase_loads():
+    caps = {(1, "in"): 3.0, (1, "damp"): 2.0, (1, "i2"): 1.5, (2, "v1"): 1.25, (2, "v3"): 0.75,
+            (3, "i2"): 1.75, (3, "damp"): 0.5}
+    cint = {1: 10.0, 2: 8.0, 3: 9.0}
+    loads = noise.phase_loads
+    tiny = noise.TINY
+    # (feedback, virtual ground to vcm, output load)
+    assert loads(1, caps, cint, 5.0)["transfer"] == pytest.approx((12.0, 4.5, tiny))
+    assert loads(1, caps, cint, 5.0)["hold"] == pytest.approx((10.0, tiny, 1.25))
+    assert loads(2, caps, cint, 5.0)["transfer"] == pytest.approx((8.0, 2.0, tiny))
+    assert loads(2, caps, cint, 5.0)["hold"] == pytest.approx((8.0, tiny, 1.5 + 1.75))
+    assert loads(3, caps, cint, 5.0)["transfer"] == pytest.approx((9.0, 2.25, 5.0))
+    assert loads(3, caps, cint, 5.0)["hold"] == pytest.approx((9.0, tiny, 0.75 + 0.5 + 5.0))
 
 
 # REFERRAL TO THE OUTPUT
@@ -164,14 +179,15 @@ def test_each_term_against_the_time_domain(which, k):
 
 
 def test_ota_terms_through_the_phase_variances():
-    # each white term is its sample variance (beta var_1 or var_1) folded into 0..f_s/2 through its gain
+    # each white term is its sample variance folded into 0..f_s/2 through its gain
     import ladder
     c = ladder.built_coefficients()
     f = np.linspace(0.0, 64e3, 64001)
-    terms = noise.ota_terms(f, c, {1: 0.5, 2: 0.8, 3: 1.0}, 1.0, np.zeros_like(f), 64e3)
-    for k, beta in ((1, 0.5), (2, 0.8), (3, 1.0)):
-        assert terms[k]["transfer"] == pytest.approx(phase_gain_variance(c, "transfer", k, beta), rel=1e-3)
-        assert terms[k]["hold"] == pytest.approx(phase_gain_variance(c, "hold", k, 1.0), rel=1e-3)
+    var = {1: {"transfer": 0.5, "hold": 2.0}, 2: {"transfer": 0.8, "hold": 1.0}, 3: {"transfer": 1.0, "hold": 3.0}}
+    terms = noise.ota_terms(f, c, var, np.zeros_like(f), 64e3)
+    for k in (1, 2, 3):
+        for which in ("transfer", "hold"):
+            assert terms[k][which] == pytest.approx(phase_gain_variance(c, which, k, var[k][which]), rel=1e-3)
         assert terms[k]["flicker"] == 0.0
 
 

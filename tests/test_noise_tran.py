@@ -11,20 +11,21 @@ import measure  # noqa: E402
 import noise_tran  # noqa: E402
 
 
-def numeric_ratio(fc, ts, n=2000001):
-    # the held source's PSD 2 sigma^2 ts sinc^2(f ts) through |H|^2 = 1/(1 + (f/fc)^2), integrated
-    f = np.linspace(0.0, 400.0 / ts, n)
-    var = np.trapezoid(np.sinc(f * ts) ** 2 / (1 + (f / fc) ** 2), f)
-    return var / (fc * math.pi / 2)
+def closed_form_ratio(fc, ts):
+    # held white noise (triangular autocorrelation sigma^2 (1 - |tau|/ts)) through h = wc exp(-wc t),
+    # whose autocorrelation is wc/2 exp(-wc |tau|): var = sigma^2 (1 - (1 - exp(-a))/a), a = wc ts,
+    # against sigma^2 a / 2 for a white source of the same low-frequency density 2 sigma^2 ts
+    a = 2 * math.pi * fc * ts
+    return 2 * (1 - (1 - math.exp(-a)) / a) / a
 
 
-@pytest.mark.parametrize("fc,ts", [(2.1e6, 50e-9), (2.7e6, 50e-9), (1e6, 200e-9)])
-def test_held_source_ratio_against_the_spectrum(fc, ts):
-    assert noise_tran.held_source_ratio(fc, ts) == pytest.approx(numeric_ratio(fc, ts), rel=3e-3)
-
-
-def test_held_source_is_white_when_short():
-    assert noise_tran.held_source_ratio(1e6, 1e-10) == pytest.approx(1.0, rel=2e-3)
+@pytest.mark.parametrize("fc", [1e6, 2.1e6, 8e6])
+def test_held_sources_through_a_one_pole_phase(fc):
+    f = np.logspace(0, 9.5, 40001)
+    psd = 1e-15 / (1 + (f / fc) ** 2)
+    var = noise_tran.phase_variances({1: {"transfer": (f, psd)}}, 50e-9)[1]["transfer"]
+    assert var[0] / (1e-15 * fc * math.pi / 2) == pytest.approx(1.0, rel=0.01)
+    assert var[1] / var[0] == pytest.approx(closed_form_ratio(fc, 50e-9), rel=0.01)
 
 
 def test_sigma_of_a_held_draw():
@@ -81,3 +82,28 @@ def test_record_fails_on_missing_or_short(tmp_path):
     write_record(path, 10)
     with pytest.raises(measure.RecordError):
         noise_tran.record(str(path), nper=20, nsettle=4)
+
+
+def test_virtual_grounds_at_the_end_of_each_phase(tmp_path):
+    # INT1 and INT3 transfer in phi1 and hold in phi2, INT2 the other way round
+    path = tmp_path / "noise_tran.txt"
+    n, fclk = 20, 128e3
+    t = np.linspace(0, n / fclk, n * 512 + 1)
+    phase = (t * fclk) % 1.0
+    late = phase > 0.5
+    k = np.floor(t * fclk)
+    names = ["outp", "outn"] + [f"xdut.xint{j}.{s}" for j in (1, 2, 3) for s in ("gp", "gn")]
+    # v(gp) - v(gn): INT1 +-1 mV alternating by period in phi1, 0 in phi2; INT2 3 mV steps in phi2
+    d1 = np.where(late, 0.0, 1e-3 * (-1) ** k)
+    d2 = np.where(late, 3e-3 * (-1) ** k, 0.0)
+    cols = [np.full_like(t, 1.5), np.full_like(t, 1.5), 1.5 + d1 / 2, 1.5 - d1 / 2, 1.5 + d2 / 2, 1.5 - d2 / 2,
+            np.full_like(t, 1.5), np.full_like(t, 1.5)]
+    with open(path, "w") as f:
+        f.write(" time " + " ".join(f"v({c})" for c in names) + "\n")
+        for row in zip(t, *cols):
+            f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    g = noise_tran.virtual_grounds(str(path), nper=n, nsettle=2, scale=1.0)
+    assert np.sqrt(np.mean(g[1]["transfer"] ** 2)) == pytest.approx(1e-3, rel=1e-3)
+    assert np.sqrt(np.mean(g[1]["hold"] ** 2)) < 1e-6
+    assert np.sqrt(np.mean(g[2]["transfer"] ** 2)) == pytest.approx(3e-3, rel=1e-3)
+    assert np.sqrt(np.mean(g[2]["hold"] ** 2)) < 1e-6
