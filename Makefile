@@ -153,8 +153,10 @@ psrr-floor: netlist benchcells gds extracted
 # NOISE TRANSIENT (outside CI)
 # One seeded transient of the whole filter at tt, INT1 on its schematic and wire-load estimate, with
 # a trrandom source in series with each OTA's + input standing for its input-referred white noise
-# (benches/noise_tran.sp), and its output spectrum against the estimate's OTA term
-# (python/noise_tran.py). The noisy copies below are generated from spice/ and filter_bench.inc.
+# (benches/noise_tran.sp, 200 periods, one ngspice thread, about 45 minutes): each virtual ground at
+# the end of each phase and the output samples against the estimate's white OTA terms
+# (python/noise_tran.py; doc/noise-tran.md). The noisy copies below are generated from spice/ and
+# filter_bench.inc.
 NOISY := build/bench/tus_int1_noisy.sp build/bench/tus_int2_noisy.sp build/bench/tus_int3_noisy.sp \
 	build/bench/tus_filter_noisy.sp build/bench/filter_bench_noisy.inc
 noisy: $(NOISY)

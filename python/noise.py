@@ -422,6 +422,8 @@ def main():
     print(f"ota_white_nv_rthz = {est['ota_white_nv_rthz']:.2f}")
     print(f"cmfb_switched_pf = {est['cmfb_switched_pf']:.3f}")
     print(f"noise_uv = {est['noise_uv']:.2f}")
+    print("noise: feedback factors in the transfer phase " + ", ".join(f"INT{k} {b:.3f}" for k, b in est["betas"].items()),
+          file=sys.stderr)
     print(f"noise: caps at {est['section']} ({est['carea_um2'] * 1e15:.3f} fF/um^2), {temp_k:.1f} K; CMFB "
           "capacitors inject common-mode charge only and are not added", file=sys.stderr)
     return 0
