@@ -280,3 +280,35 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   or more; the others are printed as not compared.
 - **python/model.py failed when given a relative folder**, because iverilog's output path was read
   from inside the folder. Fix: the folder is made absolute.
+
+## Noise estimate per phase (R16)
+
+- **The OTA term was not derived per phase.** python/noise.py took the OTA's unity-feedback output
+  variance (5 pF a side), divided it by the feedback factor and treated it as an offset at the
+  virtual ground, through every branch of its integrator and, for INT3, added in magnitude to the
+  output. Causes: (1) the sampled virtual ground in the transfer phase is the input-referred density
+  over the closed-loop bandwidth, b times the unity-feedback figure, so the term was 1/b^2 over
+  (b = 0.70-0.83); (2) an integrator's noise in its hold phase, which the next integrators sample, was
+  not counted; (3) INT1's delay-free damping lies across C_int in phi1 and carries no virtual-ground
+  noise; (4) the integrators' outputs drive 0.8-6.2 pF in their phases, not 5 pF, so their closed-loop
+  bandwidths, and the sampled variances, differ from the unity deck's. Fix: the noise at each
+  virtual ground at the end of each phase from a .noise run of the OTA in its own integrator's
+  capacitors in that phase (PHASE_DECK); the transfer-phase sample through the branches that carry
+  it and, for INT3, coherently straight onto the output; the hold-phase sample through the branches
+  that read that output, coherently where two read it at once; the 1/f part through both phases'
+  paths together. Tests: tests/test_noise.py (a synthetic one-pole spectrum; each of the six white
+  terms against a time-domain run of the charge equations, 120,000 periods; a factor of 2 fails).
+- **Figures, noise bench, `signoff sim signoff/tusladder.toml noise --corner C`, schematic,
+  0-3.4 kHz, uV rms differential** (before: the CI run of 7690679; after: this branch's tree):
+
+  | corner | before: OTA / total | b x unity (5 pF): OTA / total | each phase's own load: transfer, hold, 1/f, OTA / kT/C / total | dynamic range before / after, dB |
+  |---|---|---|---|---|
+  | tt | 86.4 / 108.1 | 70.9 / 96.2 | 60.4, 36.8, 51.4, 87.4 / 65.0 / 108.9 | 74.38 / 74.31 |
+  | fast_hot | 95.9 / 121.6 | 78.8 / 108.6 | 69.1, 42.0, 57.5, 99.2 / 74.7 / 124.2 | 73.35 / 73.17 |
+  | slow_cold | 74.6 / 92.5 | 61.2 / 82.1 | 50.8, 31.1, 44.0, 74.1 / 54.6 / 92.0 | 75.73 / 75.77 |
+
+  The middle column is the plan's formula (input-referred density times b GBW pi/2 with the unity
+  deck's GBW); each phase's .noise run reads INT1's and INT2's sampled variances 2.6-4.8 times
+  higher and INT3's 0.83-0.87 times (tt). The dynamic range (model.dr_db, 0.5657 V rms over the
+  estimate) is computed here with python/model_bench.py's dynamic_range_db from these figures; the
+  model bench itself was not run.
