@@ -3,9 +3,10 @@ noise_tran: whole filter on transistors, input at vcm, seeded trrandom sources a
 
 * NOISE SOURCES
 * python/noise_tran.py writes nts (the sources' hold time) and nsig1..3 (rms of each held draw,
-* sized from the OTA's .noise: white density S_w, rms sqrt(S_w/(2 nts)), times nscale) and the seed
-* into a .param line and an `option seed` above this deck, and compares the output samples with the
-* estimate of python/noise.py. Each source steps every nts with a breakpoint.
+* sized from the OTA's .noise: white density S_w, rms sqrt(S_w/(2 nts)), times nscale) into a .param
+* line above this deck, and compares the output samples with the estimate of python/noise.py. The
+* draws follow the fixed seed of signoff's header (ngspice keeps the first seed option it reads).
+* Each source steps every nts with a breakpoint.
 
 * SOURCES
 * both inputs at vcm through the bench's 600 ohm: the output holds only the offset and the noise

@@ -11,6 +11,7 @@ the OTAs' 1/f are not in it and not in the figures it is compared with.
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -24,7 +25,6 @@ import measure  # noqa: E402
 import noise  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "noise_tran.sp")
-SEED = 16
 TS = 50e-9         # hold time of each trrandom draw: 156 steps a period, each a breakpoint
 NSCALE = 10.0      # sources at 10 times the OTA's noise, so that the simulator's own error (about
                    # 20 uV over a record at reltol 1e-4) stays small against the output noise
@@ -42,6 +42,20 @@ T_SAMPLE = measure.T_SAMPLE   # output sampled 20 ns before phi1 falls, as the t
 def sigma(white, ts, scale):
     """rms of each held draw for the low-frequency density white (V^2/Hz)."""
     return scale * math.sqrt(white / (2 * ts))
+
+
+# SEED
+# The header that signoff writes for the corner sets `.option seed=N` above the deck, and ngspice keeps
+# the first seed option it reads (a second one only warns), so the trrandom draws follow the header's
+# fixed seed; the deck sets none of its own and the record names the header's.
+
+def seed_in_effect(header):
+    """The first `.option(s) seed=N` of the header file: the seed the trrandom sources draw from."""
+    for line in open(header):
+        m = re.match(r"(?i)\s*\.options?\b.*\bseed\s*=\s*(\d+)", line)
+        if m:
+            return int(m[1])
+    raise ValueError(f"{header} sets no seed: the record would not be reproducible")
 
 
 # PREDICTION
@@ -132,7 +146,7 @@ def compare(folder, info, header, netlist):
     path = os.path.join(folder, "noise_tran.txt")
     v = record(path, nper=info["nper"], nsettle=info["nsettle"], scale=info["nscale"])
     got = measured(v)
-    print(f"noise_tran: {len(v)} samples, {info['nsettle']} periods left out, seed {info['seed']}, sources "
+    print(f"noise_tran: {len(v)} samples, {info['nsettle']} periods left out, seed {seed_in_effect(header)}, sources "
           f"{info['nscale']:g} x sized from .noise (S_w {info['white']:.4g} V^2/Hz), held {info['ts'] * 1e9:g} ns",
           file=sys.stderr)
     # each virtual ground at the end of each phase, against its .noise run with the held spectrum
@@ -173,15 +187,14 @@ def main(argv):
         f_ota, in_psd, on_psd, on_total = noise.ota_noise(folder, header, netlist)
         white, var_1 = noise.white_floor(f_ota, in_psd, on_psd, on_total)
         nsig = sigma(white, TS, NSCALE)
-        info = {"seed": SEED, "ts": TS, "nscale": NSCALE, "nper": nper, "nsettle": nsettle, "white": white,
+        info = {"seed": seed_in_effect(header), "ts": TS, "nscale": NSCALE, "nper": nper, "nsettle": nsettle, "white": white,
                 "var_1": var_1, "nsig": nsig}
         json.dump(info, open(os.path.join(folder, "noise_tran.json"), "w"), indent=1)
         deck = blockrun.with_models(DECK, header, netlist).splitlines()
         deck.insert(3, "\n".join([
             f"* written by python/noise_tran.py: S_w = {white:.4g} V^2/Hz from the OTA's .noise",
             f".param nts={TS:g} nsig1={nsig:.6g} nsig2={nsig:.6g} nsig3={nsig:.6g} nper={nper}",
-            ".csparam tstop={nper*tper}",
-            f".options seed={SEED}"]))
+            ".csparam tstop={nper*tper}"]))
         text = "\n".join(deck) + "\n"
         # the run folder holds the deck: the noisy copies are reached from the project's build/
         text = text.replace(".include ../build/", f".include {ROOT}/build/")

@@ -107,3 +107,13 @@ def test_virtual_grounds_at_the_end_of_each_phase(tmp_path):
     assert np.sqrt(np.mean(g[1]["hold"] ** 2)) < 1e-6
     assert np.sqrt(np.mean(g[2]["transfer"] ** 2)) == pytest.approx(3e-3, rel=1e-3)
     assert np.sqrt(np.mean(g[2]["hold"] ** 2)) < 1e-6
+
+
+def test_seed_in_effect_is_the_headers_first(tmp_path):
+    # ngspice keeps the first seed option it reads: the header's, above the deck
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib x.lib mos_tt\n.option seed=1 \n.temp 27\n.options seed=16\n")
+    assert noise_tran.seed_in_effect(str(header)) == 1
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(ValueError):
+        noise_tran.seed_in_effect(str(header))

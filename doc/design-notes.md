@@ -312,3 +312,11 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   higher and INT3's 0.83-0.87 times (tt). The dynamic range (model.dr_db, 0.5657 V rms over the
   estimate) is computed here with python/model_bench.py's dynamic_range_db from these figures; the
   model bench itself was not run.
+- **The noise transient's seed was not the one it named.** python/noise_tran.py wrote
+  `.options seed=16` into its deck and printed seed 16, but signoff's header for the corner, included
+  above it, sets `.option seed=1`, and ngspice keeps the first seed option it reads (the second only
+  warns "Multiple 'option seed=val|random' found"): a deck with a trrandom source and the two options
+  in the orders 1,16 / 16,1 / 1,1 / 16,16 drew the values of 1, 16, 1 and 16 (ngspice -b by hand,
+  2026-12-25). The draws were fixed, but under another seed than the record named. Fix: the deck sets
+  no seed of its own and the record names the header's (noise_tran.seed_in_effect, which fails when
+  the header sets none); tests/test_noise_tran.py.
