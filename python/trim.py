@@ -39,6 +39,8 @@ MARGIN = 0.25e-3
 # next one POINTS levels inside the bracket that the last one found. Setting each level with
 # 'alter' at a stop of one transient stopped the fast_hot run with 'timestep too small'. A
 # strobe costs some 4 s of the whole filter, so the brackets end 0.25 mV wide.
+# The passes keep filter_bench.inc's step control without filter_steps.inc: under trtol 50 three of
+# five slow_cold samples moved a threshold by one bisection step (0.125 mV), and one code with it (R17).
 SEARCH = 16e-3
 GRID = 9                  # 4 mV apart
 POINTS = 3                # 1 mV, then 0.25 mV apart
@@ -78,6 +80,18 @@ def bench(title, header, netlist, code, start):
     return lines
 
 
+def strobe_breakpoints(edges):
+    """Not part of the circuit: a source into a resistor of its own, connected to nothing else,
+    whose corners put breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts (the times in
+    `edges`), where the comparator's level shifter and latch switch. Under trtol 50
+    (filter_steps.inc) the records stopped 4 to 5 ns into a cmp_clk edge without them (tt, samples
+    2 and 4), and so did the comparator passes, which now keep filter_bench.inc's settings."""
+    corners = ["0 0"]
+    for t in sorted(edges):
+        corners += [f"{t + 3e-9:.9g} 0", f"{t + 3.5e-9:.9g} 1", f"{t + 4e-9:.9g} 0"]
+    return ["vbk3 bk3 0 pwl(" + " ".join(corners) + ")", "rbk3 bk3 0 1k"]
+
+
 def probe_lines():
     lines = []
     for name in PROBES:
@@ -94,11 +108,13 @@ def deck(header, netlist, code, start, periods):
     """One record at `code`, started on the differential states `start` (v1, i2, v3 in V) that it
     is expected to settle to."""
     lines = bench(f"trim: whole filter, one mismatch sample, code {code}", header, netlist, code, start)
+    lines.append(f".include {ROOT}/benches/filter_steps.inc")
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then the listed strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
-    clk, swap, last = ["0 0"], ["0 0"], "0"
+    clk, swap, last, edges = ["0 0"], ["0 0"], "0", []
     for period, swapped in [(2, 0)] + schedule(periods)[1]:
         t0 = (period + 0.75) * T
+        edges += [t0, t0 + 0.2 * T]
         clk += [f"{t0:.9g} 0", f"{t0 + 15e-9:.9g} {{vddl}}", f"{t0 + 0.2 * T:.9g} {{vddl}}",
                 f"{t0 + 0.2 * T + 15e-9:.9g} 0"]
         level = "{vddl}" if swapped else "0"
@@ -107,8 +123,9 @@ def deck(header, netlist, code, start, periods):
         last = level
     nodes = " ".join(f"v({node})" for node in NODES)
     lines += ["vclk cmp_clk 0 pwl(" + " ".join(clk) + ")", "vswap cmp_swap 0 pwl(" + " ".join(swap) + ")",
+              *strobe_breakpoints(edges),
               ".control", "set wr_singlescale", "set wr_vecnames", f"save {nodes} v(cmp_out) v(dvdd)",
-              f"tran 100n {periods * T:.9g} 0 100n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
+              f"tran 100n {periods * T:.9g} 0 400n", f"wrdata trim{code}.txt {nodes} v(cmp_out) v(dvdd)",
               *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
