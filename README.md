@@ -51,7 +51,8 @@ RTL in Icarus, and the flow rows from the routed netlist. psrr, trim and the mis
 under fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays as its
 own row at tt. The rows after the specification's are the project's own. The stretch row on
 dynamic range is missed at tt and fast_hot (74.38 and 73.35 dB, from the noise estimate of 108
-and 122 uV) and is listed in signoff/pending.
+and 122 uV; 74.31 and 73.17 dB from the per-phase estimate of review R16, 108.9 and 124.2 uV, in
+doc/datasheet.md with the runs that made them) and is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

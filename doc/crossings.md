@@ -52,11 +52,14 @@ are the systematic part only.
 | stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.0 | 90.0 | 89.9 | met |
 | stability | ota_gain: a0_db >= 60 dB, worst OTA | 80.23 | 80.82 | 80.47 | 80.60 | met |
 | offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | 0.465 | 0.478 | 0.477 | 0.467 | no mismatch: systematic part |
-| noise | noise: noise_uv <= 150 uV | 92.45 | 121.59 | 96.76 | 115.86 | met |
+| noise | noise: noise_uv <= 150 uV, per-phase estimate (R16) | 91.96 | 124.24 | 98.98 | 115.21 | met |
 | int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 0 | 0.0001 | 0.0001 | 0.0001 | met |
 
 All block rows are met at all four crossings. The figures are from `make crossings` at commit
-6cabca4 (trim DAC R1 336 um, INT1's layout with its quiet nets in groups between vss tracks).
+6cabca4 (trim DAC R1 336 um, INT1's layout with its quiet nets in groups between vss tracks). The
+noise row is from the per-phase noise estimate (review R16), `signoff sim crossings/crossings.toml
+noise --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs --samples 0 -j 1` at commit
+96c9dbf, 2026-12-25; `make crossings` at 6cabca4, before R16, read 92.45 / 121.59 / 96.76 / 115.86 uV.
 
 ## What the crossings showed
 
@@ -67,8 +70,8 @@ All block rows are met at all four crossings. The figures are from `make crossin
   under test at 0 V of supply (every node at 0 V, as before) and the reference steered into its
   intended state by .nodeset. bias_ratio reads 1.000 at tt, slow_cold, fast_hot and all four
   crossings; the intended currents (1.76-3.46 uA) are those of the old bench where it ran.
-- The integrated noise is highest at ff_hot_lovdd, 121.67 uV, within 150 uV: fast and hot with
-  the small capacitors of bcs, as at fast_hot.
+- The integrated noise is highest at ff_hot_lovdd, 124.24 uV (per-phase estimate, R16; 121.59 uV
+  before), within 150 uV: fast and hot with the small capacitors of bcs, as at fast_hot.
 - The up level shifter is slowest at ss_cold_hivdd, 4.75 ns, against a half period of 3.9 us.
 - INT1's overshoot was 1.20 % at ss_cold_hivdd on the layout of commit ddc6e58 (a peak 1.9 mV over
   the settled 157 mV step; cause not isolated) and is 0 there on the layout of 6cabca4, whose

@@ -61,7 +61,14 @@ about +-29 mV, against filter offsets within +-15 mV and comparator offsets with
 ## Results
 
 Every figure below is from the CI run of commit 7690679 (`signoff run signoff/tusladder.toml`,
-verdict SIGNOFF PASS). The last column says where each comes from: the whole filter on transistors
+verdict SIGNOFF PASS), except the noise and dynamic-range rows, which are from the per-phase noise
+estimate (review R16) on commit 96c9dbf, 2026-12-25, not a CI run: noise from
+`signoff sim signoff/tusladder.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 1`; dynamic
+range at tt and fast_hot from `signoff sim signoff/tusladder.toml model --corner tt,slow_cold,fast_hot
+--samples 0 -j 1`, whose slow_cold run stopped (no operating point of its 12 kHz transistor record,
+doc/design-notes.md), so the slow_cold figure is python/model_bench.py's dynamic_range_db of that
+corner's noise figure, the model bench not completed there. The CI run of 7690679, before R16, read
+108.1 / 92.49 / 121.6 uV and 74.38 / 75.73 / 73.35 dB. The last column says where each comes from: the whole filter on transistors
 with the drawn and extracted INT1 (INT2, INT3 and the top level on their schematics with wire-load
 estimates), a block's schematic, the real-number model, the RTL or the routed netlist. Rows under
 mismatch give the worst of their fixed-seed samples; the two 3-sigma rows give mean - 3 sigma to
@@ -75,7 +82,7 @@ project's own.
 | Attenuation at 12 kHz relative to 1 kHz | ≥ 32 | dB | 34.28 | 34.28 | 34.27 | transistors, INT1 extracted |
 | THD at 1 kHz, 1.6 Vpp differential output | ≤ -60 | dB | -87.16 | -84.71 | -84.53 | transistors, INT1 extracted |
 | Power from both supplies at typical | ≤ 0.9 | mW | 0.4318 |  |  | transistors, INT1 extracted |
-| Integrated output noise, 0 to 3.4 kHz, rms differential | ≤ 150 | uV | 108.1 | 92.49 | 121.6 | estimate: kT/C and .noise of the block schematics |
+| Integrated output noise, 0 to 3.4 kHz, rms differential | ≤ 150 | uV | 108.9 | 92.02 | 124.2 | estimate: kT/C and each phase's .noise of the block schematics (noise bench, 96c9dbf) |
 | Rejection of 100 mV, 1 kHz ripple on the analog supply | ≥ 40 | dB |  | 65.17 | 62.98 | transistors, INT1 extracted |
 | Residual output offset after the model's search (absolute, worst case) | ≤ 3 | mV | 0.7585 | 0.7737 | 0.7861 | model, block runs |
 | Clock cycles from reset to the trimmed code | ≤ 2048 | cycles | 1792 | 1792 | 1792 | model, block runs |
@@ -86,7 +93,7 @@ project's own.
 | Phase margin of each OTA's common-mode feedback loop | ≥ 45 | deg | 89.89 | 89.96 | 89.85 | block schematic |
 | Bias current after a supply ramp from all nodes at 0 V, over its intended value | ≥ 0.9, ≤ 1.1 |  | 1 | 1 | 1 | block schematic |
 | Model against transistors, 12 kHz attenuation, same corner (absolute difference) | ≤ 1.5 | dB | 0.0172 | 0.0135 | 0.0214 | model against transistors (INT1 extracted) |
-| Dynamic range at 1.6 Vpp, from the model (stretch) | ≥ 75 | dB | 74.38 | 75.73 | 73.35 | model |
+| Dynamic range at 1.6 Vpp, from the model (stretch) | ≥ 75 | dB | 74.31 | 75.77 | 73.17 | model bench, 96c9dbf (slow_cold: from the noise figure, model bench stopped) |
 | Failures of the self-checking calibration bench | ≤ 0 |  | 0 |  |  | RTL in the model |
 | Unknown outputs after reset in Icarus | ≤ 0 |  | 0 |  |  | RTL in Icarus |
 | Routing violations after the stock OpenROAD flow | ≤ 0 |  | 0 |  |  | routed netlist |
