@@ -73,7 +73,9 @@ with the drawn and extracted INT1 (INT2, INT3 and the top level on their schemat
 estimates), a block's schematic, the real-number model, the RTL or the routed netlist. Rows under
 mismatch give the worst of their fixed-seed samples; the two 3-sigma rows give mean - 3 sigma to
 mean + 3 sigma of 30 samples. Noise is an estimate from the kT/C of each switched capacitor and the
-OTAs' .noise, because ngspice has no periodic noise analysis. Rows after the specification's are the
+OTAs' .noise, because ngspice has no periodic noise analysis; a seeded transient with noise sources
+at the OTAs' inputs agrees with the estimate's white OTA terms at tt within its record's spread
+(doc/noise-tran.md). Rows after the specification's are the
 project's own.
 
 | quantity | limit | unit | tt | slow_cold | fast_hot | from |
