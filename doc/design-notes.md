@@ -281,6 +281,56 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
 - **python/model.py failed when given a relative folder**, because iverilog's output path was read
   from inside the folder. Fix: the folder is made absolute.
 
+## Noise estimate per phase (R16)
+
+- **The OTA term was not derived per phase.** python/noise.py took the OTA's unity-feedback output
+  variance (5 pF a side), divided it by the feedback factor and treated it as an offset at the
+  virtual ground, through every branch of its integrator and, for INT3, added in magnitude to the
+  output. Causes: (1) the sampled virtual ground in the transfer phase is the input-referred density
+  over the closed-loop bandwidth, b times the unity-feedback figure, so the term was 1/b^2 over
+  (b = 0.70-0.83); (2) an integrator's noise in its hold phase, which the next integrators sample, was
+  not counted; (3) INT1's delay-free damping lies across C_int in phi1 and carries no virtual-ground
+  noise; (4) the integrators' outputs drive 0.8-6.2 pF in their phases, not 5 pF, so their closed-loop
+  bandwidths, and the sampled variances, differ from the unity deck's. Fix: the noise at each
+  virtual ground at the end of each phase from a .noise run of the OTA in its own integrator's
+  capacitors in that phase (PHASE_DECK); the transfer-phase sample through the branches that carry
+  it and, for INT3, coherently straight onto the output; the hold-phase sample through the branches
+  that read that output, coherently where two read it at once; the 1/f part through both phases'
+  paths together. Tests: tests/test_noise.py (a synthetic one-pole spectrum; each of the six white
+  terms against a time-domain run of the charge equations, 120,000 periods; a factor of 2 fails).
+- **Figures, noise bench, `signoff sim signoff/tusladder.toml noise --corner C`, schematic,
+  0-3.4 kHz, uV rms differential** (before: the CI run of 7690679; after: this branch's tree):
+
+  | corner | before: OTA / total | b x unity (5 pF): OTA / total | each phase's own load: transfer, hold, 1/f, OTA / kT/C / total | dynamic range before / after, dB |
+  |---|---|---|---|---|
+  | tt | 86.4 / 108.1 | 70.9 / 96.2 | 60.4, 36.8, 51.4, 87.4 / 65.0 / 108.9 | 74.38 / 74.31 |
+  | fast_hot | 95.9 / 121.6 | 78.8 / 108.6 | 69.1, 42.0, 57.5, 99.2 / 74.7 / 124.2 | 73.35 / 73.17 |
+  | slow_cold | 74.6 / 92.5 | 61.2 / 82.1 | 50.8, 31.1, 44.0, 74.1 / 54.6 / 92.0 | 75.73 / 75.77 |
+
+  The middle column is the plan's formula (input-referred density times b GBW pi/2 with the unity
+  deck's GBW); each phase's .noise run reads INT1's and INT2's sampled variances 2.6-4.8 times
+  higher and INT3's 0.83-0.87 times (tt). The dynamic range (model.dr_db, 0.5657 V rms over the
+  estimate) is computed here with python/model_bench.py's dynamic_range_db from these figures; the
+  model bench itself was not run.
+- **The noise transient's seed was not the one it named.** python/noise_tran.py wrote
+  `.options seed=16` into its deck and printed seed 16, but signoff's header for the corner, included
+  above it, sets `.option seed=1`, and ngspice keeps the first seed option it reads (the second only
+  warns "Multiple 'option seed=val|random' found"): a deck with a trrandom source and the two options
+  in the orders 1,16 / 16,1 / 1,1 / 16,16 drew the values of 1, 16, 1 and 16 (ngspice -b by hand,
+  2026-12-25). The draws were fixed, but under another seed than the record named. Fix: the deck sets
+  no seed of its own and the record names the header's (noise_tran.seed_in_effect, which fails when
+  the header sets none); tests/test_noise_tran.py.
+- **The model bench's 12 kHz transistor record found no operating point at slow_cold (open).**
+  `signoff sim signoff/tusladder.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 1` on commit
+  96c9dbf (2026-12-25, the drawn INT1's extraction from `make all`) gave dr_db 74.31 at tt and 73.17
+  at fast_hot, but at slow_cold model12k.sp stopped before its first step: dynamic gmin stepping,
+  true gmin stepping and source stepping failed, then 'Transient op failed, timestep too small,
+  trouble with node inp'. The same deck cut to 1 us by hand failed alike without filter_steps.inc
+  and with zero initial states (v1ic = i2ic = v3ic = 0), so neither R17's step control nor the
+  steady-state guesses cause it. Cause not found in this session. Not fixed: the slow_cold
+  dynamic-range figure (75.77 dB) is python/model_bench.py's dynamic_range_db of the noise bench's
+  92.02 uV, and the datasheet says so.
+
 ## Third review repairs: INT1's bias nets (R13, P10)
 
 - **Clock tracks kicked OTA1's cascode gates in the drawn INT1.** The layout script shielded the
