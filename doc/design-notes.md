@@ -320,16 +320,15 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Newest 
   2026-12-25). The draws were fixed, but under another seed than the record named. Fix: the deck sets
   no seed of its own and the record names the header's (noise_tran.seed_in_effect, which fails when
   the header sets none); tests/test_noise_tran.py.
-- **The model bench's 12 kHz transistor record found no operating point at slow_cold (open).**
+- **The model bench's 12 kHz transistor record found no operating point at slow_cold (fixed below).**
   `signoff sim signoff/tusladder.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 1` on commit
   96c9dbf (2026-12-25, the drawn INT1's extraction from `make all`) gave dr_db 74.31 at tt and 73.17
   at fast_hot, but at slow_cold model12k.sp stopped before its first step: dynamic gmin stepping,
   true gmin stepping and source stepping failed, then 'Transient op failed, timestep too small,
   trouble with node inp'. The same deck cut to 1 us by hand failed alike without filter_steps.inc
   and with zero initial states (v1ic = i2ic = v3ic = 0), so neither R17's step control nor the
-  steady-state guesses cause it. Cause not found in this session. Not fixed: the slow_cold
-  dynamic-range figure (75.77 dB) is python/model_bench.py's dynamic_range_db of the noise bench's
-  92.02 uV, and the datasheet says so.
+  steady-state guesses cause it. Cause and fix: the OTAs' bias decoupling capacitors and a guess for vbref ("No operating point
+  at slow_cold without mismatch", under Simulation cost).
 
 ## Third review repairs: INT1's bias nets (R13, P10)
 
