@@ -320,7 +320,11 @@ Review of the third landing
        through the branches that read it, the 1/f part through both.
      - ``tests/test_noise.py`` (a synthetic spectrum; each white term against a time-domain run
        of the charge equations; a factor of 2 fails); ``make noise-tran`` outside CI
-       (doc/noise-tran.md). STATUS_R16
+       (doc/noise-tran.md). Run on 96c9dbf at tt: the six virtual-ground figures read 0.94 to
+       1.02 of the estimate, the output 0.86 (0 to f_s/2) and 0.81 (0 to 3.4 kHz), each inside
+       its record's 90 % range; one seed, 160 samples. The corrected noise row reads 108.9,
+       92.0 and 124.2 uV (tt, slow_cold, fast_hot; at most 150), and the dynamic-range stretch
+       row, read again from it, still misses 75 dB at tt and fast_hot (signoff/pending).
    * - R17
      - CI took 352-470 core-minutes; a 2-core machine would need about 3 hours.
      - serious
