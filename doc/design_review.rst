@@ -332,7 +332,8 @@ Review of the third landing
        strobe edge in the long records (benches/filter_steps.inc); powerup paced by a 12 MHz
        source through its supply ramp; psrr on 84 periods (a 64-period record from period 20,
        fitted at its known frequency); the offset decks from an operating point and 15 short
-       strobes. The trim bench's comparator passes keep the old settings.
+       strobes; the trim bench's records 12 codes either side of the trimmed code as 16-period
+       steps of its record's transient. The trim bench's comparator passes keep the old settings.
      - The final CI run against that of 7690679, corner by corner and sample by sample
        (doc/design-notes.md); README time table. STATUS_R17
 
