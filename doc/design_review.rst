@@ -310,7 +310,13 @@ Review of the third landing
        budget sums the random parts in quadrature (2.79 mV).
      - comp_offset row comp_fixed_3sigma (1.2 mV, 30 samples, every corner); search rows;
        ``tests/test_comp_offset.py``, ``tests/test_model.py`` and two planted model faults
-       (tests/faults/model_fixed_*.patch). STATUS_R15
+       (tests/faults/model_fixed_*.patch). The row missed at slow_cold (-1.43 / +1.39 mV, 30
+       samples) once the comparator bench clocked the cell through tus_lsup as the filter does;
+       three fixes were screened and a slower tail edge tried in full (not kept: in the filter
+       it disagreed with its own thresholds). Kept: swap switches twice as wide, -0.76 / +0.74 mV
+       at slow_cold and within +-0.39 mV at tt and fast_hot (30 samples each), comparator_path 0
+       on the ten trim samples. The datasheet gives the residual on transistors with its sample
+       count (ten samples, five a corner).
    * - R16
      - noise.py took the unity-feedback output variance over beta as a virtual-ground offset
        (1/beta^2 over in the transfer phase) and left out the hold phase's output noise.

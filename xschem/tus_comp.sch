@@ -9,7 +9,7 @@ T {clk high: evaluate; clk low: sa, sb, xp, xn precharged to avdd; the buffered 
 T {swap = 0: q = 1 when V(inp) > V(inn); swap = 1: TGs exchange the inputs, q = 1 when V(inn) > V(inp).} -400 -330 0 0 0.25 0.25 {}
 T {After a strobe every node is at a rail (latch regenerated, SR latch set); idle (clk low) it draws no current (DR7).} -400 -300 0 0 0.25 0.25 {}
 T {Offset <= 8 mV at 3 sigma (DR2): sigma 1.55 mV in 20 fixed-seed samples at tt (benches/comp.sp, comp_offset_mv).} -400 -270 0 0 0.25 0.25 {}
-T {Noise <= 0.3 mV rms (DR2): 0.15-0.18 mV over the corners (benches/comp_noise.sp, comp_noise_mv).} -400 -240 0 0 0.25 0.25 {}
+T {Noise <= 0.3 mV rms (DR2): 0.10-0.12 mV over the corners with the 4u/8u swap switches (benches/comp_noise.sp, comp_noise_mv).} -400 -240 0 0 0.25 0.25 {}
 C {ipin.sym} -400 100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 130 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 160 0 0 {name=p3 lab=swap}
@@ -18,50 +18,51 @@ C {ipin.sym} -400 220 0 0 {name=p5 lab=clk}
 C {opin.sym} -400 250 0 0 {name=p6 lab=q}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 310 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MS1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MS1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 100 0 0 {name=p10 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 20 130 0 1 {name=p11 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 100 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {Swap TG inp -> gp, closed when swap = 0. L = 0.6u: gate sees avdd, VGS rating at 3.6 V (DR8)} 70 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 100 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 100 0 0 {name=MS2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 70 0 1 {name=p13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 400 100 0 0 {name=p14 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 440 130 0 1 {name=p15 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 440 100 0 1 {name=p16 sig_type=std_logic lab=avdd}
-T {PMOS half: W = 2u/4u give ~1.5 kOhm at 1.5 V; its
-thermal noise is half the comparator noise (DR2). L = 0.5u: gate sees avdd, VGS rating at 3.6 V (DR8)} 490 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MS3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {PMOS half: W = 4u/8u give ~0.75 kOhm at 1.5 V. Twice the width of the first cut (2u/4u):
+the input pair's kick at each strobe meets the two paths' resistance mismatch, which moved the threshold
+by a part that cmp_swap does not reverse (R15; comp_fixed_3sigma). L = 0.5u: gate sees avdd, VGS rating at 3.6 V (DR8)} 490 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MS3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 1 {name=p17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 100 0 0 {name=p18 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 860 130 0 1 {name=p19 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 860 100 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {Swap TG inn -> gn, closed when swap = 0.} 910 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 100 0 0 {name=MS4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 100 0 0 {name=MS4 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 1 {name=p21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1240 100 0 0 {name=p22 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 1280 130 0 1 {name=p23 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1280 100 0 1 {name=p24 sig_type=std_logic lab=avdd}
 T {PMOS half.} 1330 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MS5 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MS5 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=p25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 260 0 0 {name=p26 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 20 290 0 1 {name=p27 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 260 0 1 {name=p28 sig_type=std_logic lab=vss}
 T {Swap TG inp -> gn, closed when swap = 1.} 70 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MS6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MS6 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=p29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 400 260 0 0 {name=p30 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 440 290 0 1 {name=p31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 440 260 0 1 {name=p32 sig_type=std_logic lab=avdd}
 T {PMOS half.} 490 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MS7 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MS7 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=p33 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 260 0 0 {name=p34 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 860 290 0 1 {name=p35 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 860 260 0 1 {name=p36 sig_type=std_logic lab=vss}
 T {Swap TG inn -> gp, closed when swap = 1.} 910 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MS8 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MS8 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=p37 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1240 260 0 0 {name=p38 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 1280 290 0 1 {name=p39 sig_type=std_logic lab=gp}

@@ -382,6 +382,24 @@ ran, comp_fixed_3sigma -0.16 / +0.15, -0.26 / +0.25, -0.16 / +0.15 mV (tt / slow
 comp_offset_3sigma at most 4.70 mV. Not run on the ramped cell: trim at slow_cold and fast_hot
 (where comparator_path gates), the search bench and the whole-filter benches.
 
+### Swap switches twice as wide (R15, kept)
+
+The screening above showed the fixed part falling with wider swap switches, without the ramped
+cell's slower decision. tus_comp's eight swap switches went from 2u NMOS / 4u PMOS to 4u / 8u
+(about 0.75 kOhm at 1.5 V), half of what was screened, so that INT3's held outputs see less
+switch capacitance. `signoff sim signoff/tusladder.toml comp_offset comp comp_noise --corner
+tt,slow_cold,fast_hot --samples 30 -j 7` (build/r15/all2x, 25 Dec 2026, on the tree after merging
+the comp and noise branches): comp_fixed_3sigma -0.39 / +0.37 mV at tt, -0.76 / +0.74 mV at
+slow_cold, -0.35 / +0.33 mV at fast_hot (+-1.2 mV; -1.43 / +1.39 mV at slow_cold before);
+comp_offset_3sigma -3.98 / +4.89, -4.04 / +4.94, -4.06 / +4.97 mV (+-8 mV); comp_decisions 1 at
+every corner; comp_noise 0.113 / 0.104 / 0.123 mV (at most 0.3 mV; 0.130 / 0.118 / 0.139 before:
+the switches' thermal noise fell). The noise deck's figure reads about 8 % low for this cell (the
+gm over the integration, above); that leaves it under half of the limit. The trim bench on
+it, `signoff sim signoff/tusladder.toml trim --corner slow_cold,fast_hot --samples 5 -j 7`
+(build/r15/trim2x): every deck ran, comparator_path 0 in all ten samples (the decisions in the
+running filter agree with the thresholds found with the outputs forced), the same-sign part 0 to
+0.25 mV (0.375 mV before), residuals 0.104-1.461 mV, steps 0.956-1.034 mV.
+
 
 ### Residual budget
 
