@@ -111,33 +111,39 @@ def ktc_variance(caps, coeff, gains, temp_k, df, f_nyquist):
 
 # OTA .NOISE
 
-OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
-.include {header}
+# Lines both .noise decks share: supplies, bias and trim DAC at full scale; tus_cmfb held in its
+# phi2 state by DC clock levels; the loads of the unused bias outputs, like their consumers' diodes.
+SUPPLIES = """.include {header}
 .include {netlist}
 vdd avdd 0 {{vdd}}
 vref vcm 0 1.5
 xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
 xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimdac
-* noise source in series with the + input; outn fed back to inp through it, outp to inn
-vsrc inp outn dc 0 ac 1
-vfb inn outp 0
-xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
-* tus_cmfb held in its phi2 state by DC clock levels: Cs between the outputs and cmfb
-vph1 phi1 0 0
+"""
+CMFB_HELD = """vph1 phi1 0 0
 vph1b phi1b 0 {{vdd}}
 vph2 phi2 0 {{vdd}}
 vph2b phi2b 0 0
 xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
-* DC only (1e15 H, open at every analysed frequency): cmfb at vbref + (outp+outn)/2 - vcm, the level
+"""
+BIAS_LOADS = """xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
+"""
+
+OTA_DECK = """* tus_ota noise, unity differential feedback, 5 pF per side, tus_bias, trim DAC at full scale
+""" + SUPPLIES + """* noise source in series with the + input; outn fed back to inp through it, outp to inn
+vsrc inp outn dc 0 ac 1
+vfb inn outp 0
+xota inp inn outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
+* tus_cmfb held in its phi2 state by DC clock levels: Cs between the outputs and cmfb
+""" + CMFB_HELD + """* DC only (1e15 H, open at every analysed frequency): cmfb at vbref + (outp+outn)/2 - vcm, the level
 * the switched-capacitor CMFB reaches in steady state (capacitors carry no DC)
 ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 lcm es cmfb 1e15
 cl1 outp 0 5p
 cl2 outn 0 5p
 * loads of the unused bias outputs, like their consumers' diodes
-xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-.control
+""" + BIAS_LOADS + """.control
 noise v(outp,outn) vsrc dec 20 1 1e9
 setplot noise1
 wrdata {spectrum} inoise_spectrum onoise_spectrum
@@ -171,21 +177,10 @@ def ota_noise(folder, header, netlist):
 PHASE_DECK = """* tus_ota noise in integrator {k}'s {phase} phase: C_int (and what lies across it) from each output
 * to its virtual ground, the branches on the virtual ground to vcm, the readers' capacitors on the
 * outputs; tus_bias, trim DAC at full scale
-.include {header}
-.include {netlist}
-vdd avdd 0 {{vdd}}
-vref vcm 0 1.5
-xbias ib1 ib2 ib3 ibd avdd 0 tus_bias
-xdac avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 trp trn vcm ibd avdd 0 tus_trimdac
-* noise source in series with the + input
+""" + SUPPLIES + """* noise source in series with the + input
 vsrc inp gn dc 0 ac 1
 xota inp gp outp outn cmfb vbref trp trn ib1 avdd 0 tus_ota
-vph1 phi1 0 0
-vph1b phi1b 0 {{vdd}}
-vph2 phi2 0 {{vdd}}
-vph2b phi2b 0 0
-xcmfb outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b avdd 0 tus_cmfb
-* DC only (1e15 H, open at every analysed frequency): the CMFB's steady state, as in the OTA deck,
+""" + CMFB_HELD + """* DC only (1e15 H, open at every analysed frequency): the CMFB's steady state, as in the OTA deck,
 * and each output's DC path to its virtual ground, which only capacitors reach otherwise
 ecm es 0 vol='v(vbref) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 lcm es cmfb 1e15
@@ -197,9 +192,7 @@ cip gp vcm {cin:.6g}
 cin gn vcm {cin:.6g}
 clp outp vcm {cl:.6g}
 cln outn vcm {cl:.6g}
-xl2 ib2 ib2 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-xl3 ib3 ib3 avdd avdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-.control
+""" + BIAS_LOADS + """.control
 noise v(gp,gn) vsrc dec 20 1 1e9
 setplot noise1
 wrdata {spectrum} inoise_spectrum onoise_spectrum
