@@ -7,8 +7,12 @@ table in the datasheet given as the third argument, by the row's words.
 
     python3 python/datasheet_table.py build/signoff/tusladder/spec/values.csv \\
         signoff/tusladder.toml doc/datasheet.md
+
+With --trim and the trim bench's run folder (build/signoff/tusladder/spec/trim) it prints the
+table of offsets before and after trim, a line a sample, from what python/trim.py printed.
 """
 import csv
+import os
 import re
 import sys
 import tomllib
@@ -69,7 +73,26 @@ def sources(datasheet):
     return found
 
 
+def trim_table(folder):
+    print("| sample | before trim, mV | comparator, changes sign, mV | comparator, same sign, mV | code | "
+          "after trim, mV | step over code +-12, mV |")
+    print("|---|---|---|---|---|---|---|")
+    for run in sorted(os.listdir(folder)):
+        log = open(os.path.join(folder, run, "command.log")).read()
+        got = dict(re.findall(r"^(offset_mv|comp_offset_mv|comp_shift_mv|code|step_mv) = (\S+)$", log, re.M))
+        after = re.search(r"mV at code \d+ before trim, ([+-]\S+) mV at code \d+ after", log)
+        if len(got) != 5 or not after:
+            raise SystemExit(f"datasheet_table.py: {run}: the trim bench's figures are not all in its log")
+        mv = {key: f"{round(float(got[key]), 3) + 0.0:+.3f}" for key in ("offset_mv", "comp_offset_mv", "comp_shift_mv")}
+        print(f"| {run.replace('_sample_', ' sample ')} | {mv['offset_mv']} | "
+              f"{mv['comp_offset_mv']} | {mv['comp_shift_mv']} | {got['code']} | "
+              f"{after[1]} | {float(got['step_mv']):.4f} |")
+    return 0
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--trim":
+        return trim_table(argv[2])
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
