@@ -708,3 +708,15 @@ before and after in each comparison), 25 Dec 2026.
   0.84 V at slow_cold) converged. Fix: that .nodeset in benches/filter_bench.inc. The model bench at
   slow_cold then ran (`signoff sim signoff/tusladder.toml model --corner slow_cold --samples 0`):
   attenuation 34.283 dB, transistor gain at 12 kHz -34.425 dB.
+- **filter_offset_3sigma missed after the OTAs' decoupling capacitors (open).** The CI run of
+  b5c1380 read -12.57 / +16.40, -11.99 / +15.63 and -12.96 / +16.93 mV (tt, slow_cold, fast_hot;
+  30 samples, mean +1.9 mV, sigma 4.8 mV) against +-15 mV, where the run of 7690679 read within
+  +-12.9 mV. Cause: the four cap_cmim decaps that R13 put in tus_ota (xschem/tus_ota.sch) draw
+  mismatch of their own, so the fixed seeds fall on other draws for every later device; at DC they
+  change nothing. With the decaps taken out of a copy of the tree the offset bench gave -12.344 /
+  +12.394 mV at tt again, sample for sample as before (`signoff sim signoff/tusladder.toml offset
+  --corner tt --samples 30 -j 6`). Over the two sample sets, the OTAs' input offsets have sigma
+  1.3-1.7 mV each and reach the output with gains 2.417, 1.167 and 1.25; the 15 mV bound has no
+  margin over the estimate's own spread (about 13 % on a sigma from 30 samples). Not mended: the
+  fix is a larger OTA offset budget in area (input pair, folding sources), which the drawn INT1
+  carries too. Listed in signoff/pending; the trim range still covers it with the comparator's part.
