@@ -6,7 +6,9 @@ numbers, and the tolerance of review R17 where the quantity has one (gain 0.01 d
 model's agreement 0.05 dB). Made for doc/design-notes.md (Simulation cost, the final CI run against
 that of 7690679):
 
-    python3 python/compare_tables.py OLD.md NEW.md
+    python3 python/compare_tables.py [--judged] OLD.md NEW.md
+
+--judged prints only the quantities that have a tolerance.
 """
 import sys
 
@@ -42,6 +44,8 @@ def value(text):
 
 
 def main(argv):
+    judged = "--judged" in argv
+    argv = [a for a in argv if a != "--judged"]
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
@@ -53,6 +57,8 @@ def main(argv):
         if before is None:
             continue
         tol, relative = tolerance(quantity)
+        if judged and tol is None:
+            continue
         for corner, b, n in zip(CORNERS, before, cells):
             if not b and not n:
                 continue
