@@ -26,3 +26,8 @@ def test_empty_run_fails(tmp_path):
     (tmp_path / "tones" / "tt").mkdir(parents=True)
     with pytest.raises(ValueError):
         bench_times.table(tmp_path)
+
+
+def test_trim_periods_follow_the_bench():
+    import trim  # noqa: E402
+    assert bench_times.PERIODS["trim"] == 2 * trim.PERIODS + 2 * trim.STEP_PERIODS

@@ -39,39 +39,45 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 
 ## Results
 
-Figures from the CI run of commit 7690679 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 65
-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot, verdict SIGNOFF
-PASS. Every whole-filter row (tones, psrr, trim, powerup and the model bench's 12 kHz record)
-runs the drawn INT1's extracted netlist (rows int1_drawn and int1_drawn_trim hold it) with INT2,
-INT3 and the top level on their schematics with wire-load estimates; the block rows run the
-blocks' schematics. signoff's report says "met on the schematic" for every analog row, because
-the other cells have no layout; the table below says "met". The search, ripple and dynamic-range
-rows come from the real-number model with that corner's block figures, the logic rows from the
-RTL in Icarus, and the flow rows from the routed netlist. psrr, trim and the mismatch rows run
-under fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays as its
-own row at tt. The rows after the specification's are the project's own. The stretch row on
-dynamic range is missed at tt and fast_hot (74.38 and 73.35 dB, from the noise estimate of 108
-and 122 uV; 74.31 and 73.17 dB from the per-phase estimate of review R16, 108.9 and 124.2 uV, in
-doc/datasheet.md with the runs that made them) and is listed in signoff/pending.
+Figures from the CI run of commit 321b369 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 31
+minutes, 205 core-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
+verdict SIGNOFF OPEN, not signed off. One row misses: filter_offset_3sigma reads +15.6 to +16.9 mV
+at the high end against +-15 mV, at every corner. The OTAs' decoupling capacitors of review R13
+draw mismatch of their own, so the fixed seeds now fall on other draws for every later device; the
+same seeds gave +-12.9 mV before, and again with the capacitors taken out of a copy. The bound has
+no margin over a 30-sample estimate's spread, and the row stands on signoff/pending with its cause.
+Every whole-filter row (tones, psrr, trim, powerup and the model bench's 12 kHz record) runs the
+drawn INT1's extracted netlist (rows int1_drawn and int1_drawn_trim hold it) with INT2, INT3 and
+the top level on their schematics with wire-load estimates; the block rows run the blocks'
+schematics. signoff's report says "met on the schematic" for every analog row, because the other
+cells have no layout; the table below says "met". The search, ripple and dynamic-range rows come
+from the real-number model with that corner's block figures, the logic rows from the RTL in
+Icarus, and the flow rows from the routed netlist. psrr, trim and the mismatch rows run under
+fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays as its own row
+at tt. The rows after the specification's are the project's own. Two stretch rows are missed and
+listed in signoff/pending: dynamic range at tt and fast_hot (74.31 and 73.17 dB from the noise
+estimates of 108.9 and 124.2 uV), and the residual after trim in slow_cold sample 1 (1.461 mV
+against the 1 mV stretch; 3 mV is the limit), where the model's code, picked with the block DAC
+table, is one code past the transistors' best.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | at least -0.48, at most 0.12 | -0.1457 | dB | fast_hot | -0.1478 | -0.1457 | met |
-| Attenuation at 12 kHz relative to 1 kHz | at least 32 | 34.273 | dB | fast_hot | 34.273 | 34.283 | met |
-| THD at 1 kHz, 1.6 Vpp differential output | at most -60 | -84.53 | dB | fast_hot | -87.16 | -84.53 | met |
-| Power from both supplies at typical | at most 0.9 | 0.43184 | mW | tt | 0.43184 | 0.43184 | met |
-| Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 121.59 | uV | fast_hot | 92.49 | 121.59 | met |
-| Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 62.98 | dB | fast_hot sample 2 | 62.98 | 67.79 | met |
-| Residual output offset after the model's search (absolute, worst case) | at most 3 | 0.7861 | mV | fast_hot | 0.7585 | 0.7861 | met |
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | at least -0.48, at most 0.12 | -0.1511 | dB | fast_hot | -0.1523 | -0.1511 | met |
+| Attenuation at 12 kHz relative to 1 kHz | at least 32 | 34.273 | dB | fast_hot | 34.273 | 34.278 | met |
+| THD at 1 kHz, 1.6 Vpp differential output | at most -60 | -81.43 | dB | fast_hot | -84.95 | -81.43 | met |
+| Power from both supplies at typical | at most 0.9 | 0.43211 | mW | tt | 0.43211 | 0.43211 | met |
+| Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 124.2 | uV | fast_hot | 92.02 | 124.2 | met |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 62.52 | dB | fast_hot sample 3 | 62.52 | 66.58 | met |
+| Residual output offset after the model's search (absolute, worst case) | at most 3 | 1.9663 | mV | fast_hot | 1.8707 | 1.9663 | met |
 | Clock cycles from reset to the trimmed code | at most 2048 | 1792 | cycles | tt | 1792 | 1792 | met |
-| Residual output offset on transistors at the model's code (absolute) | at most 3 | 0.885 | mV | slow_cold sample 1 | 0.057 | 0.885 | met |
-| Residual output offset after trim, stretch | at most 1 | 0.885 | mV | slow_cold sample 1 | 0.057 | 0.885 | met (stretch) |
-| Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.93691 | mV | tt | 0.93691 | 0.94534 | met |
-| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.611 | deg | fast_hot | 90.611 | 102.61 | met |
-| Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.847 | deg | fast_hot | 89.847 | 93.79 | met |
+| Residual output offset on transistors at the model's code (absolute) | at most 3 | 1.461 | mV | slow_cold sample 1 | 0.104 | 1.461 | met |
+| Residual output offset after trim, stretch | at most 1 | 1.461 | mV | slow_cold sample 1 | 0.104 | 1.461 | missed (stretch) |
+| Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.93693 | mV | tt | 0.93693 | 0.94534 | met |
+| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.606 | deg | fast_hot | 90.606 | 102.61 | met |
+| Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.844 | deg | fast_hot | 89.844 | 93.88 | met |
 | Bias current after a supply ramp from all nodes at 0 V, over its intended value | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met |
-| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 | 0.0214 | dB | fast_hot | 0.0135 | 0.0214 | met |
-| Dynamic range at 1.6 Vpp, from the model | at least 75 | 73.35 | dB | fast_hot | 73.35 | 75.73 | missed (stretch) |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 | 0.0305 | dB | fast_hot | 0.0153 | 0.0305 | met |
+| Dynamic range at 1.6 Vpp, from the model | at least 75 | 73.17 | dB | fast_hot | 73.17 | 75.77 | missed (stretch) |
 | Failures of the self-checking calibration bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -79,43 +85,48 @@ doc/datasheet.md with the runs that made them) and is listed in signoff/pending.
 | Hold slack at the slow and fast corners | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
 | Output-referred trim step, mean over all 64 codes (design review DR2) | at least 0.9, at most 1.1 | 0.93994 | mV | slow_cold | 0.93994 | 0.94828 | met |
 | Output-referred trim range from mid-scale to the nearer end (design review DR2) | at least 28 | 29.596 | mV | slow_cold | 29.596 | 29.863 | met |
-| Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.81904 | mV | tt sample 3 | 0.81904 | 0.90839 | met |
+| Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.84521 | mV | slow_cold sample 5 | 0.84521 | 0.94286 | met |
 | Comparator decisions through the filter that disagree with the defined polarity (the sample's own offset) or with the model's comparator | at most 0 | 0 |  | slow_cold sample 1 | 0 | 0 | met |
-| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | at least 0.9, at most 1.1 | 0.96 | mV | slow_cold sample 3 | 0.96 | 1.0261 | met |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | at least 0.9, at most 1.1 | 0.9558 | mV | slow_cold sample 3 | 0.9558 | 1.0338 | met |
 | The tones run's INT1 is the extracted layout | at least 1 | 1 |  | tt | 1 | 1 | met |
 | The trim runs' INT1 is the extracted layout | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met |
 | Gain at 1 kHz with INT1's schematic and its wire-load estimate | at least -0.48, at most 0.12 | -0.1595 | dB | tt | -0.1595 | -0.1595 | met |
 | The comparator's SR latch sits at a rail during the tones record (DR7) | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Comparator decides +-1 mV right in both swap states, read through the level shifters | at least 1 | 1 |  | tt | 1 | 1 | met |
-| Comparator input-referred noise, rms (DR2 budget) | at most 0.3 | 0.1394 | mV | fast_hot | 0.11803 | 0.1394 | met |
+| Comparator input-referred noise, rms (DR2 budget) | at most 0.3 | 0.12256 | mV | fast_hot | 0.10412 | 0.12256 | met |
 | Overshoot of the trim DAC's V-to-I loop on a 30 mV step (its stability) | at most 0.2 | 0.10674 |  | slow_cold | 0.099543 | 0.10674 | met |
 | Non-overlap of the buffered phases at their 10 % points, 2 pF a phase | at least 50 | 87.509 | ns | slow_cold | 87.509 | 88.408 | met |
-| OTA open-loop DC gain at its operating point, in its integrator (DR10) | at least 60 | 80.193 | dB | slow_cold | 80.193 | 81.128 | met |
-| INT1 output common mode, mean over the record, from vcm | at most 100 | 40.729 | mV | slow_cold | 25.955 | 40.729 | met |
-| INT2 output common mode, mean over the record, from vcm | at most 100 | 9.2837 | mV | fast_hot | 6.9783 | 9.2837 | met |
-| INT3 output common mode, mean over the record, from vcm | at most 100 | 7.2062 | mV | fast_hot | 6.6814 | 7.2062 | met |
-| INT1 output common mode, largest excursion from vcm over the record | at most 200 | 85.055 | mV | slow_cold | 81.484 | 85.055 | met |
-| INT2 output common mode, largest excursion from vcm over the record | at most 200 | 48.758 | mV | fast_hot | 29.098 | 48.758 | met |
-| INT3 output common mode, largest excursion from vcm over the record | at most 200 | 25.181 | mV | fast_hot | 16.4 | 25.181 | met |
-| INT1 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 40.725 | mV | slow_cold | 25.934 | 40.725 | met |
-| INT2 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 11.27 | mV | fast_hot | 8.8155 | 11.27 | met |
-| INT3 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 11.079 | mV | fast_hot | 9.6713 | 11.079 | met |
-| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | at most 50 | 0.65657 | mV | fast_hot | 0.57961 | 0.65657 | met |
-| Comparator input offset, 3 sigma about the mean of 30 mismatch samples | at least -8, at most 8 | 6.9305 | mV | fast_hot, 3sigma of 30 samples | -5.5492 | 6.9305 | met |
-| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | at least -15, at most 15 | 12.893 | mV | fast_hot, 3sigma of 30 samples | -12.751 | 12.893 | met |
+| OTA open-loop DC gain at its operating point, in its integrator (DR10) | at least 60 | 80.193 | dB | slow_cold | 80.193 | 81.129 | met |
+| INT1 output common mode, mean over the record, from vcm | at most 100 | 52.668 | mV | slow_cold | 50.524 | 52.668 | met |
+| INT2 output common mode, mean over the record, from vcm | at most 100 | 9.0113 | mV | fast_hot | 6.6903 | 9.0113 | met |
+| INT3 output common mode, mean over the record, from vcm | at most 100 | 6.4353 | mV | slow_cold | 6.1143 | 6.4353 | met |
+| INT1 output common mode, largest excursion from vcm over the record | at most 200 | 89.656 | mV | fast_hot | 85.743 | 89.656 | met |
+| INT2 output common mode, largest excursion from vcm over the record | at most 200 | 45.981 | mV | fast_hot | 26.632 | 45.981 | met |
+| INT3 output common mode, largest excursion from vcm over the record | at most 200 | 25.011 | mV | fast_hot | 16.163 | 25.011 | met |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 52.792 | mV | slow_cold | 50.546 | 52.792 | met |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 11.082 | mV | fast_hot | 8.6568 | 11.082 | met |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 10.561 | mV | fast_hot | 9.5008 | 10.561 | met |
+| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | at most 50 | 0.689 | mV | fast_hot | 0.66195 | 0.689 | met |
+| Comparator input offset, the part that cmp_swap reverses, 3 sigma about the mean of 30 mismatch samples | at least -8, at most 8 | 4.9665 | mV | fast_hot, 3sigma of 30 samples | -4.0644 | 4.9665 | met |
+| Comparator fixed offset (the part that keeps its sign with cmp_swap), 3 sigma about the mean of 30 mismatch samples | at least -1.2, at most 1.2 | -0.75994 | mV | slow_cold, 3sigma of 30 samples | -0.75994 | 0.74119 | met |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | at least -15, at most 15 | 16.927 | mV | fast_hot, 3sigma of 30 samples | -12.96 | 16.927 | missed (pending) |
 | Passband ripple 0 to 3 kHz of the model under capacitor mismatch, mean + 3 sigma | at most 0.25 | 0.2244 | dB | tt | 0.2244 | 0.2244 | met |
 
-`signoff run signoff/tus_int1.toml` (same CI run): SIGNOFF PASS. DRC 0 errors, LVS match,
-area 102,500 um^2, and the overshoot of the drawn INT1's output after an input step on its
-extracted netlist, 0 to 0.00006 % at the three corners against at most 8 %. Both planted layout
-faults are caught. The four planted faults of signoff/tusladder.toml are caught: the DAC's bit 5 at
-half weight fails trim_step, its bit 3 at double weight fails offset_search (the model's search on
-that DAC's own block simulation), the second search's decision left uninverted fails logic_bench,
-and cmp_swap left out of tus_cal's reset fails logic_reset.
+`signoff run signoff/tus_int1.toml` (same CI run): SIGNOFF PASS. DRC 0 errors, LVS match, area
+112,781 um^2 (312 um x 361 um), and on the extracted netlist at the three corners: no overshoot of
+INT1's output after an input step (at most 8 %), a hold-phase glitch of at most 0.77 mV, recovery
+to 0.1 mV within 0.33 us of each hold-phase edge (at most 1 us), and swings of OTA1's bias and
+CMFB nets of 3.4 to 37 mV a period, each within its row (review R13). Its three planted faults are
+caught: sparse substrate ties fail DRC, twice (signoff's deck and the project's own rule
+measurement), and a cascode gate routed beside phi1 without its shield fails int1_swing_vcp. The
+four planted faults of signoff/tusladder.toml are caught: the DAC's bit 5 at half weight fails
+trim_step, its bit 3 at double weight fails offset_search (the model's search on that DAC's own
+block simulation), the second search's decision left uninverted fails logic_bench, and cmp_swap
+left out of tus_cal's reset fails logic_reset.
 
 With the trim code that the model's search picks, the ten mismatch samples on transistors go from
--5.3 to +5.4 mV of output offset at mid-scale to at most 0.885 mV (slow_cold sample 1); the
-datasheet (doc/datasheet.md) lists each sample.
+-8.4 to +7.3 mV of output offset at mid-scale to at most 1.461 mV (slow_cold sample 1; the other
+nine at most 0.905 mV); the datasheet (doc/datasheet.md) lists each sample.
 
 ## Commands
 
@@ -163,14 +174,16 @@ on the routed netlist) and `make plots` (the datasheet's plots from a signoff ru
 
 ![tus_int1 layout](doc/tus_int1_layout.png)
 
-tus_int1 is 306 um x 335 um: the OTA with its input pair in common centroid, its CMFB and
+tus_int1 is 312 um x 361 um: the OTA with its input pair in common centroid, its CMFB and
 switches in transistor rows, and the 402-unit cap_cmim array in common centroid with a ring of
 dummies, the branch capacitors in its four middle rows. Below each row runs a channel of Metal3
 tracks, the quiet nets in groups between vss tracks (virtual grounds; right plates, each with
-empty tracks beside it; CMFB and bias nets), so that supply ripple reaches gp and gn alike and
+empty tracks beside it; CMFB and bias nets, each bias gate with a cap_cmim to its rail in the
+ring row), so that supply ripple reaches gp and gn alike and
 each right plate carries as little wire as it can: every fF there adds to the offset gain
 (doc/design-notes.md). `signoff run signoff/tus_int1.toml` holds it to zero DRC errors, an LVS
-match and the overshoot of its output after an input step on the extracted netlist. The whole
+match, the overshoot of its output after an input step on the extracted netlist, and the
+hold-phase glitch, its recovery and the swing of each bias net (review R13). The whole
 filter simulates that extraction with its parallel MIM units merged (`make extracted`).
 
 ## Calibration logic
@@ -208,39 +221,42 @@ decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
-From the CI run of 7690679 (python/bench_times.py build/signoff/tusladder/spec): runs of each
+From the CI run of 321b369 (python/bench_times.py build/signoff/tusladder/spec): runs of each
 bench, simulated clock periods of one whole-filter run, the longest run and the sum of all runs in
 minutes of one core, and seconds of one core a period in the longest run. Eight runs shared the 8
-cores. CI took 3885 s and 470 minutes of CPU time (`time .ci/run`: user), over the 200 core-minute
-budget: a machine with 2 cores would need about 235 minutes (pending ci_budget). The trim bench
-runs four records of 24 periods a sample (mid-scale, the model's code, and 12 codes either side)
-and three transients of comparator strobes, so its seconds a period include those strobes; the
-model bench runs a 36-period transistor record beside the model's own runs. The whole filter on
-the drawn INT1 runs at about 1.3 times the time a period of INT1's schematic (tones_schematic
-against tones below).
+cores. CI took 1857 s and 205.0 minutes of CPU time (`time .ci/run`: user 203.0, system 2.0), over
+the 180 core-minutes that issue 12 aims at and the 200 of the budget: a machine with 2 cores would
+need about 103 minutes at best (pending ci_budget). The run of 7690679 took 470. The whole-filter
+records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and
+breakpoints after each phase and strobe edge; review R17). The trim bench runs a 24-period record
+at mid-scale, three transients of comparator strobes, and one transient of the model's code (24
+periods) followed by the codes 12 either side as 16-period steps, so its seconds a period include
+the strobes; the model bench runs a 36-period transistor record beside the model's own runs. The
+whole filter on the drawn INT1 runs at about 1.4 times the time a period of INT1's schematic
+(tones_schematic against tones below).
 
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
 | comp | 3 | - | 0.1 | 0.3 |  |
-| comp_noise | 3 | - | 0.0 | 0.1 |  |
-| comp_offset | 90 | - | 0.3 | 16.1 |  |
-| dacloop | 3 | - | 0.1 | 0.2 |  |
-| flow | 1 | - | 1.5 | 1.5 |  |
+| comp_noise | 3 | - | 0.0 | 0.0 |  |
+| comp_offset | 90 | - | 0.2 | 13.5 |  |
+| dacloop | 3 | - | 0.0 | 0.1 |  |
+| flow | 1 | - | 1.3 | 1.3 |  |
 | logic | 1 | - | 0.2 | 0.2 |  |
-| model | 3 | 36 | 5.6 | 16.2 | 9.3 |
-| noise | 3 | - | 0.0 | 0.1 |  |
-| offset | 90 | - | 0.3 | 16.8 |  |
-| powerup | 3 | 64 | 10.8 | 31.9 | 10.1 |
-| psrr | 10 | 144 | 17.1 | 159.0 | 7.1 |
-| search | 3 | - | 0.7 | 1.9 |  |
-| stability | 3 | - | 0.4 | 1.0 |  |
-| startup | 3 | - | 0.1 | 0.3 |  |
-| tones | 3 | 160 | 19.5 | 53.0 | 7.3 |
-| tones_schematic | 1 | 160 | 15.1 | 15.1 | 5.7 |
-| trim | 10 | 96 | 17.1 | 150.1 | 10.7 |
-| trimdac | 8 | - | 0.4 | 2.7 |  |
-| all | 244 | | | 466.4 | |
+| model | 3 | 36 | 2.9 | 8.2 | 4.9 |
+| noise | 3 | - | 0.2 | 0.4 |  |
+| offset | 90 | - | 0.0 | 1.9 |  |
+| powerup | 3 | 64 | 3.8 | 10.9 | 3.5 |
+| psrr | 10 | 84 | 4.5 | 43.9 | 3.2 |
+| search | 3 | - | 1.2 | 3.6 |  |
+| stability | 3 | - | 0.3 | 0.7 |  |
+| startup | 3 | - | 0.1 | 0.2 |  |
+| tones | 3 | 160 | 9.5 | 25.8 | 3.6 |
+| tones_schematic | 1 | 160 | 7.0 | 7.0 | 2.6 |
+| trim | 10 | 80 | 7.7 | 70.3 | 5.8 |
+| trimdac | 18 | - | 0.4 | 5.9 |  |
+| all | 254 | | | 194.4 | |
 
 ## Repository
 
