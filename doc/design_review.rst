@@ -341,7 +341,12 @@ Review of the third landing
        strobes; the trim bench's records 12 codes either side of the trimmed code as 16-period
        steps of its record's transient. The trim bench's comparator passes keep the old settings.
      - The final CI run against that of 7690679, corner by corner and sample by sample
-       (doc/design-notes.md); README time table. STATUS_R17
+       (doc/design-notes.md); README time table. The final CI run (321b369, fresh clone, 8 cores)
+       took 31 minutes and 205.0 core-minutes against 470 in the run of 7690679: over the 180 of
+       issue 12 and the 200 of the budget, about 103 minutes on 2 cores at best; pending
+       ci_budget with the per-bench figures and the attempts. The comparison against 7690679
+       mixes R13's layout and capacitors (INT1's common mode +12 to +25 mV, other mismatch
+       draws) and R15 with the settings; the settings were compared on one design per bench.
 
 Review of the third plan revision
 ---------------------------------

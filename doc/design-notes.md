@@ -709,7 +709,7 @@ before and after in each comparison), 25 Dec 2026.
   slow_cold then ran (`signoff sim signoff/tusladder.toml model --corner slow_cold --samples 0`):
   attenuation 34.283 dB, transistor gain at 12 kHz -34.425 dB.
 - **filter_offset_3sigma missed after the OTAs' decoupling capacitors (open).** The CI run of
-  b5c1380 read -12.57 / +16.40, -11.99 / +15.63 and -12.96 / +16.93 mV (tt, slow_cold, fast_hot;
+  b5c1380 (and of 321b369) read -12.57 / +16.40, -11.99 / +15.63 and -12.96 / +16.93 mV (tt, slow_cold, fast_hot;
   30 samples, mean +1.9 mV, sigma 4.8 mV) against +-15 mV, where the run of 7690679 read within
   +-12.9 mV. Cause: the four cap_cmim decaps that R13 put in tus_ota (xschem/tus_ota.sch) draw
   mismatch of their own, so the fixed seeds fall on other draws for every later device; at DC they
@@ -720,3 +720,87 @@ before and after in each comparison), 25 Dec 2026.
   margin over the estimate's own spread (about 13 % on a sigma from 30 samples). Not mended: the
   fix is a larger OTA offset budget in area (input pair, folding sources), which the drawn INT1
   carries too. Listed in signoff/pending; the trim range still covers it with the comparator's part.
+
+### The final CI run against that of 7690679 (R17)
+
+The issue asks for the final CI run's figures against those of 7690679, corner by corner, within
+gain 0.01 dB, attenuation 0.1 dB, THD 2 dB, PSRR 1 dB, output offsets 0.05 mV, trim step 1 %,
+common-mode figures 1 mV and the model's agreement 0.05 dB. Between the two runs more changed than
+the step control, so this comparison cannot judge the settings alone:
+
+- INT1's layout and the OTAs' bias decoupling capacitors (R13, 3048127): INT1's output common mode
+  moved by +12 to +25 mV in tones and powerup alike (powerup has its own step control, so the step
+  control is not the cause), and every mismatch sample now falls on other draws (the capacitors
+  draw mismatch of their own; filter_offset_3sigma above), which moves every row under mismatch:
+  PSRR, the trim bench's offsets and residuals, the 3-sigma rows.
+- The comparator's swap switches (R15) and the search bench's eight sign triples with the fixed
+  part at +-1.2 mV (R15): the model's worst residual rose from 0.76-0.79 to 1.87-1.97 mV by design
+  of the bench.
+- The step control (R17) and the trim bench's step transients.
+
+Printed by `python3 python/compare_tables.py --judged OLD NEW`, OLD the datasheet's table of
+9b6a45b (the CI run of 7690679), NEW the datasheet's table from the CI run of 321b369:
+
+| quantity | corner | before | now | difference | allowed | within |
+|---|---|---|---|---|---|---|
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | tt | -0.1466 | -0.1515 | -0.0049 | 0.01 | yes |
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | slow_cold | -0.1478 | -0.1523 | -0.0045 | 0.01 | yes |
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | fast_hot | -0.1457 | -0.1511 | -0.0054 | 0.01 | yes |
+| Attenuation at 12 kHz relative to 1 kHz | tt | 34.28 | 34.28 | +0 | 0.1 | yes |
+| Attenuation at 12 kHz relative to 1 kHz | slow_cold | 34.28 | 34.28 | +0 | 0.1 | yes |
+| Attenuation at 12 kHz relative to 1 kHz | fast_hot | 34.27 | 34.27 | +0 | 0.1 | yes |
+| THD at 1 kHz, 1.6 Vpp differential output | tt | -87.16 | -83.95 | +3.21 | 2 | no |
+| THD at 1 kHz, 1.6 Vpp differential output | slow_cold | -84.71 | -84.95 | -0.24 | 2 | yes |
+| THD at 1 kHz, 1.6 Vpp differential output | fast_hot | -84.53 | -81.43 | +3.1 | 2 | no |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | slow_cold | 65.17 | 63.91 | -1.26 | 1 | no |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | fast_hot | 62.98 | 62.52 | -0.46 | 1 | yes |
+| Residual output offset after the model's search (absolute, worst case) | tt | 0.7585 | 1.898 | +1.139 | 0.05 | no |
+| Residual output offset after the model's search (absolute, worst case) | slow_cold | 0.7737 | 1.871 | +1.097 | 0.05 | no |
+| Residual output offset after the model's search (absolute, worst case) | fast_hot | 0.7861 | 1.966 | +1.18 | 0.05 | no |
+| Residual output offset on transistors at the model's code (absolute) | slow_cold | 0.885 | 1.461 | +0.576 | 0.05 | no |
+| Residual output offset on transistors at the model's code (absolute) | fast_hot | 0.657 | 0.905 | +0.248 | 0.05 | no |
+| Residual output offset after trim, stretch | slow_cold | 0.885 | 1.461 | +0.576 | 0.05 | no |
+| Residual output offset after trim, stretch | fast_hot | 0.657 | 0.905 | +0.248 | 0.05 | no |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | tt | 0.0172 | 0.0222 | +0.005 | 0.05 | yes |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | slow_cold | 0.0135 | 0.0153 | +0.0018 | 0.05 | yes |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | fast_hot | 0.0214 | 0.0305 | +0.0091 | 0.05 | yes |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | tt | 0.9427 | 0.9427 | +0 | 1 % | yes |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | slow_cold | 0.9399 | 0.9399 | +0 | 1 % | yes |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | fast_hot | 0.9483 | 0.9483 | +0 | 1 % | yes |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | slow_cold | 0.96 to 1.023 | 0.9558 to 1.032 |  | 1 % |  |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | fast_hot | 0.9883 to 1.026 | 0.99 to 1.034 |  | 1 % |  |
+| Gain at 1 kHz with INT1's schematic and its wire-load estimate | tt | -0.1595 | -0.1595 | +0 | 0.01 | yes |
+| INT1 output common mode, mean over the record, from vcm | tt | 33.33 | 50.94 | +17.61 | 1 | no |
+| INT1 output common mode, mean over the record, from vcm | slow_cold | 40.73 | 52.67 | +11.94 | 1 | no |
+| INT1 output common mode, mean over the record, from vcm | fast_hot | 25.95 | 50.52 | +24.57 | 1 | no |
+| INT2 output common mode, mean over the record, from vcm | tt | 7.623 | 7.011 | -0.612 | 1 | yes |
+| INT2 output common mode, mean over the record, from vcm | slow_cold | 6.978 | 6.69 | -0.288 | 1 | yes |
+| INT2 output common mode, mean over the record, from vcm | fast_hot | 9.284 | 9.011 | -0.273 | 1 | yes |
+| INT3 output common mode, mean over the record, from vcm | tt | 6.681 | 6.114 | -0.567 | 1 | yes |
+| INT3 output common mode, mean over the record, from vcm | slow_cold | 6.797 | 6.435 | -0.362 | 1 | yes |
+| INT3 output common mode, mean over the record, from vcm | fast_hot | 7.206 | 6.249 | -0.957 | 1 | yes |
+| INT1 output common mode, largest excursion from vcm over the record | tt | 82.85 | 87.01 | +4.16 | 1 | no |
+| INT1 output common mode, largest excursion from vcm over the record | slow_cold | 85.05 | 85.74 | +0.69 | 1 | yes |
+| INT1 output common mode, largest excursion from vcm over the record | fast_hot | 81.48 | 89.66 | +8.18 | 1 | no |
+| INT2 output common mode, largest excursion from vcm over the record | tt | 38.02 | 35.12 | -2.9 | 1 | no |
+| INT2 output common mode, largest excursion from vcm over the record | slow_cold | 29.1 | 26.63 | -2.47 | 1 | no |
+| INT2 output common mode, largest excursion from vcm over the record | fast_hot | 48.76 | 45.98 | -2.78 | 1 | no |
+| INT3 output common mode, largest excursion from vcm over the record | tt | 20.45 | 20.3 | -0.15 | 1 | yes |
+| INT3 output common mode, largest excursion from vcm over the record | slow_cold | 16.4 | 16.16 | -0.24 | 1 | yes |
+| INT3 output common mode, largest excursion from vcm over the record | fast_hot | 25.18 | 25.01 | -0.17 | 1 | yes |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | tt | 33.3 | 51.03 | +17.73 | 1 | no |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | slow_cold | 40.73 | 52.79 | +12.06 | 1 | no |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | fast_hot | 25.93 | 50.55 | +24.62 | 1 | no |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | tt | 9.679 | 9.387 | -0.292 | 1 | yes |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | slow_cold | 8.815 | 8.657 | -0.158 | 1 | yes |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | fast_hot | 11.27 | 11.08 | -0.19 | 1 | yes |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | tt | 10.33 | 10.1 | -0.23 | 1 | yes |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | slow_cold | 9.671 | 9.501 | -0.17 | 1 | yes |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | fast_hot | 11.08 | 10.56 | -0.52 | 1 | yes |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | tt | -12.34 to +12.39 | -12.57 to +16.4 |  | 0.05 |  |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | slow_cold | -11.77 to +11.79 | -11.99 to +15.63 |  | 0.05 |  |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | fast_hot | -12.75 to +12.89 | -12.96 to +16.93 |  | 0.05 |  |
+
+The rows the step control could move on the same design were compared on the same design before
+the decoupling capacitors (trials above): tones at tt, powerup at three corners, the trim records
+and the psrr floor, each within the tolerances. SAME_DESIGN_TONES
