@@ -803,4 +803,11 @@ Printed by `python3 python/compare_tables.py --judged OLD NEW`, OLD the datashee
 
 The rows the step control could move on the same design were compared on the same design before
 the decoupling capacitors (trials above): tones at tt, powerup at three corners, the trim records
-and the psrr floor, each within the tolerances. SAME_DESIGN_TONES
+and the psrr floor, each within the tolerances. On the design of 321b369, tones at the three corners with the old step
+control (filter_bench.inc alone, a 100 ns cap; a copy of the tree, `signoff sim
+signoff/tusladder.toml tones --corner tt,slow_cold,fast_hot -j 3`, 25 Dec 2026) against the CI
+run: gain equal to the digit printed, attenuation within 0.0004 dB, THD within 0.22 dB (-83.98 /
+-84.73 / -81.63 dB against -83.95 / -84.95 / -81.43), power within 0.0001 mW, every common-mode
+figure within 0.87 mV; 47.9 core-minutes against 25.8. So the THD of -84 and -81 dB at tt and
+fast_hot (-87.2 and -84.5 in the run of 7690679) and INT1's common mode of 50-53 mV come with the
+design, not with the step control: the R13 layout and capacitors, where they first appeared.
