@@ -810,4 +810,7 @@ run: gain equal to the digit printed, attenuation within 0.0004 dB, THD within 0
 -84.73 / -81.63 dB against -83.95 / -84.95 / -81.43), power within 0.0001 mW, every common-mode
 figure within 0.87 mV; 47.9 core-minutes against 25.8. So the THD of -84 and -81 dB at tt and
 fast_hot (-87.2 and -84.5 in the run of 7690679) and INT1's common mode of 50-53 mV come with the
-design, not with the step control: the R13 layout and capacitors, where they first appeared.
+design changes since (R13's layout and capacitors, R15's switches), not with the step control.
+INT1's common mode was already at 52.6 mV before R15 (tt, the psrr deck with no ripple, 24
+periods, output common mode about 50 mV above vcm from period 12 on); which of the two moved the THD
+was not run apart.
