@@ -720,6 +720,12 @@ before and after in each comparison), 25 Dec 2026.
   margin over the estimate's own spread (about 13 % on a sigma from 30 samples). Not mended: the
   fix is a larger OTA offset budget in area (input pair, folding sources), which the drawn INT1
   carries too. Listed in signoff/pending; the trim range still covers it with the comparator's part.
+- **The trim bench's comparator passes under trtol 20, tried and not kept.** With trtol 20, breakpoints 3-4 ns
+  after each strobe edge and the first pass's grid over +-12 mV (7 levels, a subset of the +-16 mV
+  grid, so the same brackets), `signoff sim signoff/tusladder.toml trim --corner slow_cold,fast_hot
+  --samples 5 -j 7` on a copy of 321b369 took 66.1 core-minutes against the CI run's 70.3; nine
+  samples read the same thresholds (within 0.001 mV) and codes, but fast_hot sample 4's swap-high
+  threshold moved by one bisection step (+0.376 to +0.125 mV). The passes keep their settings.
 
 ### The final CI run against that of 7690679 (R17)
 
