@@ -726,6 +726,11 @@ before and after in each comparison), 25 Dec 2026.
   --samples 5 -j 7` on a copy of 321b369 took 66.1 core-minutes against the CI run's 70.3; nine
   samples read the same thresholds (within 0.001 mV) and codes, but fast_hot sample 4's swap-high
   threshold moved by one bisection step (+0.376 to +0.125 mV). The passes keep their settings.
+- **psrr's record from period 16 or 12, read again on the CI run's records, not kept.** Fitting 64
+  periods from period 16 (and 12) of the ten 84-period records of the CI run of 321b369 moved the
+  figure by -0.28 to -1.55 dB (-0.69 to -2.02 dB) against the record from period 20, beyond the
+  1 dB the comparison allows: the settling that the ladder's modes leave out lasts to period 20 on
+  the drawn INT1 at slow_cold and fast_hot too.
 
 ### The final CI run against that of 7690679 (R17)
 
