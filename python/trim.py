@@ -69,9 +69,11 @@ class TrimError(blockrun.RunError):
 
 # DECKS
 
-def bench(title, header, netlist, code, start):
-    """The whole filter as the bench drives it during calibration, up to its comparator strobes.
-    Every deck of one sample shares these lines, so the kit draws the same mismatch in each."""
+def bench(title, header, netlist, code, start, moves=()):
+    """The whole filter as the bench drives it during calibration, up to its comparator strobes,
+    the trim code at `code` and moved to each (time, code) of `moves`, as tus_cal moves it (15 ns
+    edges at the 1.2 V logic's levels). Every deck of one sample shares these lines, so the kit
+    draws the same mismatch in each."""
     v1, i2, v3 = start
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/filter_bench.inc",
@@ -79,7 +81,15 @@ def bench(title, header, netlist, code, start):
              "vdd avdd 0 {vdd}", "vsp sinp 0 1.5", "vsn sinn 0 1.5",
              "* input held at vcm through the hold mux, as during calibration",
              "vhold cal_hold 0 {vddl}"]
-    lines += [f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}" for k in range(5, -1, -1)]
+    for k in range(5, -1, -1):
+        if not moves:
+            lines.append(f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}")
+            continue
+        corners, last = ["0 {vddl*%d}" % ((code >> k) & 1)], code
+        for t, new_code in moves:
+            corners += [f"{t:.9g} {{vddl*{(last >> k) & 1}}}", f"{t + 15e-9:.9g} {{vddl*{(new_code >> k) & 1}}}"]
+            last = new_code
+        lines.append(f"vt{k} trim{k} 0 pwl(" + " ".join(corners) + ")")
     # the level shifters' states at t = 0 as guesses: from all-zero guesses the operating point went NaN
     shifters = [(f"xls{k}", f"t{k}", (code >> k) & 1) for k in range(5, -1, -1)]
     shifters += [("xlsh", "hold", 1), ("xlsc", "cclk", 0), ("xlss", "swap", 0)]
@@ -118,18 +128,9 @@ def deck(header, netlist, code, start, periods, steps=()):
     transient, the code moved mid-phi1 of the step's first period."""
     codes = [code] + [c for c, _ in steps]
     bounds = np.cumsum([0, periods] + [n for _, n in steps])
+    moves = [(bounds[j] * T + T_MIDPHI1, codes[j]) for j in range(1, len(codes))]
     lines = bench(f"trim: whole filter, one mismatch sample, code{'s' if steps else ''} "
-                  f"{', '.join(str(c) for c in codes)}", header, netlist, code, start)
-    if steps:
-        # the trim bits as tus_cal drives them, 15 ns edges at the 1.2 V logic's levels
-        moves = [bounds[j] * T + T_MIDPHI1 for j in range(1, len(codes))]
-        for k in range(5, -1, -1):
-            corners = [f"0 {{vddl*{(code >> k) & 1}}}"]
-            for j, t in enumerate(moves, 1):
-                corners += [f"{t:.9g} {{vddl*{(codes[j - 1] >> k) & 1}}}",
-                            f"{t + 15e-9:.9g} {{vddl*{(codes[j] >> k) & 1}}}"]
-            at = lines.index(f"vt{k} trim{k} 0 {{vddl*{(code >> k) & 1}}}")
-            lines[at] = f"vt{k} trim{k} 0 pwl(" + " ".join(corners) + ")"
+                  f"{', '.join(str(c) for c in codes)}", header, netlist, code, start, moves)
     lines.append(f".include {ROOT}/benches/filter_steps.inc")
     # cmp_clk: a strobe in period 2 sets the latch (DR7), then each record's strobes, mid-phi2;
     # cmp_swap changes 1 us into phi1 of the strobe's period.
@@ -137,7 +138,7 @@ def deck(header, netlist, code, start, periods, steps=()):
                           for p, sw in schedule(bounds[j + 1] - bounds[j])[1]]
     clk, swap, last, edges = ["0 0"], ["0 0"], "0", []
     # the level shifters of the trim bits flip where the code moves, as the comparator's do
-    edges += [bounds[j] * T + T_MIDPHI1 for j in range(1, len(codes))]
+    edges += [t for t, _ in moves]
     for period, swapped in strobes:
         t0 = (period + 0.75) * T
         edges += [t0, t0 + 0.2 * T]
