@@ -10,9 +10,13 @@ that of 7690679):
 
 --judged prints only the quantities that have a tolerance.
 """
+import os
 import sys
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet_table  # noqa: E402
+
+CORNERS = datasheet_table.CORNERS
 # (words in the quantity, tolerance, relative?)
 TOLERANCES = [("Gain at 1 kHz", 0.01, False), ("Attenuation at 12 kHz", 0.1, False), ("THD", 2.0, False),
               ("Rejection of 100 mV", 1.0, False), ("output offset", 0.05, False),
@@ -21,12 +25,8 @@ TOLERANCES = [("Gain at 1 kHz", 0.01, False), ("Attenuation at 12 kHz", 0.1, Fal
 
 
 def table(path):
-    rows = {}
-    for line in open(path):
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) == 7 and cols[0] not in ("quantity",) and not cols[0].startswith("---"):
-            rows[cols[0]] = cols[3:6]
-    return rows
+    """The tt, slow_cold and fast_hot cells of each row of the results table."""
+    return {quantity: cols[2:5] for quantity, cols in datasheet_table.results_table(path).items()}
 
 
 def tolerance(quantity):

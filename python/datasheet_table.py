@@ -63,14 +63,25 @@ def cell(row, found):
     return number(max(values) if "max" in row else min(values))
 
 
-def sources(datasheet):
-    """The 'from' column of the datasheet's results table, by the row's words."""
-    found = {}
-    for line in open(datasheet):
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) == 7 and cols[0] not in ("quantity", "---"):
-            found[cols[0]] = cols[6]
-    return found
+HEADER = "| quantity | limit | unit | tt | slow_cold | fast_hot | from |"
+
+
+def results_table(path):
+    """The rows of a results table of the datasheet's form (the table under HEADER), by the
+    row's words: [limit, unit, tt, slow_cold, fast_hot, from]."""
+    rows, inside = {}, False
+    for line in open(path):
+        line = line.strip()
+        if line == HEADER:
+            inside = True
+        elif inside and not line.startswith("|"):
+            break
+        elif inside and not line.startswith("|---"):
+            cols = [c.strip() for c in line.strip("|").split("|")]
+            rows[cols[0]] = cols[1:]
+    if not rows:
+        raise SystemExit(f"{path}: no results table")
+    return rows
 
 
 def trim_table(folder):
@@ -102,8 +113,8 @@ def main(argv):
         for entry in csv.DictReader(handle):
             corner = re.split(r"[ ,]", entry["where"])[0]
             lines.setdefault((entry["row"], corner), []).append((entry["where"], float(entry["value"])))
-    origin = sources(datasheet)
-    print("| quantity | limit | unit | tt | slow_cold | fast_hot | from |")
+    origin = {quantity: cols[5] for quantity, cols in results_table(datasheet).items()}
+    print(HEADER)
     print("|---|---|---|---|---|---|---|")
     missing = []
     for row in rows_of(config):
