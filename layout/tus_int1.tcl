@@ -598,8 +598,37 @@ proc tap {row x yrow model wellnet} {
 
 # items: {name model nets params}; params may carry parts (pieces the device is cut into) and
 # fingers (of each piece)
+# The longest piece of one device between taps: a device of many long fingers is cut into pieces
+# of whole fingers, each within TIE_DISTANCE_UM of python/layout_rules.py (LU.b, 20 um) of the taps
+# that mos_row puts between them (the OTA's folding sinks, 40u/8u in eight fingers).
+set piece_um 12.0
+proc pieces {items} {
+    global piece_um
+    set out {}
+    foreach item $items {
+        set params [lindex $item 3]
+        set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+        set l [microns [dict get $params l]]
+        if {[dict exists $params parts] || $ng < 2 || $ng * ($l + 1.0) <= $piece_um} {
+            lappend out $item
+            continue
+        }
+        # the fewest pieces of equal whole fingers that fit
+        for {set parts 2} {$parts <= $ng} {incr parts} {
+            if {$ng % $parts == 0 && ($ng / $parts) * ($l + 1.0) <= $piece_um} break
+        }
+        if {$parts > $ng} {set parts $ng}
+        dict set params parts $parts
+        dict set params fingers [expr {$ng / $parts}]
+        lset item 3 $params
+        for {set k 0} {$k < $parts} {incr k} {lappend out $item}
+    }
+    return $out
+}
+
 proc mos_row {row items model wellnet} {
     global device_gap y xright top
+    set items [pieces $items]
     set nets [list $wellnet]
     foreach item $items {lappend nets {*}[lrange [lindex $item 2] 0 2]}
     set yrow [expr {[channel $row $nets $y] + 0.8}]

@@ -106,7 +106,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=p149 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 -130 0 1 {name=p150 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 -100 0 1 {name=p151 sig_type=std_logic lab=tail}
 T {input common mode vcm = 1.5 V; tail node 2.21 / 2.32 / 2.43 V (ff / tt / ss)} 700 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MPTP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MPTP l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -470 0 1 {name=p152 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1680 -500 0 0 {name=p153 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1720 -530 0 1 {name=p154 sig_type=std_logic lab=avdd}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1680 -100 0 0 {name=p161 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1720 -70 0 1 {name=p162 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 1720 -100 0 1 {name=p163 sig_type=std_logic lab=vss}
 T {MNKP, MNKN: NMOS cascodes at 5 uA, gm ro ~ 110, Vdsat 0.16 V: outputs reach 0.5 V} 1810 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MNSP l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MNSP l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=p164 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 1680 100 0 0 {name=p165 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1720 130 0 1 {name=p166 sig_type=std_logic lab=vss}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1680 300 0 0 {name=p169 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1720 330 0 1 {name=p170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 300 0 1 {name=p171 sig_type=std_logic lab=vss}
 T {MNCP, MNCN: CMFB sink 5 uA, gate cmfb; also takes the trim DAC's common current} 1810 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -500 0 0 {name=MPTN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -500 0 0 {name=MPTN l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -470 0 1 {name=p172 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2580 -500 0 0 {name=p173 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2620 -530 0 1 {name=p174 sig_type=std_logic lab=avdd}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 2620 -130 0 1 {name=p180 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2580 -100 0 0 {name=p181 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2620 -70 0 1 {name=p182 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 2620 -100 0 1 {name=p183 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 100 0 0 {name=MNSN l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 100 0 0 {name=MNSN l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=p184 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 2580 100 0 0 {name=p185 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 2620 130 0 1 {name=p186 sig_type=std_logic lab=vss}
