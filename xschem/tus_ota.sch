@@ -111,7 +111,7 @@ C {lab_pin.sym} 1720 -470 0 1 {name=p152 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1680 -500 0 0 {name=p153 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1720 -530 0 1 {name=p154 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1720 -500 0 1 {name=p155 sig_type=std_logic lab=avdd}
-T {MPTP, MPTN: 2 x 2.5 = 5 uA output branch; Vdsat 0.17 V} 1810 -530 0 0 0.25 0.25 {}
+T {MPTP, MPTN: output branch, 40u/4u = the W/L of 20u/2u at four times its area: their share of the input offset halves (filter_offset_3sigma); 4.7 uA at tt (L = 4u against MPB's 2u); Vdsat 0.17 V} 1810 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MPKP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -270 0 1 {name=p156 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1680 -300 0 0 {name=p157 sig_type=std_logic lab=vcp}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1720 70 0 1 {name=p164 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 1680 100 0 0 {name=p165 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1720 130 0 1 {name=p166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=p167 sig_type=std_logic lab=vss}
-T {MNSP, MNSN: fixed sink 10 uA; L = 4u for 1/f and ro; Vdsat 0.21 V} 1810 70 0 0 0.25 0.25 {}
+T {MNSP, MNSN: fixed sink 10 uA; 40u/8u = the W/L of 20u/4u at four times its area, so the current (4 x MND) and Vdsat (0.21 V) stay and their share of the input offset halves (filter_offset_3sigma); L = 8u for 1/f and ro} 1810 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 300 0 0 {name=MNCP l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=p168 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 1680 300 0 0 {name=p169 sig_type=std_logic lab=cmfb}
