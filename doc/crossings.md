@@ -37,29 +37,29 @@ are the systematic part only.
 | bench | row: figure, limit | ss_cold_hivdd | ff_hot_lovdd | ss_passive_bcs | ff_passive_wcs | met |
 |---|---|---|---|---|---|---|
 | clkbuf | clock_nonoverlap: clk_nonoverlap_ns >= 50 ns | 87.74 | 88.13 | 87.51 | 88.41 | met |
-| clkbuf | (no row) clk_edge_ns / clk_skew_ns | 2.63 / 0.29 | 2.75 / 0.21 | 2.97 / 0.36 | 2.34 / 0.12 |  |
+| clkbuf | (no row) clk_edge_ns / clk_skew_ns | | 2.63 / 0.29 | 2.75 / 0.21 | 2.97 / 0.36 | 2.34 / 0.12 |  |
 | comp | comp_decisions: comp_ok >= 1 | 1 | 1 | 1 | 1 | met |
-| comp | (no row) lsup_delay_ns / comp_kick_mv | 4.75 / 3.40 | 2.45 / 2.47 | 4.50 / 2.37 | 2.16 / 3.54 |  |
-| comp_noise | comp_noise: comp_noise_mv <= 0.3 mV | 0.107 | 0.152 | 0.123 | 0.136 | met |
-| comp_offset | comp_offset_3sigma: 3 sigma of 30 samples within +-8 mV (not judged) | 0.008 | -0.008 | 0.008 | -0.008 | no mismatch: bisection's last step |
+| comp | (no row) lsup_delay_ns / comp_kick_mv | | 4.75 / 3.56 | 2.45 / 2.80 | 4.50 / 2.61 | 2.16 / 3.78 |  |
+| comp_noise | comp_noise: comp_noise_mv <= 0.3 mV | | 0.096 | 0.130 | 0.109 | 0.119 | met |
+| comp_offset | comp_offset_3sigma: 3 sigma of 30 samples within +-8 mV (not judged) | | -0.016 | -0.016 | 0.016 | -0.016 | no mismatch: bisection's last step |
 | startup | startup: bias_ratio 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | met (ss_passive_bcs after the bench mend below) |
-| startup | (no row) ib_intended_ua | 1.785 | 3.424 | 2.403 | 2.549 |  |
-| trimdac | trim_step: step_mv 0.9 to 1.1 mV | 0.931 | 0.956 | 0.954 | 0.933 | met |
-| trimdac | trim_range: range_mv >= 28 mV | 29.30 | 30.10 | 30.05 | 29.39 | met |
-| trimdac | trim_monotonic: min_step_mv >= 0.1 mV | 0.929 | 0.949 | 0.953 | 0.930 | met |
-| dacloop | dac_loop: overshoot <= 0.2 | 0.108 | 0.098 | 0.120 | 0.088 | met |
-| stability | pm_dm: pm_dm_deg >= 60, worst OTA | 90.4 | 91.1 | 91.0 | 90.7 | met |
-| stability | pm_cm: pm_cm_deg >= 45, worst OTA | 89.8 | 90.0 | 90.0 | 89.9 | met |
-| stability | ota_gain: a0_db >= 60 dB, worst OTA | 80.23 | 80.82 | 80.47 | 80.60 | met |
-| offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | 0.465 | 0.478 | 0.477 | 0.467 | no mismatch: systematic part |
-| noise | noise: noise_uv <= 150 uV, per-phase estimate (R16) | 91.96 | 124.24 | 98.98 | 115.21 | met |
-| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | 0 | 0.0001 | 0.0001 | 0.0001 | met |
+| startup | (no row) ib_intended_ua | | 1.785 | 3.424 | 2.403 | 2.549 |  |
+| trimdac | trim_step: step_mv 0.9 to 1.1 mV | | 0.930 | 0.956 | 0.954 | 0.933 | met |
+| trimdac | trim_range: range_mv >= 28 mV | | 29.28 | 30.10 | 30.05 | 29.39 | met |
+| trimdac | trim_monotonic: min_step_mv >= 0.1 mV | | 0.925 | 0.949 | 0.953 | 0.930 | met |
+| dacloop | dac_loop: overshoot <= 0.2 | | 0.108 | 0.098 | 0.120 | 0.088 | met |
+| stability | pm_dm: pm_dm_deg >= 60, worst OTA | | 90.3 | 91.0 | 90.9 | 90.6 | met |
+| stability | pm_cm: pm_cm_deg >= 45, worst OTA | | 89.6 | 89.8 | 89.8 | 89.7 | met |
+| stability | ota_gain: a0_db >= 60 dB, worst OTA | | 83.61 | 84.18 | 83.78 | 84.00 | met |
+| offset | filter_offset_3sigma: 3 sigma of 30 samples within +-15 mV (not judged) | | 0.465 | 0.478 | 0.477 | 0.467 | no mismatch: systematic part |
+| noise | noise: noise_uv <= 150 uV, per-phase estimate (R16) | | 87.91 | 119.38 | 95.24 | 110.00 | met |
+| int1 | int1_overshoot: overshoot_pct <= 8 %, extracted layout | | 0 | 0 | 0 | 0 | met |
 
 All block rows are met at all four crossings. The figures are from `make crossings` at commit
-6cabca4 (trim DAC R1 336 um, INT1's layout with its quiet nets in groups between vss tracks). The
-noise row is from the per-phase noise estimate (review R16), `signoff sim crossings/crossings.toml
-noise --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs --samples 0 -j 1` at commit
-96c9dbf, 2026-12-25; `make crossings` at 6cabca4, before R16, read 92.45 / 121.59 / 96.76 / 115.86 uV.
+4f87ae0 (2026-12-25: the OTA's folding sinks 40u/8u and output-branch sources 40u/4u, INT1's layout
+from the same script with long devices cut into pieces between taps), with the per-phase noise
+estimate (review R16). At 6cabca4, before that change, the OTA's gain read 80.23-80.82 dB and the
+noise 91.96 / 124.24 / 98.98 / 115.21 uV (the estimate at 96c9dbf).
 
 ## What the crossings showed
 
@@ -70,8 +70,9 @@ noise --corner ss_cold_hivdd,ff_hot_lovdd,ss_passive_bcs,ff_passive_wcs --sample
   under test at 0 V of supply (every node at 0 V, as before) and the reference steered into its
   intended state by .nodeset. bias_ratio reads 1.000 at tt, slow_cold, fast_hot and all four
   crossings; the intended currents (1.76-3.46 uA) are those of the old bench where it ran.
-- The integrated noise is highest at ff_hot_lovdd, 124.24 uV (per-phase estimate, R16; 121.59 uV
-  before), within 150 uV: fast and hot with the small capacitors of bcs, as at fast_hot.
+- The integrated noise is highest at ff_hot_lovdd, 119.38 uV (per-phase estimate, R16; 124.24 uV
+  with the OTA's 20u/4u sinks), within 150 uV: fast and hot with the small capacitors of bcs, as at
+  fast_hot.
 - The up level shifter is slowest at ss_cold_hivdd, 4.75 ns, against a half period of 3.9 us.
 - INT1's overshoot was 1.20 % at ss_cold_hivdd on the layout of commit ddc6e58 (a peak 1.9 mV over
   the settled 157 mV step; cause not isolated) and is 0 there on the layout of 6cabca4, whose
