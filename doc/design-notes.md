@@ -720,6 +720,39 @@ before and after in each comparison), 25 Dec 2026.
   margin over the estimate's own spread (about 13 % on a sigma from 30 samples). Not mended: the
   fix is a larger OTA offset budget in area (input pair, folding sources), which the drawn INT1
   carries too. Listed in signoff/pending; the trim range still covers it with the comparator's part.
+- **filter_offset_3sigma mended: the OTA's folding sinks and output-branch sources in four times
+  the area.** Over 200 fixed-seed samples at tt (`signoff sim signoff/tusladder.toml offset
+  --corner tt --samples 200 -j 8`) the old OTA's filter offset had sigma 4.52 mV, 3 sigma -12.81 /
+  +14.32 mV about the mean: the 30-sample misses above were draws of a design at its bound. In a
+  folded cascode each current source adds its dVt times gm_source / gm_input to the input offset;
+  a longer source at the same current lowers both its dVt (area) and its gm (W/L). Tried, on the
+  same 200 samples:
+  - sinks MNS 20u/8u, sources MPT 20u/4u, CMFB sinks MNC 10u/8u: sigma 2.87 mV. Not kept: halving
+    W/L at the same gate voltage halves the currents against MND's and MPB's diodes, so the OTA sat
+    on another operating point (cmfb 70 mV above vbref to make up the sinks' current), and the
+    drawn INT1's step overshot 15-17 % on the extraction (limit 8 %; 0 % on the schematic). The
+    extracted step showed INT1's output common mode 0.16 V above vcm within the short deck, and the
+    folding node of the starved side at 1.8 V during the slew.
+  - MNS 20u/8u and MNC 10u/8u: sigma 3.27; MNS 20u/8u alone: sigma 4.22 mV (MNC's share is large);
+    both with the same current-ratio error; the extracted overshoot 8-17 % and 12 % at slow_cold.
+  - Kept: MNS 40u/8u and MPTP/MPTN 40u/4u, the W/L of 20u/4u and 20u/2u at four times the area, so
+    the currents (MNS 10.44 uA against MND 2.54 uA at tt; MPTP 4.67 uA, 7 % under 5 uA with L = 4u
+    against MPB's 2u) and the overdrives stay. Sigma 3.38 mV over the 200 samples, 3 sigma -9.41 /
+    +10.87 mV. The 30-sample row: -9.64 / +11.70 (tt), -9.25 / +11.21 (slow_cold), -9.94 / +12.07
+    mV (fast_hot) against +-15 (`signoff sim signoff/tusladder.toml offset --corner
+    tt,slow_cold,fast_hot --samples 30 -j 4`, commit 4f87ae0). MNC stays 10u/4u: four times its area
+    would put some 0.7 pF of gate on cmfb against Cc's 0.19 pF.
+  Side effects on the same tree (`signoff sim ... --corner tt,slow_cold,fast_hot`): OTA gain 83.6 to
+  84.6 dB (80.2-81.1), phase margins 90.5 / 89.7 degrees worst (differential / common mode), noise
+  87.96 / 119.34 uV worst (124.2), trim DAC step 0.939-0.948 mV; tones: THD -83.77 / -85.06 /
+  -80.99 dB, gain -0.1505 / -0.1513 / -0.15 dB (tt / slow_cold / fast_hot). INT1's mean output
+  common mode at tt is now 1.80 mV from vcm, which signoff read as not printed in mV; the tones and
+  powerup benches now name their common-mode figures in as_printed (signoff/tusladder.toml).
+  The layout: the 40u/8u sinks in one piece of eight 8 um fingers put n+ diffusion 40.9 um from a
+  substrate tie (python/layout_rules.py, LU.b, 20 um; the clean layout failed the fault test's
+  precondition). layout/tus_int1.tcl now cuts a device of long fingers into pieces of whole fingers
+  of at most 12 um, with taps between them (worst 13.8 um). `signoff run signoff/tus_int1.toml`:
+  SIGNOFF PASS, overshoot 0 %, glitch 0.54-0.65 mV, recovery 0.30-0.37 us.
 - **The trim bench's comparator passes under trtol 20, tried and not kept.** With trtol 20, breakpoints 3-4 ns
   after each strobe edge and the first pass's grid over +-12 mV (7 levels, a subset of the +-16 mV
   grid, so the same brackets), `signoff sim signoff/tusladder.toml trim --corner slow_cold,fast_hot
