@@ -733,8 +733,9 @@ before and after in each comparison), 25 Dec 2026.
     drawn INT1's step overshot 15-17 % on the extraction (limit 8 %; 0 % on the schematic). The
     extracted step showed INT1's output common mode 0.16 V above vcm within the short deck, and the
     folding node of the starved side at 1.8 V during the slew.
-  - MNS 20u/8u and MNC 10u/8u: sigma 3.27; MNS 20u/8u alone: sigma 4.22 mV (MNC's share is large);
-    both with the same current-ratio error; the extracted overshoot 8-17 % and 12 % at slow_cold.
+  - MNS 20u/8u and MNC 10u/8u: sigma 3.27 mV, extracted overshoot 17.2 % at slow_cold and 8.4 % at
+    tt; MNS 20u/8u alone: sigma 4.22 mV (MNC's share is large), overshoot 11.9 % at slow_cold. Both
+    carry the same current-ratio error.
   - Kept: MNS 40u/8u and MPTP/MPTN 40u/4u, the W/L of 20u/4u and 20u/2u at four times the area, so
     the currents (MNS 10.44 uA against MND 2.54 uA at tt; MPTP 4.67 uA, 7 % under 5 uA with L = 4u
     against MPB's 2u) and the overdrives stay. Sigma 3.38 mV over the 200 samples, 3 sigma -9.41 /
