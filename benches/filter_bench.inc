@@ -29,11 +29,21 @@ cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 
 * INITIAL STATE
-* Virtual grounds and CMFB gates have no DC path in the phase at t = 0; they start at their
-* steady-state levels. The outputs start on the differential states v1ic, i2ic, v3ic of the deck.
+* Virtual grounds have no DC path in the phase at t = 0; they start at vcm. The outputs start on
+* the differential states v1ic, i2ic, v3ic of the deck.
 .ic v(xdut.xint1.gp)=1.5 v(xdut.xint1.gn)=1.5 v(xdut.xint2.gp)=1.5 v(xdut.xint2.gn)=1.5
 + v(xdut.xint3.gp)=1.5 v(xdut.xint3.gn)=1.5
-+ v(xdut.xint1.cmfb)=0.85 v(xdut.xint2.cmfb)=0.85 v(xdut.xint3.cmfb)=0.85
+* Not part of the circuit: each CMFB gate tied to its OTA's vbref for the operating point, through
+* a switch that opens 2 ns after t = 0. In the steady state no charge moves between a CMFB's Cs and
+* Cc, so cmfb - outcm = vbref - vcm, less the switches' charge (cmfb 2-17 mV under vbref at tt),
+* and each Cc starts near its settled charge. From a fixed 0.85 V on the gates the output common
+* modes began 120 to 160 mV low and fell by 2/3 a period, and 24-period trim records read up to
+* 0.125 mV off a 48-period record (doc/design-notes.md).
+vtie tie 0 pwl(0 1 1n 1 2n 0)
+.model swtie sw vt=0.5 vh=0.1 ron=1k roff=1e18
+stie1 xdut.xint1.cmfb xdut.xint1.vbref tie 0 swtie
+stie2 xdut.xint2.cmfb xdut.xint2.vbref tie 0 swtie
+stie3 xdut.xint3.cmfb xdut.xint3.vbref tie 0 swtie
 .ic v(xdut.v1p)={1.5+v1ic/2} v(xdut.v1n)={1.5-v1ic/2} v(xdut.i2p)={1.5+i2ic/2}
 + v(xdut.i2n)={1.5-i2ic/2} v(outp)={1.5+v3ic/2} v(outn)={1.5-v3ic/2}
 

@@ -60,7 +60,7 @@ xl3n o3n 0 cap_cmim w=5.6u l=5.6u m=104
 ecm1 cm1 0 vol='v(vbr1) + (v(o1p) + v(o1n))/2 - v(vcm)'
 ecm2 cm2 0 vol='v(vbr2) + (v(o2p) + v(o2n))/2 - v(vcm)'
 ecm3 cm3 0 vol='v(vbr3) + (v(o3p) + v(o3n))/2 - v(vcm)'
-* Newton starts from the CMFB gates where the transient deck's .ic held them: without it, slow_cold
+* Newton starts from the CMFB gates at 0.85 V (near vbref at every corner): without it, slow_cold
 * sample 13 found no operating point (the bias went to nan through gmin and source stepping)
 .nodeset v(cm1)=0.85 v(cm2)=0.85 v(cm3)=0.85
 

@@ -7,7 +7,7 @@ PERIODS = {
     "tones": 160,
     "tones_schematic": 160,
     "psrr": 84,                 # 20 from the initial state, a record of 64 (python/psrr.py)
-    "trim": 80,                 # python/trim.py: mid-scale 24, then the code 24 and two steps of 16 in one transient; the comparator's passes come on top
+    "trim": 68,                 # python/trim.py: mid-scale 18, then the code 18 and two steps of 16 in one transient; the comparator's passes come on top
     "model": 36,                # python/model_bench.py's 12 kHz record; the model's own runs come on top
     "powerup": 64,
 }

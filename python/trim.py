@@ -21,10 +21,13 @@ SPAN = 12                                         # step records at the code +- 
 # The ladder's modes fall by only 0.89 and 0.94 a period, so a window's mean would need some 120
 # periods to settle to 0.1 %: the output from period 4 to the first strobe is fitted with a
 # constant and the three modes, and the constant is the settled output. The record at mid-scale
-# starts from zero, the others on the states it settled to plus the DAC's step. That does not
-# let them be shorter: the virtual grounds start at vcm whatever the OTAs' offsets, and the jump
-# in the first phi1 (0.6 to 0.7 mV at the output) rings on in every record.
-PERIODS = 24
+# starts from zero, the others on the states it settled to plus the DAC's step. What the modes
+# leave out is the common-mode loops' settling: with each CMFB's capacitors started on their
+# settled charge (benches/filter_bench.inc), the fit over periods 4 to 14 of an 18-period record
+# reads within 0.036 mV of a 48-period record's fit over periods 20 to 44 (four samples at
+# fast_hot and slow_cold); 24-period records with the CMFB gates started at 0.85 V were off by up
+# to 0.125 mV (doc/design-notes.md).
+PERIODS = 18
 FIRST_FIT = 4
 # The records 12 codes either side of the trimmed code follow the trimmed code's record in its own
 # transient: the code moves mid-phi1, as tus_cal moves it, from a settled state, so the filter
@@ -43,14 +46,18 @@ MARGIN = 0.25e-3
 # COMPARATOR OFFSET
 # Strobes on the filter's own comparator, its outputs forced through RF from vcm +- vd/2, the
 # clocks running on (they reach the comparator only through RF). Each pass is one transient
-# with the levels set in advance, swap low then swap high: the first a grid over +-SEARCH, each
-# next one POINTS levels inside the bracket that the last one found. Setting each level with
+# with the levels set in advance, swap low then swap high: the first the grid's points within
+# +-FIRST, one more the grid's points beyond it where a swap state found no bracket there, then
+# POINTS levels inside the bracket that the last pass found. Setting each level with
 # 'alter' at a stop of one transient stopped the fast_hot run with 'timestep too small'. A
 # strobe costs some 4 s of the whole filter, so the brackets end 0.25 mV wide.
 # The passes keep filter_bench.inc's step control without filter_steps.inc: under trtol 50 three of
 # five slow_cold samples moved a threshold by one bisection step (0.125 mV), and one code with it (R17).
 SEARCH = 16e-3
 GRID = 9                  # 4 mV apart
+# The comparator's offset rows put its thresholds within -4.9 / +6.2 mV (3 sigma of 30 samples at
+# each corner), so the grid's points beyond +-FIRST serve a rare sample and cost 8 of 30 strobes.
+FIRST = 8e-3
 POINTS = 3                # 1 mV, then 0.25 mV apart
 PASSES = 3
 RF = 1.0
@@ -185,12 +192,31 @@ def comp_deck(header, netlist, levels, name):
     return "\n".join(lines) + "\n"
 
 
+def grid_levels(inner):
+    """The grid's points within +-FIRST (inner) or beyond it, swap low then swap high."""
+    grid = [float(vd) for vd in np.linspace(-SEARCH, SEARCH, GRID)]
+    return [(swap, vd) for swap in (0, 1) for vd in grid if (abs(vd) <= FIRST * (1 + 1e-9)) == inner]
+
+
+def has_bracket(strobes, swap):
+    mine = [st for st in strobes if st[0] == swap]
+    above = [st for st in mine if (st[2] > 0.5 * st[3]) != swap]
+    return bool(above) and len(above) < len(mine)
+
+
+def widened(strobes):
+    """Whether the grid's points beyond +-FIRST have been strobed."""
+    return any(abs(vd) > FIRST + 0.5e-3 for _, vd, _, _ in strobes)
+
+
 def comp_levels(strobes):
-    """The (cmp_swap, vd) levels of the next pass: a grid for the first, then POINTS levels
-    evenly inside each swap state's bracket."""
+    """The (cmp_swap, vd) levels of the next pass: the grid's points within +-FIRST for the first,
+    the points beyond it if a swap state found no bracket, then POINTS levels evenly inside each
+    swap state's bracket."""
     if not strobes:
-        grid = np.linspace(-SEARCH, SEARCH, GRID)
-        return [(swap, float(vd)) for swap in (0, 1) for vd in grid]
+        return grid_levels(True)
+    if not widened(strobes) and not all(has_bracket(strobes, swap) for swap in (0, 1)):
+        return grid_levels(False)
     levels = []
     for swap in (0, 1):
         below, above = bracket(strobes, swap)
@@ -261,6 +287,19 @@ def bracket(strobes, swap):
     if max(below) >= min(above):
         raise TrimError(f"comparator offset: decisions with swap {swap} are not monotonic in the input")
     return max(below), min(above)
+
+
+def comp_search(strobe):
+    """The strobes of all passes; strobe(levels, n) runs pass n at the levels and returns its
+    strobes. PASSES passes, and one more where the grid is widened."""
+    strobes, n, passes = [], 0, PASSES
+    while n < passes:
+        levels = comp_levels(strobes)
+        if n and levels == grid_levels(False):
+            passes += 1
+        strobes += strobe(levels, n)
+        n += 1
+    return strobes
 
 
 def comp_thresholds(strobes):
@@ -400,15 +439,14 @@ def main():
         states = settled_states(mid)
 
         # the sample's own comparator
-        strobes = []
-        for n in range(PASSES):
-            levels = comp_levels(strobes)
+        def strobe(levels, n):
             name = f"trim_comp{n + 1}"
             log = blockrun.ngspice(folder, name, comp_deck(header, netlist, levels, name))
             same_draws(mid_draws, draws(log, f"{name}.log"), (f"trim{MID}.log", f"{name}.log"))
-            strobes += comp_strobes(measure.read_wrdata(os.path.join(folder, f"{name}.txt"),
-                                                        ["outp", "outn", "cmp_out", "dvdd"]), levels)
-        thresholds = comp_thresholds(strobes)
+            return comp_strobes(measure.read_wrdata(os.path.join(folder, f"{name}.txt"),
+                                                    ["outp", "outn", "cmp_out", "dvdd"]), levels)
+
+        thresholds = comp_thresholds(comp_search(strobe))
         # The model's comparator has one offset that the swap reverses; what the swap does not
         # reverse acts as an output offset that only the comparator sees, and the search trims
         # it in.

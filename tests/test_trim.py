@@ -224,16 +224,20 @@ def test_missing_cmp_out_fails(tmp_path):
 
 # COMPARATOR OFFSET
 
-def comparator(vos, common=0.0, misread=0.0, q=None, dvdd=1.08, passes=trim.PASSES):
-    """The strobes of all passes for a comparator that decides on vd + vos (swap low) and
-    -vd + vos (swap high), with a swap-independent shift `common` of both thresholds; the
-    differential read back is off the forced one by `misread`."""
-    strobes = []
-    for _ in range(passes):
-        for s, vd in trim.comp_levels(strobes):
+def comparator(vos, common=0.0, misread=0.0, q=None, dvdd=1.08, passes=None):
+    """The strobes of all passes (trim.comp_search) for a comparator that decides on vd + vos
+    (swap low) and -vd + vos (swap high), with a swap-independent shift `common` of both
+    thresholds; the differential read back is off the forced one by `misread`. `passes` lists
+    the number of levels in each pass, when given."""
+    def strobe(levels, n):
+        if passes is not None:
+            passes.append(len(levels))
+        found = []
+        for s, vd in levels:
             up = int((-(vd - common) if s else vd - common) + vos > 0)
-            strobes.append((s, vd + misread, dvdd * up if q is None else q, dvdd))
-    return strobes
+            found.append((s, vd + misread, dvdd * up if q is None else q, dvdd))
+        return found
+    return trim.comp_search(strobe)
 
 
 RESOLUTION = 2 * trim.SEARCH / (trim.GRID - 1) / (trim.POINTS + 1) ** (trim.PASSES - 1)
@@ -246,6 +250,19 @@ def test_comp_thresholds_known(vos, common):
     assert RESOLUTION == pytest.approx(0.25e-3)
     assert low == pytest.approx(-vos + common + 0.04e-3, abs=RESOLUTION)
     assert high == pytest.approx(vos + common + 0.04e-3, abs=RESOLUTION)
+
+
+def test_comp_search_passes():
+    # thresholds within +-FIRST: the inner grid and two refinements, 22 strobes
+    passes = []
+    comparator(2.5e-3, 0.3e-3, passes=passes)
+    assert passes == [10, 6, 6]
+    # a threshold beyond +-FIRST (swap high at +10.5 mV): the outer grid as a pass of its own
+    passes = []
+    low, high = trim.comp_thresholds(comparator(9.5e-3, 1.0e-3, passes=passes))
+    assert passes == [10, 8, 6, 6]
+    assert high == pytest.approx(10.5e-3, abs=RESOLUTION)
+    assert low == pytest.approx(-8.5e-3, abs=RESOLUTION)
 
 
 def test_expected_about_each_threshold():
@@ -288,16 +305,17 @@ def test_comp_thresholds_not_monotonic_fails():
 
 def test_comp_deck_levels_and_read_back(tmp_path):
     levels = trim.comp_levels([])
-    assert len(levels) == 2 * trim.GRID and levels[0] == (0, -trim.SEARCH) and levels[-1] == (1, trim.SEARCH)
+    inner = len(levels) // 2
+    assert inner == 5 and levels[0] == (0, -trim.FIRST) and levels[-1] == (1, trim.FIRST)
     text = trim.comp_deck("h.spice", "n.spice", levels, "trim_comp1")
     # swap rises once, between the last swap-low strobe and the first swap-high one
-    move = trim.T_FIRST + (trim.GRID - 1) * trim.T_EVERY + trim.T_MOVE
+    move = trim.T_FIRST + (inner - 1) * trim.T_EVERY + trim.T_MOVE
     assert f"vswap cmp_swap 0 pwl(0 0 {move:.9g} {{vddl*0}} {move + 20e-9:.9g} {{vddl*1}})" in text
-    assert f"{move + 20e-9:.9g} {-trim.SEARCH:.6g}" in text
+    assert f"{move + 20e-9:.9g} {-trim.FIRST:.6g}" in text
     # a record with cmp_out high only at strobe 3, the forced level read back
-    times = np.arange(0, trim.T_FIRST + 2 * trim.GRID * trim.T_EVERY, 10e-9)
+    times = np.arange(0, trim.T_FIRST + 2 * inner * trim.T_EVERY, 10e-9)
     strobe = np.clip(np.floor((times - trim.T_FIRST) / trim.T_EVERY), 0, None)
-    diff = -trim.SEARCH + strobe * 4e-3
+    diff = -trim.FIRST + strobe * 4e-3
     cmp = np.where(strobe == 3, 1.08, 0.0)
     path = tmp_path / "trim_comp1.txt"
     with open(path, "w") as f:
@@ -306,7 +324,7 @@ def test_comp_deck_levels_and_read_back(tmp_path):
             f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
     cols = measure.read_wrdata(str(path), ["outp", "outn", "cmp_out", "dvdd"])
     got = trim.comp_strobes(cols, levels)
-    assert [round(g[1] * 1e3, 6) for g in got[:4]] == [-16.0, -12.0, -8.0, -4.0]
+    assert [round(g[1] * 1e3, 6) for g in got[:4]] == [-8.0, -4.0, 0.0, 4.0]
     assert [g[2] for g in got[:5]] == [0.0, 0.0, 0.0, 1.08, 0.0]
 
 
