@@ -766,6 +766,39 @@ before and after in each comparison), 25 Dec 2026.
   1 dB the comparison allows: the settling that the ladder's modes leave out lasts to period 20 on
   the drawn INT1 at slow_cold and fast_hot too.
 
+- **The CMFB capacitors started on a wrong charge, and the trim records read it.** filter_bench.inc
+  held every CMFB gate at 0.85 V by .ic, where the gates settle within 2-17 mV of their OTA's vbref
+  (0.78 V at tt), so each Cc started some 70 mV off and the output common modes began 120-160 mV
+  low, falling by 2/3 a period (a 24-period deck at tt, commit 4f87ae0, printed each stage's common
+  mode at the end of phi1). Fix: for the operating point a switch ties each CMFB gate to its vbref
+  and opens 2 ns after t = 0 (a bench element, not part of the circuit); INT1's common mode then
+  starts within 0.4 mV of its settled value and INT2's and INT3's within 8 and 22 mV. What it did
+  to the figures (commit 4f87ae0 with and without the tie, same samples):
+  - trim, `signoff sim signoff/tusladder.toml trim --corner slow_cold,fast_hot --samples 5`: the
+    24-period records' offsets moved by up to -0.122 mV (fast_hot sample 5). A 48-period record at
+    mid-scale with the old start, fitted over periods 20 to 44, reads -0.438 / -1.123 / +0.108 /
+    -0.915 mV (fast_hot samples 2, 3, 5, slow_cold sample 3): the old 24-period records were off by
+    +0.089 / +0.102 / +0.125 / +0.017 mV, those with the tie by at most 0.009 mV. With the tie the
+    fit over periods 4 to 14 reads within 0.036 mV of the long records, so the mid-scale record and
+    the trimmed code's record now run 18 periods (from 24); over the ten samples the 18-period
+    bench (commit of this entry) reads within 0.035 mV of the 24-period one with the tie, codes
+    equal, steps within 0.11 %. One comparator threshold moved by a bisection step (fast_hot
+    sample 3, swap high, +1.125 to +1.374 mV; code 33 both): the comparator passes include
+    filter_bench.inc, and the old grid with the tie gave the same +1.375 mV.
+  - psrr at every corner, five samples (`signoff sim signoff/tusladder.toml psrr --corner
+    tt,slow_cold,fast_hot --samples 5 -j 4`): within 0.17 dB of the old start, record from period
+    20. From period 16 the tie's records moved by up to -0.99 dB and from period 12 by -1.46 dB:
+    the settling that the ladder's modes leave out is not the common mode's. A record without
+    ripple (tt sample 1) fits the modes from period 8 with a residual of 0.84 uV rms, so what
+    lasts to period 20 is the ripple's own turn-on through the loops; psrr keeps its 84 periods.
+- **The trim bench's comparator passes strobed a grid of 18 levels.** The comparator's offset rows
+  put its thresholds within -4.9 / +6.2 mV, and the first pass's 9 levels a swap state over
+  +-16 mV cost 8 strobes of 30 a sample on levels beyond +-8 mV. The first pass now strobes the
+  grid's 5 levels within +-8 mV (4 mV apart, the same points), and one more pass strobes the
+  levels beyond where a swap state found no bracket (tests/test_trim.py: a threshold at +10.5 mV
+  takes four passes and reads to a bisection step). On the ten trim samples the thresholds read
+  as with the old grid within 0.001 mV, apart from the tie's step above.
+
 ### The final CI run against that of 7690679 (R17)
 
 The issue asks for the final CI run's figures against those of 7690679, corner by corner, within
