@@ -791,6 +791,9 @@ before and after in each comparison), 25 Dec 2026.
     the settling that the ladder's modes leave out is not the common mode's. A record without
     ripple (tt sample 1) fits the modes from period 8 with a residual of 0.84 uV rms, so what
     lasts to period 20 is the ripple's own turn-on through the loops; psrr keeps its 84 periods.
+  - tones at tt (`signoff sim signoff/tusladder.toml tones --corner tt`): gain -0.1505 dB both,
+    attenuation 34.2752 against 34.2772 dB, THD -85.58 against -83.77 dB, power and the common-mode
+    figures equal to 0.001 mV; within the R17 comparison's tolerances.
 - **The trim bench's comparator passes strobed a grid of 18 levels.** The comparator's offset rows
   put its thresholds within -4.9 / +6.2 mV, and the first pass's 9 levels a swap state over
   +-16 mV cost 8 strobes of 30 a sample on levels beyond +-8 mV. The first pass now strobes the
