@@ -69,12 +69,14 @@ build/gds/tus_int1.gds: layout/tus_int1.tcl spice/tus_int1.sp build/xschem/tus_o
 	@grep -q "^tus_int1:" build/gds/tus_int1.log && test -s $@ || { grep -i error build/gds/tus_int1.log; echo "magic wrote no tus_int1.gds"; rm -f $@; exit 1; }
 
 # The drawn INT1 as the whole filter simulates it (signoff/tusladder.toml, extracted =): Magic's
-# extraction (signoff extract) with its parallel cap_cmim units as one instance each.
+# extraction (signoff extract) with its parallel cap_cmim units as one instance each
+# (tus_int1_mim.spice), then its parallel MOS fingers as one instance each.
 extracted: build/extracted/tus_int1_merged.spice
 
-build/extracted/tus_int1_merged.spice: build/gds/tus_int1.gds python/merge_mim.py
+build/extracted/tus_int1_merged.spice: build/gds/tus_int1.gds python/merge_mim.py python/merge_mos.py
 	signoff extract signoff/tus_int1.toml
-	python3 python/merge_mim.py build/extracted/tus_int1.spice $@
+	python3 python/merge_mim.py build/extracted/tus_int1.spice build/extracted/tus_int1_mim.spice
+	python3 python/merge_mos.py build/extracted/tus_int1_mim.spice $@
 
 # The layout plot in doc/ (committed).
 png: build/gds/tus_int1.gds
