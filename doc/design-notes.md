@@ -731,6 +731,28 @@ before and after in each comparison), 25 Dec 2026.
   figure by -0.28 to -1.55 dB (-0.69 to -2.02 dB) against the record from period 20, beyond the
   1 dB the comparison allows: the settling that the ladder's modes leave out lasts to period 20 on
   the drawn INT1 at slow_cold and fast_hot too.
+- **The drawn INT1's MOS fingers merged (kept).** Magic writes each drawn finger as its own
+  instance: 101 MOS instances in INT1, 258 in the whole filter's deck, each a PSP evaluation at every
+  step. python/merge_mos.py (run by `make extracted` after merge_mim.py) writes parallel fingers (same
+  model, gate, bulk, {drain, source}, w, l) as one instance with m, its ad, as, pd, ps the mean of the
+  fingers turned to one drain: 66 in INT1, 223 in the deck. Run: `signoff sim signoff/tusladder.toml
+  tones --corner C --out DIR`, no mismatch, commit 45ef317, 25 Dec 2026, against a copy of the
+  configuration whose `extracted =` is the cap merge alone (build/extracted/tus_int1_mim.spice); the
+  two runs of a corner side by side, with other sessions' runs on the machine. Every figure agreed:
+
+  | corner | gain dB | atten dB | THD dB | power mW | largest cm diff | user CPU s | points |
+  |---|---|---|---|---|---|---|---|
+  | tt | -0.1505 / -0.1505 | 34.277 / 34.277 | -83.70 / -83.77 | 0.42512 / 0.42512 | 0.051 mV | 417.8 / 447.8 | 48144 / 47534 |
+  | slow_cold | -0.1513 / -0.1513 | 34.278 / 34.278 | -84.95 / -85.06 | 0.27013 / 0.27013 | 0.027 mV | 489.7 / 539.9 | 49009 / 49150 |
+  | fast_hot | -0.1500 / -0.1500 | 34.274 / 34.274 | -80.90 / -80.99 | 0.63715 / 0.63715 | 0.017 mV | 371.5 / 405.9 | 47608 / 47554 |
+
+  (merged / unmerged; "largest cm diff" over the three mean, peak and peak-to-peak common-mode
+  figures, allowed 1 mV; CPU from `/usr/bin/time -v`.) The saving is 7-9 % of CPU a corner (7.9-9.1 %
+  per accepted point), less than the share of instances removed: the other devices, the matrix and
+  the step count stay. Under mismatch the merged instance draws delvto and factuo once with the
+  sigma of its m fingers (the same spread), w and l once for all of them, and every later device of
+  a seeded sample falls on other draws, so the mismatch rows (psrr, trim, the 3-sigma rows) will
+  move sample by sample; not run here.
 
 ### The final CI run against that of 7690679 (R17)
 
