@@ -37,7 +37,7 @@ def number(text):
 
 
 def finger(words):
-    """(drain, gate, source, bulk, model, areas, key) of a mergeable MOS line, else None."""
+    """(drain, areas, key) of a mergeable MOS line, else None."""
     if len(words) < 6 or words[0][:1] not in "Xx" or words[5] not in MODELS:
         return None
     params = [w.split("=", 1) for w in words[6:]]
@@ -52,7 +52,7 @@ def finger(words):
     rest = tuple((n, v) for n, (_, v) in zip(names, params) if n not in AREAS)
     d, g, s, b, model = words[1:6]
     key = (model, g, b, frozenset((d, s)), rest)
-    return d, g, s, b, model, areas, key
+    return d, areas, key
 
 
 def merge(lines):
@@ -67,7 +67,7 @@ def merge(lines):
         if f is None:
             out.append(line)
             continue
-        d, g, s, b, model, areas, key = f
+        d, areas, key = f
         if key not in groups:
             groups[key] = [len(out), words, d, []]
             out.append(line)
