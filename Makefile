@@ -102,7 +102,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist benchcells gds schematic_int1 extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-test: netlist benchcells gds unit signoff
+test: netlist benchcells gds extracted unit signoff
 
 # CALIBRATION LOGIC
 # tus_cal through the stock OpenROAD flow into build/flow, timed at the slow and fast Liberty corners.
