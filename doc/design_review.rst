@@ -296,6 +296,12 @@ Review of the third landing
        int1_swing_vcp, _vcn, _vbref, _cmfb, _ib at every corner, on the extraction; DRC and LVS
        clean. Extracted after the fix: glitch 0.71 / 0.65 / 0.77 mV, recovery 0.292 / 0.327 /
        0.260 us, vcp 27.9 / 18.7 / 37.2 mV (tt / slow_cold / fast_hot; doc/design-notes.md).
+       The decoupling capacitors draw mismatch of their own, and with the fixed seeds on other
+       draws filter_offset_3sigma read up to +16.9 mV against +-15: the OTA's 3 sigma lay at its
+       bound (200 samples at tt: -12.81 / +14.32 mV). Mended in tus_ota: folding sinks 40u/8u
+       and output-branch sources 40u/4u, the same W/L at four times the area (200 samples at
+       tt: -9.41 / +10.87 mV; the row's 30 samples within -9.94 / +12.07 mV at every corner),
+       INT1's layout from the same script with long devices cut into pieces between taps.
    * - R14
      - trim_monotonic_mismatch ran at tt only.
      - serious

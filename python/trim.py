@@ -105,15 +105,22 @@ def bench(title, header, netlist, code, start, moves=()):
     return lines
 
 
+# Breakpoints after each cmp_clk edge starts, ns: the first where the comparator's level shifter and
+# latch switch, the others every 3 ns through the latch's regeneration and the down shifter.
+STROBE_BREAKS_NS = (3, 6, 9, 12, 15, 18, 21)
+
+
 def strobe_breakpoints(edges):
     """Not part of the circuit: a source into a resistor of its own, connected to nothing else,
-    whose corners put breakpoints 3, 3.5 and 4 ns after each cmp_clk edge starts (the times in
-    `edges`), where the comparator's level shifter and latch switch. Under trtol 50
-    (filter_steps.inc) the records stopped 4 to 5 ns into a cmp_clk edge without them (tt, samples
-    2 and 4), and so did the comparator passes, which now keep filter_bench.inc's settings."""
+    whose corners put breakpoints (1 ns triangles) STROBE_BREAKS_NS after each cmp_clk edge starts
+    (the times in `edges`). Under trtol 50 (filter_steps.inc) the records stopped 4 to 5 ns into a
+    cmp_clk edge without the first (tt, samples 2 and 4), and slow_cold sample 1 of the CI run of
+    the merged INT1 fingers stopped 17.6 ns into one ('timestep too small') with it alone; the
+    comparator passes keep filter_bench.inc's settings."""
     corners = ["0 0"]
     for t in sorted(edges):
-        corners += [f"{t + 3e-9:.9g} 0", f"{t + 3.5e-9:.9g} 1", f"{t + 4e-9:.9g} 0"]
+        for a in STROBE_BREAKS_NS:
+            corners += [f"{t + a * 1e-9:.9g} 0", f"{t + (a + 0.5) * 1e-9:.9g} 1", f"{t + (a + 1) * 1e-9:.9g} 0"]
     return ["vbk3 bk3 0 pwl(" + " ".join(corners) + ")", "rbk3 bk3 0 1k"]
 
 
