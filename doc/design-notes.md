@@ -824,9 +824,8 @@ before and after in each comparison), 25 Dec 2026.
   takes four passes and reads to a bisection step). On the ten trim samples the thresholds read
   as with the old grid within 0.001 mV, apart from the tie's step above.
 
-- **The trim bench stopped in the CI run of the merged INT1 fingers** (commit 2c1c6c8 and its
-  parent's tree with the Makefile mend): slow_cold sample 1's mid-scale record, 'timestep too
-  small' 17.6 ns after the cmp_clk edge of the period-16 strobe started ('trouble with node inp'),
+- **The trim bench stopped in the CI run of the merged INT1 fingers** (commit a468e95):
+  slow_cold sample 1's mid-scale record, 'timestep too small' 17.6 ns after the cmp_clk edge of the period-16 strobe started ('trouble with node inp'),
   so four trim rows gave no value there (SIGNOFF FAIL; every other row met). The deck stops the
   same way when run by hand. The records had one breakpoint group 3-4 ns after each cmp_clk edge;
   with breakpoints every 3 ns from 3 to 21 ns (python/trim.py, STROBE_BREAKS_NS) the deck runs
