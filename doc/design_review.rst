@@ -346,13 +346,16 @@ Review of the third landing
        fitted at its known frequency); the offset decks from an operating point and 15 short
        strobes; the trim bench's records 12 codes either side of the trimmed code as 16-period
        steps of its record's transient. The trim bench's comparator passes keep the old settings.
-     - The final CI run against that of 7690679, corner by corner and sample by sample
-       (doc/design-notes.md); README time table. The final CI run (321b369, fresh clone, 8 cores)
-       took 31 minutes and 205.0 core-minutes against 470 in the run of 7690679: over the 180 of
-       issue 12 and the 200 of the budget, about 103 minutes on 2 cores at best; pending
-       ci_budget with the per-bench figures and the attempts. The comparison against 7690679
-       mixes R13's layout and capacitors (INT1's common mode +12 to +25 mV, other mismatch
-       draws) and R15 with the settings; the settings were compared on one design per bench.
+     - The CI run of 321b369 against that of 7690679, corner by corner and sample by sample
+       (doc/design-notes.md); README time table. That run took 205.0 core-minutes against 470;
+       it mixes R13's layout and capacitors and R15 with the settings, which were compared on one
+       design per bench. After it: each CMFB gate tied to its vbref for the operating point and
+       18-period trim records (within 0.036 mV of a 48-period record, where the 24-period ones
+       were up to 0.125 mV off), the comparator passes' first grid within +-8 mV, INT1's MOS
+       fingers merged (tones figures equal, 7-9 % less CPU), breakpoints through each strobe.
+       The CI run of 8f1f451 (fresh clone, 8 cores): 28 minutes, 181.4 core-minutes, inside the
+       200 of the budget and 1.4 over the 180 of issue 12, about 91 minutes on 2 cores at best;
+       pending ci_budget with the per-bench figures and the attempts.
 
 Review of the third plan revision
 ---------------------------------

@@ -39,84 +39,79 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 
 ## Results
 
-Figures from the CI run of commit 321b369 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 31
-minutes, 205 core-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
-verdict SIGNOFF OPEN, not signed off. One row misses: filter_offset_3sigma reads +15.6 to +16.9 mV
-at the high end against +-15 mV, at every corner. The OTAs' decoupling capacitors of review R13
-draw mismatch of their own, so the fixed seeds now fall on other draws for every later device; the
-same seeds gave +-12.9 mV before, and again with the capacitors taken out of a copy. The bound has
-no margin over a 30-sample estimate's spread, and the row stands on signoff/pending with its cause.
-Every whole-filter row (tones, psrr, trim, powerup and the model bench's 12 kHz record) runs the
-drawn INT1's extracted netlist (rows int1_drawn and int1_drawn_trim hold it) with INT2, INT3 and
-the top level on their schematics with wire-load estimates; the block rows run the blocks'
-schematics. signoff's report says "met on the schematic" for every analog row, because the other
-cells have no layout; the table below says "met". The search, ripple and dynamic-range rows come
-from the real-number model with that corner's block figures, the logic rows from the RTL in
-Icarus, and the flow rows from the routed netlist. psrr, trim and the mismatch rows run under
-fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays as its own row
-at tt. The rows after the specification's are the project's own. Two stretch rows are missed and
-listed in signoff/pending: dynamic range at tt and fast_hot (74.31 and 73.17 dB from the noise
-estimates of 108.9 and 124.2 uV), and the residual after trim in slow_cold sample 1 (1.461 mV
-against the 1 mV stretch; 3 mV is the limit), where the model's code, picked with the block DAC
-table, is one code past the transistors' best.
+Figures from the CI run of commit 8f1f451 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 28
+minutes, 181 core-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
+verdict SIGNOFF PASS, and `signoff run signoff/tus_int1.toml`, SIGNOFF PASS. Every row of the
+specification is met at every corner. Every whole-filter row (tones, psrr, trim, powerup and the
+model bench's 12 kHz record) runs the drawn INT1's extracted netlist (rows int1_drawn and
+int1_drawn_trim hold it), its parallel capacitor units and MOS fingers merged into one instance
+each, with INT2, INT3 and the top level on their schematics with wire-load estimates; the block
+rows run the blocks' schematics. signoff's report says "met on the schematic" for every analog
+row, because the other cells have no layout; the table below says "met". The search, ripple and
+dynamic-range rows come from the real-number model with that corner's block figures, the logic
+rows from the RTL in Icarus, and the flow rows from the routed netlist. psrr, trim and the mismatch
+rows run under fixed-seed samples. The gain with INT1's schematic and its wire-load estimate stays
+as its own row at tt. The rows after the specification's are the project's own. One stretch row is
+missed and listed in signoff/pending: dynamic range at tt and fast_hot (74.69 and 73.52 dB from
+the noise estimates of 104.3 and 119.3 uV against 75 dB).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | at least -0.48, at most 0.12 | -0.1511 | dB | fast_hot | -0.1523 | -0.1511 | met |
-| Attenuation at 12 kHz relative to 1 kHz | at least 32 | 34.273 | dB | fast_hot | 34.273 | 34.278 | met |
-| THD at 1 kHz, 1.6 Vpp differential output | at most -60 | -81.43 | dB | fast_hot | -84.95 | -81.43 | met |
-| Power from both supplies at typical | at most 0.9 | 0.43211 | mW | tt | 0.43211 | 0.43211 | met |
-| Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 124.2 | uV | fast_hot | 92.02 | 124.2 | met |
-| Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 62.52 | dB | fast_hot sample 3 | 62.52 | 66.58 | met |
-| Residual output offset after the model's search (absolute, worst case) | at most 3 | 1.9663 | mV | fast_hot | 1.8707 | 1.9663 | met |
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | at least -0.48, at most 0.12 | -0.15 | dB | fast_hot | -0.1513 | -0.15 | met |
+| Attenuation at 12 kHz relative to 1 kHz | at least 32 | 34.27 | dB | fast_hot | 34.27 | 34.278 | met |
+| THD at 1 kHz, 1.6 Vpp differential output | at most -60 | -82.67 | dB | fast_hot | -85.46 | -82.67 | met |
+| Power from both supplies at typical | at most 0.9 | 0.42512 | mW | tt | 0.42512 | 0.42512 | met |
+| Integrated output noise, 0 to 3.4 kHz, rms differential | at most 150 | 119.34 | uV | fast_hot | 87.96 | 119.34 | met |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | at least 40 | 63.05 | dB | fast_hot sample 1 | 63.05 | 66.01 | met |
+| Residual output offset after the model's search (absolute, worst case) | at most 3 | 1.9663 | mV | fast_hot | 1.8702 | 1.9663 | met |
 | Clock cycles from reset to the trimmed code | at most 2048 | 1792 | cycles | tt | 1792 | 1792 | met |
-| Residual output offset on transistors at the model's code (absolute) | at most 3 | 1.461 | mV | slow_cold sample 1 | 0.104 | 1.461 | met |
-| Residual output offset after trim, stretch | at most 1 | 1.461 | mV | slow_cold sample 1 | 0.104 | 1.461 | missed (stretch) |
-| Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.93693 | mV | tt | 0.93693 | 0.94534 | met |
-| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.606 | deg | fast_hot | 90.606 | 102.61 | met |
-| Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.844 | deg | fast_hot | 89.844 | 93.88 | met |
+| Residual output offset on transistors at the model's code (absolute) | at most 3 | 0.958 | mV | fast_hot sample 1 | 0.144 | 0.958 | met |
+| Residual output offset after trim, stretch | at most 1 | 0.958 | mV | fast_hot sample 1 | 0.144 | 0.958 | met (stretch) |
+| Smallest output step between adjacent trim codes: the trim is monotonic | at least 0.1 | 0.92927 | mV | slow_cold | 0.92927 | 0.9457 | met |
+| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | at least 60 | 90.521 | deg | fast_hot | 90.521 | 102.19 | met |
+| Phase margin of each OTA's common-mode feedback loop | at least 45 | 89.685 | deg | fast_hot | 89.685 | 93.637 | met |
 | Bias current after a supply ramp from all nodes at 0 V, over its intended value | at least 0.9, at most 1.1 | 1 |  | tt | 1 | 1 | met |
-| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 | 0.0305 | dB | fast_hot | 0.0153 | 0.0305 | met |
-| Dynamic range at 1.6 Vpp, from the model | at least 75 | 73.17 | dB | fast_hot | 73.17 | 75.77 | missed (stretch) |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | at most 1.5 | 0.0273 | dB | fast_hot | 0.0159 | 0.0273 | met |
+| Dynamic range at 1.6 Vpp, from the model | at least 75 | 73.52 | dB | fast_hot | 73.52 | 76.17 | missed (stretch) |
 | Failures of the self-checking calibration bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at the slow and fast corners | at least 0 | 3123.7 | ns | tt | 3123.7 | 3123.7 | met |
 | Hold slack at the slow and fast corners | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
-| Output-referred trim step, mean over all 64 codes (design review DR2) | at least 0.9, at most 1.1 | 0.93994 | mV | slow_cold | 0.93994 | 0.94828 | met |
-| Output-referred trim range from mid-scale to the nearer end (design review DR2) | at least 28 | 29.596 | mV | slow_cold | 29.596 | 29.863 | met |
-| Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.84521 | mV | slow_cold sample 5 | 0.84521 | 0.94286 | met |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | at least 0.9, at most 1.1 | 0.93881 | mV | slow_cold | 0.93881 | 0.94829 | met |
+| Output-referred trim range from mid-scale to the nearer end (design review DR2) | at least 28 | 29.551 | mV | slow_cold | 29.551 | 29.864 | met |
+| Smallest step between adjacent codes under fixed-seed mismatch | at least 0.1 | 0.84516 | mV | slow_cold sample 5 | 0.84516 | 0.94285 | met |
 | Comparator decisions through the filter that disagree with the defined polarity (the sample's own offset) or with the model's comparator | at most 0 | 0 |  | slow_cold sample 1 | 0 | 0 | met |
-| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | at least 0.9, at most 1.1 | 0.9558 | mV | slow_cold sample 3 | 0.9558 | 1.0338 | met |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | at least 0.9, at most 1.1 | 1.0377 | mV | fast_hot sample 1 | 0.9726 | 1.0377 | met |
 | The tones run's INT1 is the extracted layout | at least 1 | 1 |  | tt | 1 | 1 | met |
 | The trim runs' INT1 is the extracted layout | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met |
-| Gain at 1 kHz with INT1's schematic and its wire-load estimate | at least -0.48, at most 0.12 | -0.1595 | dB | tt | -0.1595 | -0.1595 | met |
+| Gain at 1 kHz with INT1's schematic and its wire-load estimate | at least -0.48, at most 0.12 | -0.1584 | dB | tt | -0.1584 | -0.1584 | met |
 | The comparator's SR latch sits at a rail during the tones record (DR7) | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Comparator decides +-1 mV right in both swap states, read through the level shifters | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Comparator input-referred noise, rms (DR2 budget) | at most 0.3 | 0.12256 | mV | fast_hot | 0.10412 | 0.12256 | met |
 | Overshoot of the trim DAC's V-to-I loop on a 30 mV step (its stability) | at most 0.2 | 0.10674 |  | slow_cold | 0.099543 | 0.10674 | met |
 | Non-overlap of the buffered phases at their 10 % points, 2 pF a phase | at least 50 | 87.509 | ns | slow_cold | 87.509 | 88.408 | met |
-| OTA open-loop DC gain at its operating point, in its integrator (DR10) | at least 60 | 80.193 | dB | slow_cold | 80.193 | 81.129 | met |
-| INT1 output common mode, mean over the record, from vcm | at most 100 | 52.668 | mV | slow_cold | 50.524 | 52.668 | met |
-| INT2 output common mode, mean over the record, from vcm | at most 100 | 9.0113 | mV | fast_hot | 6.6903 | 9.0113 | met |
-| INT3 output common mode, mean over the record, from vcm | at most 100 | 6.4353 | mV | slow_cold | 6.1143 | 6.4353 | met |
-| INT1 output common mode, largest excursion from vcm over the record | at most 200 | 89.656 | mV | fast_hot | 85.743 | 89.656 | met |
-| INT2 output common mode, largest excursion from vcm over the record | at most 200 | 45.981 | mV | fast_hot | 26.632 | 45.981 | met |
-| INT3 output common mode, largest excursion from vcm over the record | at most 200 | 25.011 | mV | fast_hot | 16.163 | 25.011 | met |
-| INT1 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 52.792 | mV | slow_cold | 50.546 | 52.792 | met |
-| INT2 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 11.082 | mV | fast_hot | 8.6568 | 11.082 | met |
-| INT3 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 10.561 | mV | fast_hot | 9.5008 | 10.561 | met |
-| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | at most 50 | 0.689 | mV | fast_hot | 0.66195 | 0.689 | met |
+| OTA open-loop DC gain at its operating point, in its integrator (DR10) | at least 60 | 83.574 | dB | slow_cold | 83.574 | 84.571 | met |
+| INT1 output common mode, mean over the record, from vcm | at most 100 | 15.376 | mV | fast_hot | 1.8009 | 15.376 | met |
+| INT2 output common mode, mean over the record, from vcm | at most 100 | 15.073 | mV | fast_hot | 10.898 | 15.073 | met |
+| INT3 output common mode, mean over the record, from vcm | at most 100 | 18.074 | mV | fast_hot | 11.479 | 18.074 | met |
+| INT1 output common mode, largest excursion from vcm over the record | at most 200 | 43.595 | mV | slow_cold | 32.043 | 43.595 | met |
+| INT2 output common mode, largest excursion from vcm over the record | at most 200 | 38.364 | mV | slow_cold | 36.059 | 38.364 | met |
+| INT3 output common mode, largest excursion from vcm over the record | at most 200 | 30.281 | mV | fast_hot | 17.467 | 30.281 | met |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 15.308 | mV | fast_hot | 1.7334 | 15.308 | met |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 12.915 | mV | fast_hot | 8.7266 | 12.915 | met |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | at most 100 | 13.829 | mV | fast_hot | 8.2521 | 13.829 | met |
+| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | at most 50 | 0.49685 | mV | slow_cold | 0.39455 | 0.49685 | met |
 | Comparator input offset, the part that cmp_swap reverses, 3 sigma about the mean of 30 mismatch samples | at least -8, at most 8 | 4.9665 | mV | fast_hot, 3sigma of 30 samples | -4.0644 | 4.9665 | met |
 | Comparator fixed offset (the part that keeps its sign with cmp_swap), 3 sigma about the mean of 30 mismatch samples | at least -1.2, at most 1.2 | -0.75994 | mV | slow_cold, 3sigma of 30 samples | -0.75994 | 0.74119 | met |
-| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | at least -15, at most 15 | 16.927 | mV | fast_hot, 3sigma of 30 samples | -12.96 | 16.927 | missed (pending) |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | at least -15, at most 15 | 12.068 | mV | fast_hot, 3sigma of 30 samples | -9.938 | 12.068 | met |
 | Passband ripple 0 to 3 kHz of the model under capacitor mismatch, mean + 3 sigma | at most 0.25 | 0.2244 | dB | tt | 0.2244 | 0.2244 | met |
 
 `signoff run signoff/tus_int1.toml` (same CI run): SIGNOFF PASS. DRC 0 errors, LVS match, area
-112,781 um^2 (312 um x 361 um), and on the extracted netlist at the three corners: no overshoot of
-INT1's output after an input step (at most 8 %), a hold-phase glitch of at most 0.77 mV, recovery
-to 0.1 mV within 0.33 us of each hold-phase edge (at most 1 us), and swings of OTA1's bias and
-CMFB nets of 3.4 to 37 mV a period, each within its row (review R13). Its three planted faults are
+143,398 um^2 (397 um x 361 um), and on the extracted netlist at the three corners: no overshoot of
+INT1's output after an input step (at most 8 %), a hold-phase glitch of at most 0.65 mV, recovery
+to 0.1 mV within 0.37 us of each hold-phase edge (at most 1 us), and swings of OTA1's bias and
+CMFB nets of 1.9 to 27 mV a period, each within its row (review R13). Its three planted faults are
 caught: sparse substrate ties fail DRC, twice (signoff's deck and the project's own rule
 measurement), and a cascode gate routed beside phi1 without its shield fails int1_swing_vcp. The
 four planted faults of signoff/tusladder.toml are caught: the DAC's bit 5 at half weight fails
@@ -125,8 +120,8 @@ block simulation), the second search's decision left uninverted fails logic_benc
 left out of tus_cal's reset fails logic_reset.
 
 With the trim code that the model's search picks, the ten mismatch samples on transistors go from
--8.4 to +7.3 mV of output offset at mid-scale to at most 1.461 mV (slow_cold sample 1; the other
-nine at most 0.905 mV); the datasheet (doc/datasheet.md) lists each sample.
+-8.4 to +1.1 mV of output offset at mid-scale to at most 0.958 mV (fast_hot sample 1); the
+datasheet (doc/datasheet.md) lists each sample.
 
 ## Commands
 
@@ -174,7 +169,7 @@ on the routed netlist) and `make plots` (the datasheet's plots from a signoff ru
 
 ![tus_int1 layout](doc/tus_int1_layout.png)
 
-tus_int1 is 312 um x 361 um: the OTA with its input pair in common centroid, its CMFB and
+tus_int1 is 397 um x 361 um: the OTA with its input pair in common centroid, its CMFB and
 switches in transistor rows, and the 402-unit cap_cmim array in common centroid with a ring of
 dummies, the branch capacitors in its four middle rows. Below each row runs a channel of Metal3
 tracks, the quiet nets in groups between vss tracks (virtual grounds; right plates, each with
@@ -221,42 +216,43 @@ decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
-From the CI run of 321b369 (python/bench_times.py build/signoff/tusladder/spec): runs of each
+From the CI run of 8f1f451 (python/bench_times.py build/signoff/tusladder/spec): runs of each
 bench, simulated clock periods of one whole-filter run, the longest run and the sum of all runs in
 minutes of one core, and seconds of one core a period in the longest run. Eight runs shared the 8
-cores. CI took 1857 s and 205.0 minutes of CPU time (`time .ci/run`: user 203.0, system 2.0), over
-the 180 core-minutes that issue 12 aims at and the 200 of the budget: a machine with 2 cores would
-need about 103 minutes at best (pending ci_budget). The run of 7690679 took 470. The whole-filter
-records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and
-breakpoints after each phase and strobe edge; review R17). The trim bench runs a 24-period record
-at mid-scale, three transients of comparator strobes, and one transient of the model's code (24
-periods) followed by the codes 12 either side as 16-period steps, so its seconds a period include
-the strobes; the model bench runs a 36-period transistor record beside the model's own runs. The
-whole filter on the drawn INT1 runs at about 1.4 times the time a period of INT1's schematic
-(tones_schematic against tones below).
+cores. CI took 1686 s and 181.4 minutes of CPU time (`time .ci/run`: user 179.5, system 1.9),
+inside the 200 of the budget and 1.4 over the 180 that issue 12 aims at (pending ci_budget); a
+machine with 2 cores would need about 91 minutes at best. The run of 321b369 took 205.0, that of
+7690679 470. The whole-filter records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a
+400 ns step cap and breakpoints after each phase and strobe edge; review R17). The trim bench runs
+an 18-period record at mid-scale, three transients of comparator strobes (a fourth only where a
+threshold lies beyond +-8 mV), and one transient of the model's code (18 periods) followed by the
+codes 12 either side as 16-period steps, so its seconds a period include the strobes; the model
+bench runs a 36-period transistor record beside the model's own runs. The whole filter on the
+drawn INT1 runs at about 1.25 times the time a period of INT1's schematic (tones_schematic against
+tones below).
 
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
 | comp | 3 | - | 0.1 | 0.3 |  |
-| comp_noise | 3 | - | 0.0 | 0.0 |  |
-| comp_offset | 90 | - | 0.2 | 13.5 |  |
+| comp_noise | 3 | - | 0.0 | 0.1 |  |
+| comp_offset | 90 | - | 0.2 | 12.9 |  |
 | dacloop | 3 | - | 0.0 | 0.1 |  |
 | flow | 1 | - | 1.3 | 1.3 |  |
 | logic | 1 | - | 0.2 | 0.2 |  |
 | model | 3 | 36 | 2.9 | 8.2 | 4.9 |
-| noise | 3 | - | 0.2 | 0.4 |  |
+| noise | 3 | - | 0.1 | 0.4 |  |
 | offset | 90 | - | 0.0 | 1.9 |  |
-| powerup | 3 | 64 | 3.8 | 10.9 | 3.5 |
-| psrr | 10 | 84 | 4.5 | 43.9 | 3.2 |
-| search | 3 | - | 1.2 | 3.6 |  |
+| powerup | 3 | 64 | 3.3 | 9.6 | 3.1 |
+| psrr | 10 | 84 | 4.3 | 39.1 | 3.1 |
+| search | 3 | - | 1.1 | 3.4 |  |
 | stability | 3 | - | 0.3 | 0.7 |  |
 | startup | 3 | - | 0.1 | 0.2 |  |
-| tones | 3 | 160 | 9.5 | 25.8 | 3.6 |
-| tones_schematic | 1 | 160 | 7.0 | 7.0 | 2.6 |
-| trim | 10 | 80 | 7.7 | 70.3 | 5.8 |
-| trimdac | 18 | - | 0.4 | 5.9 |  |
-| all | 254 | | | 194.4 | |
+| tones | 3 | 160 | 8.4 | 22.7 | 3.2 |
+| tones_schematic | 1 | 160 | 6.7 | 6.7 | 2.5 |
+| trim | 10 | 68 | 6.3 | 57.3 | 5.5 |
+| trimdac | 18 | - | 0.4 | 6.2 |  |
+| all | 254 | | | 171.6 | |
 
 ## Repository
 

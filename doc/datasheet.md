@@ -60,67 +60,67 @@ about +-29 mV, against filter offsets within +-15 mV and comparator offsets with
 
 ## Results
 
-Every figure below is from the CI run of commit 321b369 (`signoff run signoff/tusladder.toml`,
-verdict SIGNOFF OPEN: filter_offset_3sigma misses its +-15 mV, below and in signoff/pending). The last column says where each comes from: the whole filter on transistors
+Every figure below is from the CI run of commit 8f1f451 (`signoff run signoff/tusladder.toml`,
+verdict SIGNOFF PASS). The last column says where each comes from: the whole filter on transistors
 with the drawn and extracted INT1 (INT2, INT3 and the top level on their schematics with wire-load
 estimates), a block's schematic, the real-number model, the RTL or the routed netlist. Rows under
-mismatch give the worst of their fixed-seed samples (five a corner for trim, ten for psrr); the three
+mismatch give the worst of their fixed-seed samples (five a corner for trim and psrr); the three
 3-sigma rows give mean - 3 sigma to mean + 3 sigma of 30 samples. Noise is an estimate from the kT/C of each switched capacitor and the
 OTAs' .noise, because ngspice has no periodic noise analysis; a seeded transient with noise sources
 at the OTAs' inputs agrees with the estimate's white OTA terms at tt within its record's spread
-(doc/noise-tran.md). Rows after the specification's are the
+(doc/noise-tran.md, on the OTA before its larger sinks and sources). Rows after the specification's are the
 project's own.
 
 | quantity | limit | unit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | ≥ -0.48, ≤ 0.12 | dB | -0.1515 | -0.1523 | -0.1511 | transistors, INT1 extracted |
+| Gain at 1 kHz, differential (-0.18 +/- 0.3 dB) | ≥ -0.48, ≤ 0.12 | dB | -0.1505 | -0.1513 | -0.15 | transistors, INT1 extracted |
 | Attenuation at 12 kHz relative to 1 kHz | ≥ 32 | dB | 34.28 | 34.28 | 34.27 | transistors, INT1 extracted |
-| THD at 1 kHz, 1.6 Vpp differential output | ≤ -60 | dB | -83.95 | -84.95 | -81.43 | transistors, INT1 extracted |
-| Power from both supplies at typical | ≤ 0.9 | mW | 0.4321 |  |  | transistors, INT1 extracted |
-| Integrated output noise, 0 to 3.4 kHz, rms differential | ≤ 150 | uV | 108.9 | 92.02 | 124.2 | estimate: kT/C and each phase's .noise of the block schematics |
-| Rejection of 100 mV, 1 kHz ripple on the analog supply | ≥ 40 | dB |  | 63.91 | 62.52 | transistors, INT1 extracted |
-| Residual output offset after the model's search (absolute, worst case) | ≤ 3 | mV | 1.898 | 1.871 | 1.966 | model, block runs |
+| THD at 1 kHz, 1.6 Vpp differential output | ≤ -60 | dB | -85.45 | -85.46 | -82.67 | transistors, INT1 extracted |
+| Power from both supplies at typical | ≤ 0.9 | mW | 0.4251 |  |  | transistors, INT1 extracted |
+| Integrated output noise, 0 to 3.4 kHz, rms differential | ≤ 150 | uV | 104.3 | 87.96 | 119.3 | estimate: kT/C and each phase's .noise of the block schematics |
+| Rejection of 100 mV, 1 kHz ripple on the analog supply | ≥ 40 | dB |  | 64.54 | 63.05 | transistors, INT1 extracted |
+| Residual output offset after the model's search (absolute, worst case) | ≤ 3 | mV | 1.898 | 1.87 | 1.966 | model, block runs |
 | Clock cycles from reset to the trimmed code | ≤ 2048 | cycles | 1792 | 1792 | 1792 | model, block runs |
-| Residual output offset on transistors at the model's code (absolute) | ≤ 3 | mV |  | 1.461 | 0.905 | transistors, INT1 extracted |
-| Residual output offset after trim, stretch | ≤ 1 | mV |  | 1.461 | 0.905 | transistors, INT1 extracted |
-| Smallest output step between adjacent trim codes: the trim is monotonic | ≥ 0.1 | mV | 0.9369 | 0.9385 | 0.9453 | block schematic |
-| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | ≥ 60 | deg | 90.82 | 91.16 | 90.61 | block schematic |
-| Phase margin of each OTA's common-mode feedback loop | ≥ 45 | deg | 89.88 | 89.96 | 89.84 | block schematic |
+| Residual output offset on transistors at the model's code (absolute) | ≤ 3 | mV |  | 0.78 | 0.958 | transistors, INT1 extracted |
+| Residual output offset after trim, stretch | ≤ 1 | mV |  | 0.78 | 0.958 | transistors, INT1 extracted |
+| Smallest output step between adjacent trim codes: the trim is monotonic | ≥ 0.1 | mV | 0.9372 | 0.9293 | 0.9457 | block schematic |
+| Phase margin of each OTA's differential loop, in its integrator, charge-transfer phase held | ≥ 60 | deg | 90.73 | 91.05 | 90.52 | block schematic |
+| Phase margin of each OTA's common-mode feedback loop | ≥ 45 | deg | 89.72 | 89.79 | 89.69 | block schematic |
 | Bias current after a supply ramp from all nodes at 0 V, over its intended value | ≥ 0.9, ≤ 1.1 |  | 1 | 1 | 1 | block schematic |
-| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | ≤ 1.5 | dB | 0.0222 | 0.0153 | 0.0305 | model against transistors (INT1 extracted) |
-| Dynamic range at 1.6 Vpp, from the model (stretch) | ≥ 75 | dB | 74.31 | 75.77 | 73.17 | model, with the noise estimate |
+| Model against transistors, 12 kHz attenuation, same corner (absolute difference) | ≤ 1.5 | dB | 0.0214 | 0.0159 | 0.0273 | model against transistors (INT1 extracted) |
+| Dynamic range at 1.6 Vpp, from the model (stretch) | ≥ 75 | dB | 74.69 | 76.17 | 73.52 | model, with the noise estimate |
 | Failures of the self-checking calibration bench | ≤ 0 |  | 0 |  |  | RTL in the model |
 | Unknown outputs after reset in Icarus | ≤ 0 |  | 0 |  |  | RTL in Icarus |
 | Routing violations after the stock OpenROAD flow | ≤ 0 |  | 0 |  |  | routed netlist |
 | Setup slack at the slow and fast corners | ≥ 0 | ns | 3124 |  |  | routed netlist |
 | Hold slack at the slow and fast corners | ≥ 0 | ns | 0.093 |  |  | routed netlist |
-| Output-referred trim step, mean over all 64 codes (design review DR2) | ≥ 0.9, ≤ 1.1 | mV | 0.9427 | 0.9399 | 0.9483 | block schematic |
-| Output-referred trim range from mid-scale to the nearer end (design review DR2) | ≥ 28 | mV | 29.68 | 29.6 | 29.86 | block schematic |
-| Smallest step between adjacent codes under fixed-seed mismatch | ≥ 0.1 | mV | 0.8622 | 0.8452 | 0.8773 | block schematic |
+| Output-referred trim step, mean over all 64 codes (design review DR2) | ≥ 0.9, ≤ 1.1 | mV | 0.9427 | 0.9388 | 0.9483 | block schematic |
+| Output-referred trim range from mid-scale to the nearer end (design review DR2) | ≥ 28 | mV | 29.68 | 29.55 | 29.86 | block schematic |
+| Smallest step between adjacent codes under fixed-seed mismatch | ≥ 0.1 | mV | 0.8621 | 0.8452 | 0.8772 | block schematic |
 | Comparator decisions through the filter that disagree with the defined polarity (the sample's own offset) or with the model's comparator | ≤ 0 |  |  | 0 | 0 | transistors, INT1 extracted |
-| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | ≥ 0.9, ≤ 1.1 | mV |  | 0.9558 to 1.032 | 0.99 to 1.034 | transistors, INT1 extracted |
+| Whole-filter trim step per code over the model's code +-12 (clamped to 0..63), on transistors under mismatch | ≥ 0.9, ≤ 1.1 | mV |  | 0.9726 to 1.032 | 1.004 to 1.038 | transistors, INT1 extracted |
 | The tones run's INT1 is the extracted layout | ≥ 1 |  | 1 | 1 | 1 | transistors, INT1 extracted |
 | The trim runs' INT1 is the extracted layout | ≥ 1 |  |  | 1 | 1 | transistors, INT1 extracted |
-| Gain at 1 kHz with INT1's schematic and its wire-load estimate | ≥ -0.48, ≤ 0.12 | dB | -0.1595 |  |  | transistors, INT1 schematic |
+| Gain at 1 kHz with INT1's schematic and its wire-load estimate | ≥ -0.48, ≤ 0.12 | dB | -0.1584 |  |  | transistors, INT1 schematic |
 | The comparator's SR latch sits at a rail during the tones record (DR7) | ≥ 1 |  | 1 | 1 | 1 | transistors, INT1 extracted |
 | Comparator decides +-1 mV right in both swap states, read through the level shifters | ≥ 1 |  | 1 | 1 | 1 | block schematic |
 | Comparator input-referred noise, rms (DR2 budget) | ≤ 0.3 | mV | 0.1135 | 0.1041 | 0.1226 | block schematic |
 | Overshoot of the trim DAC's V-to-I loop on a 30 mV step (its stability) | ≤ 0.2 |  | 0.1043 | 0.1067 | 0.09954 | block schematic |
 | Non-overlap of the buffered phases at their 10 % points, 2 pF a phase | ≥ 50 | ns | 88.02 | 87.51 | 88.41 | block schematic |
-| OTA open-loop DC gain at its operating point, in its integrator (DR10) | ≥ 60 | dB | 80.52 | 80.19 | 80.85 | block schematic |
-| INT1 output common mode, mean over the record, from vcm | ≤ 100 | mV | 50.94 | 52.67 | 50.52 | transistors, INT1 extracted |
-| INT2 output common mode, mean over the record, from vcm | ≤ 100 | mV | 7.011 | 6.69 | 9.011 | transistors, INT1 extracted |
-| INT3 output common mode, mean over the record, from vcm | ≤ 100 | mV | 6.114 | 6.435 | 6.249 | transistors, INT1 extracted |
-| INT1 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 87.01 | 85.74 | 89.66 | transistors, INT1 extracted |
-| INT2 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 35.12 | 26.63 | 45.98 | transistors, INT1 extracted |
-| INT3 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 20.3 | 16.16 | 25.01 | transistors, INT1 extracted |
-| INT1 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 51.03 | 52.79 | 50.55 | transistors, INT1 extracted |
-| INT2 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 9.387 | 8.657 | 11.08 | transistors, INT1 extracted |
-| INT3 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 10.1 | 9.501 | 10.56 | transistors, INT1 extracted |
-| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | ≤ 50 | mV | 0.6785 | 0.6619 | 0.689 | transistors, INT1 extracted |
+| OTA open-loop DC gain at its operating point, in its integrator (DR10) | ≥ 60 | dB | 83.9 | 83.57 | 84.21 | block schematic |
+| INT1 output common mode, mean over the record, from vcm | ≤ 100 | mV | 1.801 | 11.36 | 15.38 | transistors, INT1 extracted |
+| INT2 output common mode, mean over the record, from vcm | ≤ 100 | mV | 13.44 | 10.9 | 15.07 | transistors, INT1 extracted |
+| INT3 output common mode, mean over the record, from vcm | ≤ 100 | mV | 15.23 | 11.48 | 18.07 | transistors, INT1 extracted |
+| INT1 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 33.33 | 43.59 | 32.04 | transistors, INT1 extracted |
+| INT2 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 38.07 | 38.36 | 36.06 | transistors, INT1 extracted |
+| INT3 output common mode, largest excursion from vcm over the record | ≤ 200 | mV | 23.78 | 17.47 | 30.28 | transistors, INT1 extracted |
+| INT1 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 1.733 | 11.43 | 15.31 | transistors, INT1 extracted |
+| INT2 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 11.18 | 8.727 | 12.92 | transistors, INT1 extracted |
+| INT3 output common mode 64 periods after a supply ramp from 0 V | ≤ 100 | mV | 11.05 | 8.252 | 13.83 | transistors, INT1 extracted |
+| Differential output 64 periods after a supply ramp from 0 V, input held at vcm | ≤ 50 | mV | 0.4568 | 0.4969 | 0.3946 | transistors, INT1 extracted |
 | Comparator input offset, the part that cmp_swap reverses, 3 sigma about the mean of 30 mismatch samples | ≥ -8, ≤ 8 | mV | -3.983 to +4.885 | -4.039 to +4.941 | -4.064 to +4.966 | block schematic |
 | Comparator fixed offset (the part that keeps its sign with cmp_swap), 3 sigma about the mean of 30 mismatch samples | ≥ -1.2, ≤ 1.2 | mV | -0.3903 to +0.3716 | -0.7599 to +0.7412 | -0.3515 to +0.3286 | block schematic |
-| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | ≥ -15, ≤ 15 | mV | -12.57 to +16.4 | -11.99 to +15.63 | -12.96 to +16.93 | block schematic |
+| Filter output offset at mid-scale code, 3 sigma about the mean of 30 mismatch samples | ≥ -15, ≤ 15 | mV | -9.638 to +11.7 | -9.251 to +11.21 | -9.938 to +12.07 | block schematic |
 | Passband ripple 0 to 3 kHz of the model under capacitor mismatch, mean + 3 sigma | ≤ 0.25 | dB | 0.2244 | 0.2244 | 0.2244 | model |
 
 The logic and flow rows stand in the tt column: the logic benches set their own conditions, and
@@ -130,7 +130,7 @@ the flow script times the routed netlist at the kit's slow (1.08 V, 125 C) and f
 ## Offsets before and after trim
 
 Each fixed-seed mismatch sample of the trim bench at slow_cold and fast_hot, on transistors with
-the extracted INT1 (CI run of 321b369). The untrimmed offset is the settled output at mid-scale
+the extracted INT1 (CI run of 8f1f451). The untrimmed offset is the settled output at mid-scale
 code 32 with the input held at vcm. The comparator is measured inside the sample's own filter,
 referred to the output: the part of its threshold that changes sign with cmp_swap, which the two
 searches cancel, and the part that does not, which the calibration trims into the output. The
@@ -139,23 +139,20 @@ code, and the residual is the settled output of the same sample's transistors at
 
 | sample | before trim, mV | comparator, changes sign, mV | comparator, same sign, mV | code | after trim, mV | step over code +-12, mV |
 |---|---|---|---|---|---|---|
-| fast_hot sample 1 | -8.438 | +3.125 | +0.000 | 41 | +0.864 | 1.0338 |
-| fast_hot sample 2 | -1.810 | +2.875 | +0.000 | 33 | -0.809 | 1.0167 |
-| fast_hot sample 3 | +1.011 | -0.125 | +0.000 | 31 | +0.104 | 0.9900 |
-| fast_hot sample 4 | +7.254 | +0.250 | +0.126 | 24 | -0.905 | 1.0088 |
-| fast_hot sample 5 | -0.847 | +1.875 | +0.000 | 32 | -0.847 | 1.0005 |
-| slow_cold sample 1 | -7.829 | +3.125 | +0.250 | 41 | +1.461 | 1.0318 |
-| slow_cold sample 2 | -1.458 | +3.000 | +0.125 | 33 | -0.466 | 1.0048 |
-| slow_cold sample 3 | +1.345 | -0.125 | +0.000 | 30 | -0.455 | 0.9558 |
-| slow_cold sample 4 | +6.823 | +0.375 | +0.001 | 25 | -0.205 | 0.9880 |
-| slow_cold sample 5 | -0.565 | +1.250 | -0.125 | 32 | -0.565 | 0.9780 |
+| fast_hot sample 1 | -8.376 | +1.000 | +0.125 | 41 | +0.958 | 1.0377 |
+| fast_hot sample 2 | -5.414 | -3.875 | +0.000 | 37 | -0.363 | 1.0223 |
+| fast_hot sample 3 | +1.075 | -1.375 | -0.250 | 31 | +0.144 | 1.0037 |
+| fast_hot sample 4 | -2.862 | +2.125 | +0.250 | 35 | +0.159 | 1.0134 |
+| fast_hot sample 5 | -2.483 | +0.125 | +0.250 | 34 | -0.467 | 1.0073 |
+| slow_cold sample 1 | -7.808 | +1.000 | +0.125 | 40 | +0.478 | 1.0325 |
+| slow_cold sample 2 | -4.394 | -3.750 | +0.125 | 36 | -0.442 | 1.0085 |
+| slow_cold sample 3 | +1.054 | -1.250 | -0.375 | 30 | -0.780 | 0.9726 |
+| slow_cold sample 4 | -2.323 | +2.000 | +0.375 | 35 | +0.623 | 0.9876 |
+| slow_cold sample 5 | -1.806 | +0.500 | +0.125 | 34 | +0.156 | 0.9808 |
 
-Nine of the ten samples end within 0.905 mV of zero; slow_cold sample 1 ends at +1.461 mV, inside
-the 3 mV limit and outside the 1 mV stretch (ten samples, five a corner: not a 3-sigma figure).
-The model picks its code with the corner's block DAC table, 8.20 mV from code 32 to 41 for that
-sample's corner against 9.29 mV on its own whole filter, whose drawn INT1 raises the offset gain
-and whose DAC draws its own mismatch; one code lower would read about +0.43 mV. The comparator's
-part that keeps its sign is at most 0.25 mV here, with the swap switches of review R15.
+The ten samples end within 0.958 mV of zero (fast_hot sample 1), inside the 3 mV limit and the
+1 mV stretch (ten samples, five a corner: not a 3-sigma figure). The comparator's part that keeps
+its sign is at most 0.375 mV here, with the swap switches of review R15.
 
 ## Calibration logic
 
@@ -168,13 +165,13 @@ every corner), against 2048.
 
 ## Area
 
-tus_int1 is drawn: 312 um x 361 um, 112,781 um^2 (`signoff run signoff/tus_int1.toml`, DRC clean,
+tus_int1 is drawn: 397 um x 361 um, 143,398 um^2 (`signoff run signoff/tus_int1.toml`, DRC clean,
 LVS match). INT2, INT3, the bias, clock buffers, DAC, comparator and level shifters are not drawn,
 so the area of the whole IP is not given.
 
 ## Plots
 
-Made by python/plots.py (`make plots`) from the values of the CI run of 321b369 and from the model.
+Made by python/plots.py (`make plots`) from the values of the CI run of 8f1f451 and from the model.
 
 ![Response of the model with the transistor points at 1 kHz and 12 kHz](response.png)
 

@@ -825,14 +825,25 @@ before and after in each comparison), 25 Dec 2026.
   as with the old grid within 0.001 mV, apart from the tie's step above.
 
 - **The trim bench stopped in the CI run of the merged INT1 fingers** (commit a468e95):
-  slow_cold sample 1's mid-scale record, 'timestep too small' 17.6 ns after the cmp_clk edge of the period-16 strobe started ('trouble with node inp'),
-  so four trim rows gave no value there (SIGNOFF FAIL; every other row met). The deck stops the
+  slow_cold sample 1's mid-scale record, 'timestep too small' 17.6 ns after the cmp_clk edge of
+  the period-16 strobe started ('trouble with node inp'), so four trim rows gave no value there
+  (SIGNOFF FAIL; every other row met). The deck stops the
   same way when run by hand. The records had one breakpoint group 3-4 ns after each cmp_clk edge;
   with breakpoints every 3 ns from 3 to 21 ns (python/trim.py, STROBE_BREAKS_NS) the deck runs
   through, and `signoff sim signoff/tusladder.toml trim --corner slow_cold,fast_hot --samples 5
   -j 6` reads, on the nine samples that ran in CI, offsets within 0.007 mV, residuals within
   0.009 mV, the same thresholds and codes, steps within 0.06 %; slow_cold sample 1: code 40,
   +0.478 mV.
+
+- **The CI run of 8f1f451** (fresh clone beside a copy of the shared folder, empty HOME, 8
+  cores): SIGNOFF PASS on both configurations, every row met at every corner; 1686 s and 181.4
+  core-minutes (user 179.5, system 1.9), 1.4 over issue 12's 180 and inside the budget's 200
+  (pending ci_budget). Its mismatch samples fall on other draws than those of 321b369 (the merged
+  INT1 fingers draw once an instance, the OTA's devices are larger), so psrr, trim and the
+  3-sigma rows are new draws, not a comparison. INT1's area grew from 112,781 to 143,398 um^2:
+  the NMOS row, with the sinks in eight pieces a side and taps between them, is now the block's
+  widest row and sets its width (397 um from 312 um); a second NMOS row would win the width back
+  (not done).
 
 ### The final CI run against that of 7690679 (R17)
 
