@@ -596,8 +596,6 @@ proc tap {row x yrow model wellnet} {
     return [expr {$x0 + 0.8 + $device_gap}]
 }
 
-# items: {name model nets params}; params may carry parts (pieces the device is cut into) and
-# fingers (of each piece)
 # The longest piece of one device between taps: a device of many long fingers is cut into pieces
 # of whole fingers, each within TIE_DISTANCE_UM of python/layout_rules.py (LU.b, 20 um) of the taps
 # that mos_row puts between them (the OTA's folding sinks, 40u/8u in eight fingers).
@@ -626,6 +624,8 @@ proc pieces {items} {
     return $out
 }
 
+# items: {name model nets params}; params may carry parts (pieces the device is cut into) and
+# fingers (of each piece)
 proc mos_row {row items model wellnet} {
     global device_gap y xright top
     set items [pieces $items]

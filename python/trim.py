@@ -205,12 +205,6 @@ def grid_levels(inner):
     return [(swap, vd) for swap in (0, 1) for vd in grid if (abs(vd) <= FIRST * (1 + 1e-9)) == inner]
 
 
-def has_bracket(strobes, swap):
-    mine = [st for st in strobes if st[0] == swap]
-    above = [st for st in mine if (st[2] > 0.5 * st[3]) != swap]
-    return bool(above) and len(above) < len(mine)
-
-
 def widened(strobes):
     """Whether the grid's points beyond +-FIRST have been strobed."""
     return any(abs(vd) > FIRST + 0.5e-3 for _, vd, _, _ in strobes)
@@ -222,7 +216,7 @@ def comp_levels(strobes):
     swap state's bracket."""
     if not strobes:
         return grid_levels(True)
-    if not widened(strobes) and not all(has_bracket(strobes, swap) for swap in (0, 1)):
+    if not widened(strobes) and not all(all(sides(strobes, swap)) for swap in (0, 1)):
         return grid_levels(False)
     levels = []
     for swap in (0, 1):
@@ -276,8 +270,8 @@ def same_draws(first, second, sources):
 
 # COMPARATOR
 
-def bracket(strobes, swap):
-    """The highest vd read below the threshold and the lowest above it, in one swap state."""
+def sides(strobes, swap):
+    """The vd read above the threshold and those below it, in one swap state."""
     above, below = [], []
     mine = [st for st in strobes if st[0] == swap]
     for _, vd, q, vl in mine:
@@ -288,6 +282,12 @@ def bracket(strobes, swap):
                             f"not a logic level")
         # above the threshold: cmp_out high with swap low, low with swap high
         (above if (q > 0.5 * vl) != swap else below).append(vd)
+    return above, below
+
+
+def bracket(strobes, swap):
+    """The highest vd read below the threshold and the lowest above it, in one swap state."""
+    above, below = sides(strobes, swap)
     if not above or not below:
         raise TrimError(f"comparator offset: no decision threshold within +-{SEARCH * 1e3:g} mV "
                         f"with swap {swap}")
@@ -298,13 +298,10 @@ def bracket(strobes, swap):
 
 def comp_search(strobe):
     """The strobes of all passes; strobe(levels, n) runs pass n at the levels and returns its
-    strobes. PASSES passes, and one more where the grid is widened."""
-    strobes, n, passes = [], 0, PASSES
-    while n < passes:
-        levels = comp_levels(strobes)
-        if n and levels == grid_levels(False):
-            passes += 1
-        strobes += strobe(levels, n)
+    strobes. PASSES passes, and one more once the grid has been widened."""
+    strobes, n = [], 0
+    while n < PASSES + widened(strobes):
+        strobes += strobe(comp_levels(strobes), n)
         n += 1
     return strobes
 
