@@ -353,9 +353,10 @@ Review of the third landing
        18-period trim records (within 0.036 mV of a 48-period record, where the 24-period ones
        were up to 0.125 mV off), the comparator passes' first grid within +-8 mV, INT1's MOS
        fingers merged (tones figures equal, 7-9 % less CPU), breakpoints through each strobe.
-       The CI run of 8f1f451 (fresh clone, 8 cores): 28 minutes, 181.4 core-minutes, inside the
-       200 of the budget and 1.4 over the 180 of issue 12, about 91 minutes on 2 cores at best;
-       pending ci_budget with the per-bench figures and the attempts.
+       The CI runs of 8f1f451 and ca0e961 (fresh clone, 8 cores, same figures): 28 minutes,
+       181.4 and 179.0 core-minutes, inside the 200 of the budget and at the 180 of issue 12
+       within the runs' spread, about 90 minutes on 2 cores at best; pending ci_budget with the
+       per-bench figures and the attempts until a margin holds.
 
 Review of the third plan revision
 ---------------------------------

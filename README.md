@@ -39,8 +39,8 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 
 ## Results
 
-Figures from the CI run of commit 8f1f451 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 28
-minutes, 181 core-minutes): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
+Figures from the CI run of commit ca0e961 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 28
+minutes, 179 core-minutes; every figure as in the run of 8f1f451): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
 verdict SIGNOFF PASS, and `signoff run signoff/tus_int1.toml`, SIGNOFF PASS. Every row of the
 specification is met at every corner. Every whole-filter row (tones, psrr, trim, powerup and the
 model bench's 12 kHz record) runs the drawn INT1's extracted netlist (rows int1_drawn and
@@ -216,14 +216,14 @@ decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
-From the CI run of 8f1f451 (python/bench_times.py build/signoff/tusladder/spec): runs of each
+From the CI run of ca0e961 (python/bench_times.py build/signoff/tusladder/spec): runs of each
 bench, simulated clock periods of one whole-filter run, the longest run and the sum of all runs in
 minutes of one core, and seconds of one core a period in the longest run. Eight runs shared the 8
-cores. CI took 1686 s and 181.4 minutes of CPU time (`time .ci/run`: user 179.5, system 1.9),
-inside the 200 of the budget and 1.4 over the 180 that issue 12 aims at (pending ci_budget); a
-machine with 2 cores would need about 91 minutes at best. The run of 321b369 took 205.0, that of
-7690679 470. The whole-filter records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a
-400 ns step cap and breakpoints after each phase and strobe edge; review R17). The trim bench runs
+cores. CI took 1664 s and 179.0 minutes of CPU time (`time .ci/run`: user 177.1, system 1.9),
+inside the 200 of the budget and the 180 that issue 12 aims at; the run of 8f1f451 before it, with
+the same benches and figures, took 181.4 (pending ci_budget). A machine with 2 cores would need
+about 90 minutes at best. The run of 321b369 took 205.0, that of 7690679 470. The whole-filter
+records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and breakpoints after each phase and strobe edge; review R17). The trim bench runs
 an 18-period record at mid-scale, three transients of comparator strobes (a fourth only where a
 threshold lies beyond +-8 mV), and one transient of the model's code (18 periods) followed by the
 codes 12 either side as 16-period steps, so its seconds a period include the strobes; the model
@@ -235,24 +235,24 @@ tones below).
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
 | comp | 3 | - | 0.1 | 0.3 |  |
-| comp_noise | 3 | - | 0.0 | 0.1 |  |
-| comp_offset | 90 | - | 0.2 | 12.9 |  |
+| comp_noise | 3 | - | 0.0 | 0.0 |  |
+| comp_offset | 90 | - | 0.2 | 12.7 |  |
 | dacloop | 3 | - | 0.0 | 0.1 |  |
-| flow | 1 | - | 1.3 | 1.3 |  |
+| flow | 1 | - | 1.2 | 1.2 |  |
 | logic | 1 | - | 0.2 | 0.2 |  |
-| model | 3 | 36 | 2.9 | 8.2 | 4.9 |
-| noise | 3 | - | 0.1 | 0.4 |  |
-| offset | 90 | - | 0.0 | 1.9 |  |
-| powerup | 3 | 64 | 3.3 | 9.6 | 3.1 |
-| psrr | 10 | 84 | 4.3 | 39.1 | 3.1 |
-| search | 3 | - | 1.1 | 3.4 |  |
+| model | 3 | 36 | 2.8 | 7.9 | 4.7 |
+| noise | 3 | - | 0.2 | 0.4 |  |
+| offset | 90 | - | 0.0 | 1.8 |  |
+| powerup | 3 | 64 | 3.3 | 9.4 | 3.1 |
+| psrr | 10 | 84 | 4.1 | 39.9 | 2.9 |
+| search | 3 | - | 1.2 | 3.5 |  |
 | stability | 3 | - | 0.3 | 0.7 |  |
 | startup | 3 | - | 0.1 | 0.2 |  |
-| tones | 3 | 160 | 8.4 | 22.7 | 3.2 |
-| tones_schematic | 1 | 160 | 6.7 | 6.7 | 2.5 |
-| trim | 10 | 68 | 6.3 | 57.3 | 5.5 |
-| trimdac | 18 | - | 0.4 | 6.2 |  |
-| all | 254 | | | 171.6 | |
+| tones | 3 | 160 | 8.5 | 22.7 | 3.2 |
+| tones_schematic | 1 | 160 | 6.4 | 6.4 | 2.4 |
+| trim | 10 | 68 | 6.0 | 55.6 | 5.3 |
+| trimdac | 18 | - | 0.4 | 5.9 |  |
+| all | 254 | | | 169.1 | |
 
 ## Repository
 

@@ -61,7 +61,7 @@ about +-29 mV, against filter offsets within +-15 mV and comparator offsets with
 ## Results
 
 Every figure below is from the CI run of commit 8f1f451 (`signoff run signoff/tusladder.toml`,
-verdict SIGNOFF PASS). The last column says where each comes from: the whole filter on transistors
+verdict SIGNOFF PASS; the run of ca0e961 read every figure the same). The last column says where each comes from: the whole filter on transistors
 with the drawn and extracted INT1 (INT2, INT3 and the top level on their schematics with wire-load
 estimates), a block's schematic, the real-number model, the RTL or the routed netlist. Rows under
 mismatch give the worst of their fixed-seed samples (five a corner for trim and psrr); the three

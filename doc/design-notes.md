@@ -843,7 +843,9 @@ before and after in each comparison), 25 Dec 2026.
   3-sigma rows are new draws, not a comparison. INT1's area grew from 112,781 to 143,398 um^2:
   the NMOS row, with the sinks in eight pieces a side and taps between them, is now the block's
   widest row and sets its width (397 um from 312 um); a second NMOS row would win the width back
-  (not done).
+  (not done). The CI run of ca0e961 (after a clean-up of trim.py's comparator search, decks and
+  pass sequences unchanged) read every figure the same, SIGNOFF PASS on both, in 1664 s and 179.0
+  core-minutes (user 177.1, system 1.9).
 
 ### The final CI run against that of 7690679 (R17)
 
