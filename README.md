@@ -223,7 +223,8 @@ cores. CI took 1664 s and 179.0 minutes of CPU time (`time .ci/run`: user 177.1,
 inside the 200 of the budget and the 180 that issue 12 aims at; the run of 8f1f451 before it, with
 the same benches and figures, took 181.4 (pending ci_budget). A machine with 2 cores would need
 about 90 minutes at best. The run of 321b369 took 205.0, that of 7690679 470. The whole-filter
-records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and breakpoints after each phase and strobe edge; review R17). The trim bench runs
+records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and
+breakpoints after each phase and strobe edge; review R17). The trim bench runs
 an 18-period record at mid-scale, three transients of comparator strobes (a fourth only where a
 threshold lies beyond +-8 mV), and one transient of the model's code (18 periods) followed by the
 codes 12 either side as 16-period steps, so its seconds a period include the strobes; the model
