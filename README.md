@@ -40,7 +40,8 @@ cmp_out = (V(outp) > V(outn)) xor cmp_swap.
 ## Results
 
 Figures from the CI run of commit ca0e961 (`.ci/run` on a fresh clone, empty HOME, 8 cores, 28
-minutes, 179 core-minutes; every figure as in the run of 8f1f451): `signoff run signoff/tusladder.toml` at tt, slow_cold and fast_hot,
+minutes, 179 core-minutes; every figure as in the run of 8f1f451): `signoff run
+signoff/tusladder.toml` at tt, slow_cold and fast_hot,
 verdict SIGNOFF PASS, and `signoff run signoff/tus_int1.toml`, SIGNOFF PASS. Every row of the
 specification is met at every corner. Every whole-filter row (tones, psrr, trim, powerup and the
 model bench's 12 kHz record) runs the drawn INT1's extracted netlist (rows int1_drawn and
