@@ -72,7 +72,7 @@ Review of the architecture
      - lesser
      - Rated lengths (NMOS 0.6 um, PMOS 0.5 um) wherever a device sees the supply; the datasheet
        states the 0.3 V of stress.
-     - Device lengths in the schematics (see R6). Datasheet pending (datasheet).
+     - Device lengths in the schematics (see R6). Datasheet, Operating conditions (see D1).
    * - DR9
      - startup.bias_ratio divided by typical's current reads 0.6-1.6 for a working bias.
      - lesser
@@ -404,3 +404,22 @@ Review of the third plan revision
      - Planted fault unshielded_vcp (tests/faults/unshielded_vcp.patch): caught by
        int1_swing_vcp (337.6-453.4 mV against 100 mV); the glitch and recovery rows do not
        catch it.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D1
+     - At fast_hot a 1 us supply ramp starts the bias after avdd settles, kicking st above avdd
+       on MS2 and MSP.
+     - lesser
+     - Datasheet limit of use narrowed to operation and 20 us ramps.
+     - None (no bench reads st).

@@ -25,9 +25,12 @@ The sign-off corners are tt (3.3 V, 27 C, vddl 1.2 V), slow_cold (ss, 3.0 V, -40
 capacitors wcs, vddl 1.08 V) and fast_hot (ff, 3.6 V, 85 C, bcs, vddl 1.32 V).
 
 Limit of use: the kit rates sg13_hv gates at 3.3 V for L of at least 0.6 um (NMOS) and 0.5 um
-(PMOS). At avdd = 3.6 V every hv device that can see the full supply sees 0.3 V beyond that
-rating. Each such device keeps at least the rated length, and the 0.3 V is a limit of use of the
-IP, not a margin that the kit guarantees.
+(PMOS). In operation at avdd = 3.6 V, and through supply ramps from 0 V as slow as the 20 us of
+the power-up bench, every hv device that can see the full supply sees 0.3 V beyond that rating.
+Each such device keeps at least the rated length, and the 0.3 V is a limit of use of the IP, not a
+margin that the kit guarantees. A faster ramp (1 us) starts the bias generator after the supply
+has settled, which kicks its start-up node st above avdd by up to a junction drop for some
+nanoseconds at each power-up, so MS2 and MSP in tus_bias then see more than the full supply.
 
 ## Ports
 
