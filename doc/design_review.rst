@@ -354,9 +354,9 @@ Review of the third landing
        were up to 0.125 mV off), the comparator passes' first grid within +-8 mV, INT1's MOS
        fingers merged (tones figures equal, 7-9 % less CPU), breakpoints through each strobe.
        The CI runs of 8f1f451 and ca0e961 (fresh clone, 8 cores, same figures): 28 minutes,
-       181.4 and 179.0 core-minutes, inside the 200 of the budget and at the 180 of issue 12
-       within the runs' spread, about 90 minutes on 2 cores at best; pending ci_budget with the
-       per-bench figures and the attempts until a margin holds.
+       181.4 and 179.0 core-minutes. The run of 8b3cb5c, the same benches and figures on a
+       slower machine, took 33 minutes and 210.9, over the 200 of the budget, about 105 minutes
+       on 2 cores at best; pending ci_budget with the per-bench figures and the attempts.
 
 Review of the third plan revision
 ---------------------------------

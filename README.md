@@ -217,13 +217,15 @@ decided, so it needs no synchroniser. A decision moves the trim code mid-phi1.
 
 ## Bench time table
 
-From the CI run of ca0e961 (python/bench_times.py build/signoff/tusladder/spec): runs of each
+From the CI run of 8b3cb5c (python/bench_times.py build/signoff/tusladder/spec): runs of each
 bench, simulated clock periods of one whole-filter run, the longest run and the sum of all runs in
 minutes of one core, and seconds of one core a period in the longest run. Eight runs shared the 8
-cores. CI took 1664 s and 179.0 minutes of CPU time (`time .ci/run`: user 177.1, system 1.9),
-inside the 200 of the budget and the 180 that issue 12 aims at; the run of 8f1f451 before it, with
-the same benches and figures, took 181.4 (pending ci_budget). A machine with 2 cores would need
-about 90 minutes at best. The run of 321b369 took 205.0, that of 7690679 470. The whole-filter
+cores. CI took 1973 s and 210.9 minutes of CPU time (`time .ci/run`: user 209.1, system 1.8),
+over the 200 of the budget (pending ci_budget). The runs of ca0e961 and 8f1f451, with the same
+benches and figures, took 179.0 and 181.4 on a faster machine. On the machine of 8b3cb5c the
+powerup run at tt, alone, took 3.6 minutes of CPU as in that CI run, where the longest powerup run
+of ca0e961 took 3.3, so the machine and not the load set the figure. A machine with 2 cores would
+need about 105 minutes at best. The run of 321b369 took 205.0, that of 7690679 470. The whole-filter
 records run benches/filter_steps.inc (gear, reltol 1e-4, trtol 50, a 400 ns step cap and
 breakpoints after each phase and strobe edge; review R17). The trim bench runs
 an 18-period record at mid-scale, three transients of comparator strobes (a fourth only where a
@@ -236,25 +238,25 @@ tones below).
 | bench | runs | periods a run | longest run, min | all runs, core-min | s a period (longest run) |
 |---|---|---|---|---|---|
 | clkbuf | 3 | - | 0.0 | 0.1 |  |
-| comp | 3 | - | 0.1 | 0.3 |  |
-| comp_noise | 3 | - | 0.0 | 0.0 |  |
-| comp_offset | 90 | - | 0.2 | 12.7 |  |
+| comp | 3 | - | 0.1 | 0.2 |  |
+| comp_noise | 3 | - | 0.0 | 0.1 |  |
+| comp_offset | 90 | - | 0.2 | 12.6 |  |
 | dacloop | 3 | - | 0.0 | 0.1 |  |
-| flow | 1 | - | 1.2 | 1.2 |  |
-| logic | 1 | - | 0.2 | 0.2 |  |
-| model | 3 | 36 | 2.8 | 7.9 | 4.7 |
-| noise | 3 | - | 0.2 | 0.4 |  |
-| offset | 90 | - | 0.0 | 1.8 |  |
-| powerup | 3 | 64 | 3.3 | 9.4 | 3.1 |
-| psrr | 10 | 84 | 4.1 | 39.9 | 2.9 |
-| search | 3 | - | 1.2 | 3.5 |  |
-| stability | 3 | - | 0.3 | 0.7 |  |
-| startup | 3 | - | 0.1 | 0.2 |  |
-| tones | 3 | 160 | 8.5 | 22.7 | 3.2 |
-| tones_schematic | 1 | 160 | 6.4 | 6.4 | 2.4 |
-| trim | 10 | 68 | 6.0 | 55.6 | 5.3 |
-| trimdac | 18 | - | 0.4 | 5.9 |  |
-| all | 254 | | | 169.1 | |
+| flow | 1 | - | 1.4 | 1.4 |  |
+| logic | 1 | - | 0.3 | 0.3 |  |
+| model | 3 | 36 | 3.3 | 9.5 | 5.6 |
+| noise | 3 | - | 0.2 | 0.5 |  |
+| offset | 90 | - | 0.0 | 2.0 |  |
+| powerup | 3 | 64 | 3.9 | 11.3 | 3.6 |
+| psrr | 10 | 84 | 5.6 | 48.4 | 4.0 |
+| search | 3 | - | 1.4 | 3.9 |  |
+| stability | 3 | - | 0.4 | 1.1 |  |
+| startup | 3 | - | 0.1 | 0.3 |  |
+| tones | 3 | 160 | 10.6 | 27.9 | 4.0 |
+| tones_schematic | 1 | 160 | 7.4 | 7.4 | 2.8 |
+| trim | 10 | 68 | 7.2 | 67.3 | 6.4 |
+| trimdac | 18 | - | 0.4 | 6.6 |  |
+| all | 254 | | | 201.0 | |
 
 ## Repository
 

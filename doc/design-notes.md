@@ -846,6 +846,13 @@ before and after in each comparison), 25 Dec 2026.
   (not done). The CI run of ca0e961 (after a clean-up of trim.py's comparator search, decks and
   pass sequences unchanged) read every figure the same, SIGNOFF PASS on both, in 1664 s and 179.0
   core-minutes (user 177.1, system 1.9).
+- **The CI run of 8b3cb5c took 210.9 core-minutes**, over the budget's 200 (1973 s, user 209.1,
+  system 1.8), with SIGNOFF PASS on both configurations and the results and trim tables as in
+  ca0e961. The long whole-filter benches took about 20 % more (trim 55.6 to 67.3, psrr 39.9 to
+  48.4, tones 22.7 to 27.9 core-minutes). Cause, as far as one rerun tells: the machine. The
+  powerup run at tt, alone on the idle machine, took 3.6 minutes of CPU, as in that CI run, and
+  the longest powerup run of ca0e961 took 3.3 with eight runs sharing its cores. Fix: none yet
+  (pending ci_budget).
 
 ### The final CI run against that of 7690679 (R17)
 
